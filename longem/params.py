@@ -1,0 +1,180 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = ("sky130A",)
+PREFIX = "sky130_fd_pr__"
+
+# KIT LIMITS
+# Smallest drawable sizes in um, from the kit's device generators. A size below
+# them has no model bin in ngspice, so it is refused here rather than at run time.
+MOS_RULES = {
+    "nfet_01v8_lvt": {"wmin": 0.42, "lmin": 0.15},
+    "pfet_01v8_lvt": {"wmin": 0.42, "lmin": 0.35},
+}
+RES_WIDTHS = {"res_xhigh_po": (0.35, 0.69, 1.41, 2.85, 5.73)}
+RES_LMIN = 0.5
+MIM_RULES = {"cap_mim_m3_1": {"min": 2.0, "max": 30.0}}
+
+# DEVICES OF THE CORE
+CORE_DEVICES = ("m1", "m2", "m4", "mout", "ota_in", "ota_load", "ota_tail",
+                "su_sense", "su_load", "su_pull")
+CORE_RESISTORS = ("rs", "rz")
+CORE_CAPACITORS = ("cc",)
+
+
+class ParamError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mos:
+    model: str
+    w: float
+    l: float
+    units: int
+
+    @property
+    def subckt(self):
+        return PREFIX + self.model
+
+
+@dataclass(frozen=True)
+class Resistor:
+    model: str
+    w: float
+    l: float
+    segments: int
+
+    @property
+    def subckt(self):
+        return f"{PREFIX}{self.model}_{self.w:.2f}".replace(".", "p")
+
+
+@dataclass(frozen=True)
+class Mim:
+    model: str
+    w: float
+    l: float
+
+    @property
+    def subckt(self):
+        return PREFIX + self.model
+
+
+@dataclass(frozen=True)
+class CoreParams:
+    cell: str
+    kit: str
+    k: int
+    devices: dict
+    resistors: dict
+    capacitors: dict
+
+    @property
+    def m3(self):
+        unit = self.devices["m4"]
+        return Mos(unit.model, unit.w, unit.l, self.k * unit.units)
+
+
+def _number(table, key, where):
+    if key not in table:
+        raise ParamError(f"{where}: '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamError(f"{where}: '{key}' must be a number, not {value!r}")
+    return float(value)
+
+
+def _count(table, key, where):
+    if key not in table:
+        raise ParamError(f"{where}: '{key}' is missing")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise ParamError(f"{where}: '{key}' must be a whole number of at least 1, not {value!r}")
+    return value
+
+
+def _section(data, group, name):
+    table = data.get(group, {}).get(name)
+    if not isinstance(table, dict):
+        raise ParamError(f"[{group}.{name}] is missing")
+    model = table.get("model")
+    if not isinstance(model, str):
+        raise ParamError(f"[{group}.{name}]: 'model' is missing")
+    return table, model, f"[{group}.{name}]"
+
+
+def mos(data, name):
+    table, model, where = _section(data, "device", name)
+    if model not in MOS_RULES:
+        raise ParamError(f"{where}: {model} is not a transistor this tool draws "
+                         f"({', '.join(MOS_RULES)})")
+    w = _number(table, "w", where)
+    l = _number(table, "l", where)
+    rule = MOS_RULES[model]
+    if w < rule["wmin"] - 1e-9:
+        raise ParamError(f"{where}: w = {w} um is below the kit's {rule['wmin']} um for {model}")
+    if l < rule["lmin"] - 1e-9:
+        raise ParamError(f"{where}: l = {l} um is below the kit's {rule['lmin']} um for {model}")
+    return Mos(model, w, l, _count(table, "units", where))
+
+
+def resistor(data, name):
+    table, model, where = _section(data, "resistor", name)
+    if model not in RES_WIDTHS:
+        raise ParamError(f"{where}: {model} is not a resistor this tool draws")
+    w = _number(table, "w", where)
+    if not any(abs(w - allowed) < 1e-9 for allowed in RES_WIDTHS[model]):
+        raise ParamError(f"{where}: w = {w} um is not one of the kit's widths for {model} "
+                         f"{RES_WIDTHS[model]}")
+    l = _number(table, "l", where)
+    if l < RES_LMIN - 1e-9:
+        raise ParamError(f"{where}: l = {l} um is below the kit's {RES_LMIN} um")
+    return Resistor(model, w, l, _count(table, "segments", where))
+
+
+def capacitor(data, name):
+    table, model, where = _section(data, "capacitor", name)
+    if model not in MIM_RULES:
+        raise ParamError(f"{where}: {model} is not a capacitor this tool draws")
+    rule = MIM_RULES[model]
+    sides = {}
+    for key in ("w", "l"):
+        value = _number(table, key, where)
+        if not rule["min"] - 1e-9 <= value <= rule["max"] + 1e-9:
+            raise ParamError(f"{where}: {key} = {value} um is outside the kit's "
+                             f"{rule['min']} to {rule['max']} um")
+        sides[key] = value
+    return Mim(model, sides["w"], sides["l"])
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParamError(f"{path}: no such parameter file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ParamError(f"{path}: not readable as TOML ({error})") from None
+
+    kit = data.get("kit")
+    if kit not in KITS:
+        raise ParamError(f"{path}: kit {kit!r} is not on this machine (have {', '.join(KITS)})")
+    cell = data.get("cell")
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise ParamError(f"{path}: 'cell' must name the cell")
+    k = _count(data.get("core", {}), "k", f"{path} [core]")
+
+    try:
+        return CoreParams(
+            cell=cell,
+            kit=kit,
+            k=k,
+            devices={name: mos(data, name) for name in CORE_DEVICES},
+            resistors={name: resistor(data, name) for name in CORE_RESISTORS},
+            capacitors={name: capacitor(data, name) for name in CORE_CAPACITORS},
+        )
+    except ParamError as error:
+        raise ParamError(f"{path}: {error}") from None

@@ -1,0 +1,2 @@
+def views(core, source, build):
+    return {}
