@@ -1,0 +1,42 @@
+# Longem
+
+Longem sizes constant-gm bias cores, and later the resistive-feedback LNAs they feed, on the SKY130 PDK (sky130A) with low-threshold devices at 1.2 V. It writes the xschem schematic, the SPICE netlist and the Magic layout of what it sized, and the sign-off command `signoff` judges them against the specification in `signoff/`.
+
+The first block is `cmbias`, a beta multiplier whose PMOS mirror sets the current ratio K and whose mirror gates are driven by a five-transistor OTA that holds the drains of M1 and M2 equal. An NMOS pull-down, driven by an inverter that senses VBN, starts the core, and a MIM capacitor in series with a res_xhigh_po resistor compensates the loop. Its sizing is hand-written for now in `designs/cmbias.params.toml`, and `docs/cmbias-notes.md` gives the figures that support it.
+
+## Setting up
+
+On a fresh machine, from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the Python environment, writes every view, draws the layout and runs sign-off |
+| `make test` | Builds the Python environment and runs the unit tests |
+
+The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages are pinned in `pyproject.toml` and installed into `.venv` from PyPI.
+
+`signoff` is a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+
+## Flow
+
+| Step | Command | Writes |
+|---|---|---|
+| Views | `longem views cmbias` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl` |
+| Layout | `make layout` (Magic runs `layout/cmbias.tcl`) | `build/gds/cmbias.gds` |
+| Sign-off | `signoff run signoff/cmbias.toml` | `build/signoff/cmbias/` |
+
+Each generator writes under `build/`. The committed copies in `netlist/` and `xschem/` name their generator in their first line, and sign-off fails when they differ from the fresh ones. After a change of the parameters or of the tool, run `make views` and copy the new files over the committed ones.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `longem/` | the tool |
+| `designs/` | parameters of each block |
+| `netlist/`, `xschem/` | generated netlists, schematics and symbols |
+| `layout/` | Magic Tcl layout generators |
+| `benches/` | ngspice testbenches, one folder a block |
+| `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
+| `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted bugs) |
+| `docs/`, `doc/` | design notes and the design review |
+| `.ci/run` | the CI job |
