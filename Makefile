@@ -2,6 +2,7 @@ PYTHON ?= python3.11
 VENV := .venv
 LONGEM := $(VENV)/bin/longem
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := cmbias
 

@@ -1,0 +1,189 @@
+import os
+import shlex
+import shutil
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+MULTIPLIERS = ("m", "mult", "mf", "nf")
+
+# The kit symbols write these on every transistor. They are ignored only while
+# they hold the symbol's own expressions for a single device.
+KIT_DEFAULTS = {
+    "ad": "int((nf+1)/2)*W/nf*0.29",
+    "as": "int((nf+2)/2)*W/nf*0.29",
+    "pd": "2*int((nf+1)/2)*(W/nf+0.29)",
+    "ps": "2*int((nf+2)/2)*(W/nf+0.29)",
+    "nrd": "0.29/W",
+    "nrs": "0.29/W",
+    "sa": "0",
+    "sb": "0",
+    "sd": "0",
+}
+
+
+class SpiceError(ValueError):
+    pass
+
+
+def _number(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise SpiceError(f"{where}: {text!r} is not a number") from None
+
+
+def _device(line):
+    try:
+        tokens = shlex.split(line)
+    except ValueError as error:
+        raise SpiceError(f"cannot split {line!r} ({error})") from None
+    split = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+    head, tail = tokens[:split], tokens[split:]
+    if len(head) < 3 or any("=" not in token for token in tail):
+        raise SpiceError(f"cannot parse {line!r}")
+    name, nodes, subckt = head[0], tuple(head[1:-1]), head[-1]
+
+    values = {}
+    for token in tail:
+        key, value = token.split("=", 1)
+        values[key.lower()] = value
+
+    for key in MULTIPLIERS:
+        if key in values:
+            value = values.pop(key)
+            if _number(value, f"{name} {key}") != 1:
+                raise SpiceError(f"{name}: {key}={value} is not a single device")
+    for key, value in list(values.items()):
+        if key in KIT_DEFAULTS:
+            if value.replace(" ", "") != KIT_DEFAULTS[key]:
+                raise SpiceError(f"{name}: {key}={value} is not the symbol's default")
+            del values[key]
+
+    w = values.pop("w", None)
+    l = values.pop("l", None)
+    if values:
+        raise SpiceError(f"{name}: unexpected parameters {sorted(values)}")
+    return (subckt, nodes,
+            None if w is None else _number(w, f"{name} w"),
+            None if l is None else _number(l, f"{name} l"))
+
+
+def parse_spice(text):
+    """Return the subcircuit ports and the devices as (subckt, nodes, w, l)."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise SpiceError(f"continuation with nothing before it: {raw!r}")
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+
+    ports = None
+    devices = []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword in (".subckt", "**.subckt"):
+            ports = tuple(words[2:])
+        elif keyword in (".ends", "**.ends", ".end") or keyword.startswith("*"):
+            continue
+        elif keyword.startswith("x"):
+            devices.append(_device(line))
+        else:
+            raise SpiceError(f"cannot parse {line!r}")
+    return ports, devices
+
+
+def xschem_netlist(schematic, folder):
+    xschem = shutil.which("xschem")
+    assert xschem, "xschem is not on PATH"
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set"
+    rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    assert rcfile.is_file(), f"no xschemrc at {rcfile}"
+
+    # Run from an empty HOME to prove no user setup is needed. xschem can exit
+    # without a netlist when HOME has no .xschem folder, so make one first.
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True)
+    output = folder / "netlist"
+    output.mkdir()
+
+    command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
+               "--tcl", "set undo_type memory", "-o", str(output), "-N", "cmbias.spice",
+               str(schematic)]
+    result = subprocess.run(command, env=dict(os.environ, HOME=str(home)),
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, (
+        f"xschem exited {result.returncode}\n{result.stdout}\n{result.stderr}")
+    netlist = output / "cmbias.spice"
+    assert netlist.is_file() and netlist.stat().st_size, "xschem wrote no netlist"
+    return netlist.read_text()
+
+
+@pytest.fixture
+def views(longem, tmp_path):
+    build = tmp_path / "build"
+    result = longem("views", "cmbias", "--build", build)
+    assert result.returncode == 0, result.stderr
+    return build
+
+
+def test_schematic_netlists_to_reference(views, root, tmp_path):
+    text = xschem_netlist(views / "xschem" / "cmbias.sch", tmp_path)
+    ports, devices = parse_spice(text)
+    reference_ports, reference = parse_spice((root / "netlist" / "cmbias.spice").read_text())
+
+    assert reference
+    assert ports == reference_ports == ("VDD", "VSS", "IOUT", "VBN")
+    missing = Counter(reference) - Counter(devices)
+    extra = Counter(devices) - Counter(reference)
+    assert not missing and not extra, f"missing {dict(missing)}, extra {dict(extra)}"
+
+
+def test_symbol_pin_order(views, tmp_path):
+    top = tmp_path / "top.sch"
+    top.write_text("\n".join([
+        "v {xschem version=3.4.7 file_version=1.2}",
+        "G {}", "K {}", "V {}", "S {}", "E {}",
+        f"C {{{views / 'xschem' / 'cmbias.sym'}}} 0 0 0 0 {{name=x1}}",
+        "C {lab_pin.sym} 0 -60 0 0 {name=l1 lab=VDD}",
+        "C {lab_pin.sym} 0 60 0 0 {name=l2 lab=VSS}",
+        "C {lab_pin.sym} 80 -20 0 1 {name=l3 lab=IOUT}",
+        "C {lab_pin.sym} 80 20 0 1 {name=l4 lab=VBN}",
+    ]) + "\n")
+
+    lines = xschem_netlist(top, tmp_path).splitlines()
+    assert "x1 VDD VSS IOUT VBN cmbias" in lines
+    assert ".subckt cmbias VDD VSS IOUT VBN" in lines
+
+
+def test_first_line_names_generator(views):
+    for name in ("cmbias.sch", "cmbias.sym"):
+        first = (views / "xschem" / name).read_text().splitlines()[0]
+        assert first.startswith("v {xschem version=")
+        assert "Generated by `longem views cmbias`" in first
+        assert first.endswith("}")
+
+
+# PARSER SELF-CHECKS
+
+def test_parser_refuses_multiplied_device():
+    with pytest.raises(SpiceError, match="m=2|single device"):
+        parse_spice("XM1 d g s b sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 mult=1 m=2\n")
+
+
+def test_parser_refuses_unknown_line():
+    with pytest.raises(SpiceError, match="cannot parse"):
+        parse_spice("M1 d g s b nmos w=1 l=1\n")
+
+
+def test_parser_refuses_changed_default():
+    with pytest.raises(SpiceError, match="not the symbol's default"):
+        parse_spice("XM1 d g s b sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.5\n")
