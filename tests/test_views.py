@@ -1,0 +1,86 @@
+import re
+
+import pytest
+
+CASES = "tests/cases"
+MULTIPLIER = re.compile(r"(?:^|\s)(m|mult|mf)=", re.IGNORECASE)
+
+
+def generated(build):
+    return sorted(path for path in build.rglob("*") if path.is_file())
+
+
+# REFUSED PARAMETER FILES
+
+@pytest.mark.parametrize("case, message", [
+    ("nfet_w0p41", "[device.m1]: w = 0.41 um is below the kit's 0.42 um for nfet_01v8_lvt"),
+    ("garbled", "not readable as TOML"),
+    ("size_text", "[device.m2]: 'l' must be a number, not '1.0u'"),
+    ("nokit", "kit 'nokit' is not on this machine"),
+])
+def test_refused(longem, tmp_path, case, message):
+    build = tmp_path / "build"
+    result = longem("views", "cmbias", "--designs", f"{CASES}/{case}", "--build", build)
+    assert result.returncode != 0
+    assert result.stderr.startswith(f"longem: {CASES}/{case}/cmbias.params.toml: ")
+    assert message in result.stderr
+    assert not build.exists()
+
+
+def test_missing_file(longem, tmp_path):
+    designs = tmp_path / "designs"
+    designs.mkdir()
+    build = tmp_path / "build"
+    result = longem("views", "cmbias", "--designs", designs, "--build", build)
+    assert result.returncode != 0
+    assert f"{designs}/cmbias.params.toml: no such parameter file" in result.stderr
+    assert not build.exists()
+
+
+# ACCEPTED PARAMETER FILES
+
+def test_smallest_nfet_width(longem, tmp_path):
+    build = tmp_path / "build"
+    result = longem("views", "cmbias", "--designs", f"{CASES}/nfet_w0p42", "--build", build)
+    assert result.returncode == 0, result.stderr
+
+    netlist = (build / "netlist" / "cmbias.spice").read_text().splitlines()
+    m1 = [line for line in netlist if line.startswith("XM1_")]
+    assert len(m1) == 4
+    assert all(line.endswith("sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1") for line in m1)
+
+    schematic = (build / "xschem" / "cmbias.sch").read_text()
+    assert len(re.findall(r"\{name=M1_\d W=0\.42 L=1 ", schematic)) == 4
+
+
+def test_no_multiplier_on_instances(longem, tmp_path):
+    build = tmp_path / "build"
+    assert longem("views", "cmbias", "--build", build).returncode == 0
+
+    instances = {".spice": 0, ".sch": 0}
+    for path in generated(build):
+        for line in path.read_text().splitlines():
+            if path.suffix == ".spice" and line[:1] in ("X", "x") or \
+                    path.suffix == ".sch" and line.startswith("C {"):
+                instances[path.suffix] += 1
+                assert not MULTIPLIER.search(line), f"{path.name}: {line}"
+    assert all(instances.values()), instances
+
+
+def test_same_bytes_every_run(longem, tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    assert longem("views", "cmbias", "--build", first).returncode == 0
+    assert longem("views", "cmbias", "--build", second).returncode == 0
+
+    names = [path.relative_to(first) for path in generated(first)]
+    assert names == [path.relative_to(second) for path in generated(second)]
+    for name in names:
+        assert (first / name).read_bytes() == (second / name).read_bytes(), name
+
+
+def test_committed_copies_are_current(longem, root, tmp_path):
+    build = tmp_path / "build"
+    assert longem("views", "cmbias", "--build", build).returncode == 0
+    for name in ("netlist/cmbias.spice", "xschem/cmbias.sch", "xschem/cmbias.sym"):
+        assert (root / name).read_text() == (build / name).read_text(), \
+            f"{name} is stale, run `longem views cmbias` and copy it from build/"
