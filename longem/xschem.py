@@ -4,6 +4,8 @@ from pathlib import Path
 from .params import PREFIX, ParamError
 from .views import PORTS, instances
 
+# xschem reads past a line ahead of the version record but drops it on the next
+# save, so the generator note is kept inside the version record instead.
 HEADER = "xschem version=3.4.7 file_version=1.2"
 LIBRARY = "sky130_fd_pr"
 PORT_DIRECTIONS = {"VDD": "inout", "VSS": "inout", "IOUT": "out", "VBN": "out"}
@@ -23,7 +25,7 @@ class Pin:
     name: str
     x: int
     y: int
-    end_x: int         # end of the stub wire; equal to x, y for a label on the pin
+    end_x: int         # stub wire end, same as x and y for a label on the pin
     end_y: int
     side: str          # side the label text reads to
 
@@ -35,12 +37,10 @@ class Family:
 
 
 # KIT SYMBOL PINS
-# Copied from the kit's symbols and listed in @pinlist order, which is the order of
-# the pin boxes in the .sym file and not their pinnumber. The test netlists the
-# schematic with xschem, so a kit update that moves a pin fails there.
-# The bulk stub runs right past the symbol's model and size text to keep them clear.
-# No instance sets mult or MF, so the symbols' own default of 1 applies and the
-# netlist keeps one device per instance.
+# Copied from the kit's symbols in @pinlist order, which is the order of the pin
+# boxes in the .sym file and not their pinnumber. Instance nodes are taken in the
+# same order. The bulk stub runs past the symbol's model and size text.
+# No instance sets mult or MF, so the symbol default of 1 keeps one device each.
 NMOS = Family(
     pins=(Pin("D", 20, -30, 20, -60, "right"),
           Pin("G", -20, 0, -20, 0, "left"),
@@ -112,17 +112,13 @@ class Sheet:
     def device(self, inst, x, y):
         model = inst.subckt.removeprefix(PREFIX)
         kind = family(model)
-        if len(kind.pins) != len(inst.nodes):
-            raise ParamError(f"{inst.name}: {len(inst.nodes)} nodes for a {model} symbol "
-                             f"with {len(kind.pins)} pins")
-
         attributes = [("name", inst.name.removeprefix("X"))]
         attributes += [(key.upper(), value) for key, value in inst.values]
         attributes += list(kind.fixed)
         attributes += [("model", model), ("spiceprefix", "X")]
         self.place(f"{LIBRARY}/{model}.sym", x, y, 0, attributes)
 
-        for pin, net in zip(kind.pins, inst.nodes):
+        for pin, net in zip(kind.pins, inst.nodes, strict=True):
             if (pin.end_x, pin.end_y) != (pin.x, pin.y):
                 self.wire(x + pin.x, y + pin.y, x + pin.end_x, y + pin.end_y, net)
             self.label(x + pin.end_x, y + pin.end_y, pin.side, net)
