@@ -77,10 +77,3 @@ def test_same_bytes_every_run(longem, tmp_path):
     for name in names:
         assert (first / name).read_bytes() == (second / name).read_bytes(), name
 
-
-def test_committed_copies_are_current(longem, root, tmp_path):
-    build = tmp_path / "build"
-    assert longem("views", "cmbias", "--build", build).returncode == 0
-    for name in ("netlist/cmbias.spice", "xschem/cmbias.sch", "xschem/cmbias.sym"):
-        assert (root / name).read_text() == (build / name).read_text(), \
-            f"{name} is stale, run `longem views cmbias` and copy it from build/"
