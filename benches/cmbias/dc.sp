@@ -9,7 +9,7 @@ XDUT vdd 0 iout vbn cmbias
 * The sweep ends at the corner supply, read from VTOP because a .param is not a vector here.
 op
 let vend = v(top)
-dc VDD 0 $&vend 0.005
+dc VDD 0 $&vend 0.01
 let last = length(v(vdd)) - 1
 let iout_ua = i(vsink)[last] * 1e6
 let isupply_ua = -i(vdd)[last] * 1e6
