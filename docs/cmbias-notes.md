@@ -48,7 +48,32 @@ The same `dc` run gave IOUT from 2.17 to 3.66 uA and a supply of 14.6 to 23.5 uA
 
 RS is one straight segment. With three segments of 3 um in series, 13 of 30 mismatch samples of the `dc` sweep stopped with an ngspice error in the kit's resistor expression (`out of range for ^`) at some sweep point, and the run was void. One segment of 9 um gave none in 30 samples.
 
+The same error stays possible in the `dc` sweep, because direct Newton iteration fails at most sweep points and ngspice falls back on gmin stepping at each. On the extracted netlist at 5 mV steps, one of the 45 runs (typical, mismatch sample 24) stopped with it. A rerun of those 45 decks outside sign-off, with the same start-up file, gave 3652 gmin steppings in all. Removing the RZ chain from one typical deck took its count from 42 to 0 over 0.9 to 1.2 V, so the chain's nodes, which carry no DC current, are where Newton fails. Options that we tried on that deck (itl1 and itl2 of 500, rshunt, gmin, reltol, abstol, vntol) left the count near 40, or at 20 for the iteration limits. The bench now steps by 10 mV. This halved the gmin steppings, and all 45 runs ended without error, with the same final IOUT and supply as at 5 mV. It is a fix of the run count, not of the cause, and a new mismatch draw may meet the error again.
+
 The start-up inverter holds `su` below 6 mV in the running core at every corner of the `op` run, so the pull-down MS3 is off. With VBN at 0 V, `su` is at VDD and MS3 pulls `pg` down.
+
+## Layout
+
+`layout/cmbias.tcl` is a Magic script that reads the parameter dict written by `longem views` and places the kit's device generators, one finger a unit. Three blocks stand in a column, each in its own closed tap ring:
+
+- the NMOS pair, M1 and M2 in two rows, ABBA over BAAB, with a dummy at each end of each row, in a p+ ring on VSS;
+- the OTA pair, tail and start-up NMOS, the pair interleaved with a dummy at each end, in a p+ ring on VSS;
+- the PMOS mirror (M3 units split on both sides of M4 and MOUT, with end dummies) and the OTA loads and MS2, in an n-well with an n+ ring on VDD.
+
+RS (one segment) and RZ (seven segments joined in metal1) lie side by side in a fourth p+ ring, with a dummy segment at each end of each group, and the MIM capacitor stands over them. Each net runs in a metal2 track beside its row to a metal3 spine west of the blocks, and the ports VDD, VSS, IOUT and VBN are labelled on metal3 at the foot of their spines. The cell is 71.95 x 55.63 um (4003 um²).
+
+The kit's generators draw their contacts wrongly once Magic's units are set to microns (the metal1 and mcon of a device shrink to one grid step, so that every source and drain is open), so the script returns to the default units before each call.
+
+## Sign-off on the extracted netlist
+
+`signoff run signoff/cmbias.toml` at commit d3e9199 ended in SIGNOFF OPEN in 51 s on this machine: drc, lvs, pex, lock and rebuilt passed, and every open item stands on its own row of `signoff/pending`.
+
+| Row | Figure on the extracted netlist | Where |
+|---|---|---|
+| iout | 1.900 uA least, 4.364 uA most | least at slow, -40 C |
+| supply | 28.81 uA most, 12.51 uA least | most at fast, 125 C |
+| iout_mc | 2.140 to 3.209 uA over 30 samples | typical |
+| supply_mc | 14.48 to 21.04 uA over 30 samples | typical |
 
 ## Compensation
 
@@ -70,9 +95,9 @@ The kit's res_xhigh_po model carries no temperature coefficient in ngspice, whil
 
 ## Faults
 
-| Fault | Schematic run | Row that fails |
-|---|---|---|
-| K = 1 (`tests/faults/k_one.patch`) | IOUT 0.012 to 0.97 uA over 14 points, and one run (fast, 125 C) void with an ngspice error in the resistor expression | iout |
-| RS shorted (`tests/faults/rs_short.patch`) | Supply 68 to 256 uA over the 15 points, netlist with M2's source on VSS | supply |
+| Fault | Schematic run | Sign-off run, extracted | Row that fails |
+|---|---|---|---|
+| K = 1 (`tests/faults/k_one.patch`, on the parameters) | IOUT 0.012 to 0.97 uA over 14 points, and one run (fast, 125 C) void with an ngspice error in the resistor expression | IOUT 0.0118 to 1.53 uA, 14 of 15 points below 1 uA | iout |
+| RS shorted (`tests/faults/rs_short.patch`, a metal1 strap from the s2 end of RS to its ring) | Supply 68 to 256 uA over the 15 points, netlist with M2's source on VSS | Supply 67.8 to 256.3 uA, all 15 points above 50 uA | supply |
 
-Both were run with `signoff sim signoff/cmbias.toml dc --schematic` on a patched copy of commit 8cb8764.
+The schematic runs used `signoff sim signoff/cmbias.toml dc --schematic` on a patched copy of commit 8cb8764 (the RS short then as a netlist edit). The sign-off figures are from the run of commit d3e9199 above. The start-up, compensation and guard-ring faults have `[[fault]]` entries whose patches are not written yet, so they fail and stand on the pending list.
