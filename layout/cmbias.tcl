@@ -99,13 +99,21 @@ proc ring {type x0 y0 x1 y1} {
 # Each cell is drawn by the kit's generator and then measured, so that the
 # wiring follows whatever the generator drew for the current sizes.
 
-proc extent {cell layer {window {-1000 -1000 1000 1000}}} {
+# The generators draw their contacts wrongly while Magic's units are microns,
+# so every reading in microns returns to the default units after it.
+proc in_microns {script} {
     units microns
+    set result [uplevel 1 $script]
+    units default
+    return $result
+}
+
+proc extent {cell layer {window {-1000 -1000 1000 1000}}} {
     lassign $window x0 y0 x1 y1
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     select clear
     select area $layer
-    set found [select bbox]
+    set found [in_microns {select bbox}]
     select clear
     lassign $found a b c d
     if {abs($c - $a) < 0.01 && abs($d - $b) < 0.01} {
@@ -115,9 +123,8 @@ proc extent {cell layer {window {-1000 -1000 1000 1000}}} {
 }
 
 proc outline {cell} {
-    units microns
     select top cell
-    set found [box values]
+    set found [in_microns {box values}]
     select clear
     return $found
 }
@@ -138,8 +145,6 @@ proc mos {model w l side} {
     } else {
         lassign {0 1} topc botc
     }
-    # The generators draw their contacts wrongly once units are microns.
-    units default
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$model \
         w $w l $l nf 1 m 1 guard 0 topc $topc botc $botc]
     load $name
@@ -164,7 +169,6 @@ proc resistor {model w l} {
     set key [list res $model $w $l]
     if {[dict exists $cells $key]} {return [dict get $cells $key]}
     set suffix [string map {. p} [format %.2f $w]]
-    units default
     set name [magic::gencell_makecell sky130::sky130_fd_pr__${model}_$suffix \
         w $w l $l nx 1 m 1 guard 0]
     load $name
@@ -178,7 +182,6 @@ proc resistor {model w l} {
 }
 
 proc capacitor {model w l} {
-    units default
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nx 1 ny 1]
     load $name
     return [dict create name $name outline [outline $name] \
@@ -711,7 +714,7 @@ foreach {net x} $spine_x {
 # ============================================================
 
 select top cell
-puts "cell $top: [box values]"
+puts "cell $top: [in_microns {box values}]"
 file mkdir build/gds
 gds write build/gds/$top.gds
 quit -noprompt
