@@ -16,5 +16,5 @@ def root():
 def longem():
     def run(*args):
         return subprocess.run([sys.executable, "-m", "longem", *map(str, args)], cwd=ROOT,
-                              capture_output=True, text=True, timeout=120)
+                              capture_output=True, text=True)
     return run

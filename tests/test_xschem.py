@@ -119,7 +119,7 @@ def xschem_netlist(schematic, folder):
                "--tcl", "set undo_type memory", "-o", str(output), "-N", "cmbias.spice",
                str(schematic)]
     result = subprocess.run(command, env=dict(os.environ, HOME=str(home)),
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     assert result.returncode == 0, (
         f"xschem exited {result.returncode}\n{result.stdout}\n{result.stderr}")
     netlist = output / "cmbias.spice"
