@@ -2,7 +2,7 @@
 
 Longem sizes constant-gm bias cores, and later the resistive-feedback LNAs they feed, on the SKY130 PDK (sky130A) with low-threshold devices at 1.2 V. It writes the xschem schematic, the SPICE netlist and the Magic layout of what it sized, and the sign-off command `signoff` judges them against the specification in `signoff/`.
 
-The first block is `cmbias`, a beta multiplier whose PMOS mirror sets the current ratio K and whose mirror gates are driven by a five-transistor OTA that holds the drains of M1 and M2 equal. An NMOS pull-down, driven by an inverter that senses VBN, starts the core, and a MIM capacitor in series with a res_xhigh_po resistor compensates the loop. Its sizing is hand-written for now in `designs/cmbias.params.toml`, and `docs/cmbias-notes.md` gives the figures that support it.
+The first block is `cmbias`, a beta multiplier whose PMOS mirror sets the current ratio K and whose mirror gates are driven by a five-transistor OTA that holds the drains of M1 and M2 equal. An NMOS pull-down, driven by an inverter that senses VBN, starts the core, and a MIM capacitor in series with a res_xhigh_po resistor compensates the loop. Its sizing is hand-written for now in `designs/cmbias.params.toml`, and the cmbias design notes give the figures that support it.
 
 ## Setting up
 

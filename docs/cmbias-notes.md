@@ -62,7 +62,7 @@ The start-up inverter holds `su` below 6 mV in the running core at every corner 
 
 RS (one segment) and RZ (seven segments joined in metal1) lie side by side in a fourth p+ ring, with a dummy segment at each end of each group, and the MIM capacitor stands over them. Each net runs in a metal2 track beside its row to a metal3 spine west of the blocks, and the ports VDD, VSS, IOUT and VBN are labelled on metal3 at the foot of their spines. The cell is 71.95 x 55.63 um (4003 um²).
 
-The kit's generators draw their contacts wrongly once Magic's units are set to microns (the metal1 and mcon of a device shrink to one grid step, so that every source and drain is open), so the script returns to the default units before each call.
+The kit's generators draw their contacts wrongly while Magic's units are microns. The metal1 and mcon of a device shrink to one grid step, and every source and drain is left open. The script reads sizes in microns and returns to the default units after each reading.
 
 ## Sign-off on the extracted netlist
 
@@ -77,21 +77,46 @@ The kit's generators draw their contacts wrongly once Magic's units are set to m
 
 ## Compensation
 
-The plan's first compensation, 1 pF from `pg` to the M2 drain, oscillates. In a prototype transient at typical with a 1 us ramp, IOUT swung between about 0.8 and 10 uA near 360 kHz. A loop-gain probe (Tian's method) in series with the OTA output gave a loop-gain phase of -256° to -264° at the unity crossing at typical, slow and fast. The capacitor feeds `pg` forward into `d2`, the OTA's non-inverting input, and above gm4/C that path is faster than the inverting one through M4.
+The first compensation of the architecture, 1 pF from `pg` to the M2 drain with no resistor, oscillates. The capacitor feeds `pg` forward into `d2`, the OTA's non-inverting input, and above gm4/C that path is faster than the inverting one through M4. RZ in series with the capacitor keeps that path inverting up to the unity crossing.
 
-RZ in series with the capacitor keeps that path inverting up to the crossing. With the committed netlist (RZ of seven 10 um segments, CC of 30 x 30 um), the same probe gave a margin of 76° to 119° and a gain margin of 9.8 to 13.3 dB over the 15 corner and temperature points, with one unity crossing each, between 1.3 and 3.4 MHz.
+The loop gain was found with Tian's method, the probe in series with the OTA output so that the capacitor stays on the `pg` side, and the phase unwrapped from DC. With an ideal 1 pF and no RZ, the loop crossed unity at 15 to 17 MHz with a phase of -258.5° to -265.5° (typical at 27 C, slow at -40 C, fast at 125 C). A transient at typical after a 1 us ramp did not settle, and IOUT swung between 0.79 and 10.7 uA with a period of 0.96 us.
 
-| Point | Phase margin | Unity crossing | Gain margin |
+With the committed circuit (RZ of seven 10 um segments, CC of 30 x 30 um) there is one unity crossing at each of the 15 corner and temperature points.
+
+| Netlist | Phase margin | Unity crossing | Gain margin |
 |---|---|---|---|
-| typical, 27 C | 103° | 1.9 MHz | 12.0 dB |
-| slow, -40 C, 1.08 V | 119° | 3.2 MHz | 9.8 dB |
-| fast, 125 C, 1.32 V | 76° | 1.9 MHz | 13.1 dB |
+| schematic | 75.8° to 117.7° | 1.35 to 3.42 MHz | 9.5 to 13.0 dB |
+| extracted | 65.8° to 97.4° | 1.48 to 4.25 MHz | 5.2 to 7.6 dB |
 
-Transients of the committed netlist after ramps of 1 us, 100 us and 1 ms settled to 1% of the final IOUT within 1.9 us of the ramp's end at typical, slow and fast at their own temperatures, sf at -40 C, fs at 125 C, fast at -40 C and slow at 125 C (gear integration, largest step tramp/500 and no less than 10 ns). These probe and ramp runs used prototype ngspice decks outside the repository, on the kit's models at the specification's corners, and are not part of CI. The `loop` and `startup` benches will measure both on the extracted netlist.
+| Point, extracted netlist | Phase margin | Unity crossing | Gain margin |
+|---|---|---|---|
+| typical, 27 C | 89.1° | 2.14 MHz | 6.7 dB |
+| slow, -40 C, 1.08 V | 81.5° | 3.98 MHz | 5.2 dB |
+| fast, 125 C, 1.32 V | 65.8° | 2.06 MHz | 7.2 dB |
+
+The extraction costs up to 36° of margin and about 5 dB of gain margin. The gain margin is not a row of the specification, but it is the figure to watch when the search moves CC and RZ.
+
+On the extracted netlist, IOUT settled to 1% of its final value within 3.3 us of the ramp's end after ramps of 1 us, 100 us and 1 ms. The longest settling was 3.28 us, after the 1 us ramp at slow and -40 C. The points were typical at 27 C, slow at -40 C, fast at 125 C, sf at -40 C, fs at 125 C, fast at -40 C and slow at 125 C, with gear integration and a largest step of tramp/500, but no less than 10 ns.
+
+Each kind of figure was also found by a second simulation at typical and 27 C:
+
+| Figure | First simulation | Second simulation |
+|---|---|---|
+| loop gain, extracted | Tian: 89.1°, 2.14 MHz, 6.7 dB | current injection alone: 88.5°, 2.36 MHz, 6.9 dB |
+| loop gain, schematic | Tian: 102.7°, 1.91 MHz, 11.7 dB | current injection alone: 104.2°, 2.09 MHz, 12.3 dB |
+| settling after a 1 us ramp, extracted | gear: 0.655 us | trapezoidal: 0.655 us |
+| settling after a 100 us ramp, extracted | gear: 0.060 us | trapezoidal: 0.060 us |
+| oscillation with 1 pF and no RZ | gear: 0.96 us period, 0.79 to 10.7 uA | trapezoidal: 0.96 us period, 0.79 to 10.7 uA |
+
+Current injection alone is close to the loop gain where the OTA's output impedance is far above that of the `pg` node, which holds near the crossing but not at DC. The probe, ramp and DC runs of this section and the next used prototype ngspice decks outside the repository at commit c056f77. They ran on the kit's models at the specification's corners, with the start-up file that sign-off writes. They are not part of CI. The `loop` and `startup` benches will measure both on the extracted netlist.
 
 ## Resistor temperature coefficient
 
-The kit's res_xhigh_po model carries no temperature coefficient in ngspice, while its model text gives tc1 = -2.47e-3/K and tc2 = 2.7e-6/K² about 25 C. A prototype DC sweep of the committed netlist scaled the lengths of RS and RZ by that factor (0.780 at 125 C, 1.172 at -40 C). The fast corner at 125 C and 1.32 V then drew 43.3 uA, typical, sf and fs at 125 C drew 34.1 to 34.4 uA, and the slow corner at -40 C and 1.08 V gave 1.54 uA of IOUT. All are inside their rows, and the supply keeps 6.7 uA of margin.
+The res_xhigh_po body in the kit is a behavioural resistor, and ngspice applies no temperature coefficient to it, although its model text gives tc1 = -2.47e-3/K and tc2 = 2.7e-6/K² about 25 C. One 0.69 x 9 um segment carrying 1 uA read 28.38 kohm at -40 C and 28.39 kohm at 25 C, and 28.36 kohm at 125 C. The hand value is 28.4 kohm: 2000 ohm/sq over (9 - 0.06)/0.63 squares is 28.2 kohm, and the heads add 0.18 kohm.
+
+A DC sweep of the committed netlist scaled the lengths of RS and RZ by the coefficients' factor (0.780 at 125 C, 1.172 at -40 C). The schematic and extracted netlists agreed to 0.01%. The fast corner at 125 C and 1.32 V then drew 43.4 uA, typical, sf and fs at 125 C drew 34.1 to 34.4 uA, and the slow corner at -40 C and 1.08 V gave 1.54 uA of IOUT. All are inside their rows.
+
+A hand check brackets both. The core current scales as 1/RS in weak inversion and as 1/RS² in strong inversion. From 28.8 uA unscaled, the fast supply at 125 C should lie between 28.8/0.780 = 36.9 uA and 28.8/0.780² = 47.3 uA. From 1.90 uA, the slow IOUT at -40 C should lie between 1.90/1.172² = 1.38 uA and 1.90/1.172 = 1.62 uA.
 
 ## Faults
 
