@@ -10,20 +10,33 @@ def generated(build):
     return sorted(path for path in build.rglob("*") if path.is_file())
 
 
-# REFUSED PARAMETER FILES
+# REFUSED PARAMETER FILES AND DRAWINGS
 
-@pytest.mark.parametrize("case, message", [
-    ("nfet_w0p41", "[device.m1]: w = 0.41 um is below the kit's 0.42 um for nfet_01v8_lvt"),
-    ("garbled", "not readable as TOML"),
-    ("size_text", "[device.m2]: 'l' must be a number, not '1.0u'"),
-    ("nokit", "kit 'nokit' is not on this machine"),
+@pytest.mark.parametrize("case, name, message", [
+    ("nfet_w0p41", "cmbias.params.toml",
+     "[device.m1]: w = 0.41 um is below the kit's 0.42 um for nfet_01v8_lvt"),
+    ("garbled", "cmbias.params.toml", "not readable as TOML"),
+    ("size_text", "cmbias.params.toml", "[device.m2]: 'l' must be a number, not '1.0u'"),
+    ("nokit", "cmbias.params.toml", "kit 'nokit' is not on this machine"),
+    ("drawn_unknown", "cmbias.sch", "draws MOUT2, which is not a device of cmbias"),
+    ("drawn_missing", "cmbias.sch", "does not draw MOUT"),
+    ("drawn_twice", "cmbias.sch", "draws M4 twice"),
+    ("drawn_model", "cmbias.sch",
+     "MS2 is drawn as nfet_01v8_lvt but the parameters give pfet_01v8_lvt"),
+    ("drawn_chain_label", "cmbias.sch",
+     "chain RZ needs exactly one end label named RZ_M and one named RZ_P"),
+    ("drawn_garbled", "cmbias.sch", "the record at line 109 never closes its braces"),
+    ("drawn_ideal", "cmbias.sch", "draws res.sym, which is no kit device, label or pin"),
+    ("drawn_mult", "cmbias.sch", "M1 has mult=2, but a unit count must be an instance array"),
+    ("drawn_port", "cmbias.sch", "needs one out pin labelled IOUT"),
+    ("no_drawing", "cmbias.sch", "no such drawn schematic"),
 ])
-def test_refused(longem, tmp_path, case, message):
+def test_refused(longem, tmp_path, case, name, message):
     build = tmp_path / "build"
     result = longem("views", "cmbias", "--designs", f"{CASES}/{case}", "--build", build)
     assert result.returncode != 0
-    assert result.stderr.startswith(f"longem: {CASES}/{case}/cmbias.params.toml: ")
-    assert message in result.stderr
+    assert result.stderr.startswith(f"longem: {CASES}/{case}/{name}: "), result.stderr
+    assert message in result.stderr, result.stderr
     assert not build.exists()
 
 
@@ -50,7 +63,7 @@ def test_smallest_nfet_width(longem, tmp_path):
     assert all(line.endswith("sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1") for line in m1)
 
     schematic = (build / "xschem" / "cmbias.sch").read_text()
-    assert len(re.findall(r"\{name=M1_\d W=0\.42 L=1 ", schematic)) == 4
+    assert len(re.findall(r"\{name=M1\[3:0\] W=0\.42 L=1 ", schematic)) == 1
 
 
 def test_no_multiplier_on_instances(longem, tmp_path):
