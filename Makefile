@@ -5,8 +5,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := cmbias
+BENCHES := $(wildcard $(CELLS:%=benches/%/*.sch))
 
-.PHONY: all env views layout signoff test clean
+.PHONY: all env views layout benches signoff test clean
 
 all: signoff
 
@@ -26,7 +27,20 @@ layout: views
 	$(foreach cell,$(CELLS),magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(cell).tcl < /dev/null &&) true
 	$(foreach cell,$(CELLS),test -s build/gds/$(cell).gds &&) true
 
-signoff: layout
+# CI starts with an empty HOME, so xschem gets one under build/ that already
+# holds .xschem. Undo is kept in memory, as xschem runs that start in the same
+# second can otherwise fail.
+BENCH_HOME := $(CURDIR)/build/home
+XSCHEM := HOME=$(BENCH_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+
+benches: views
+	test -n "$(BENCHES)"
+	mkdir -p $(BENCH_HOME)/.xschem $(sort $(dir $(BENCHES:%=build/%)))
+	rm -f $(BENCHES:%.sch=build/%.spice)
+	$(foreach bench,$(BENCHES),$(XSCHEM) -o $(CURDIR)/build/$(dir $(bench)) -N $(notdir $(bench:.sch=.spice)) $(bench) &&) true
+	$(foreach bench,$(BENCHES),test -s build/$(bench:.sch=.spice) &&) true
+
+signoff: layout benches
 	$(foreach cell,$(CELLS),signoff run signoff/$(cell).toml &&) true
 
 test: env
