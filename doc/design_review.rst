@@ -1,21 +1,103 @@
 Design review
 =============
 
-Two reviews of the Longem architecture sent faults before design work. The first sent fifteen findings, DR-1 to DR-15, and "Review findings and what covers them" lists the test or run that covers each. The second sent the cases below, which its author found by reading the architecture and the specification. For each case we ran prototype simulations outside the repository on the ``cmbias`` netlists, and the table gives what they showed.
+The Longem architecture was reviewed before design work by readers who had no part in it. The first review sent fifteen findings, DR-1 to DR-15. A second review sent the cases R2-1 and R2-2, which its author found by reading the architecture and the specification, and for each we ran prototype simulations outside the repository on the ``cmbias`` netlists. A later round read the plan's new parts (the loop probe, the compensation step, the search, the predictions, the drawn schematic and the testbenches) and sent DR-16 to DR-20.
+
+Each row names the test or run that covers the fix, and only what exists in the repository now. Where the part is not built yet, the row says so and names what will build it. The figures cited are in "cmbias design notes".
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 10 36 26
+   :widths: 28 9 30 33
 
    * - Failing case
      - Severity
      - Fix, or reason for none
      - Test or run that covers it
+   * - DR-1. The tool uses nominal RS, so its IOUT is about 0.54 and 2.2 times off at the slow and fast resistor corners, and it accepts a core that draws far more than 50 uA at the fast corner.
+     - High
+     - Tables at every corner of the specification, resistor and MIM included, paired as the specification pairs them.
+     - Not built yet. ``longem tables`` will cover it. The sign-off corners already pair the process with its resistor and capacitor corner, and the ``dc`` rows run at them.
+   * - DR-2. A bent RS extracts 15 to 30% longer than drawn, and a straight replica in the ``gm`` bench never sees it.
+     - Medium
+     - RS as straight segments joined in metal, the same in the netlist and the bench replica.
+     - RS is one straight segment and RZ seven in ``designs/cmbias.params.toml`` and ``layout/cmbias.tcl``. LVS in ``signoff run signoff/cmbias.toml`` compares the drawn devices. The replica in the ``gm`` bench is not built yet.
+   * - DR-3. Views written over the committed copies make CI compare a file with itself, so a changed model with stale parameters passes.
+     - High
+     - Generators write under ``build/``, and ``[[rebuilt]]`` pairs each committed copy with the fresh one.
+     - ``[[rebuilt]]`` entries for the netlist, the sized schematic and the symbol in ``signoff/cmbias.toml``, and ``.ci/run``, which deletes ``build/`` before it writes the views.
+   * - DR-4. After ``lna`` is signed off, ``spec/values.csv`` holds the LNA's figures, so the core's datasheet is wrong or empty.
+     - Medium
+     - The datasheet reads only its own block's folder, checks the block name and fails on a missing section.
+     - Not built yet. ``longem datasheet`` will cover it.
+   * - DR-5. The LNA gain argument leaves out the output resistance, whose change between the slow and fast corners alone spends 2.4 dB of the 3 dB row.
+     - High
+     - ``longem size lna`` models Ro at all fifteen points and budgets the 3 dB.
+     - Not built yet. The LNA work will cover it.
+   * - DR-6. ``settle_us`` is about -100 us for a 1 ms ramp, and a stalled core settles onto the zero state.
+     - High
+     - Settling counted from the end of the ramp, the started DC value from ``.nodeset``, and the window length printed for a stalled core.
+     - Not built yet. The ``startup`` bench will cover it, and ``startup`` stands on the pending list.
+   * - DR-7. A wildcard pending row keeps CI green when a met row regresses.
+     - High
+     - One pending row for each failing item once a layout exists, and the locked list narrowed to match.
+     - ``signoff/pending`` lists each open item of ``cmbias`` on its own row. The locked pending list is narrowed the same way, and the lock check of ``signoff run signoff/cmbias.toml`` compares the two.
+   * - DR-8. Reversing the inequality inside the symbolic checks makes the tool refuse to run, which is no catch, and a full search rerun resizes every device.
+     - Medium
+     - Compensation as its own step, the fault patching only the comparison that applies the bound.
+     - Not built yet. ``longem compensate`` will cover it, and the fault stands on the pending list.
+   * - DR-9. With K = 1 the helper can hold the core at its trip point with IOUT above 1 uA.
+     - Medium
+     - Simulate the patched copy before writing the entry, and name the row that really breaks.
+     - The K = 1 patch was simulated on the schematic with ``signoff sim signoff/cmbias.toml dc --schematic``, and its ``[[fault]]`` entry names ``spec:iout`` ("cmbias design notes", section "Faults"). The faults check of ``signoff run signoff/cmbias.toml`` rebuilds the patched copy and finds that row failing on the extracted netlist.
+   * - DR-10. A fault that names ``longem layout-check`` fails on the clean copy too.
+     - Low
+     - One name, ``longem layoutcheck``.
+     - Not built yet. The ``guard_ring`` and ``ring_strap`` entries in ``signoff/cmbias.toml`` call the check by that name. Both fail until it exists, and both stand on the pending list.
+   * - DR-11. A PMOS helper is a source follower, so ``pg`` stays near VBN + \|VTP\| and M3 barely turns on at the slow corner and -40 C.
+     - High
+     - NMOS pull-down on ``pg`` driven by an inverter that senses VBN.
+     - Devices MS1 to MS3 in ``designs/cmbias.params.toml``. The ``dc`` bench sweeps VDD up from 0 V at every corner and temperature and finds the started core ("cmbias design notes", section "Sizing"). The on and off conditions from the tables wait for the model.
+   * - DR-12. With VGS1 near 0.66 V, the OTA tail is left 0.05 to 0.1 V at slow and -40 C, and regulation is lost.
+     - High
+     - Tail VDS of 0.12 V or more at slow, -40 C and 1.08 V.
+     - The ``op`` bench, run with ``signoff sim signoff/cmbias.toml op --schematic --corner slow`` ("cmbias design notes", section "Sizing").
+   * - DR-13. A core of 26 uA at typical with the tail at M1's current draws 40 to 51 uA at the fast corner and 125 C.
+     - High
+     - Supply at most 45 uA at fast and IOUT at least 1 uA at slow in the search, and a tail current of at most the M2 branch current.
+     - The hand sizing meets both bounds in the ``dc`` runs of "cmbias design notes", section "Sizing". The search that will hold them is not built yet.
+   * - DR-14. About 60 runs of the 1 ms ramp at a fixed 10 ns step take 10 to 25 minutes on two cores.
+     - Medium
+     - Largest step tramp/500 (at least 10 ns), a breakpoint at the ramp's end, a 30 us window, and each bench budgeted by CPU time.
+     - Not built yet. The ``startup`` bench will cover it. ``.ci/run`` prints the time of each stage.
+   * - DR-15. The compensation fault reruns a search of 5 to 25 minutes.
+     - Medium
+     - Numeric functions built once, fifteen points solved at once, the fault rerunning only compensation.
+     - Not built yet. The model and compensation steps will cover it.
    * - R2-1. The loop bench breaks the loop only at the PMOS gates, so the compensation capacitor from ``pg`` to the M2 drain closes positive feedback around the OTA, and a phase margin above 45° is printed for a loop that oscillates. A lag past 180° loses its sign, and a loop with no crossing prints 180.
      - High
-     - The case held for the first compensation of the architecture. With an ideal 1 pF from ``pg`` to the M2 drain and no resistor, the core did not settle after a 1 us ramp at typical (IOUT swinging between 0.79 and 10.7 uA with a period of 0.96 us). Tian's method, with the break in series with the OTA output, gave a loop-gain phase of -258.5° to -265.5° at the unity crossing at typical, slow and fast. We put RZ (seven res_xhigh_po segments of 0.69 x 10 um) in series with a 30 x 30 um MIM capacitor, which keeps the path through the capacitor inverting up to the crossing. The same probe then gave 65.8° to 97.4° of margin on the extracted netlist over the 15 corner and temperature points, and IOUT settled within 3.3 us of the end of ramps of 1 us to 1 ms. The loop bench is not built yet. Its rules are on the pending row of ``pm``: the probe goes in series with the OTA output, the phase is unwrapped from DC and the margin is signed, and a run whose loop gain never reaches unity prints no margin, so that the row fails.
-     - Prototype probe and transient runs outside the repository, with figures and a second simulation of each kind in "cmbias design notes", section "Compensation". The ``loop`` bench, when built, will cover it.
+     - The case held for the first compensation of the architecture. With an ideal 1 pF from ``pg`` to the M2 drain and no resistor, the core did not settle after a 1 us ramp at typical (IOUT swinging between 0.79 and 10.7 uA with a period of 0.96 us). Tian's method, with the break in series with the OTA output, gave a loop-gain phase of -258.5° to -265.5° at the unity crossing at typical, slow and fast. We put RZ (seven res_xhigh_po segments of 0.69 x 10 um) in series with a 30 x 30 um MIM capacitor, which keeps the path through the capacitor inverting up to the crossing. The same probe then gave 65.8° to 97.4° of margin on the extracted netlist over the 15 corner and temperature points, and IOUT settled within 3.3 us of the end of ramps of 1 us to 1 ms. The loop bench's rules stand on the pending row of ``pm``: the probe goes in series with the OTA output, the phase is unwrapped from DC and the margin is signed, and a run whose loop gain never reaches unity prints no margin, so that the row fails.
+     - Prototype probe and transient runs outside the repository, with figures and a second simulation of each kind in "cmbias design notes", section "Compensation". The ``loop`` bench is not built yet.
    * - R2-2. With the kit's resistor temperature coefficient (tc1 = -2.47e-3/K), RS at 125 C is 0.76 of its 27 C value, so a core sized to 45 uA at the fast corner draws 59 to 78 uA, and at -40 C an IOUT sized to 1 uA falls below its row.
      - Medium
-     - The hand-sized core has margin for it. With RS and RZ scaled by the kit's body coefficients (tc1 = -2.47e-3/K and tc2 = 2.7e-6/K² about 25 C), the fast corner at 125 C drew 43.4 uA and the slow corner at -40 C gave 1.54 uA of IOUT, both inside the specification's rows. The search is not built yet, and it must apply the coefficient in its supply and IOUT bounds. A miss in the study outside CI is treated as a missed crossing.
-     - Prototype DC runs outside the repository, with figures and a hand check in "cmbias design notes", section "Resistor temperature coefficient". The search will cover it.
+     - The hand-sized core has margin for it. With RS and RZ scaled by the kit's body coefficients (tc1 = -2.47e-3/K and tc2 = 2.7e-6/K² about 25 C), the fast corner at 125 C drew 43.4 uA and the slow corner at -40 C gave 1.54 uA of IOUT, both inside the specification's rows. The search must apply the coefficient in its supply and IOUT bounds. A miss in the study outside CI is treated as a missed crossing.
+     - Prototype DC runs outside the repository, with figures and a hand check in "cmbias design notes", section "Resistor temperature coefficient". The search is not built yet.
+   * - DR-16. Extraction does not keep drain and source apart, so a probe that picks the OTA output by drain position moves only part of it, and a margin is printed for a loop that was never broken. A MIM line read as drain, gate and source moves CC to the driver side.
+     - High
+     - Drivers found by device class and connection, capacitors and resistors left on ``pg``, the count of moved terminals printed, and a run with more than 1 nA in the probe at DC failed.
+     - Not built yet. The ``loop`` bench and its insertion tests will cover it.
+   * - DR-17. Once sizing is generated, the views and the faults can read different parameter files, so a fault edits a file that nothing reads.
+     - High
+     - The committed parameters are the design database that views and layout read, CI regenerates them under ``build/designs/`` for ``[[rebuilt]]``, and ``make layout`` runs neither tables nor search.
+     - Not built yet. ``longem size`` and ``longem compensate`` will cover it. Today ``make layout`` reads only ``designs/``.
+   * - DR-18. A replica of M1 with gate and drain on VBN sits in parallel with M1, halves K and drops IOUT to about 0.17 of nominal.
+     - High
+     - Only the replica's gate on VBN, its drain driven by a voltage-controlled copy of VBN, and a run that moves VBN or IOUT by more than 0.1% failed.
+     - Not built yet. The ``gm`` and ``predict`` benches will cover it.
+   * - DR-19. The hand core lost 13.6° of margin to extraction at typical, so a tool that predicts the schematic margin is off by more than the ±15° of ``pred_pm``.
+     - Medium
+     - Wiring capacitances of ``pg``, the M2 drain and the OTA's inner node as committed inputs of the target file, taken from an extraction of the core.
+     - Not built yet. The target file of ``longem size`` will cover it.
+   * - DR-20. A bench that reads 0.4° high prints 45.3° for a 44.9° loop, and a loop in positive feedback at DC gets the margin of its mirror image.
+     - Medium
+     - The 44.9° case must print below 45 and the 45.1° case at or above 45, and the bench requires the negative-feedback sense at the lowest frequency.
+     - Not built yet. The ``loop`` bench's tests will cover it.

@@ -10,7 +10,7 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the Python environment, writes every view, draws the layout and runs sign-off |
+| `make` | Builds the Python environment, writes every view, draws the layout, netlists the testbenches and runs sign-off |
 | `make test` | Builds the Python environment and runs the unit tests |
 
 The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages are pinned in `pyproject.toml` and installed into `.venv` from PyPI.
@@ -19,24 +19,27 @@ The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK un
 
 ## Flow
 
-| Step | Command | Writes |
-|---|---|---|
-| Views | `longem views cmbias` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl` |
-| Layout | `make layout` (Magic runs `layout/cmbias.tcl`) | `build/gds/cmbias.gds` |
-| Sign-off | `signoff run signoff/cmbias.toml` | `build/signoff/cmbias/` |
+| Step | Command | Reads | Writes |
+|---|---|---|---|
+| Views | `longem views cmbias` | `designs/cmbias.params.toml`, `designs/cmbias.sch` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl` |
+| Layout | `make layout` (Magic runs `layout/cmbias.tcl`) | `build/layout/cmbias.params.tcl` | `build/gds/cmbias.gds` |
+| Testbenches | `make benches` (xschem netlists `benches/cmbias/*.sch`) | `build/xschem/cmbias.sym` | `build/benches/cmbias/*.spice` |
+| Sign-off | `signoff run signoff/cmbias.toml` | all of the above | `build/signoff/cmbias/` |
 
-Each generator writes under `build/`. The committed copies in `netlist/` and `xschem/` name their generator in their first line, and sign-off fails when they differ from the fresh ones. After a change of the parameters or of the tool, run `make views` and copy the new files over the committed ones.
+The topology of the core is drawn once, by hand, in `designs/cmbias.sch`. `longem views` fills in the sizes from the parameters and turns each unit count into an instance array (`M1[3:0]`), which xschem netlists as separate devices. Testbenches are xschem schematics that place the `cmbias` symbol, with their ngspice control script in a code block. The `xschemrc` at the repository root adds `build/xschem` to the kit's search path, so xschem started from the root opens the benches as `make` netlists them.
+
+Each generator writes under `build/`. The committed copies in `netlist/` and `xschem/` name their generator in their first line, and sign-off fails when they differ from the fresh ones. After a change of the parameters, of the drawn schematic or of the tool, run `make views` and copy the new files over the committed ones.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `longem/` | the tool |
-| `designs/` | parameters of each block |
-| `netlist/`, `xschem/` | generated netlists, schematics and symbols |
+| `designs/` | parameters and drawn schematic of each block |
+| `netlist/`, `xschem/` | generated netlists, sized schematics and symbols |
 | `layout/` | Magic Tcl layout generators |
-| `benches/` | ngspice testbenches, one folder a block |
+| `benches/` | xschem testbenches, one folder a block |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
 | `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted bugs) |
-| `docs/`, `doc/` | design notes and the design review |
+| `doc/` | design notes and the design review |
 | `.ci/run` | the CI job |

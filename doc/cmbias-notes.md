@@ -34,6 +34,14 @@ The sizing below is hand-written in `designs/cmbias.params.toml` and stands unti
 
 `d2` feeds the input device on the diode side of the OTA load, so it is the non-inverting input. A rise of `d2` raises `pg` and cuts the M4 current, which is the negative feedback that regulates the core.
 
+## Schematic
+
+The topology is drawn once, by hand, in `designs/cmbias.sch`, with the beta multiplier, the OTA, the start-up and the compensation each in its own labelled frame. `longem views cmbias` reads that drawing and writes the sized copy, `xschem/cmbias.sch`, in which every device takes its W and L from the parameters and its unit count as an instance array (`M1[3:0]`, `M4[0:0]`). xschem netlists an array as separate devices, so no instance carries m=.
+
+RS and RZ are arrays too. Their M and P pins carry comma-separated bus labels (on RZ, `rz_6,...,rz_1,cz` and `d2,rz_6,...,rz_1`), so that the segments run in series from `cz` to `d2`. The two labels are named `RZ_M` and `RZ_P` (`RS_M` and `RS_P` for RS), and `longem views` rewrites them for the segment count. No wire may touch those pins, because it would take the whole bus.
+
+`longem views` refuses a drawing that lacks a device of the core, draws one twice or with another model, adds a device, source or ideal element that is not in the kit's library, puts a multiplier on a device, or lacks a port pin or a chain's end label. The netlist that LVS reads, `netlist/cmbias.spice`, is written from the same device list, and a unit test holds xschem's netlist of the sized schematic equal to it in devices, sizes and nets.
+
 ## Sizing
 
 We sized the core for three bounds and checked each on the schematic with the sign-off command.
@@ -74,6 +82,18 @@ The kit's generators draw their contacts wrongly while Magic's units are microns
 | supply | 28.81 uA most, 12.51 uA least | most at fast, 125 C |
 | iout_mc | 2.140 to 3.209 uA over 30 samples | typical |
 | supply_mc | 14.48 to 21.04 uA over 30 samples | typical |
+
+## Testbenches
+
+The `dc` and `op` benches are xschem schematics in `benches/cmbias/`. Each places the `cmbias` symbol as XDUT with its sources and the 0.6 V sink, and carries its ngspice control script in a code block. `make benches` netlists them into `build/benches/cmbias/`, and sign-off reads those decks.
+
+They replaced two hand-written decks. Before the hand decks were deleted, both kinds ran side by side from a temporary configuration outside the repository, with `signoff sim CONFIG BENCH --corner tt` on the extracted netlist and again with `--schematic`, on the work tree of this change (parent commit e93dd41). Every figure agreed to the printed digit.
+
+| Bench | Figure | Extracted, hand deck | Extracted, xschem deck | Schematic, hand deck | Schematic, xschem deck |
+|---|---|---|---|---|---|
+| dc | iout_ua | 2.7385 | 2.7385 | 2.7385 | 2.7385 |
+| dc | isupply_ua | 18.042 | 18.042 | 18.042 | 18.042 |
+| op | tail_vds_v | 0.16306 | 0.16306 | 0.16306 | 0.16306 |
 
 ## Compensation
 
@@ -126,3 +146,5 @@ A hand check brackets both. The core current scales as 1/RS in weak inversion an
 | RS shorted (`tests/faults/rs_short.patch`, a metal1 strap from the s2 end of RS to its ring) | Supply 68 to 256 uA over the 15 points, netlist with M2's source on VSS | Supply 67.8 to 256.3 uA, all 15 points above 50 uA | supply |
 
 The schematic runs used `signoff sim signoff/cmbias.toml dc --schematic` on a patched copy of commit 8cb8764 (the RS short then as a netlist edit). The sign-off figures are from the run of commit d3e9199 above. The start-up, compensation and guard-ring faults have `[[fault]]` entries whose patches are not written yet, so they fail and stand on the pending list.
+
+A seeded draw of single-line mutations of `layout/cmbias.tcl`, made when the first core was reviewed, dropped the via3 that joins the passive block's p+ ring to its VSS line on metal4, and no check failed. `tests/faults/ring_strap.patch` plants that mutation. On a patched copy of commit e93dd41, `signoff run signoff/cmbias.toml --only drc,lvs,pex,spec` passed DRC, LVS and extraction, and the four measured rows gave the clean core's figures (IOUT 1.900 uA least, supply 28.81 uA most, IOUT 2.140 to 3.209 uA and supply 14.48 to 21.04 uA over the 30 samples). The ring still reaches VSS through the substrate, which is why nothing fails. A throwaway KLayout script outside the repository joined the tap, contact and metal layers of both GDS files without the substrate. The three p+ rings formed one net in the clean layout, and the passive block's ring was a net of its own in the patched one. A designer would reject a guard ring that is not strapped in metal to its rail, so the `ring_strap` entry runs `longem layoutcheck cmbias` and expects it to name the unstrapped ring. The check is not written yet, so the entry fails and stands on the pending list.
