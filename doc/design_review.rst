@@ -1,7 +1,7 @@
 Design review
 =============
 
-The Longem architecture was reviewed before design work by readers who had no part in it. The first review sent fifteen findings, DR-1 to DR-15. A second review sent the cases R2-1 and R2-2, which its author found by reading the architecture and the specification, and for each we ran prototype simulations outside the repository on the ``cmbias`` netlists. A later round read the plan's new parts (the loop probe, the compensation step, the search, the predictions, the drawn schematic and the testbenches) and sent DR-16 to DR-20.
+The Longem architecture was reviewed before design work by readers who had no part in it. The first review sent fifteen findings, DR-1 to DR-15. A second review sent the cases R2-1 and R2-2, which its author found by reading the architecture and the specification, and for each we ran prototype simulations outside the repository on the ``cmbias`` netlists. A later round read the new parts of the architecture (the loop probe, the compensation step, the search, the predictions, the drawn schematic and the testbenches) and sent DR-16 to DR-20.
 
 Each row names the test or run that covers the fix, and only what exists in the repository now. Where the part is not built yet, the row says so and names what will build it. The figures cited are in "cmbias design notes".
 

@@ -26,7 +26,7 @@ The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK un
 | Testbenches | `make benches` (xschem netlists `benches/cmbias/*.sch`) | `build/xschem/cmbias.sym` | `build/benches/cmbias/*.spice` |
 | Sign-off | `signoff run signoff/cmbias.toml` | all of the above | `build/signoff/cmbias/` |
 
-The topology of the core is drawn once, by hand, in `designs/cmbias.sch`. `longem views` fills in the sizes from the parameters and turns each unit count into an instance array (`M1[3:0]`), which xschem netlists as separate devices. Testbenches are xschem schematics that place the `cmbias` symbol, with their ngspice control script in a code block. The `xschemrc` at the repository root adds `build/xschem` to the kit's search path, so xschem started from the root opens the benches as `make` netlists them.
+The topology of the core is drawn once in `designs/cmbias.sch`, a hand-written xschem file. `longem views` fills in the sizes from the parameters and turns each unit count into an instance array (`M1[3:0]`), which xschem netlists as separate devices. Testbenches are xschem schematics that place the `cmbias` symbol, with their ngspice control script in a code block. The `xschemrc` at the repository root adds `build/xschem` to the kit's search path, so xschem started from the root opens the benches as `make` netlists them.
 
 Each generator writes under `build/`. The committed copies in `netlist/` and `xschem/` name their generator in their first line, and sign-off fails when they differ from the fresh ones. After a change of the parameters, of the drawn schematic or of the tool, run `make views` and copy the new files over the committed ones.
 

@@ -36,7 +36,7 @@ The sizing below is hand-written in `designs/cmbias.params.toml` and stands unti
 
 ## Schematic
 
-The topology is drawn once, by hand, in `designs/cmbias.sch`, with the beta multiplier, the OTA, the start-up and the compensation each in its own labelled frame. `longem views cmbias` reads that drawing and writes the sized copy, `xschem/cmbias.sch`, in which every device takes its W and L from the parameters and its unit count as an instance array (`M1[3:0]`, `M4[0:0]`). xschem netlists an array as separate devices, so no instance carries m=.
+The topology is drawn once in `designs/cmbias.sch`, a hand-written xschem file, with the beta multiplier, the OTA, the start-up and the compensation each in its own labelled frame. `longem views cmbias` reads that drawing and writes the sized copy, `xschem/cmbias.sch`, in which every device takes its W and L from the parameters and its unit count as an instance array (`M1[3:0]`, `M4[0:0]`). xschem netlists an array as separate devices, so no instance carries m=.
 
 RS and RZ are arrays too. Their M and P pins carry comma-separated bus labels (on RZ, `rz_6,...,rz_1,cz` and `d2,rz_6,...,rz_1`), so that the segments run in series from `cz` to `d2`. The two labels are named `RZ_M` and `RZ_P` (`RS_M` and `RS_P` for RS), and `longem views` rewrites them for the segment count. No wire may touch those pins, because it would take the whole bus.
 
