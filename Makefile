@@ -7,9 +7,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := cmbias
 BENCHES := $(wildcard $(CELLS:%=benches/%/*.sch))
 
-.PHONY: all env views layout benches signoff test clean
+.PHONY: all env tables views layout benches signoff test clean
 
-all: signoff
+all: tables signoff
 
 env: $(VENV)/.done
 
@@ -18,6 +18,10 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+# Rebuilds only the tables whose grid or kit model files changed.
+tables: env
+	$(LONGEM) tables
 
 views: env
 	$(foreach cell,$(CELLS),$(LONGEM) views $(cell) &&) true
@@ -43,7 +47,7 @@ benches: views
 signoff: layout benches
 	$(foreach cell,$(CELLS),signoff run signoff/$(cell).toml &&) true
 
-test: env
+test: tables
 	$(VENV)/bin/python -m pytest -q
 
 clean:

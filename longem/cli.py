@@ -11,6 +11,39 @@ def _views(args):
     return 0
 
 
+def _tables(args):
+    from . import tables
+    tables.build(args.grid, args.out, args.jobs)
+    return 0
+
+
+def _lookup(args):
+    from . import tables
+    from . import kit
+    grid = tables.load_grid(args.grid)
+    kit.check_device(grid.kit, args.device)
+    kind = grid.kind(args.device)
+    table = tables.open_table(grid, args.tables, args.device, args.corner, args.temp)
+    if kind == "mos":
+        missing = [name for name in ("l", "vgs", "vds", "vsb") if getattr(args, name) is None]
+        if missing:
+            raise ParamError(f"{args.device} needs --{' --'.join(missing)}")
+        point = table.point(args.l, args.vgs, args.vds, args.vsb)
+        names = ("id_per_w", "gm_id", "gds_id", "vth", "cgg_per_w")
+        values = {name: point[name] for name in names}
+    elif kind == "resistor":
+        if args.w is None or args.l is None:
+            raise ParamError(f"{args.device} needs --w and --l")
+        values = {"r_ohm": table.resistance(args.w, args.l)}
+    else:
+        if args.w is None or args.l is None:
+            raise ParamError(f"{args.device} needs --w and --l")
+        values = {"c_farad": table.capacitance(args.w, args.l)}
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="longem")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -20,6 +53,26 @@ def main(argv=None):
     views.add_argument("--designs", default="designs")
     views.add_argument("--build", default="build")
     views.set_defaults(run=_views)
+
+    tables = commands.add_parser("tables", help="build the device tables with ngspice")
+    tables.add_argument("--grid", default="designs/tables.toml")
+    tables.add_argument("--out", default="build/tables")
+    tables.add_argument("--jobs", type=int, default=None,
+                        help="ngspice runs at once (default: the number of cores)")
+    tables.set_defaults(run=_tables)
+
+    lookup = commands.add_parser("lookup", help="values of a device table at one point")
+    lookup.add_argument("device")
+    lookup.add_argument("--corner", required=True)
+    lookup.add_argument("--temp", type=float, required=True)
+    lookup.add_argument("--l", type=float, help="length in um")
+    lookup.add_argument("--w", type=float, help="width in um (passives)")
+    lookup.add_argument("--vgs", type=float, help="|VGS| in V")
+    lookup.add_argument("--vds", type=float, help="|VDS| in V")
+    lookup.add_argument("--vsb", type=float, help="|VSB| in V")
+    lookup.add_argument("--grid", default="designs/tables.toml")
+    lookup.add_argument("--tables", default="build/tables")
+    lookup.set_defaults(run=_lookup)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,132 @@
+import hashlib
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .params import KITS, PREFIX, ParamError
+
+# The kit's resistor and capacitor corners have two spellings, one for the
+# continuous parameter files and one for the legacy rescap files.
+PARAMETER_CORNERS = {None: "nom", "high": "high", "low": "low"}
+RESCAP_CORNERS = {None: "typical", "high": "high", "low": "low"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes",
+               "models_resistors", "models_capacitors")
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    res: str | None
+    cap: str | None
+
+    def describe(self):
+        return (f"{self.process}, res {self.res or 'nominal'}, "
+                f"cap {self.cap or 'nominal'}")
+
+
+def root(kit):
+    if kit not in KITS:
+        raise ParamError(f"kit {kit!r} is not on this machine (have {', '.join(KITS)})")
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.tech" / "combined"
+    if not path.is_dir():
+        raise ParamError(f"kit {kit!r} has no ngspice models at {path}")
+    return path
+
+
+def header_files(kit, corner):
+    base = root(kit)
+    resistance = PARAMETER_CORNERS[corner.res]
+    capacitance = PARAMETER_CORNERS[corner.cap]
+    rescap = f"res_{RESCAP_CORNERS[corner.res]}__cap_{RESCAP_CORNERS[corner.cap]}"
+    files = [
+        base / "continuous" / f"parameters_fet_{corner.process}.spice",
+        base / "continuous" / f"parameters_res_{resistance}.spice",
+        base / "continuous" / f"parameters_cap_{capacitance}.spice",
+        *(base / "continuous" / f"{name}.spice" for name in MODEL_FILES),
+        base / "corners" / f"{corner.process}.spice",
+        base / "corners" / corner.process / "specialized_cells.spice",
+        base / "rescap" / f"{rescap}.spice",
+        base / "rescap" / f"{rescap}__lin.spice",
+    ]
+    for path in files:
+        if not path.is_file():
+            raise ParamError(f"kit {kit!r} lacks {path}")
+    return files
+
+
+def header(kit, corner, temp):
+    lines = [
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        *(f".include {path}" for path in header_files(kit, corner)),
+        f".temp {temp}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def models_digest(kit, corner):
+    digest = hashlib.sha256()
+    for path in header_files(kit, corner):
+        digest.update(str(path).encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+_subckts = {}
+
+
+def devices(kit):
+    if kit not in _subckts:
+        base = root(kit)
+        names = set()
+        for path in [*(base / "continuous").glob("models_*.spice"),
+                     base / "rescap" / "sky130_fd_pr__model__res.model.spice"]:
+            names.update(SUBCKT.findall(path.read_text(errors="replace")))
+        _subckts[kit] = {name[len(PREFIX):] for name in names if name.startswith(PREFIX)}
+    return _subckts[kit]
+
+
+def check_device(kit, device):
+    if device not in devices(kit):
+        raise ParamError(f"kit {kit!r} has no device {device!r}")
+
+
+# CORNERS OF THE SPECIFICATION
+def corners(limits):
+    """Corners and temperatures of a limits file, in its own order."""
+    limits = Path(limits)
+    if not limits.is_file():
+        raise ParamError(f"{limits}: no such limits file")
+    try:
+        data = tomllib.loads(limits.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ParamError(f"{limits}: not readable as TOML ({error})") from None
+
+    found = []
+    temps = set()
+    for entry in data.get("corner", []):
+        name = entry.get("name")
+        process = entry.get("process")
+        if not isinstance(name, str) or process not in PROCESSES:
+            raise ParamError(f"{limits}: corner {name!r} has no process of {PROCESSES}")
+        res, cap = entry.get("res"), entry.get("cap")
+        if res not in PARAMETER_CORNERS or cap not in PARAMETER_CORNERS:
+            raise ParamError(f"{limits}: corner {name} has res {res!r} and cap {cap!r}")
+        found.append(Corner(name, process, res, cap))
+        if "temp" in entry:
+            temps.add(entry["temp"])
+    for row in data.get("spec", []):
+        temps.update(row.get("at", {}).get("temp", []))
+    if not found:
+        raise ParamError(f"{limits}: no corners")
+    if not all(isinstance(temp, (int, float)) and not isinstance(temp, bool) for temp in temps):
+        raise ParamError(f"{limits}: a temperature is not a number")
+    return found, sorted(temps)

@@ -1,0 +1,867 @@
+import hashlib
+import json
+import math
+import os
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
+
+from . import kit as kits
+from .params import PREFIX, ParamError
+
+FORMAT = 1
+Q_OVER_K = 11604.518  # K/V
+KELVIN = 273.15
+MOS_FIELDS = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd",
+              "cgso", "cgdo", "cgbo", "capbd")
+MOS_QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd")
+POLARITY = {"nfet": 1.0, "pfet": -1.0}
+
+
+class TableError(ParamError):
+    pass
+
+
+# GRID
+@dataclass(frozen=True)
+class Grid:
+    path: Path
+    kit: str
+    corners: tuple
+    temps: tuple
+    mos: dict
+    resistor: dict
+    capacitor: dict
+    sanity: dict
+
+    def kind(self, device):
+        for kind in ("mos", "resistor", "capacitor"):
+            if device in getattr(self, kind)["devices"]:
+                return kind
+        listed = [name for kind in ("mos", "resistor", "capacitor")
+                  for name in getattr(self, kind)["devices"]]
+        raise TableError(f"{self.path} tabulates no {device!r} (it has {', '.join(listed)})")
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise TableError(f"no corner {name!r} (the specification has "
+                         f"{', '.join(corner.name for corner in self.corners)})")
+
+    def temp(self, value):
+        for temp in self.temps:
+            if abs(temp - value) < 1e-9:
+                return temp
+        raise TableError(f"no tables at {value:g} C (the specification has "
+                         f"{', '.join(str(temp) for temp in self.temps)} C)")
+
+    def digest(self, device, corner):
+        kind = self.kind(device)
+        section = {key: (value.tolist() if isinstance(value, np.ndarray) else value)
+                   for key, value in getattr(self, kind).items() if key != "devices"}
+        record = json.dumps([FORMAT, self.kit, device, section, self.sanity,
+                             corner.name, corner.process, corner.res, corner.cap],
+                            sort_keys=True)
+        return hashlib.sha256(record.encode()).hexdigest()
+
+
+def _numbers(table, key, where):
+    value = table.get(key)
+    if not isinstance(value, list) or not value or not all(
+            isinstance(item, (int, float)) and not isinstance(item, bool) and item > 0
+            for item in value):
+        raise ParamError(f"{where}: '{key}' must be a list of positive numbers")
+    if sorted(set(value)) != value:
+        raise ParamError(f"{where}: '{key}' must rise")
+    return [float(item) for item in value]
+
+
+def _positive(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise ParamError(f"{where}: '{key}' must be a positive number, not {value!r}")
+    return float(value)
+
+
+def _axis(table, key, where):
+    sweep = table.get(key)
+    if not isinstance(sweep, dict) or set(sweep) != {"start", "stop", "steps"}:
+        raise ParamError(f"{where}: '{key}' must give start, stop and steps")
+    start, stop, steps = sweep["start"], sweep["stop"], sweep["steps"]
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 3:
+        raise ParamError(f"{where}: '{key}' needs at least 3 steps")
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+               for value in (start, stop)) or not 0 <= start < stop:
+        raise ParamError(f"{where}: '{key}' must run from a start of 0 or more up to its stop")
+    return np.round(np.linspace(start, stop, steps + 1), 9)
+
+
+def _devices(table, where, kit):
+    devices = table.get("devices")
+    if not isinstance(devices, list) or not devices or not all(
+            isinstance(name, str) for name in devices):
+        raise ParamError(f"{where}: 'devices' must list device names")
+    for name in devices:
+        kits.check_device(kit, name)
+    return devices
+
+
+def load_grid(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParamError(f"{path}: no such grid file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ParamError(f"{path}: not readable as TOML ({error})") from None
+
+    try:
+        kit = data.get("kit")
+        kits.root(kit)
+        limits = data.get("limits")
+        if not isinstance(limits, str):
+            raise ParamError("'limits' must name the limits file")
+        corners, temps = kits.corners(limits)
+
+        mos = data.get("mos", {})
+        where = "[mos]"
+        devices = _devices(mos, where, kit)
+        for name in devices:
+            if name.split("_")[0] not in POLARITY:
+                raise ParamError(f"{where}: {name} is not a transistor")
+        mos = {"devices": devices, "w": _positive(mos, "w", where),
+               "l": _numbers(mos, "l", where),
+               **{key: _axis(mos, key, where) for key in ("vgs", "vds", "vsb")}}
+
+        resistor = data.get("resistor", {})
+        where = "[resistor]"
+        resistor = {"devices": _devices(resistor, where, kit),
+                    "w": _numbers(resistor, "w", where),
+                    "l": _numbers(resistor, "l", where),
+                    "bias": _positive(resistor, "bias", where)}
+        if len(resistor["l"]) < 3:
+            raise ParamError(f"{where}: 'l' needs at least 3 lengths for the fit")
+        for device in resistor["devices"]:
+            for width in resistor["w"]:
+                kits.check_device(kit, f"{device}_{width:.2f}".replace(".", "p"))
+
+        capacitor = data.get("capacitor", {})
+        where = "[capacitor]"
+        sizes = capacitor.get("sizes")
+        if not isinstance(sizes, list) or len(sizes) < 4 or not all(
+                isinstance(size, list) and len(size) == 2 and all(
+                    isinstance(side, (int, float)) and side > 0 for side in size)
+                for size in sizes):
+            raise ParamError(f"{where}: 'sizes' must list at least 4 [w, l] pairs")
+        capacitor = {"devices": _devices(capacitor, where, kit),
+                     "sizes": [[float(w), float(l)] for w, l in sizes],
+                     "frequency": _positive(capacitor, "frequency", where)}
+
+        sanity = data.get("sanity", {})
+        sanity = {key: _positive(sanity, key, "[sanity]")
+                  for key in ("gm_id_kt", "vth_jump", "gm_id_jump", "fit_error")}
+    except ParamError as error:
+        raise ParamError(f"{path}: {error}") from None
+
+    return Grid(path, kit, tuple(corners), tuple(temps), mos, resistor, capacitor, sanity)
+
+
+# DECKS
+def _instance(device, index):
+    return f"@m.x{index}.m{PREFIX}{device}"
+
+
+def _mos_deck(grid, device, corner, temp):
+    sign = POLARITY[device.split("_")[0]]
+    mos = grid.mos
+    vgs, vds, vsb = mos["vgs"], mos["vds"], mos["vsb"]
+    lines = [f"* {device} at {corner.name} ({corner.describe()}), {temp} C",
+             kits.header(grid.kit, corner, temp)]
+    for index, length in enumerate(mos["l"]):
+        lines.append(f"X{index} d g 0 b {PREFIX}{device} w={mos['w']} l={length}")
+    lines += ["vg g 0 0", "vd d 0 0", "vb b 0 0", ".control", "set num_threads=1",
+              "set filetype=binary"]
+    vectors = ["v(g)", "v(d)", "v(b)"] + [f"{_instance(device, index)}[{field}]"
+                                         for index in range(len(mos["l"]))
+                                         for field in MOS_FIELDS]
+    lines.append("save " + " ".join(vectors))
+    gate = f"vg {sign * vgs[0]:.9g} {sign * vgs[-1]:.9g} {sign * (vgs[1] - vgs[0]):.9g}"
+    drain = f"vd {sign * vds[0]:.9g} {sign * vds[-1]:.9g} {sign * (vds[1] - vds[0]):.9g}"
+    for index, value in enumerate(vsb):
+        lines += [f"alter vb dc = {-sign * value:.9g}", f"dc {gate} {drain}",
+                  f"write vsb{index}.raw " + " ".join(vectors)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def _resistor_name(device, width):
+    return f"{PREFIX}{device}_{width:.2f}".replace(".", "p")
+
+
+def _resistor_deck(grid, device, corner, temp):
+    table = grid.resistor
+    lines = [f"* {device} at {corner.name} ({corner.describe()}), {temp} C",
+             kits.header(grid.kit, corner, temp)]
+    vectors = []
+    index = 0
+    for width in table["w"]:
+        for length in table["l"]:
+            lines.append(f"X{index} n{index} 0 0 {_resistor_name(device, width)} l={length}")
+            lines.append(f"v{index} n{index} 0 {table['bias']}")
+            vectors.append(f"i(v{index})")
+            index += 1
+    lines += [".control", "set num_threads=1", "set filetype=binary", "op",
+              "write passive.raw " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def _capacitor_deck(grid, device, corner, temp):
+    table = grid.capacitor
+    lines = [f"* {device} at {corner.name} ({corner.describe()}), {temp} C",
+             kits.header(grid.kit, corner, temp)]
+    vectors = []
+    for index, (width, length) in enumerate(table["sizes"]):
+        lines.append(f"X{index} n{index} 0 {PREFIX}{device} w={width} l={length}")
+        lines.append(f"v{index} n{index} 0 0 ac 1")
+        vectors.append(f"i(v{index})")
+    frequency = table["frequency"]
+    lines += [".control", "set num_threads=1", "set filetype=binary",
+              f"ac lin 1 {frequency} {frequency}",
+              "write passive.raw " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+# RAW FILES
+def _plain(name):
+    """A raw file's vector name without the i() or v() that ngspice adds to @ vectors."""
+    if name[:3] in ("i(@", "v(@") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def read_raw(path, names):
+    """Vectors of a binary ngspice raw file, checked against the names asked for."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: ngspice wrote no output")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise TableError(f"{path}: not a binary ngspice raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    variables = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise TableError(f"{path}: unreadable variable line {line!r}")
+            variables.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            in_variables = True
+        else:
+            fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise TableError(f"{path}: header lacks its variable and point counts") from None
+    complex_values = "complex" in fields.get("Flags", "")
+    if len(variables) != count:
+        raise TableError(f"{path}: lists {len(variables)} of its {count} vectors")
+    found = [_plain(name) for name in variables[1:]]
+    expected = [name.lower() for name in names]
+    if len(found) != len(expected):
+        raise TableError(f"{path}: holds {len(found)} vectors, expected {len(expected)}")
+    for have, want in zip(found, expected):
+        if have != want:
+            raise TableError(f"{path}: holds {have} where {want} was expected")
+    dtype = np.complex128 if complex_values else np.float64
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != points * count * np.dtype(dtype).itemsize:
+        raise TableError(f"{path}: {len(body)} bytes for {points} points of {count} vectors")
+    values = np.frombuffer(body, dtype=dtype).reshape(points, count)
+    return {name: values[:, index + 1] for index, name in enumerate(names)}
+
+
+# SANITY
+def gm_id_limit(temp, factor=1.0):
+    return factor * Q_OVER_K / (temp + KELVIN)
+
+
+def jumps(values, axis, bound):
+    """Steps between neighbours along axis that exceed bound, one per interval."""
+    return np.abs(np.diff(np.asarray(values, dtype=float), axis=axis)) > bound
+
+
+@dataclass
+class MosFlags:
+    points: np.ndarray      # point mask over (L, VGS, VDS, VSB)
+    lengths: np.ndarray     # interval mask, from each L to the next
+    gates: np.ndarray       # interval mask, from each VGS to the next
+    summary: list
+
+    def __len__(self):
+        return len(self.summary)
+
+
+def mos_flags(axes, values, temp, sanity):
+    """Flagged points and intervals of a transistor table."""
+    current = values["id"]
+    valid = np.zeros(current.shape, dtype=bool)
+    valid[:, :, 1:, :] = True
+    positive = valid & (current > 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gm_id = np.where(positive, values["gm"] / current, 0.0)
+    limit = gm_id_limit(temp, sanity["gm_id_kt"])
+    points = {
+        "ID not positive": valid & ~positive,
+        f"gm/ID above q/kT ({limit:.4g} 1/V)": positive & (gm_id > limit),
+    }
+    lengths = valid[1:] & jumps(values["vth"], 0, sanity["vth_jump"])
+    gates = (positive[:, 1:] & positive[:, :-1]
+             & jumps(gm_id, 1, sanity["gm_id_jump"]))
+
+    summary = []
+    names = ("l", "vgs", "vds", "vsb")
+
+    def note(reason, mask, axis=None):
+        hits = np.argwhere(mask)
+        if not len(hits):
+            return
+        first = {}
+        for name, index, position in zip(names, hits[0], range(4)):
+            value = axes[name][index]
+            first[name] = ([float(value), float(axes[name][index + 1])] if position == axis
+                           else float(value))
+        summary.append({"reason": reason, "points": int(len(hits)), "first": first})
+
+    for reason, mask in points.items():
+        note(reason, mask)
+    for index in range(len(axes["l"]) - 1):
+        mask = np.zeros(lengths.shape, dtype=bool)
+        mask[index] = lengths[index]
+        note(f"VTH steps more than {sanity['vth_jump']:g} V between lengths", mask, axis=0)
+    note(f"gm/ID steps more than {sanity['gm_id_jump']:g} 1/V between VGS points", gates,
+         axis=1)
+    mask = np.zeros(current.shape, dtype=bool)
+    for mask_part in points.values():
+        mask |= mask_part
+    return MosFlags(mask, lengths, gates, summary)
+
+
+def fit_line(x, y):
+    """Least-squares intercept and slope, and the largest relative departure."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    slope, intercept = np.polyfit(x, y, 1)
+    error = np.max(np.abs(intercept + slope * x - y) / np.abs(y))
+    return float(intercept), float(slope), float(error)
+
+
+# BUILD
+@dataclass(frozen=True)
+class Job:
+    kind: str
+    device: str
+    corner: object
+    temp: float
+
+    @property
+    def stem(self):
+        return f"{self.corner.name}_{self.temp:g}C"
+
+    def describe(self):
+        return f"{self.device} {self.corner.name} {self.temp:g} C"
+
+
+def table_path(out, device, corner_name, temp):
+    return Path(out) / device / f"{corner_name}_{temp:g}C.npz"
+
+
+def _meta_path(path):
+    return path.with_suffix(".json")
+
+
+def jobs(grid):
+    found = []
+    for kind in ("mos", "resistor", "capacitor"):
+        for device in getattr(grid, kind)["devices"]:
+            for corner in grid.corners:
+                for temp in grid.temps:
+                    found.append(Job(kind, device, corner, temp))
+    return found
+
+
+def _expected_meta(grid, job, models):
+    return {"format": FORMAT, "kit": grid.kit, "kind": job.kind, "device": job.device,
+            "corner": job.corner.name, "process": job.corner.process,
+            "res": job.corner.res, "cap": job.corner.cap, "temp": job.temp,
+            "grid": grid.digest(job.device, job.corner), "models": models}
+
+
+def _current(path, expected):
+    """True when the table at path was built for the expected grid and models."""
+    meta_path = _meta_path(path)
+    if not (path.is_file() and meta_path.is_file()):
+        return False
+    try:
+        meta = json.loads(meta_path.read_text())
+        if any(meta.get(key) != value for key, value in expected.items()):
+            return False
+        load_arrays(path, meta)
+    except (ValueError, TableError):
+        return False
+    return True
+
+
+def _ngspice(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, env=environment)
+    if result.returncode != 0:
+        raise TableError(f"ngspice failed in {folder} (exit {result.returncode}); "
+                         f"see ngspice.log")
+
+
+def _run_mos(grid, job, folder):
+    deck, vectors = _mos_deck(grid, job.device, job.corner, job.temp)
+    _ngspice(folder, deck)
+    mos = grid.mos
+    sign = POLARITY[job.device.split("_")[0]]
+    shape = (len(mos["l"]), len(mos["vgs"]), len(mos["vds"]), len(mos["vsb"]))
+    raw = {field: np.zeros(shape) for field in MOS_FIELDS}
+    for k, vsb in enumerate(mos["vsb"]):
+        data = read_raw(folder / f"vsb{k}.raw", vectors)
+        points = len(mos["vgs"]) * len(mos["vds"])
+        if len(data["v(g)"]) != points:
+            raise TableError(f"{folder}/vsb{k}.raw: {len(data['v(g)'])} points, "
+                             f"expected {points}")
+        gate = sign * data["v(g)"].reshape(len(mos["vds"]), len(mos["vgs"])).T
+        drain = sign * data["v(d)"].reshape(len(mos["vds"]), len(mos["vgs"])).T
+        body = -sign * data["v(b)"]
+        if (np.abs(gate - mos["vgs"][:, None]).max() > 1e-6
+                or np.abs(drain - mos["vds"][None, :]).max() > 1e-6
+                or np.abs(body - vsb).max() > 1e-6):
+            raise TableError(f"{folder}/vsb{k}.raw: the sweep does not follow the grid")
+        for index in range(len(mos["l"])):
+            for field in MOS_FIELDS:
+                column = data[f"{_instance(job.device, index)}[{field}]"]
+                raw[field][index, :, :, k] = column.reshape(
+                    len(mos["vds"]), len(mos["vgs"])).T
+    # ngspice gives id and vth of a pfet with the signs of an nfet, so the
+    # table holds magnitudes for both without a sign change.
+    width = mos["w"] * 1e-6
+    values = {
+        "id": raw["id"] / width,
+        "gm": raw["gm"] / width,
+        "gds": raw["gds"] / width,
+        "gmb": raw["gmbs"] / width,
+        "vth": raw["vth"],
+        "cgg": (raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"]) / width,
+        "cgs": (-raw["cgs"] + raw["cgso"]) / width,
+        "cgd": (-raw["cgd"] + raw["cgdo"]) / width,
+        "cdd": (raw["cdd"] + raw["cgdo"] + raw["capbd"]) / width,
+    }
+    axes = {name: np.asarray(mos[name], dtype=float) for name in ("l", "vgs", "vds", "vsb")}
+    flags = mos_flags(axes, values, job.temp, grid.sanity)
+    return {**axes, **values}, {"flags": flags.summary}
+
+
+def _run_resistor(grid, job, folder):
+    deck, vectors = _resistor_deck(grid, job.device, job.corner, job.temp)
+    _ngspice(folder, deck)
+    data = read_raw(folder / "passive.raw", vectors)
+    table = grid.resistor
+    currents = np.array([-data[name][0] for name in vectors])
+    if not np.all(currents > 0):
+        raise TableError(f"{folder}/passive.raw: a resistor carries no current")
+    resistance = (table["bias"] / currents).reshape(len(table["w"]), len(table["l"]))
+    heads, bodies, flags = [], [], []
+    for width, row in zip(table["w"], resistance):
+        head, body, error = fit_line(table["l"], row)
+        heads.append(head)
+        bodies.append(body)
+        if error > grid.sanity["fit_error"]:
+            flags.append({"reason": f"departs {error:.3%} from a straight line in length",
+                          "w": width})
+    arrays = {"w": np.array(table["w"]), "l": np.array(table["l"]), "r": resistance,
+              "head": np.array(heads), "body": np.array(bodies)}
+    return arrays, {"flags": flags}
+
+
+def _run_capacitor(grid, job, folder):
+    deck, vectors = _capacitor_deck(grid, job.device, job.corner, job.temp)
+    _ngspice(folder, deck)
+    data = read_raw(folder / "passive.raw", vectors)
+    table = grid.capacitor
+    omega = 2 * math.pi * table["frequency"]
+    capacitance = np.array([-data[name][0].imag / omega for name in vectors])
+    if not np.all(capacitance > 0):
+        raise TableError(f"{folder}/passive.raw: a capacitor shows no capacitance")
+    sizes = np.array(table["sizes"])
+    area = sizes[:, 0] * sizes[:, 1] * 1e-12
+    perimeter = 2 * (sizes[:, 0] + sizes[:, 1]) * 1e-6
+    basis = np.column_stack([area, perimeter, np.ones(len(sizes))])
+    (per_area, per_perimeter, corners), *_ = np.linalg.lstsq(
+        basis * (1 / capacitance)[:, None], np.ones(len(sizes)), rcond=None)
+    fitted = basis @ np.array([per_area, per_perimeter, corners])
+    error = float(np.max(np.abs(fitted - capacitance) / capacitance))
+    flags = []
+    if error > grid.sanity["fit_error"]:
+        flags.append({"reason": f"departs {error:.3%} from the area and perimeter fit"})
+    arrays = {"sizes": sizes, "c": capacitance,
+              "fit": np.array([per_area, per_perimeter, corners])}
+    return arrays, {"flags": flags}
+
+
+RUNNERS = {"mos": _run_mos, "resistor": _run_resistor, "capacitor": _run_capacitor}
+
+
+def _run(grid, job, out, expected):
+    start = time.perf_counter()
+    folder = Path(out) / "runs" / job.device / job.stem
+    arrays, extra = RUNNERS[job.kind](grid, job, folder)
+    path = table_path(out, job.device, job.corner.name, job.temp)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    meta_path = _meta_path(path)
+    meta_path.unlink(missing_ok=True)
+    with open(path, "wb") as handle:
+        np.savez(handle, **arrays)
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
+    seconds = time.perf_counter() - start
+    meta = {**expected, **extra, "seconds": seconds, "arrays": sorted(arrays)}
+    meta_path.write_text(json.dumps(meta, indent=1) + "\n")
+    return job, seconds, extra["flags"]
+
+
+def _describe_point(point):
+    parts = []
+    for name, unit in (("l", "um"), ("w", "um"), ("vgs", "V"), ("vds", "V"), ("vsb", "V")):
+        if name in point:
+            value = point[name]
+            text = (f"{value[0]:g} to {value[1]:g}" if isinstance(value, list) else f"{value:g}")
+            parts.append(f"{name.upper()} = {text} {unit}")
+    return ", ".join(parts)
+
+
+def _flag_lines(job, flags):
+    lines = [f"  {job.describe()}: refused by the lookup at"]
+    for flag in flags:
+        where = _describe_point(flag.get("first", flag))
+        count = f"{flag['points']} points, first at " if "points" in flag else ""
+        lines.append(f"    {flag['reason']}: {count}{where}")
+    return lines
+
+
+def build(grid_path, out, workers=None, echo=print):
+    grid = load_grid(grid_path)
+    workers = workers or os.cpu_count() or 1
+    models = {corner.name: kits.models_digest(grid.kit, corner) for corner in grid.corners}
+    todo = []
+    for job in jobs(grid):
+        expected = _expected_meta(grid, job, models[job.corner.name])
+        if not _current(table_path(out, job.device, job.corner.name, job.temp), expected):
+            todo.append((job, expected))
+    total = len(jobs(grid))
+    echo(f"tables: {total} tables, {total - len(todo)} current, "
+         f"{len(todo)} to run on {workers} workers")
+
+    failures = []
+    start = time.perf_counter()
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(_run, grid, job, out, expected): job for job, expected in todo}
+        for done, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
+            try:
+                _, seconds, flags = future.result()
+            except Exception as error:
+                failures.append(f"{job.describe()}: {error}")
+                echo(f"[{done}/{len(todo)}] {job.describe()}: failed")
+                continue
+            note = f", {len(flags)} flags" if flags else ""
+            echo(f"[{done}/{len(todo)}] {job.describe()}: {seconds:.1f} s{note}")
+    if todo:
+        echo(f"tables: {len(todo)} runs in {time.perf_counter() - start:.1f} s wall")
+    if failures:
+        raise TableError("tables failed:\n  " + "\n  ".join(failures))
+
+    for job in jobs(grid):
+        path = _meta_path(table_path(out, job.device, job.corner.name, job.temp))
+        flags = json.loads(path.read_text())["flags"]
+        if flags:
+            for line in _flag_lines(job, flags):
+                echo(line)
+    return grid
+
+
+# LOOKUP
+def load_arrays(path, meta):
+    try:
+        with np.load(path) as data:
+            arrays = {name: np.array(data[name]) for name in data.files}
+    except (OSError, ValueError, EOFError) as error:
+        raise TableError(f"{path}: not a readable table ({error})") from None
+    if sorted(arrays) != meta.get("arrays"):
+        raise TableError(f"{path}: holds {sorted(arrays)}, its .json lists {meta.get('arrays')}")
+    for name, values in arrays.items():
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"{path}: {name} holds values that are not finite")
+    if meta["kind"] == "mos":
+        shape = tuple(len(arrays[axis]) for axis in ("l", "vgs", "vds", "vsb"))
+        for name in MOS_QUANTITIES:
+            if arrays[name].shape != shape:
+                raise TableError(f"{path}: {name} has shape {arrays[name].shape}, not {shape}")
+    return arrays
+
+
+def open_table(grid, out, device, corner_name, temp):
+    kind = grid.kind(device)
+    corner = grid.corner(corner_name)
+    temp = grid.temp(temp)
+    path = table_path(out, device, corner.name, temp)
+    meta_path = _meta_path(path)
+    if not path.is_file() or not meta_path.is_file():
+        raise TableError(f"no table at {path}; run longem tables")
+    try:
+        meta = json.loads(meta_path.read_text())
+    except (ValueError, UnicodeDecodeError):
+        raise TableError(f"{meta_path}: not readable as JSON") from None
+    expected = _expected_meta(grid, Job(kind, device, corner, temp),
+                              kits.models_digest(grid.kit, corner))
+    for key, value in expected.items():
+        if meta.get(key) != value:
+            raise TableError(f"{path} was built for another {key}; run longem tables")
+    arrays = load_arrays(path, meta)
+    if kind == "mos":
+        return MosTable(device, arrays, temp, grid.sanity, f"{device} {corner.name} {temp:g} C")
+    if kind == "resistor":
+        return ResistorTable(device, arrays, meta["flags"], f"{device} {corner.name} {temp:g} C")
+    return CapacitorTable(device, arrays, meta["flags"], f"{device} {corner.name} {temp:g} C")
+
+
+def _within(name, value, low, high, unit):
+    if not low - 1e-12 <= value <= high + 1e-12:
+        raise TableError(f"{name} = {value:g} {unit} is outside the table's "
+                         f"{low:g} to {high:g} {unit}")
+
+
+class MosTable:
+    """A transistor at one corner and temperature, per metre of width.
+
+    Within a length the table is a cubic spline in |VGS|, |VDS| and |VSB| of
+    log ID and of the ratios to ID. Between lengths, capacitances are linear in
+    L and every other quantity is linear in log L.
+    """
+
+    INTERPOLATED = ("log_id", "gm_id", "gds_id", "gmb_id", "vth", "cgg", "cgs", "cgd", "cdd")
+    CAPACITANCES = ("cgg", "cgs", "cgd", "cdd")
+
+    def __init__(self, device, arrays, temp, sanity, name="table"):
+        self.device = device
+        self.name = name
+        self.axes = {axis: np.asarray(arrays[axis], dtype=float)
+                     for axis in ("l", "vgs", "vds", "vsb")}
+        self.values = {quantity: np.asarray(arrays[quantity], dtype=float)
+                       for quantity in MOS_QUANTITIES}
+        self.flags = mos_flags(self.axes, self.values, temp, sanity)
+        self._splines = {}
+
+    def _spline(self, index, quantity):
+        key = (index, quantity)
+        if key not in self._splines:
+            values = {name: self.values[name][index, :, 1:, :] for name in MOS_QUANTITIES}
+            current = np.where(values["id"] > 0, values["id"], np.nan)
+            field = {
+                "log_id": np.log(current),
+                "gm_id": values["gm"] / current,
+                "gds_id": values["gds"] / current,
+                "gmb_id": values["gmb"] / current,
+            }.get(quantity, values.get(quantity))
+            # Flagged points are refused before the spline is read, and only need
+            # a finite value here so that the spline can be fitted at all.
+            field = np.where(np.isfinite(field), field, 0.0)
+            # scipy's cubic fit returns zeros for fields near 1e-9, as capacitances
+            # per metre are, so every field is fitted at a scale of order one.
+            scale = float(np.max(np.abs(field))) or 1.0
+            spline = RegularGridInterpolator(
+                (self.axes["vgs"], self.axes["vds"][1:], self.axes["vsb"]), field / scale,
+                method="cubic")
+            self._splines[key] = (spline, scale)
+        return self._splines[key]
+
+    def _lengths(self, l, linear=False):
+        lengths = self.axes["l"]
+        _within("L", l, lengths[0], lengths[-1], "um")
+        exact = np.nonzero(np.abs(lengths - l) < 1e-9)[0]
+        if exact.size:
+            return [(int(exact[0]), 1.0)]
+        upper = int(np.searchsorted(lengths, l))
+        low, high = lengths[upper - 1], lengths[upper]
+        weight = (l - low) / (high - low) if linear else math.log(l / low) / math.log(high / low)
+        return [(upper - 1, 1.0 - weight), (upper, weight)]
+
+    def _cell(self, name, value):
+        axis = self.axes[name]
+        exact = np.nonzero(np.abs(axis - value) < 1e-12)[0]
+        if exact.size:
+            return [int(exact[0])]
+        upper = min(max(int(np.searchsorted(axis, value)), 1), len(axis) - 1)
+        return [upper - 1, upper]
+
+    def _refuse(self, reason, l, vgs, vds, vsb):
+        raise TableError(f"{self.name}: refused at L = {l:g} um, VGS = {vgs:g} V, "
+                         f"VDS = {vds:g} V, VSB = {vsb:g} V, next to {reason}")
+
+    def _check(self, l, vgs, vds, vsb):
+        lengths = [index for index, _ in self._lengths(l)]
+        gates, drains, bodies = (self._cell(name, value) for name, value in
+                                 (("vgs", vgs), ("vds", vds), ("vsb", vsb)))
+        # A VGS step reaches one interval past the cell, as the spline spans it.
+        steps = range(max(gates[0] - 1, 0), min(gates[-1] + 1, len(self.axes["vgs"]) - 1))
+        for index in lengths:
+            for j in drains:
+                for k in bodies:
+                    if any(self.flags.points[index, i, j, k] for i in gates):
+                        self._refuse("a flagged point (ID not positive or gm/ID above q/kT)",
+                                     l, vgs, vds, vsb)
+                    if any(self.flags.gates[index, i, j, k] for i in steps):
+                        self._refuse("a step of gm/ID between VGS points", l, vgs, vds, vsb)
+        if len(lengths) == 2:
+            for i in gates:
+                for j in drains:
+                    for k in bodies:
+                        if self.flags.lengths[lengths[0], i, j, k]:
+                            self._refuse(f"a step of VTH between L = "
+                                         f"{self.axes['l'][lengths[0]]:g} and "
+                                         f"{self.axes['l'][lengths[1]]:g} um", l, vgs, vds, vsb)
+
+    def _value(self, quantity, l, vgs, vds, vsb):
+        self._check(l, vgs, vds, vsb)
+        total = 0.0
+        for index, weight in self._lengths(l, linear=quantity in self.CAPACITANCES):
+            spline, scale = self._spline(index, quantity)
+            total += weight * scale * float(spline([[vgs, vds, vsb]])[0])
+        return total
+
+    def _bounds(self, vgs, vds, vsb):
+        axes = self.axes
+        _within("VGS", vgs, axes["vgs"][0], axes["vgs"][-1], "V")
+        _within("VDS", vds, axes["vds"][1], axes["vds"][-1], "V")
+        _within("VSB", vsb, axes["vsb"][0], axes["vsb"][-1], "V")
+
+    def point(self, l, vgs, vds, vsb):
+        self._bounds(vgs, vds, vsb)
+        value = {quantity: self._value(quantity, l, vgs, vds, vsb)
+                 for quantity in self.INTERPOLATED}
+        current = math.exp(value["log_id"])
+        return {
+            "id_per_w": current,
+            "gm_id": value["gm_id"],
+            "gds_id": value["gds_id"],
+            "gmb_id": value["gmb_id"],
+            "vth": value["vth"],
+            "cgg_per_w": value["cgg"],
+            "cgs_per_w": value["cgs"],
+            "cgd_per_w": value["cgd"],
+            "cdd_per_w": value["cdd"],
+        }
+
+    def vgs_for_id(self, id_per_w, l, vds, vsb):
+        """|VGS| that carries id_per_w (A/m) at the given |VDS| and |VSB|."""
+        axes = self.axes
+        self._bounds(axes["vgs"][0], vds, vsb)
+        if not id_per_w > 0:
+            raise TableError(f"{self.name}: ID/W must be positive, not {id_per_w!r}")
+        target = math.log(id_per_w)
+
+        def error(vgs):
+            return self._value("log_id", l, vgs, vds, vsb) - target
+
+        low, high = error(axes["vgs"][0]), error(axes["vgs"][-1])
+        if not low <= 0 <= high:
+            raise TableError(f"{self.name}: ID/W = {id_per_w:g} A/m is outside what VGS "
+                             f"from {axes['vgs'][0]:g} to {axes['vgs'][-1]:g} V gives")
+        return brentq(error, axes["vgs"][0], axes["vgs"][-1], xtol=1e-9)
+
+    def id_for_gm_id(self, gm_id, l, vds, vsb):
+        """ID/W (A/m) and |VGS| at which gm/ID equals gm_id, on its falling side."""
+        axes = self.axes
+        self._bounds(axes["vgs"][0], vds, vsb)
+        grid = axes["vgs"]
+        ratios = [self._value("gm_id", l, vgs, vds, vsb) for vgs in grid]
+        for upper in range(len(grid) - 1, 0, -1):
+            if ratios[upper - 1] >= gm_id >= ratios[upper]:
+                vgs = brentq(lambda value: self._value("gm_id", l, value, vds, vsb) - gm_id,
+                             grid[upper - 1], grid[upper], xtol=1e-9)
+                return math.exp(self._value("log_id", l, vgs, vds, vsb)), vgs
+        raise TableError(f"{self.name}: gm/ID = {gm_id:g} 1/V is outside the table's "
+                         f"{min(ratios):.4g} to {max(ratios):.4g} 1/V")
+
+
+class ResistorTable:
+    """A resistor at one corner and temperature, at each tabulated width."""
+
+    def __init__(self, device, arrays, flags, name="table"):
+        self.device = device
+        self.name = name
+        self.arrays = arrays
+        self.flags = flags
+
+    def _row(self, w):
+        widths = self.arrays["w"]
+        match = np.nonzero(np.abs(widths - w) < 1e-9)[0]
+        if not match.size:
+            raise TableError(f"{self.name}: no width {w:g} um (the table has "
+                             f"{', '.join(f'{value:g}' for value in widths)} um)")
+        for flag in self.flags:
+            if abs(flag.get("w", -1) - w) < 1e-9:
+                raise TableError(f"{self.name}: width {w:g} um is flagged ({flag['reason']})")
+        return int(match[0])
+
+    def resistance(self, w, l):
+        row = self._row(w)
+        lengths = self.arrays["l"]
+        _within("L", l, lengths[0], lengths[-1], "um")
+        return float(np.interp(l, lengths, self.arrays["r"][row]))
+
+    def head_and_body(self, w):
+        """Resistance of both heads (ohm) and of the body per um of drawn length."""
+        row = self._row(w)
+        return float(self.arrays["head"][row]), float(self.arrays["body"][row])
+
+
+class CapacitorTable:
+    """A capacitor at one corner and temperature, fitted over area and perimeter."""
+
+    def __init__(self, device, arrays, flags, name="table"):
+        self.device = device
+        self.name = name
+        self.arrays = arrays
+        self.flags = flags
+
+    def capacitance(self, w, l):
+        if self.flags:
+            raise TableError(f"{self.name}: refused ({self.flags[0]['reason']})")
+        sizes = self.arrays["sizes"]
+        for name, value, column in (("W", w, 0), ("L", l, 1)):
+            _within(name, value, sizes[:, column].min(), sizes[:, column].max(), "um")
+        per_area, per_perimeter, corners = self.arrays["fit"]
+        return float(per_area * w * l * 1e-12 + per_perimeter * 2 * (w + l) * 1e-6 + corners)

@@ -1,0 +1,306 @@
+import json
+import math
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from longem import kit, tables
+
+from conftest import ROOT
+
+CASES = "tests/cases"
+GRID = "designs/tables.toml"
+TABLES = "build/tables"
+
+
+@pytest.fixture(scope="session")
+def built():
+    result = subprocess.run([str(ROOT / ".venv/bin/longem"), "tables"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return tables.load_grid(ROOT / GRID)
+
+
+@pytest.fixture
+def in_root(root, monkeypatch):
+    monkeypatch.chdir(root)
+
+
+# SECOND SIMULATION
+def operating_point(folder, grid, device, corner, temp, l, vgs, vds, vsb):
+    sign = 1 if device.startswith("nfet") else -1
+    name = f"@m.xq.msky130_fd_pr__{device}"
+    fields = ("id", "gm", "gds", "vth", "cgg", "cgso", "cgdo", "cgbo")
+    deck = "\n".join([
+        "* one transistor",
+        kit.header(grid.kit, grid.corner(corner), temp),
+        f"XQ d g 0 b sky130_fd_pr__{device} w=1 l={l}",
+        f"vg g 0 {sign * vgs} ac 1", f"vd d 0 {sign * vds}", f"vb b 0 {-sign * vsb}",
+        ".control", "set num_threads=1", "op",
+        "print " + " ".join(f"{name}[{field}]" for field in fields),
+        "ac lin 1 1e3 1e3",
+        "print abs(imag(i(vg))/(2*pi*1e3))", ".endc", ".end", ""])
+    (folder / "op.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True,
+                            text=True).stdout
+    values = {match[1]: float(match[2])
+              for match in re.finditer(r"\[(\w+)\] = (\S+)", output)}
+    gate = re.search(r"abs\(imag\(i\(vg\)\)/\(2\*pi\*1e3\)\) = (\S+)", output)
+    assert gate and len(values) == len(fields), output
+    values["gate_c"] = float(gate[1])
+    return values
+
+
+@pytest.mark.parametrize("device, corner, temp, l, vgs, vds, vsb", [
+    ("nfet_01v8_lvt", "tt", 27, 1.0, 0.61, 0.53, 0.05),
+    ("nfet_01v8_lvt", "slow", -40, 1.0, 0.61, 0.53, 0.05),
+    ("pfet_01v8_lvt", "tt", 27, 2.0, 0.63, 0.47, 0.0),
+    ("pfet_01v8_lvt", "slow", -40, 2.0, 0.63, 0.47, 0.0),
+    ("nfet_01v8_lvt", "tt", 27, 1.25, 0.55, 0.33, 0.13),
+])
+def test_lookup_against_operating_point(built, root, tmp_path, device, corner, temp, l,
+                                        vgs, vds, vsb):
+    table = tables.open_table(built, root / TABLES, device, corner, temp)
+    point = table.point(l, vgs, vds, vsb)
+    direct = operating_point(tmp_path, built, device, corner, temp, l, vgs, vds, vsb)
+    width = 1e-6
+    tolerance = 0.01 if l in built.mos["l"] else 0.05
+    assert point["id_per_w"] == pytest.approx(direct["id"] / width, rel=tolerance)
+    assert point["gm_id"] * point["id_per_w"] == pytest.approx(direct["gm"] / width,
+                                                               rel=tolerance)
+    assert point["gds_id"] == pytest.approx(direct["gds"] / direct["id"], rel=0.03)
+    assert point["vth"] == pytest.approx(direct["vth"], abs=0.005)
+    assert point["cgg_per_w"] == pytest.approx(direct["gate_c"] / width, rel=0.02)
+
+
+def test_resistor_against_operating_point(built, root, tmp_path):
+    corner, width, length = "fast", 0.69, 9.0
+    bias = built.resistor["bias"]
+    deck = "\n".join([
+        "* one resistor",
+        kit.header(built.kit, built.corner(corner), 27),
+        f"XR n 0 0 sky130_fd_pr__res_xhigh_po_0p69 l={length}", f"vr n 0 {bias}",
+        ".control", "op", "print -i(vr)", ".endc", ".end", ""])
+    (tmp_path / "r.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "r.sp"], cwd=tmp_path, capture_output=True,
+                            text=True).stdout
+    current = float(re.search(r"-i\(vr\) = (\S+)", output)[1])
+    table = tables.open_table(built, root / TABLES, "res_xhigh_po", corner, 27)
+    assert table.resistance(width, length) == pytest.approx(bias / current, rel=0.01)
+
+
+def test_resistor_by_hand(built, root):
+    # Kit equations at the fast corner (1700 ohm/sq, polycd 0): heads of
+    # 188.2/(weff + 1.41) each and a body of 1700 (l - 0.0592)/weff, weff = 0.634 um.
+    weff = 0.69 - 0.056
+    head = 2 * 188.2 / (weff + 1.41)
+    body = 1700 * (9.0 - 0.0592) / weff
+    table = tables.open_table(built, root / TABLES, "res_xhigh_po", "fast", 27)
+    heads, per_um = table.head_and_body(0.69)
+    assert table.resistance(0.69, 9.0) == pytest.approx(head + body, rel=0.03)
+    assert heads + per_um * 9.0 == pytest.approx(table.resistance(0.69, 9.0), rel=0.002)
+
+
+def test_capacitor_against_ac(built, root, tmp_path):
+    deck = "\n".join([
+        "* one capacitor",
+        kit.header(built.kit, built.corner("tt"), 27),
+        "XC n 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=17", "vc n 0 0 ac 1",
+        ".control", "ac lin 1 1e6 1e6", "print abs(imag(i(vc))/(2*pi*1e6))", ".endc",
+        ".end", ""])
+    (tmp_path / "c.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "c.sp"], cwd=tmp_path, capture_output=True,
+                            text=True).stdout
+    direct = float(re.search(r"\) = (\S+)", output)[1])
+    table = tables.open_table(built, root / TABLES, "cap_mim_m3_1", "tt", 27)
+    assert table.capacitance(12, 17) == pytest.approx(direct, rel=0.01)
+
+
+def test_inverse_lookups(built, root):
+    table = tables.open_table(built, root / TABLES, "nfet_01v8_lvt", "tt", 27)
+    point = table.point(1.0, 0.57, 0.6, 0.0)
+    vgs = table.vgs_for_id(point["id_per_w"], 1.0, 0.6, 0.0)
+    assert vgs == pytest.approx(0.57, abs=1e-6)
+    current, vgs = table.id_for_gm_id(15.0, 1.0, 0.6, 0.0)
+    again = table.point(1.0, vgs, 0.6, 0.0)
+    assert again["gm_id"] == pytest.approx(15.0, rel=1e-6)
+    assert again["id_per_w"] == pytest.approx(current, rel=1e-9)
+    with pytest.raises(tables.TableError, match="gm/ID = 60 1/V is outside"):
+        table.id_for_gm_id(60.0, 1.0, 0.6, 0.0)
+
+
+def test_lookup_command(built, longem):
+    result = longem("lookup", "nfet_01v8_lvt", "--corner", "tt", "--temp", "27", "--l", "1",
+                    "--vgs", "0.6", "--vds", "0.6", "--vsb", "0")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == [
+        "id_per_w", "gm_id", "gds_id", "vth", "cgg_per_w"]
+    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
+    assert 0.1 < values["id_per_w"] < 10          # A/m, about 1.9 uA/um
+    assert 1e-9 < values["cgg_per_w"] < 1e-8      # F/m, about 5 fF/um
+    result = longem("lookup", "res_xhigh_po", "--corner", "fast", "--temp", "27",
+                    "--w", "0.69", "--l", "9")
+    assert result.returncode == 0, result.stderr
+    assert re.fullmatch(r"r_ohm = \S+\n", result.stdout)
+
+
+# SANITY BOUNDS
+SANITY = {"gm_id_kt": 1.0, "vth_jump": 0.035, "gm_id_jump": 4.0, "fit_error": 0.002}
+TEMP = 27.0
+LIMIT = tables.gm_id_limit(TEMP)
+
+
+def synthetic(gm_id=None, vth=(0.45, 0.45, 0.45)):
+    axes = {"l": np.array([1.0, 2.0, 3.0]), "vgs": np.linspace(0.0, 1.2, 7),
+            "vds": np.linspace(0.0, 1.2, 5), "vsb": np.array([0.0, 0.1, 0.2, 0.3])}
+    shape = tuple(len(axis) for axis in axes.values())
+    ratio = np.full(shape, LIMIT - 2.0) if gm_id is None else gm_id
+    current = 1e-3 * np.exp(np.cumsum(np.full(shape, 0.2), axis=1))
+    values = {"id": current, "gm": ratio * current, "gds": 0.1 * current,
+              "gmb": 0.2 * current, "vth": np.broadcast_to(
+                  np.array(vth)[:, None, None, None], shape).copy(),
+              "cgg": np.full(shape, 5e-9), "cgs": np.full(shape, 3e-9),
+              "cgd": np.full(shape, 1e-9), "cdd": np.full(shape, 1e-9)}
+    return {**axes, **values}
+
+
+@pytest.mark.parametrize("factor, refused", [(1.001, True), (0.999, False)])
+def test_gm_id_bound(factor, refused):
+    ratio = np.full((3, 7, 5, 4), LIMIT - 2.0)
+    ratio[0, 3, 2, 1] = LIMIT * factor
+    table = tables.MosTable("nfet_01v8_lvt", synthetic(ratio), TEMP, SANITY)
+    reasons = [flag["reason"] for flag in table.flags.summary]
+    if refused:
+        assert reasons == [f"gm/ID above q/kT ({LIMIT:.4g} 1/V)"]
+        with pytest.raises(tables.TableError, match="next to a flagged point"):
+            table.point(1.0, 0.55, 0.5, 0.05)
+    else:
+        assert reasons == []
+        table.point(1.0, 0.55, 0.5, 0.05)
+    table.point(3.0, 0.55, 0.5, 0.05)
+
+
+@pytest.mark.parametrize("values, flagged", [
+    ([0.40, 0.44], True), ([0.44, 0.40], True),
+    ([0.40, 0.434], False), ([0.434, 0.40], False),
+])
+def test_jumps_both_orders(values, flagged):
+    assert tables.jumps(values, 0, 0.035).tolist() == [flagged]
+
+
+@pytest.mark.parametrize("vth", [(0.40, 0.44, 0.44), (0.44, 0.40, 0.40)])
+def test_length_step_refused(vth):
+    table = tables.MosTable("nfet_01v8_lvt", synthetic(vth=vth), TEMP, SANITY)
+    with pytest.raises(tables.TableError, match="step of VTH between L = 1 and 2 um"):
+        table.point(1.5, 0.6, 0.6, 0.1)
+    assert table.point(1.0, 0.6, 0.6, 0.1)["vth"] == pytest.approx(vth[0])
+    assert table.point(2.0, 0.6, 0.6, 0.1)["vth"] == pytest.approx(vth[1])
+    table.point(2.5, 0.6, 0.6, 0.1)
+
+
+@pytest.mark.parametrize("step", [+5.0, -5.0])
+def test_gate_step_refused(step):
+    ratio = np.full((3, 7, 5, 4), 20.0)
+    ratio[:, 4:] += step
+    table = tables.MosTable("nfet_01v8_lvt", synthetic(ratio), TEMP, SANITY)
+    with pytest.raises(tables.TableError, match="step of gm/ID between VGS points"):
+        table.point(1.0, 0.7, 0.6, 0.1)
+    table.point(1.0, 0.1, 0.6, 0.1)
+
+
+def test_outside_the_grid_refused():
+    table = tables.MosTable("nfet_01v8_lvt", synthetic(), TEMP, SANITY)
+    with pytest.raises(tables.TableError, match="VDS = 0.01 V is outside the table's 0.3"):
+        table.point(1.0, 0.6, 0.01, 0.0)
+    with pytest.raises(tables.TableError, match="L = 0.5 um is outside"):
+        table.point(0.5, 0.6, 0.6, 0.0)
+
+
+# BUILD
+def test_build_and_skip(root, tmp_path, in_root):
+    out = tmp_path / "tables"
+    grid = f"{CASES}/tables_small/tables.toml"
+    result = subprocess.run([str(root / ".venv/bin/longem"), "tables", "--grid", grid,
+                             "--out", out, "--jobs", "2"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    progress = [line for line in result.stdout.splitlines() if line.startswith("[")]
+    assert len(progress) == 45
+    assert progress[-1].startswith("[45/45] ")
+    again = subprocess.run([str(root / ".venv/bin/longem"), "tables", "--grid", grid,
+                            "--out", out], capture_output=True, text=True)
+    assert again.returncode == 0
+    assert "45 tables, 45 current, 0 to run" in again.stdout
+    assert not [line for line in again.stdout.splitlines() if line.startswith("[")]
+
+
+# REFUSED INPUTS
+def test_missing_table(built, longem, tmp_path):
+    result = longem("lookup", "nfet_01v8_lvt", "--corner", "tt", "--temp", "27", "--l", "1",
+                    "--vgs", "0.6", "--vds", "0.6", "--vsb", "0", "--tables", tmp_path)
+    assert result.returncode != 0
+    assert f"no table at {tmp_path}/nfet_01v8_lvt/tt_27C.npz; run longem tables" \
+        in result.stderr
+
+
+def test_garbled_table(built, root, longem, tmp_path):
+    folder = tmp_path / "nfet_01v8_lvt"
+    folder.mkdir()
+    shutil.copy(root / TABLES / "nfet_01v8_lvt/tt_27C.json", folder)
+    shutil.copy(root / CASES / "tables_garbled/tt_27C.npz", folder)
+    arguments = ["lookup", "nfet_01v8_lvt", "--corner", "tt", "--temp", "27", "--l", "1",
+                 "--vgs", "0.6", "--vds", "0.6", "--vsb", "0", "--tables", tmp_path]
+    result = longem(*arguments)
+    assert result.returncode != 0
+    assert "tt_27C.npz: not a readable table" in result.stderr
+
+    (folder / "tt_27C.json").write_text('{"format": 1, "kit": ')
+    result = longem(*arguments)
+    assert result.returncode != 0
+    assert "tt_27C.json: not readable as JSON" in result.stderr
+
+
+def test_stale_table(built, root, tmp_path):
+    changed = tmp_path / "tables.toml"
+    changed.write_text((root / GRID).read_text().replace("gm_id_jump = 4.0",
+                                                         "gm_id_jump = 5.0"))
+    grid = tables.load_grid(changed)
+    with pytest.raises(tables.TableError, match="built for another grid; run longem tables"):
+        tables.open_table(grid, root / TABLES, "nfet_01v8_lvt", "tt", 27)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("truncated.raw", "bytes for 1 points of 2 vectors"),
+    ("renamed.raw", "holds i(v9) where i(v0) was expected"),
+    ("missing.raw", "ngspice wrote no output"),
+])
+def test_garbled_raw(root, name, message):
+    with pytest.raises(tables.TableError, match=re.escape(message)):
+        tables.read_raw(root / CASES / "tables_garbled" / name, ["i(v0)"])
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["lookup", "nfet_09v9", "--corner", "tt", "--temp", "27", "--l", "1", "--vgs", "0.6",
+      "--vds", "0.6", "--vsb", "0"], "kit 'sky130A' has no device 'nfet_09v9'"),
+    (["lookup", "nfet_01v8", "--corner", "tt", "--temp", "27", "--l", "1", "--vgs", "0.6",
+      "--vds", "0.6", "--vsb", "0"], "tabulates no 'nfet_01v8'"),
+    (["lookup", "nfet_01v8_lvt", "--corner", "typical", "--temp", "27", "--l", "1",
+      "--vgs", "0.6", "--vds", "0.6", "--vsb", "0"], "no corner 'typical'"),
+    (["lookup", "nfet_01v8_lvt", "--corner", "tt", "--temp", "25", "--l", "1",
+      "--vgs", "0.6", "--vds", "0.6", "--vsb", "0"], "no tables at 25 C"),
+    (["lookup", "res_xhigh_po", "--corner", "tt", "--temp", "27", "--w", "0.5", "--l", "9"],
+     "no width 0.5 um"),
+    (["tables", "--grid", f"{CASES}/tables_nokit/tables.toml"],
+     "kit 'nokit' is not on this machine"),
+    (["tables", "--grid", f"{CASES}/tables_no_device/tables.toml"],
+     "kit 'sky130A' has no device 'nfet_09v9'"),
+    (["tables", "--grid", f"{CASES}/tables_missing/tables.toml"], "no such grid file"),
+])
+def test_refused(built, longem, arguments, message):
+    result = longem(*arguments)
+    assert result.returncode != 0
+    assert result.stderr.startswith("longem: "), result.stderr
+    assert message in result.stderr, result.stderr

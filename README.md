@@ -10,8 +10,8 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the Python environment, writes every view, draws the layout, netlists the testbenches and runs sign-off |
-| `make test` | Builds the Python environment and runs the unit tests |
+| `make` | Builds the Python environment and the device tables, writes every view, draws the layout, netlists the testbenches and runs sign-off |
+| `make test` | Builds the Python environment and the device tables, and runs the unit tests |
 
 The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages are pinned in `pyproject.toml` and installed into `.venv` from PyPI.
 
@@ -21,12 +21,15 @@ The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK un
 
 | Step | Command | Reads | Writes |
 |---|---|---|---|
+| Device tables | `longem tables` | `designs/tables.toml`, the corners of `signoff/cmbias.limits.toml` | `build/tables/` |
 | Views | `longem views cmbias` | `designs/cmbias.params.toml`, `designs/cmbias.sch` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl` |
 | Layout | `make layout` (Magic runs `layout/cmbias.tcl`) | `build/layout/cmbias.params.tcl` | `build/gds/cmbias.gds` |
 | Testbenches | `make benches` (xschem netlists `benches/cmbias/*.sch`) | `build/xschem/cmbias.sym` | `build/benches/cmbias/*.spice` |
 | Sign-off | `signoff run signoff/cmbias.toml` | all of the above | `build/signoff/cmbias/` |
 
 The topology of the core is drawn once in `designs/cmbias.sch`, a hand-written xschem file. `longem views` fills in the sizes from the parameters and turns each unit count into an instance array (`M1[3:0]`), which xschem netlists as separate devices. Testbenches are xschem schematics that place the `cmbias` symbol, with their ngspice control script in a code block. The `xschemrc` at the repository root adds `build/xschem` to the kit's search path, so xschem started from the root opens the benches as `make` netlists them.
+
+The device tables hold ngspice's figures for each transistor, resistor and capacitor of the grid at every corner and temperature of the specification. `longem lookup` reads them at one point, for example `longem lookup nfet_01v8_lvt --corner tt --temp 27 --l 1 --vgs 0.6 --vds 0.6 --vsb 0`, and the device tables note describes the grid, the sanity bounds and the build time.
 
 Each generator writes under `build/`. The committed copies in `netlist/` and `xschem/` name their generator in their first line, and sign-off fails when they differ from the fresh ones. After a change of the parameters, of the drawn schematic or of the tool, run `make views` and copy the new files over the committed ones.
 
@@ -35,7 +38,7 @@ Each generator writes under `build/`. The committed copies in `netlist/` and `xs
 | Folder | Contents |
 |---|---|
 | `longem/` | the tool |
-| `designs/` | parameters and drawn schematic of each block |
+| `designs/` | parameters and drawn schematic of each block, and the grid of the device tables |
 | `netlist/`, `xschem/` | generated netlists, sized schematics and symbols |
 | `layout/` | Magic Tcl layout generators |
 | `benches/` | xschem testbenches, one folder a block |
