@@ -16,7 +16,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-1. The tool uses nominal RS, so its IOUT is about 0.54 and 2.2 times off at the slow and fast resistor corners, and it accepts a core that draws far more than 50 uA at the fast corner.
      - High
      - Tables at every corner of the specification, resistor and MIM included, paired as the specification pairs them.
-     - Not built yet. ``longem tables`` will cover it. The sign-off corners already pair the process with its resistor and capacitor corner, and the ``dc`` rows run at them.
+     - ``longem tables`` builds resistor and MIM tables at every corner and temperature of the specification, read from its limits file ("Device tables", section "Passives"). ``test_resistor_against_operating_point`` and ``test_resistor_by_hand`` in ``tests/test_tables.py`` hold the RS segment at the fast corner to its own operating point and to the kit's sheet resistance. The model that predicts IOUT from these tables is not built yet, and ``longem.model`` will cover that part.
    * - DR-2. A bent RS extracts 15 to 30% longer than drawn, and a straight replica in the ``gm`` bench never sees it.
      - Medium
      - RS as straight segments joined in metal, the same in the netlist and the bench replica.

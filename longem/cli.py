@@ -1,5 +1,10 @@
 import argparse
+import os
 import sys
+
+# The spline fits of a lookup spin every core through OpenBLAS for no gain in
+# time, so the tool keeps to one thread unless the caller asks for more.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from .params import ParamError
 
@@ -23,7 +28,11 @@ def _lookup(args):
     grid = tables.load_grid(args.grid)
     kit.check_device(grid.kit, args.device)
     kind = grid.kind(args.device)
-    table = tables.open_table(grid, args.tables, args.device, args.corner, args.temp)
+    if kind == "mos":
+        table = tables.open_table(grid, args.tables, args.device, args.corner, args.temp,
+                                  1.0 if args.w is None else args.w)
+    else:
+        table = tables.open_table(grid, args.tables, args.device, args.corner, args.temp)
     if kind == "mos":
         missing = [name for name in ("l", "vgs", "vds", "vsb") if getattr(args, name) is None]
         if missing:
@@ -66,7 +75,7 @@ def main(argv=None):
     lookup.add_argument("--corner", required=True)
     lookup.add_argument("--temp", type=float, required=True)
     lookup.add_argument("--l", type=float, help="length in um")
-    lookup.add_argument("--w", type=float, help="width in um (passives)")
+    lookup.add_argument("--w", type=float, help="width in um (1 for a transistor if not given)")
     lookup.add_argument("--vgs", type=float, help="|VGS| in V")
     lookup.add_argument("--vds", type=float, help="|VDS| in V")
     lookup.add_argument("--vsb", type=float, help="|VSB| in V")

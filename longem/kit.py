@@ -1,6 +1,8 @@
+import functools
 import hashlib
 import os
 import re
+import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +17,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes",
                "models_resistors", "models_capacitors")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -72,11 +75,37 @@ def header(kit, corner, temp):
     return "\n".join(lines) + "\n"
 
 
+def _included(path, seen):
+    """path and every file it includes, depth first, each once."""
+    if path in seen:
+        return
+    seen.add(path)
+    yield path
+    for match in INCLUDE.finditer(path.read_text(errors="replace")):
+        child = (path.parent / match[1]).resolve()
+        if not child.is_file():
+            raise ParamError(f"{path} includes {match[1]}, which is missing")
+        yield from _included(child, seen)
+
+
+@functools.cache
+def ngspice_version():
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    version = re.search(r"ngspice-\S+", result.stdout)
+    if result.returncode != 0 or not version:
+        raise ParamError("ngspice -v gave no version")
+    return version[0]
+
+
+@functools.cache
 def models_digest(kit, corner):
-    digest = hashlib.sha256()
-    for path in header_files(kit, corner):
-        digest.update(str(path).encode())
-        digest.update(path.read_bytes())
+    """Digest of the ngspice version and every model file a deck of the corner reads."""
+    digest = hashlib.sha256(ngspice_version().encode())
+    seen = set()
+    for top in header_files(kit, corner):
+        for path in _included(top.resolve(), seen):
+            digest.update(str(path).encode())
+            digest.update(path.read_bytes())
     return digest.hexdigest()
 
 

@@ -5,6 +5,7 @@ import os
 import subprocess
 import time
 import tomllib
+import zipfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +17,7 @@ from scipy.optimize import brentq
 from . import kit as kits
 from .params import PREFIX, ParamError
 
-FORMAT = 1
+FORMAT = 3
 Q_OVER_K = 11604.518  # K/V
 KELVIN = 273.15
 MOS_FIELDS = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd",
@@ -137,7 +138,7 @@ def load_grid(path):
         for name in devices:
             if name.split("_")[0] not in POLARITY:
                 raise ParamError(f"{where}: {name} is not a transistor")
-        mos = {"devices": devices, "w": _positive(mos, "w", where),
+        mos = {"devices": devices, "w": _numbers(mos, "w", where),
                "l": _numbers(mos, "l", where),
                **{key: _axis(mos, key, where) for key in ("vgs", "vds", "vsb")}}
 
@@ -185,12 +186,13 @@ def _mos_deck(grid, device, corner, temp):
     vgs, vds, vsb = mos["vgs"], mos["vds"], mos["vsb"]
     lines = [f"* {device} at {corner.name} ({corner.describe()}), {temp} C",
              kits.header(grid.kit, corner, temp)]
-    for index, length in enumerate(mos["l"]):
-        lines.append(f"X{index} d g 0 b {PREFIX}{device} w={mos['w']} l={length}")
+    sizes = [(width, length) for width in mos["w"] for length in mos["l"]]
+    for index, (width, length) in enumerate(sizes):
+        lines.append(f"X{index} d g 0 b {PREFIX}{device} w={width} l={length}")
     lines += ["vg g 0 0", "vd d 0 0", "vb b 0 0", ".control", "set num_threads=1",
               "set filetype=binary"]
     vectors = ["v(g)", "v(d)", "v(b)"] + [f"{_instance(device, index)}[{field}]"
-                                         for index in range(len(mos["l"]))
+                                         for index in range(len(sizes))
                                          for field in MOS_FIELDS]
     lines.append("save " + " ".join(vectors))
     gate = f"vg {sign * vgs[0]:.9g} {sign * vgs[-1]:.9g} {sign * (vgs[1] - vgs[0]):.9g}"
@@ -445,7 +447,8 @@ def _run_mos(grid, job, folder):
     _ngspice(folder, deck)
     mos = grid.mos
     sign = POLARITY[job.device.split("_")[0]]
-    shape = (len(mos["l"]), len(mos["vgs"]), len(mos["vds"]), len(mos["vsb"]))
+    shape = (len(mos["w"]), len(mos["l"]), len(mos["vgs"]), len(mos["vds"]),
+             len(mos["vsb"]))
     raw = {field: np.zeros(shape) for field in MOS_FIELDS}
     for k, vsb in enumerate(mos["vsb"]):
         data = read_raw(folder / f"vsb{k}.raw", vectors)
@@ -460,14 +463,15 @@ def _run_mos(grid, job, folder):
                 or np.abs(drain - mos["vds"][None, :]).max() > 1e-6
                 or np.abs(body - vsb).max() > 1e-6):
             raise TableError(f"{folder}/vsb{k}.raw: the sweep does not follow the grid")
-        for index in range(len(mos["l"])):
+        for index in range(len(mos["w"]) * len(mos["l"])):
+            row, column = divmod(index, len(mos["l"]))
             for field in MOS_FIELDS:
-                column = data[f"{_instance(job.device, index)}[{field}]"]
-                raw[field][index, :, :, k] = column.reshape(
+                values = data[f"{_instance(job.device, index)}[{field}]"]
+                raw[field][row, column, :, :, k] = values.reshape(
                     len(mos["vds"]), len(mos["vgs"])).T
     # ngspice gives id and vth of a pfet with the signs of an nfet, so the
     # table holds magnitudes for both without a sign change.
-    width = mos["w"] * 1e-6
+    width = np.asarray(mos["w"])[:, None, None, None, None] * 1e-6
     values = {
         "id": raw["id"] / width,
         "gm": raw["gm"] / width,
@@ -479,9 +483,15 @@ def _run_mos(grid, job, folder):
         "cgd": (-raw["cgd"] + raw["cgdo"]) / width,
         "cdd": (raw["cdd"] + raw["cgdo"] + raw["capbd"]) / width,
     }
-    axes = {name: np.asarray(mos[name], dtype=float) for name in ("l", "vgs", "vds", "vsb")}
-    flags = mos_flags(axes, values, job.temp, grid.sanity)
-    return {**axes, **values}, {"flags": flags.summary}
+    axes = {name: np.asarray(mos[name], dtype=float)
+            for name in ("w", "l", "vgs", "vds", "vsb")}
+    summary = []
+    for row, width in enumerate(mos["w"]):
+        flags = mos_flags(axes, {name: value[row] for name, value in values.items()},
+                          job.temp, grid.sanity)
+        summary += [{**flag, "first": {"w": float(width), **flag["first"]}}
+                    for flag in flags.summary]
+    return {**axes, **values}, {"flags": summary}
 
 
 def _run_resistor(grid, job, folder):
@@ -493,16 +503,16 @@ def _run_resistor(grid, job, folder):
     if not np.all(currents > 0):
         raise TableError(f"{folder}/passive.raw: a resistor carries no current")
     resistance = (table["bias"] / currents).reshape(len(table["w"]), len(table["l"]))
-    heads, bodies, flags = [], [], []
+    ends, bodies, flags = [], [], []
     for width, row in zip(table["w"], resistance):
-        head, body, error = fit_line(table["l"], row)
-        heads.append(head)
+        end, body, error = fit_line(table["l"], row)
+        ends.append(end)
         bodies.append(body)
         if error > grid.sanity["fit_error"]:
             flags.append({"reason": f"departs {error:.3%} from a straight line in length",
                           "w": width})
     arrays = {"w": np.array(table["w"]), "l": np.array(table["l"]), "r": resistance,
-              "head": np.array(heads), "body": np.array(bodies)}
+              "end": np.array(ends), "body": np.array(bodies)}
     return arrays, {"flags": flags}
 
 
@@ -617,7 +627,7 @@ def load_arrays(path, meta):
     try:
         with np.load(path) as data:
             arrays = {name: np.array(data[name]) for name in data.files}
-    except (OSError, ValueError, EOFError) as error:
+    except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
         raise TableError(f"{path}: not a readable table ({error})") from None
     if sorted(arrays) != meta.get("arrays"):
         raise TableError(f"{path}: holds {sorted(arrays)}, its .json lists {meta.get('arrays')}")
@@ -625,14 +635,15 @@ def load_arrays(path, meta):
         if not np.all(np.isfinite(values)):
             raise TableError(f"{path}: {name} holds values that are not finite")
     if meta["kind"] == "mos":
-        shape = tuple(len(arrays[axis]) for axis in ("l", "vgs", "vds", "vsb"))
+        shape = tuple(len(arrays[axis]) for axis in ("w", "l", "vgs", "vds", "vsb"))
         for name in MOS_QUANTITIES:
             if arrays[name].shape != shape:
                 raise TableError(f"{path}: {name} has shape {arrays[name].shape}, not {shape}")
     return arrays
 
 
-def open_table(grid, out, device, corner_name, temp):
+def open_table(grid, out, device, corner_name, temp, w=1.0):
+    """The table of a device at one corner and temperature, at width w for a transistor."""
     kind = grid.kind(device)
     corner = grid.corner(corner_name)
     temp = grid.temp(temp)
@@ -651,7 +662,16 @@ def open_table(grid, out, device, corner_name, temp):
             raise TableError(f"{path} was built for another {key}; run longem tables")
     arrays = load_arrays(path, meta)
     if kind == "mos":
-        return MosTable(device, arrays, temp, grid.sanity, f"{device} {corner.name} {temp:g} C")
+        widths = arrays["w"]
+        match = np.nonzero(np.abs(widths - w) < 1e-9)[0]
+        if not match.size:
+            raise TableError(f"{path}: no width {w:g} um (the table has "
+                             f"{', '.join(f'{value:g}' for value in widths)} um)")
+        row = int(match[0])
+        sliced = {name: (value[row] if name in MOS_QUANTITIES else value)
+                  for name, value in arrays.items()}
+        return MosTable(device, sliced, temp, grid.sanity,
+                        f"{device} W = {w:g} um {corner.name} {temp:g} C")
     if kind == "resistor":
         return ResistorTable(device, arrays, meta["flags"], f"{device} {corner.name} {temp:g} C")
     return CapacitorTable(device, arrays, meta["flags"], f"{device} {corner.name} {temp:g} C")
@@ -661,6 +681,25 @@ def _within(name, value, low, high, unit):
     if not low - 1e-12 <= value <= high + 1e-12:
         raise TableError(f"{name} = {value:g} {unit} is outside the table's "
                          f"{low:g} to {high:g} {unit}")
+
+
+def _fill(field, flagged):
+    """A field whose flagged or non-finite points are interpolated from good ones along VGS.
+
+    Queries near such points are refused anyway, but a wild value there would
+    bend the spline for several cells around it.
+    """
+    field = np.array(field, dtype=float)
+    bad = flagged | ~np.isfinite(field)
+    for j in range(field.shape[1]):
+        for k in range(field.shape[2]):
+            line = bad[:, j, k]
+            if line.all():
+                field[:, j, k] = 0.0
+            elif line.any():
+                good = np.nonzero(~line)[0]
+                field[line, j, k] = np.interp(np.nonzero(line)[0], good, field[good, j, k])
+    return field
 
 
 class MosTable:
@@ -695,9 +734,7 @@ class MosTable:
                 "gds_id": values["gds"] / current,
                 "gmb_id": values["gmb"] / current,
             }.get(quantity, values.get(quantity))
-            # Flagged points are refused before the spline is read, and only need
-            # a finite value here so that the spline can be fitted at all.
-            field = np.where(np.isfinite(field), field, 0.0)
+            field = _fill(field, self.flags.points[index, :, 1:, :])
             # scipy's cubic fit returns zeros for fields near 1e-9, as capacitances
             # per metre are, so every field is fitted at a scale of order one.
             scale = float(np.max(np.abs(field))) or 1.0
@@ -730,31 +767,35 @@ class MosTable:
         raise TableError(f"{self.name}: refused at L = {l:g} um, VGS = {vgs:g} V, "
                          f"VDS = {vds:g} V, VSB = {vsb:g} V, next to {reason}")
 
+    def _near(self, name, value):
+        """Grid indices of the cell around value, widened by one on each side."""
+        cell = self._cell(name, value)
+        return range(max(cell[0] - 1, 0), min(cell[-1] + 2, len(self.axes[name])))
+
     def _check(self, l, vgs, vds, vsb):
         lengths = [index for index, _ in self._lengths(l)]
-        gates, drains, bodies = (self._cell(name, value) for name, value in
-                                 (("vgs", vgs), ("vds", vds), ("vsb", vsb)))
-        # A VGS step reaches one interval past the cell, as the spline spans it.
-        steps = range(max(gates[0] - 1, 0), min(gates[-1] + 1, len(self.axes["vgs"]) - 1))
+        # Refusals reach one cell past the query's own, as the spline spans them.
+        gates = self._near("vgs", vgs)
+        drains = [j for j in self._near("vds", vds) if j > 0]
+        bodies = self._near("vsb", vsb)
+        steps = range(gates[0], gates[-1])
         for index in lengths:
-            for j in drains:
-                for k in bodies:
-                    if any(self.flags.points[index, i, j, k] for i in gates):
-                        self._refuse("a flagged point (ID not positive or gm/ID above q/kT)",
-                                     l, vgs, vds, vsb)
-                    if any(self.flags.gates[index, i, j, k] for i in steps):
-                        self._refuse("a step of gm/ID between VGS points", l, vgs, vds, vsb)
+            points = self.flags.points[index][np.ix_(gates, drains, bodies)]
+            if points.any():
+                self._refuse("a flagged point (ID not positive or gm/ID above q/kT)",
+                             l, vgs, vds, vsb)
+            if self.flags.gates[index][np.ix_(steps, drains, bodies)].any():
+                self._refuse("a step of gm/ID between VGS points", l, vgs, vds, vsb)
         if len(lengths) == 2:
-            for i in gates:
-                for j in drains:
-                    for k in bodies:
-                        if self.flags.lengths[lengths[0], i, j, k]:
-                            self._refuse(f"a step of VTH between L = "
-                                         f"{self.axes['l'][lengths[0]]:g} and "
-                                         f"{self.axes['l'][lengths[1]]:g} um", l, vgs, vds, vsb)
+            cell = [self._cell(name, value) for name, value in
+                    (("vgs", vgs), ("vds", vds), ("vsb", vsb))]
+            if self.flags.lengths[lengths[0]][np.ix_(*cell)].any():
+                self._refuse(f"a step of VTH between L = {self.axes['l'][lengths[0]]:g} "
+                             f"and {self.axes['l'][lengths[1]]:g} um", l, vgs, vds, vsb)
 
-    def _value(self, quantity, l, vgs, vds, vsb):
-        self._check(l, vgs, vds, vsb)
+    def _value(self, quantity, l, vgs, vds, vsb, check=True):
+        if check:
+            self._check(l, vgs, vds, vsb)
         total = 0.0
         for index, weight in self._lengths(l, linear=quantity in self.CAPACITANCES):
             spline, scale = self._spline(index, quantity)
@@ -793,25 +834,32 @@ class MosTable:
         target = math.log(id_per_w)
 
         def error(vgs):
-            return self._value("log_id", l, vgs, vds, vsb) - target
+            return self._value("log_id", l, vgs, vds, vsb, check=False) - target
 
         low, high = error(axes["vgs"][0]), error(axes["vgs"][-1])
         if not low <= 0 <= high:
             raise TableError(f"{self.name}: ID/W = {id_per_w:g} A/m is outside what VGS "
                              f"from {axes['vgs'][0]:g} to {axes['vgs'][-1]:g} V gives")
-        return brentq(error, axes["vgs"][0], axes["vgs"][-1], xtol=1e-9)
+        vgs = brentq(error, axes["vgs"][0], axes["vgs"][-1], xtol=1e-9)
+        self._check(l, vgs, vds, vsb)
+        return vgs
 
     def id_for_gm_id(self, gm_id, l, vds, vsb):
         """ID/W (A/m) and |VGS| at which gm/ID equals gm_id, on its falling side."""
         axes = self.axes
         self._bounds(axes["vgs"][0], vds, vsb)
         grid = axes["vgs"]
-        ratios = [self._value("gm_id", l, vgs, vds, vsb) for vgs in grid]
+
+        def ratio(vgs):
+            return self._value("gm_id", l, vgs, vds, vsb, check=False)
+
+        ratios = [ratio(vgs) for vgs in grid]
         for upper in range(len(grid) - 1, 0, -1):
             if ratios[upper - 1] >= gm_id >= ratios[upper]:
-                vgs = brentq(lambda value: self._value("gm_id", l, value, vds, vsb) - gm_id,
-                             grid[upper - 1], grid[upper], xtol=1e-9)
-                return math.exp(self._value("log_id", l, vgs, vds, vsb)), vgs
+                vgs = brentq(lambda value: ratio(value) - gm_id, grid[upper - 1], grid[upper],
+                             xtol=1e-9)
+                self._check(l, vgs, vds, vsb)
+                return math.exp(self._value("log_id", l, vgs, vds, vsb, check=False)), vgs
         raise TableError(f"{self.name}: gm/ID = {gm_id:g} 1/V is outside the table's "
                          f"{min(ratios):.4g} to {max(ratios):.4g} 1/V")
 
@@ -842,10 +890,14 @@ class ResistorTable:
         _within("L", l, lengths[0], lengths[-1], "um")
         return float(np.interp(l, lengths, self.arrays["r"][row]))
 
-    def head_and_body(self, w):
-        """Resistance of both heads (ohm) and of the body per um of drawn length."""
+    def end_and_body(self, w):
+        """Resistance of one segment apart from its length (ohm), and per um of length.
+
+        The first is the two heads less the body of the length that the kit
+        trims from the drawn one, so it can be small or negative.
+        """
         row = self._row(w)
-        return float(self.arrays["head"][row]), float(self.arrays["body"][row])
+        return float(self.arrays["end"][row]), float(self.arrays["body"][row])
 
 
 class CapacitorTable:

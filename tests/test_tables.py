@@ -30,50 +30,58 @@ def in_root(root, monkeypatch):
 
 
 # SECOND SIMULATION
-def operating_point(folder, grid, device, corner, temp, l, vgs, vds, vsb):
+def operating_point(folder, grid, device, corner, temp, w, l, vgs, vds, vsb):
     sign = 1 if device.startswith("nfet") else -1
     name = f"@m.xq.msky130_fd_pr__{device}"
-    fields = ("id", "gm", "gds", "vth", "cgg", "cgso", "cgdo", "cgbo")
+    fields = ("id", "gm", "gds", "gmbs", "vth")
     deck = "\n".join([
         "* one transistor",
         kit.header(grid.kit, grid.corner(corner), temp),
-        f"XQ d g 0 b sky130_fd_pr__{device} w=1 l={l}",
-        f"vg g 0 {sign * vgs} ac 1", f"vd d 0 {sign * vds}", f"vb b 0 {-sign * vsb}",
+        f"XQ d g 0 b sky130_fd_pr__{device} w={w} l={l}",
+        f"vg g 0 {sign * vgs} ac 1", f"vd d 0 {sign * vds} ac 0", f"vb b 0 {-sign * vsb}",
         ".control", "set num_threads=1", "op",
         "print " + " ".join(f"{name}[{field}]" for field in fields),
         "ac lin 1 1e3 1e3",
-        "print abs(imag(i(vg))/(2*pi*1e3))", ".endc", ".end", ""])
+        "print abs(imag(i(vg))/(2*pi*1e3)) > gate.txt",
+        "alter vg acmag = 0", "alter vd acmag = 1",
+        "ac lin 1 1e3 1e3",
+        "print abs(imag(i(vg))/(2*pi*1e3)) > drain.txt", ".endc", ".end", ""])
     (folder / "op.sp").write_text(deck)
     output = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True,
                             text=True).stdout
     values = {match[1]: float(match[2])
               for match in re.finditer(r"\[(\w+)\] = (\S+)", output)}
-    gate = re.search(r"abs\(imag\(i\(vg\)\)/\(2\*pi\*1e3\)\) = (\S+)", output)
-    assert gate and len(values) == len(fields), output
-    values["gate_c"] = float(gate[1])
+    assert len(values) == len(fields), output
+    for side in ("gate", "drain"):
+        text = (folder / f"{side}.txt").read_text()
+        values[side] = float(re.search(r"= (\S+)", text)[1])
     return values
 
 
-@pytest.mark.parametrize("device, corner, temp, l, vgs, vds, vsb", [
-    ("nfet_01v8_lvt", "tt", 27, 1.0, 0.61, 0.53, 0.05),
-    ("nfet_01v8_lvt", "slow", -40, 1.0, 0.61, 0.53, 0.05),
-    ("pfet_01v8_lvt", "tt", 27, 2.0, 0.63, 0.47, 0.0),
-    ("pfet_01v8_lvt", "slow", -40, 2.0, 0.63, 0.47, 0.0),
-    ("nfet_01v8_lvt", "tt", 27, 1.25, 0.55, 0.33, 0.13),
+@pytest.mark.parametrize("device, corner, temp, w, l, vgs, vds, vsb", [
+    ("nfet_01v8_lvt", "tt", 27, 1.0, 1.0, 0.61, 0.53, 0.05),
+    ("nfet_01v8_lvt", "slow", -40, 1.0, 1.0, 0.61, 0.53, 0.05),
+    ("pfet_01v8_lvt", "tt", 27, 4.0, 2.0, 0.63, 0.47, 0.17),
+    ("pfet_01v8_lvt", "slow", -40, 4.0, 2.0, 0.63, 0.47, 0.0),
+    ("nfet_01v8_lvt", "tt", 27, 4.0, 1.0, 0.58, 0.21, 0.0),
+    ("nfet_01v8_lvt", "tt", 27, 1.0, 1.25, 0.55, 0.33, 0.13),
 ])
-def test_lookup_against_operating_point(built, root, tmp_path, device, corner, temp, l,
+def test_lookup_against_operating_point(built, root, tmp_path, device, corner, temp, w, l,
                                         vgs, vds, vsb):
-    table = tables.open_table(built, root / TABLES, device, corner, temp)
+    table = tables.open_table(built, root / TABLES, device, corner, temp, w)
     point = table.point(l, vgs, vds, vsb)
-    direct = operating_point(tmp_path, built, device, corner, temp, l, vgs, vds, vsb)
-    width = 1e-6
+    direct = operating_point(tmp_path, built, device, corner, temp, w, l, vgs, vds, vsb)
+    width = w * 1e-6
+    # Between two tabulated lengths ID and gm are interpolated, about 2% off.
     tolerance = 0.01 if l in built.mos["l"] else 0.05
     assert point["id_per_w"] == pytest.approx(direct["id"] / width, rel=tolerance)
     assert point["gm_id"] * point["id_per_w"] == pytest.approx(direct["gm"] / width,
                                                                rel=tolerance)
     assert point["gds_id"] == pytest.approx(direct["gds"] / direct["id"], rel=0.03)
+    assert point["gmb_id"] == pytest.approx(direct["gmbs"] / direct["id"], rel=0.03)
     assert point["vth"] == pytest.approx(direct["vth"], abs=0.005)
-    assert point["cgg_per_w"] == pytest.approx(direct["gate_c"] / width, rel=0.02)
+    assert point["cgg_per_w"] == pytest.approx(direct["gate"] / width, rel=0.02)
+    assert point["cgd_per_w"] == pytest.approx(direct["drain"] / width, rel=0.02)
 
 
 def test_resistor_against_operating_point(built, root, tmp_path):
@@ -93,15 +101,17 @@ def test_resistor_against_operating_point(built, root, tmp_path):
 
 
 def test_resistor_by_hand(built, root):
-    # Kit equations at the fast corner (1700 ohm/sq, polycd 0): heads of
-    # 188.2/(weff + 1.41) each and a body of 1700 (l - 0.0592)/weff, weff = 0.634 um.
+    # Kit equations at the fast corner, 1700 ohm/sq and a poly bias of zero: a body
+    # of 1700/weff per um with weff = 0.69 - 0.056 um, and two heads of about
+    # 188.2/(weff + 1.41) each, less the body of the 0.0592 um the kit trims.
     weff = 0.69 - 0.056
-    head = 2 * 188.2 / (weff + 1.41)
-    body = 1700 * (9.0 - 0.0592) / weff
+    per_um = 1700 / weff
+    total = 2 * 188.2 / (weff + 1.41) + per_um * (9.0 - 0.0592)
     table = tables.open_table(built, root / TABLES, "res_xhigh_po", "fast", 27)
-    heads, per_um = table.head_and_body(0.69)
-    assert table.resistance(0.69, 9.0) == pytest.approx(head + body, rel=0.03)
-    assert heads + per_um * 9.0 == pytest.approx(table.resistance(0.69, 9.0), rel=0.002)
+    end, body = table.end_and_body(0.69)
+    assert body == pytest.approx(per_um, rel=0.002)
+    assert table.resistance(0.69, 9.0) == pytest.approx(total, rel=0.01)
+    assert end + body * 9.0 == pytest.approx(table.resistance(0.69, 9.0), rel=0.002)
 
 
 def test_capacitor_against_ac(built, root, tmp_path):
@@ -149,7 +159,7 @@ def test_lookup_command(built, longem):
 
 
 # SANITY BOUNDS
-SANITY = {"gm_id_kt": 1.0, "vth_jump": 0.035, "gm_id_jump": 4.0, "fit_error": 0.002}
+SANITY = {"gm_id_kt": 1.0, "vth_jump": 0.1, "gm_id_jump": 4.0, "fit_error": 0.002}
 TEMP = 27.0
 LIMIT = tables.gm_id_limit(TEMP)
 
@@ -185,14 +195,14 @@ def test_gm_id_bound(factor, refused):
 
 
 @pytest.mark.parametrize("values, flagged", [
-    ([0.40, 0.44], True), ([0.44, 0.40], True),
-    ([0.40, 0.434], False), ([0.434, 0.40], False),
+    ([0.40, 0.501], True), ([0.501, 0.40], True),
+    ([0.40, 0.499], False), ([0.499, 0.40], False),
 ])
 def test_jumps_both_orders(values, flagged):
-    assert tables.jumps(values, 0, 0.035).tolist() == [flagged]
+    assert tables.jumps(values, 0, 0.1).tolist() == [flagged]
 
 
-@pytest.mark.parametrize("vth", [(0.40, 0.44, 0.44), (0.44, 0.40, 0.40)])
+@pytest.mark.parametrize("vth", [(0.40, 0.51, 0.51), (0.51, 0.40, 0.40)])
 def test_length_step_refused(vth):
     table = tables.MosTable("nfet_01v8_lvt", synthetic(vth=vth), TEMP, SANITY)
     with pytest.raises(tables.TableError, match="step of VTH between L = 1 and 2 um"):
@@ -210,6 +220,18 @@ def test_gate_step_refused(step):
     with pytest.raises(tables.TableError, match="step of gm/ID between VGS points"):
         table.point(1.0, 0.7, 0.6, 0.1)
     table.point(1.0, 0.1, 0.6, 0.1)
+
+
+def test_bad_point_kept_out_of_the_spline():
+    clean = tables.MosTable("nfet_01v8_lvt", synthetic(), TEMP, SANITY)
+    arrays = synthetic()
+    arrays["id"][0, 3, 2, 1] = -1e-15
+    damaged = tables.MosTable("nfet_01v8_lvt", arrays, TEMP, SANITY)
+    with pytest.raises(tables.TableError, match="next to a flagged point"):
+        damaged.point(1.0, 0.9, 0.6, 0.1)
+    far = damaged.point(1.0, 1.1, 0.6, 0.1)
+    assert far["id_per_w"] == pytest.approx(clean.point(1.0, 1.1, 0.6, 0.1)["id_per_w"],
+                                            rel=1e-3)
 
 
 def test_outside_the_grid_refused():
@@ -236,6 +258,17 @@ def test_build_and_skip(root, tmp_path, in_root):
     assert "45 tables, 45 current, 0 to run" in again.stdout
     assert not [line for line in again.stdout.splitlines() if line.startswith("[")]
 
+    (out / "res_xhigh_po/slow_125C.npz").unlink()
+    table = out / "nfet_01v8_lvt/fast_-40C.npz"
+    table.write_bytes(table.read_bytes()[:1000])
+    third = subprocess.run([str(root / ".venv/bin/longem"), "tables", "--grid", grid,
+                            "--out", out], capture_output=True, text=True)
+    assert third.returncode == 0, third.stderr
+    assert "45 tables, 43 current, 2 to run" in third.stdout
+    rerun = sorted(line.split("] ")[1].split(":")[0] for line in third.stdout.splitlines()
+                   if line.startswith("["))
+    assert rerun == ["nfet_01v8_lvt fast -40 C", "res_xhigh_po slow 125 C"]
+
 
 # REFUSED INPUTS
 def test_missing_table(built, longem, tmp_path):
@@ -253,6 +286,12 @@ def test_garbled_table(built, root, longem, tmp_path):
     shutil.copy(root / CASES / "tables_garbled/tt_27C.npz", folder)
     arguments = ["lookup", "nfet_01v8_lvt", "--corner", "tt", "--temp", "27", "--l", "1",
                  "--vgs", "0.6", "--vds", "0.6", "--vsb", "0", "--tables", tmp_path]
+    result = longem(*arguments)
+    assert result.returncode != 0
+    assert "tt_27C.npz: not a readable table" in result.stderr
+
+    table = (root / TABLES / "nfet_01v8_lvt/tt_27C.npz").read_bytes()
+    (folder / "tt_27C.npz").write_bytes(table[:len(table) // 2])
     result = longem(*arguments)
     assert result.returncode != 0
     assert "tt_27C.npz: not a readable table" in result.stderr

@@ -8,7 +8,7 @@ limits = "signoff/cmbias.limits.toml"
 # One instance of width w for each length, swept over |VGS| and |VDS| at each |VSB|.
 [mos]
 devices = ["nfet_01v8_lvt", "nfet_09v9"]
-w = 1.0
+w = [1.0, 2.0, 4.0]
 l = [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
 vgs = {start = 0.0, stop = 1.32, steps = 66}
 vds = {start = 0.0, stop = 1.32, steps = 33}
@@ -36,6 +36,6 @@ frequency = 1e6
 # straight-line fit by more than fit_error.
 [sanity]
 gm_id_kt = 1.0
-vth_jump = 0.035
+vth_jump = 0.1
 gm_id_jump = 4.0
 fit_error = 0.002

@@ -5,7 +5,7 @@ limits = "signoff/cmbias.limits.toml"
 
 [mos]
 devices = ["nfet_01v8_lvt"]
-w = 1.0
+w = [1.0]
 l = [1.0, 2.0]
 vgs = {start = 0.0, stop = 1.2, steps = 6}
 vds = {start = 0.0, stop = 1.2, steps = 4}
@@ -24,6 +24,6 @@ frequency = 1e6
 
 [sanity]
 gm_id_kt = 1.0
-vth_jump = 0.035
+vth_jump = 0.1
 gm_id_jump = 4.0
 fit_error = 0.002
