@@ -232,6 +232,7 @@ def test_bad_point_kept_out_of_the_spline():
     far = damaged.point(1.0, 1.1, 0.6, 0.1)
     assert far["id_per_w"] == pytest.approx(clean.point(1.0, 1.1, 0.6, 0.1)["id_per_w"],
                                             rel=1e-3)
+    assert damaged.vgs_for_id(far["id_per_w"], 1.0, 0.6, 0.1) == pytest.approx(1.1, abs=1e-6)
 
 
 def test_outside_the_grid_refused():

@@ -2,20 +2,21 @@
 
 The sizing works from tables that `longem tables` builds with ngspice from the kit's own models. Each table covers one device at one corner and one temperature. The corners and temperatures are those of the cmbias specification, read from its limits file, so there are fifteen tables of each device: the five process corners tt, slow, fast, sf and fs, each paired with the resistor and capacitor corner that the specification gives it, at -40, 27 and 125 C. The deck of each run includes the kit's parameter and model files for that pairing, in the order of the kit's own library sections.
 
-The grid is fixed in `designs/tables.toml`. The tables are written to `build/tables/` and are not committed, because they take about 190 MB and rebuild in under a minute.
+The grid is fixed in `designs/tables.toml`. The tables are written to `build/tables/` and are not committed, because they take about 570 MB and rebuild in about a minute.
 
 ## Transistors
 
-nfet_01v8_lvt and pfet_01v8_lvt are tabulated at a width of 1 um and eight lengths, swept over the gate and drain voltages at five body biases. All eight lengths sit in one deck, share the terminal sources, and are read through their own operating-point vectors.
+nfet_01v8_lvt and pfet_01v8_lvt are tabulated at three widths and eight lengths, swept over the gate and drain voltages at five body biases. All 24 devices sit in one deck, share the terminal sources, and are read through their own operating-point vectors.
 
 | Axis | Values |
 |---|---|
+| W | 1, 2 and 4 um |
 | L | 0.35, 0.5, 0.75, 1, 1.5, 2, 3 and 4 um |
 | \|VGS\| | 0 to 1.32 V in 66 steps of 20 mV |
 | \|VDS\| | 0 to 1.32 V in 33 steps of 40 mV |
 | \|VSB\| | 0 to 0.4 V in 4 steps of 0.1 V |
 
-Every quantity is stored per metre of width, with pfet voltages and currents as magnitudes.
+Every quantity is stored per metre of width, with pfet voltages and currents as magnitudes. The width is a table axis, because ID/W is not constant in this kit. At tt, 27 C and VGS = VDS = 0.6 V, ID/W of a 4 um nfet (L = 1 um) is 1.25 times that of a 1 um one, and that of a 4 um pfet (L = 2 um) is 0.82 times. The lookup refuses a width that is not tabulated, so the sizing must draw its units at one of the three.
 
 | Quantity | Unit | Taken from the model |
 |---|---|---|
@@ -24,9 +25,9 @@ Every quantity is stored per metre of width, with pfet voltages and currents as 
 | VTH | V | `vth` |
 | Cgg | F/m | `cgg` plus the three gate overlaps |
 | Cgs, Cgd | F/m | the intrinsic transcapacitance with its sign turned, plus the overlap on that side |
-| Cdd | F/m | `cdd` plus the gate-drain overlap and the drain junction |
+| Cdd | F/m | `cdd` plus the gate-drain overlap and the drain junction (`capbd`) |
 
-ngspice reports `id` and `vth` of a pfet with the signs of an nfet, so both devices are stored without a sign change. BSIM4's `cgg` leaves out the overlap capacitances, which is why they are added. With them, Cgg at 27 C agrees with the gate current of a small-signal run within 0.2%.
+ngspice reports `id` and `vth` of a pfet with the signs of an nfet, so both devices are stored without a sign change. BSIM4's `cgg` leaves out the overlap capacitances, which is why they are added. With them, Cgg and Cgd agree with the gate current of a small-signal run within 0.2%. The decks give no drain area or perimeter, as our netlists give none, so the junction in Cdd is the small one that the kit's subcircuit computes without them. An extracted netlist carries the drawn diffusion, and its drain capacitance is larger.
 
 The lookup fits a cubic spline, at each length, over |VGS|, |VDS| and |VSB|, of log ID and of gm/ID, gds/ID, gmb/ID, VTH and the capacitances. Between two lengths, capacitances are interpolated linearly in L and the other quantities linearly in log L. The VDS = 0 column is kept in the table but left out of the spline, because ID vanishes there, so a query needs |VDS| of at least 40 mV. The lookup also solves for |VGS| at a given ID/W, and for ID/W at a given gm/ID on the falling side of gm/ID.
 
@@ -54,35 +55,27 @@ cap_mim_m3_1 is measured at 1 MHz at six sizes, from 2 x 2 to 30 x 30 um, and fi
 
 A transistor table is checked when it is built and again when it is opened, with the bounds in `designs/tables.toml`. Points at VDS = 0 are not checked.
 
-- A point is flagged when its ID is not positive, or when its gm/ID exceeds q/kT at the table's temperature.
-- An interval between two neighbouring lengths is flagged when VTH changes across it by more than 35 mV. The largest change over a neighbouring pair of nfet lengths is 30 mV, while a pfet bin edge shows up as a step of up to 40 mV between 1.5 and 2 um with almost none from 2 to 3 um.
+- A point is flagged when its ID is not positive, or when its gm/ID exceeds q/kT at the table's temperature. The largest gm/ID in the present tables is 43.4 1/V, at -40 C where q/kT is 49.8 1/V.
+- An interval between two neighbouring lengths is flagged when VTH changes across it by more than 0.1 V.
 - An interval between two neighbouring |VGS| points is flagged when gm/ID changes across it by more than 4 1/V. The largest change in the present tables is 2.7 1/V, at -40 C in moderate inversion.
 
-The lookup refuses a query whose spline cell touches a flagged point or a flagged |VGS| interval, and a query between two lengths whose interval is flagged. A query exactly at a tabulated length never crosses a length interval. The resistor and capacitor fits are flagged when a measured value departs from its line by more than 0.2%, and the lookup then refuses that width or that capacitor.
+The lookup refuses a query whose spline cell, widened by one cell on each side, touches a flagged point or a flagged |VGS| interval, and a query between two lengths whose interval is flagged. A query exactly at a tabulated length never crosses a length interval. Before a spline is fitted, each flagged point takes a value interpolated along |VGS| from its good neighbours, so that it cannot bend the spline in the cells that are not refused. The resistor and capacitor fits are flagged when a measured value departs from its line by more than 0.2%, and the lookup then refuses that width or that capacitor.
 
-The present tables flag only pfet length intervals:
-
-| Interval | Tables flagged |
-|---|---|
-| 0.35 to 0.5 um | all 15 |
-| 0.5 to 0.75 um | 14 (all but sf at -40 C) |
-| 1.5 to 2 um | tt, fast and fs at 125 C |
-
-The first two are the steep short-channel rise of the pfet threshold, and the third is a bin edge of the kit's model at 2 um. The sizing should therefore give the pfets a tabulated length.
+The kit's models are continuous at their bin edges. At tt and 125 C, a pfet of W = 1 um just below and just above each edge from 0.5 to 4 um differs by less than 0.07% in ID. The length check therefore finds no bin edge in the present tables. It flags only the steep short-channel rise of the pfet threshold between 0.35 and 0.5 um at W = 2 and 4 um, at some body biases of the fast and fs corners. Note that a neighbour check cannot tell a bin edge from a steep but smooth change of VTH with length, and that VTH of the pfet is not monotonic in length either (at tt and 125 C it rises 36 mV from 1.5 to 2 um and then falls slightly), so the sizing should give every transistor a tabulated length.
 
 ## Accuracy
 
-`make test` compares the lookup with a direct operating point of one device in ngspice, with the same kit files. At a tabulated length the two agree within 0.05% for ID and gm at tt and 27 C and at slow and -40 C, for both device types, against a test bound of 1%. At L = 1.25 um, between two tabulated lengths, ID and gm are within 2.2% and Cgg within 0.1%. The 0.69 x 9 um resistor at the fast corner agrees with its own operating point within 1%, and its body agrees with the kit's sheet resistance over the effective width (1700/0.634 ohm/um) within 0.2%. A 12 x 17 um MIM capacitor, a size not in the table, agrees with a small-signal run within 1%.
+`make test` compares the lookup with a direct operating point and a small-signal run of one device in ngspice, with the same kit files. At a tabulated width and length, ID, gm, gds, gmb, Cgg and Cgd agree within 0.6% and VTH within 1 mV, at tt and 27 C and at slow and -40 C, for the nfet at W = 1 and 4 um and the pfet at W = 4 um, against test bounds of 1 to 3%. At L = 1.25 um, between two tabulated lengths, ID and gm are 2.1% and 1.9% low and the capacitances within 0.1%. The 0.69 x 9 um resistor at the fast corner agrees with its own operating point within 1%, and its body agrees with the kit's sheet resistance over the effective width (1700/0.634 ohm/um) within 0.2%. A 12 x 17 um MIM capacitor, a size not in the table, agrees with a small-signal run within 0.01%.
 
 ## Build time
 
-A full build is 60 ngspice runs: 30 transistor runs of about 2 s each and 30 passive runs of about half a second or less. Runs that are complete and match the grid, the kit's model files and the table format are kept, so a second `longem tables` runs nothing.
+A full build is 60 ngspice runs: 30 transistor runs of about 4 s each and 30 passive runs of about half a second or less. Runs that are complete and match the grid, every kit model file that the deck reads, the ngspice version and the table format are kept, so a second `longem tables` runs nothing.
 
-The build was timed from an empty folder at commit 4cb97a5, with `longem tables --out /tmp/bench-tables --jobs 2`, as a whole process over three runs after a warm-up. The medians were:
+The build was timed from an empty folder at commit 43b62ca, with `longem tables --out /tmp/bench-tables --jobs 2` and with the default number of workers, as a whole process over three runs after a warm-up. The medians were:
 
 | Cores | Workers | Wall | CPU |
 |---|---|---|---|
-| 2 (pinned) | 2 | 26.7 s | 52.7 s |
-| 8 | 8 (the default here) | 9.4 s | 68.4 s |
+| 2 (pinned) | 2 | 66.0 s | 130.3 s |
+| 8 | 8 (the default here) | 24.0 s | 169.0 s |
 
-One `longem lookup` of a transistor took 0.97 s of CPU (median of five runs), most of it the spline fit of one length.
+CI builds the tables on two cores, so it spends about a minute on them. One `longem lookup` of a transistor took 1.05 s of CPU at commit 43b62ca (median of five runs), most of it the spline fit of one length.
