@@ -3,11 +3,10 @@ import hashlib
 import os
 import re
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .params import KITS, PREFIX, ParamError
+from .params import KITS, PREFIX, ParamError, read_toml
 
 # The kit's resistor and capacitor corners have two spellings, one for the
 # continuous parameter files and one for the legacy rescap files.
@@ -131,13 +130,7 @@ def check_device(kit, device):
 # CORNERS OF THE SPECIFICATION
 def corners(limits):
     """Corners and temperatures of a limits file, in its own order."""
-    limits = Path(limits)
-    if not limits.is_file():
-        raise ParamError(f"{limits}: no such limits file")
-    try:
-        data = tomllib.loads(limits.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ParamError(f"{limits}: not readable as TOML ({error})") from None
+    data = read_toml(limits, "limits file")
 
     found = []
     temps = set()

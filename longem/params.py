@@ -150,14 +150,19 @@ def capacitor(data, name):
     return Mim(model, sides["w"], sides["l"])
 
 
-def load(path):
+def read_toml(path, what):
     path = Path(path)
     if not path.is_file():
-        raise ParamError(f"{path}: no such parameter file")
+        raise ParamError(f"{path}: no such {what}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise ParamError(f"{path}: not readable as TOML ({error})") from None
+
+
+def load(path):
+    path = Path(path)
+    data = read_toml(path, "parameter file")
 
     kit = data.get("kit")
     if kit not in KITS:

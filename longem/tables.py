@@ -4,7 +4,6 @@ import math
 import os
 import subprocess
 import time
-import tomllib
 import zipfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
@@ -15,7 +14,7 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from . import kit as kits
-from .params import PREFIX, ParamError
+from .params import PREFIX, ParamError, read_toml
 
 FORMAT = 3
 Q_OVER_K = 11604.518  # K/V
@@ -117,12 +116,7 @@ def _devices(table, where, kit):
 
 def load_grid(path):
     path = Path(path)
-    if not path.is_file():
-        raise ParamError(f"{path}: no such grid file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ParamError(f"{path}: not readable as TOML ({error})") from None
+    data = read_toml(path, "grid file")
 
     try:
         kit = data.get("kit")
@@ -313,9 +307,6 @@ class MosFlags:
     lengths: np.ndarray     # interval mask, from each L to the next
     gates: np.ndarray       # interval mask, from each VGS to the next
     summary: list
-
-    def __len__(self):
-        return len(self.summary)
 
 
 def mos_flags(axes, values, temp, sanity):
@@ -662,12 +653,7 @@ def open_table(grid, out, device, corner_name, temp, w=1.0):
             raise TableError(f"{path} was built for another {key}; run longem tables")
     arrays = load_arrays(path, meta)
     if kind == "mos":
-        widths = arrays["w"]
-        match = np.nonzero(np.abs(widths - w) < 1e-9)[0]
-        if not match.size:
-            raise TableError(f"{path}: no width {w:g} um (the table has "
-                             f"{', '.join(f'{value:g}' for value in widths)} um)")
-        row = int(match[0])
+        row = _width_index(path, arrays["w"], w)
         sliced = {name: (value[row] if name in MOS_QUANTITIES else value)
                   for name, value in arrays.items()}
         return MosTable(device, sliced, temp, grid.sanity,
@@ -675,6 +661,14 @@ def open_table(grid, out, device, corner_name, temp, w=1.0):
     if kind == "resistor":
         return ResistorTable(device, arrays, meta["flags"], f"{device} {corner.name} {temp:g} C")
     return CapacitorTable(device, arrays, meta["flags"], f"{device} {corner.name} {temp:g} C")
+
+
+def _width_index(name, widths, w):
+    match = np.nonzero(np.abs(np.asarray(widths) - w) < 1e-9)[0]
+    if not match.size:
+        raise TableError(f"{name}: no width {w:g} um (the table has "
+                         f"{', '.join(f'{value:g}' for value in widths)} um)")
+    return int(match[0])
 
 
 def _within(name, value, low, high, unit):
@@ -864,25 +858,23 @@ class MosTable:
                          f"{min(ratios):.4g} to {max(ratios):.4g} 1/V")
 
 
-class ResistorTable:
-    """A resistor at one corner and temperature, at each tabulated width."""
-
+class _PassiveTable:
     def __init__(self, device, arrays, flags, name="table"):
         self.device = device
         self.name = name
         self.arrays = arrays
         self.flags = flags
 
+
+class ResistorTable(_PassiveTable):
+    """A resistor at one corner and temperature, at each tabulated width."""
+
     def _row(self, w):
-        widths = self.arrays["w"]
-        match = np.nonzero(np.abs(widths - w) < 1e-9)[0]
-        if not match.size:
-            raise TableError(f"{self.name}: no width {w:g} um (the table has "
-                             f"{', '.join(f'{value:g}' for value in widths)} um)")
+        row = _width_index(self.name, self.arrays["w"], w)
         for flag in self.flags:
             if abs(flag.get("w", -1) - w) < 1e-9:
                 raise TableError(f"{self.name}: width {w:g} um is flagged ({flag['reason']})")
-        return int(match[0])
+        return row
 
     def resistance(self, w, l):
         row = self._row(w)
@@ -900,14 +892,8 @@ class ResistorTable:
         return float(self.arrays["end"][row]), float(self.arrays["body"][row])
 
 
-class CapacitorTable:
+class CapacitorTable(_PassiveTable):
     """A capacitor at one corner and temperature, fitted over area and perimeter."""
-
-    def __init__(self, device, arrays, flags, name="table"):
-        self.device = device
-        self.name = name
-        self.arrays = arrays
-        self.flags = flags
 
     def capacitance(self, w, l):
         if self.flags:
