@@ -284,7 +284,7 @@ def test_garbled_table(built, root, longem, tmp_path):
     folder = tmp_path / "nfet_01v8_lvt"
     folder.mkdir()
     shutil.copy(root / TABLES / "nfet_01v8_lvt/tt_27C.json", folder)
-    shutil.copy(root / CASES / "tables_garbled/tt_27C.npz", folder)
+    (folder / "tt_27C.npz").write_text("this is not a numpy archive\n")
     arguments = ["lookup", "nfet_01v8_lvt", "--corner", "tt", "--temp", "27", "--l", "1",
                  "--vgs", "0.6", "--vds", "0.6", "--vsb", "0", "--tables", tmp_path]
     result = longem(*arguments)
@@ -312,14 +312,31 @@ def test_stale_table(built, root, tmp_path):
         tables.open_table(grid, root / TABLES, "nfet_01v8_lvt", "tt", 27)
 
 
-@pytest.mark.parametrize("name, message", [
-    ("truncated.raw", "bytes for 1 points of 2 vectors"),
-    ("renamed.raw", "holds i(v9) where i(v0) was expected"),
-    ("missing.raw", "ngspice wrote no output"),
+@pytest.fixture(scope="session")
+def raw_file(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("raw")
+    (folder / "one.sp").write_text("* one resistor\nR1 n 0 1k\nv0 n 0 1\n.control\n"
+                                   "set filetype=binary\nop\nwrite one.raw i(v0)\n.endc\n.end\n")
+    subprocess.run(["ngspice", "-b", "one.sp"], cwd=folder, capture_output=True)
+    return (folder / "one.raw").read_bytes()
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda data: data, None),
+    (lambda data: data[:-4], "bytes for 1 points of 2 vectors"),
+    (lambda data: data.replace(b"i(v0)", b"i(v9)"), "holds i(v9) where i(v0) was expected"),
+    (lambda data: data.replace(b"Binary:", b"Values:"), "not a binary ngspice raw file"),
+    (None, "ngspice wrote no output"),
 ])
-def test_garbled_raw(root, name, message):
+def test_garbled_raw(raw_file, tmp_path, garble, message):
+    path = tmp_path / "garbled.raw"
+    if garble:
+        path.write_bytes(garble(raw_file))
+    if message is None:
+        assert tables.read_raw(path, ["i(v0)"])["i(v0)"][0] == pytest.approx(-1e-3)
+        return
     with pytest.raises(tables.TableError, match=re.escape(message)):
-        tables.read_raw(root / CASES / "tables_garbled" / name, ["i(v0)"])
+        tables.read_raw(path, ["i(v0)"])
 
 
 @pytest.mark.parametrize("arguments, message", [

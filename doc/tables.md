@@ -71,7 +71,7 @@ The kit's models are continuous at their bin edges. At tt and 125 C, a pfet of W
 
 A full build is 60 ngspice runs: 30 transistor runs of about 4 s each and 30 passive runs of about half a second or less. Runs that are complete and match the grid, every kit model file that the deck reads, the ngspice version and the table format are kept, so a second `longem tables` runs nothing.
 
-The build was timed from an empty folder at commit 43b62ca, with `longem tables --out /tmp/bench-tables --jobs 2` and with the default number of workers, as a whole process over three runs after a warm-up. The medians were:
+The build was timed at commit 43b62ca with `longem tables --out DIR --jobs 2`, and with the default number of workers, where DIR was an empty folder outside the repository. Each was timed as a whole process over three runs after a warm-up, and the medians were:
 
 | Cores | Workers | Wall | CPU |
 |---|---|---|---|
