@@ -37,22 +37,27 @@ def operating_point(folder, grid, device, corner, temp, w, l, vgs, vds, vsb):
     deck = "\n".join([
         "* one transistor",
         kit.header(grid.kit, grid.corner(corner), temp),
-        f"XQ d g 0 b sky130_fd_pr__{device} w={w} l={l}",
-        f"vg g 0 {sign * vgs} ac 1", f"vd d 0 {sign * vds} ac 0", f"vb b 0 {-sign * vsb}",
+        f"XQ d g s b sky130_fd_pr__{device} w={w} l={l}",
+        f"vg g 0 {sign * vgs} ac 1", f"vd d 0 {sign * vds} ac 0", "vs s 0 0 ac 0",
+        f"vb b 0 {-sign * vsb}",
         ".control", "set num_threads=1", "op",
         "print " + " ".join(f"{name}[{field}]" for field in fields),
         "ac lin 1 1e3 1e3",
         "print abs(imag(i(vg))/(2*pi*1e3)) > gate.txt",
         "alter vg acmag = 0", "alter vd acmag = 1",
         "ac lin 1 1e3 1e3",
-        "print abs(imag(i(vg))/(2*pi*1e3)) > drain.txt", ".endc", ".end", ""])
+        "print abs(imag(i(vg))/(2*pi*1e3)) > drain.txt",
+        "print abs(imag(i(vd))/(2*pi*1e3)) > self.txt",
+        "alter vd acmag = 0", "alter vs acmag = 1",
+        "ac lin 1 1e3 1e3",
+        "print abs(imag(i(vg))/(2*pi*1e3)) > source.txt", ".endc", ".end", ""])
     (folder / "op.sp").write_text(deck)
     output = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True,
                             text=True).stdout
     values = {match[1]: float(match[2])
               for match in re.finditer(r"\[(\w+)\] = (\S+)", output)}
     assert len(values) == len(fields), output
-    for side in ("gate", "drain"):
+    for side in ("gate", "drain", "self", "source"):
         text = (folder / f"{side}.txt").read_text()
         values[side] = float(re.search(r"= (\S+)", text)[1])
     return values
@@ -82,6 +87,8 @@ def test_lookup_against_operating_point(built, root, tmp_path, device, corner, t
     assert point["vth"] == pytest.approx(direct["vth"], abs=0.005)
     assert point["cgg_per_w"] == pytest.approx(direct["gate"] / width, rel=0.02)
     assert point["cgd_per_w"] == pytest.approx(direct["drain"] / width, rel=0.02)
+    assert point["cgs_per_w"] == pytest.approx(direct["source"] / width, rel=0.02)
+    assert point["cdd_per_w"] == pytest.approx(direct["self"] / width, rel=0.02)
 
 
 def test_resistor_against_operating_point(built, root, tmp_path):

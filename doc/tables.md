@@ -27,7 +27,7 @@ Every quantity is stored per metre of width, with pfet voltages and currents as 
 | Cgs, Cgd | F/m | the intrinsic transcapacitance with its sign turned, plus the overlap on that side |
 | Cdd | F/m | `cdd` plus the gate-drain overlap and the drain junction (`capbd`) |
 
-ngspice reports `id` and `vth` of a pfet with the signs of an nfet, so both devices are stored without a sign change. BSIM4's `cgg` leaves out the overlap capacitances, which is why they are added. With them, Cgg and Cgd agree with the gate current of a small-signal run within 0.2%. The decks give no drain area or perimeter, as our netlists give none, so the junction in Cdd is the small one that the kit's subcircuit computes without them. An extracted netlist carries the drawn diffusion, and its drain capacitance is larger.
+ngspice reports `id` and `vth` of a pfet with the signs of an nfet, so both devices are stored without a sign change. BSIM4's `cgg` leaves out the overlap capacitances, which is why they are added. With them, Cgg, Cgs and Cgd agree with the gate current of a small-signal run within 0.3%, and Cdd with the drain current within 0.1%. The decks give no drain area or perimeter, as our netlists give none, so the junction in Cdd is the small one that the kit's subcircuit computes without them. An extracted netlist carries the drawn diffusion, and its drain capacitance is larger.
 
 The lookup fits a cubic spline, at each length, over |VGS|, |VDS| and |VSB|, of log ID and of gm/ID, gds/ID, gmb/ID, VTH and the capacitances. Between two lengths, capacitances are interpolated linearly in L and the other quantities linearly in log L. The VDS = 0 column is kept in the table but left out of the spline, because ID vanishes there, so a query needs |VDS| of at least 40 mV. The lookup also solves for |VGS| at a given ID/W, and for ID/W at a given gm/ID on the falling side of gm/ID.
 
@@ -65,7 +65,7 @@ The kit's models are continuous at their bin edges. At tt and 125 C, a pfet of W
 
 ## Accuracy
 
-`make test` compares the lookup with a direct operating point and a small-signal run of one device in ngspice, with the same kit files. At a tabulated width and length, ID, gm, gds, gmb, Cgg and Cgd agree within 0.6% and VTH within 1 mV, at tt and 27 C and at slow and -40 C, for the nfet at W = 1 and 4 um and the pfet at W = 4 um, against test bounds of 1 to 3%. At L = 1.25 um, between two tabulated lengths, ID and gm are 2.1% and 1.9% low and the capacitances within 0.1%. The 0.69 x 9 um resistor at the fast corner agrees with its own operating point within 1%, and its body agrees with the kit's sheet resistance over the effective width (1700/0.634 ohm/um) within 0.2%. A 12 x 17 um MIM capacitor, a size not in the table, agrees with a small-signal run within 0.01%.
+`make test` compares the lookup with a direct operating point and a small-signal run of one device in ngspice, with the same kit files. At a tabulated width and length, ID, gm, gds, gmb and the four capacitances agree within 0.6% and VTH within 1 mV, at tt and 27 C and at slow and -40 C, for the nfet at W = 1 and 4 um and the pfet at W = 4 um, against test bounds of 1 to 3%. At L = 1.25 um, between two tabulated lengths, ID and gm are 2.1% and 1.9% low and the capacitances within 0.1%. The 0.69 x 9 um resistor at the fast corner agrees with its own operating point within 1%, and its body agrees with the kit's sheet resistance over the effective width (1700/0.634 ohm/um) within 0.2%. A 12 x 17 um MIM capacitor, a size not in the table, agrees with a small-signal run within 0.01%.
 
 ## Build time
 
