@@ -804,7 +804,8 @@ class MosTable:
 
     def point(self, l, vgs, vds, vsb):
         self._bounds(vgs, vds, vsb)
-        value = {quantity: self._value(quantity, l, vgs, vds, vsb)
+        self._check(l, vgs, vds, vsb)
+        value = {quantity: self._value(quantity, l, vgs, vds, vsb, check=False)
                  for quantity in self.INTERPOLATED}
         current = math.exp(value["log_id"])
         return {
