@@ -28,6 +28,11 @@ class ParamError(ValueError):
     pass
 
 
+def resistor_cell(model, w):
+    """The kit's fixed-width resistor cell, such as res_xhigh_po_0p69."""
+    return f"{model}_{w:.2f}".replace(".", "p")
+
+
 @dataclass(frozen=True)
 class Mos:
     model: str
@@ -49,7 +54,7 @@ class Resistor:
 
     @property
     def subckt(self):
-        return f"{PREFIX}{self.model}_{self.w:.2f}".replace(".", "p")
+        return PREFIX + resistor_cell(self.model, self.w)
 
 
 @dataclass(frozen=True)

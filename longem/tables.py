@@ -14,7 +14,7 @@ from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
 from . import kit as kits
-from .params import PREFIX, ParamError, read_toml
+from .params import PREFIX, ParamError, read_toml, resistor_cell
 
 FORMAT = 3
 Q_OVER_K = 11604.518  # K/V
@@ -27,6 +27,11 @@ POLARITY = {"nfet": 1.0, "pfet": -1.0}
 
 class TableError(ParamError):
     pass
+
+
+def _sign(device):
+    """+1 for an nfet and -1 for a pfet, by the kit's name; None for any other device."""
+    return POLARITY.get(device.split("_")[0])
 
 
 # GRID
@@ -130,7 +135,7 @@ def load_grid(path):
         where = "[mos]"
         devices = _devices(mos, where, kit)
         for name in devices:
-            if name.split("_")[0] not in POLARITY:
+            if _sign(name) is None:
                 raise ParamError(f"{where}: {name} is not a transistor")
         mos = {"devices": devices, "w": _numbers(mos, "w", where),
                "l": _numbers(mos, "l", where),
@@ -146,7 +151,7 @@ def load_grid(path):
             raise ParamError(f"{where}: 'l' needs at least 3 lengths for the fit")
         for device in resistor["devices"]:
             for width in resistor["w"]:
-                kits.check_device(kit, f"{device}_{width:.2f}".replace(".", "p"))
+                kits.check_device(kit, resistor_cell(device, width))
 
         capacitor = data.get("capacitor", {})
         where = "[capacitor]"
@@ -175,7 +180,7 @@ def _instance(device, index):
 
 
 def _mos_deck(grid, device, corner, temp):
-    sign = POLARITY[device.split("_")[0]]
+    sign = _sign(device)
     mos = grid.mos
     vgs, vds, vsb = mos["vgs"], mos["vds"], mos["vsb"]
     lines = [f"* {device} at {corner.name} ({corner.describe()}), {temp} C",
@@ -198,10 +203,6 @@ def _mos_deck(grid, device, corner, temp):
     return "\n".join(lines) + "\n", vectors
 
 
-def _resistor_name(device, width):
-    return f"{PREFIX}{device}_{width:.2f}".replace(".", "p")
-
-
 def _resistor_deck(grid, device, corner, temp):
     table = grid.resistor
     lines = [f"* {device} at {corner.name} ({corner.describe()}), {temp} C",
@@ -210,7 +211,8 @@ def _resistor_deck(grid, device, corner, temp):
     index = 0
     for width in table["w"]:
         for length in table["l"]:
-            lines.append(f"X{index} n{index} 0 0 {_resistor_name(device, width)} l={length}")
+            cell = PREFIX + resistor_cell(device, width)
+            lines.append(f"X{index} n{index} 0 0 {cell} l={length}")
             lines.append(f"v{index} n{index} 0 {table['bias']}")
             vectors.append(f"i(v{index})")
             index += 1
@@ -437,7 +439,7 @@ def _run_mos(grid, job, folder):
     deck, vectors = _mos_deck(grid, job.device, job.corner, job.temp)
     _ngspice(folder, deck)
     mos = grid.mos
-    sign = POLARITY[job.device.split("_")[0]]
+    sign = _sign(job.device)
     shape = (len(mos["w"]), len(mos["l"]), len(mos["vgs"]), len(mos["vds"]),
              len(mos["vsb"]))
     raw = {field: np.zeros(shape) for field in MOS_FIELDS}
