@@ -25,6 +25,7 @@ class Corner:
     process: str
     res: str | None
     cap: str | None
+    vdd: float | None = None    # V, the corner's supply
 
     def describe(self):
         return (f"{self.process}, res {self.res or 'nominal'}, "
@@ -142,7 +143,11 @@ def corners(limits):
         res, cap = entry.get("res"), entry.get("cap")
         if res not in PARAMETER_CORNERS or cap not in PARAMETER_CORNERS:
             raise ParamError(f"{limits}: corner {name} has res {res!r} and cap {cap!r}")
-        found.append(Corner(name, process, res, cap))
+        vdd = entry.get("vdd")
+        if vdd is not None and (isinstance(vdd, bool) or not isinstance(vdd, (int, float))
+                                or not vdd > 0):
+            raise ParamError(f"{limits}: corner {name} has vdd {vdd!r}")
+        found.append(Corner(name, process, res, cap, None if vdd is None else float(vdd)))
         if "temp" in entry:
             temps.add(entry["temp"])
     for row in data.get("spec", []):

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
+from scipy.interpolate import NdBSpline, make_interp_spline
 from scipy.optimize import brentq
 
 from . import kit as kits
@@ -635,8 +635,7 @@ def load_arrays(path, meta):
     return arrays
 
 
-def open_table(grid, out, device, corner_name, temp, w=1.0):
-    """The table of a device at one corner and temperature, at width w for a transistor."""
+def _open(grid, out, device, corner_name, temp):
     kind = grid.kind(device)
     corner = grid.corner(corner_name)
     temp = grid.temp(temp)
@@ -653,16 +652,55 @@ def open_table(grid, out, device, corner_name, temp, w=1.0):
     for key, value in expected.items():
         if meta.get(key) != value:
             raise TableError(f"{path} was built for another {key}; run longem tables")
-    arrays = load_arrays(path, meta)
+    return kind, corner, temp, path, meta, load_arrays(path, meta)
+
+
+def _mos_table(grid, device, corner, temp, path, arrays, w, lengths=None):
+    row = _width_index(path, arrays["w"], w)
+    sliced = {name: (value[row] if name in MOS_QUANTITIES else value)
+              for name, value in arrays.items()}
+    if lengths:
+        # A contiguous run of lengths keeps every interval check of the full table.
+        indices = [_length_index(path, arrays["l"], l) for l in lengths]
+        keep = slice(min(index[0] for index in indices), max(index[-1] for index in indices) + 1)
+        sliced = {name: (value[keep] if name in MOS_QUANTITIES or name == "l" else value)
+                  for name, value in sliced.items()}
+    return MosTable(device, sliced, temp, grid.sanity,
+                    f"{device} W = {w:g} um {corner.name} {temp:g} C")
+
+
+def open_table(grid, out, device, corner_name, temp, w=1.0):
+    """The table of a device at one corner and temperature, at width w for a transistor."""
+    kind, corner, temp, path, meta, arrays = _open(grid, out, device, corner_name, temp)
     if kind == "mos":
-        row = _width_index(path, arrays["w"], w)
-        sliced = {name: (value[row] if name in MOS_QUANTITIES else value)
-                  for name, value in arrays.items()}
-        return MosTable(device, sliced, temp, grid.sanity,
-                        f"{device} W = {w:g} um {corner.name} {temp:g} C")
+        return _mos_table(grid, device, corner, temp, path, arrays, w)
     if kind == "resistor":
         return ResistorTable(device, arrays, meta["flags"], f"{device} {corner.name} {temp:g} C")
     return CapacitorTable(device, arrays, meta["flags"], f"{device} {corner.name} {temp:g} C")
+
+
+def open_mos_tables(grid, out, device, corner_name, temp, sizes):
+    """Tables of one transistor file at several widths, read once.
+
+    sizes maps each width to the lengths wanted there, and each table keeps
+    only the run of tabulated lengths that spans them.
+    """
+    kind, corner, temp, path, _, arrays = _open(grid, out, device, corner_name, temp)
+    if kind != "mos":
+        raise TableError(f"{device} is not a transistor")
+    return {w: _mos_table(grid, device, corner, temp, path, arrays, w, lengths)
+            for w, lengths in sizes.items()}
+
+
+def _length_index(name, lengths, l):
+    """Indices of the tabulated lengths at or around l."""
+    lengths = np.asarray(lengths)
+    _within("L", l, lengths[0], lengths[-1], "um")
+    exact = np.nonzero(np.abs(lengths - l) < 1e-9)[0]
+    if exact.size:
+        return [int(exact[0])]
+    upper = int(np.searchsorted(lengths, l))
+    return [upper - 1, upper]
 
 
 def _width_index(name, widths, w):
@@ -698,6 +736,30 @@ def _fill(field, flagged):
     return field
 
 
+def tensor_spline(axes, values):
+    """Not-a-knot cubic spline over a regular grid, fitted one axis at a time.
+
+    values may carry trailing axes beyond the grid's, which are fitted alike.
+    """
+    coefficients = np.asarray(values, dtype=float)
+    knots = []
+    for number, axis in enumerate(axes):
+        spline = make_interp_spline(axis, np.moveaxis(coefficients, number, 0), k=3)
+        coefficients = np.moveaxis(spline.c, 0, number)
+        knots.append(spline.t)
+    return NdBSpline(tuple(knots), coefficients, 3)
+
+
+def length_weights(lengths, l, linear=False):
+    """(index, weight) of the tabulated lengths that make up l, linear in L or in log L."""
+    indices = _length_index("L", lengths, l)
+    if len(indices) == 1:
+        return [(indices[0], 1.0)]
+    low, high = lengths[indices[0]], lengths[indices[1]]
+    weight = (l - low) / (high - low) if linear else math.log(l / low) / math.log(high / low)
+    return [(indices[0], 1.0 - weight), (indices[1], weight)]
+
+
 class MosTable:
     """A transistor at one corner and temperature, per metre of width.
 
@@ -719,37 +781,38 @@ class MosTable:
         self.flags = mos_flags(self.axes, self.values, temp, sanity)
         self._splines = {}
 
-    def _spline(self, index, quantity):
-        key = (index, quantity)
-        if key not in self._splines:
-            values = {name: self.values[name][index, :, 1:, :] for name in MOS_QUANTITIES}
-            current = np.where(values["id"] > 0, values["id"], np.nan)
+    def fields(self, index):
+        """The fitted fields at one length, over (VGS, VDS > 0, VSB, quantity), and their scales."""
+        values = {name: self.values[name][index, :, 1:, :] for name in MOS_QUANTITIES}
+        current = np.where(values["id"] > 0, values["id"], np.nan)
+        flagged = self.flags.points[index, :, 1:, :]
+        fields, scales = [], []
+        for quantity in self.INTERPOLATED:
             field = {
                 "log_id": np.log(current),
                 "gm_id": values["gm"] / current,
                 "gds_id": values["gds"] / current,
                 "gmb_id": values["gmb"] / current,
             }.get(quantity, values.get(quantity))
-            field = _fill(field, self.flags.points[index, :, 1:, :])
-            # scipy's cubic fit returns zeros for fields near 1e-9, as capacitances
-            # per metre are, so every field is fitted at a scale of order one.
+            field = _fill(field, flagged)
+            # Capacitances per metre are near 1e-9, so every field is fitted at a
+            # scale of order one to keep the spline's solve well conditioned.
             scale = float(np.max(np.abs(field))) or 1.0
-            spline = RegularGridInterpolator(
-                (self.axes["vgs"], self.axes["vds"][1:], self.axes["vsb"]), field / scale,
-                method="cubic")
-            self._splines[key] = (spline, scale)
-        return self._splines[key]
+            fields.append(field / scale)
+            scales.append(scale)
+        return np.stack(fields, axis=-1), np.array(scales)
+
+    def _spline(self, index):
+        if index not in self._splines:
+            field, scales = self.fields(index)
+            self._splines[index] = (tensor_spline(self.spline_axes(), field), scales)
+        return self._splines[index]
+
+    def spline_axes(self):
+        return (self.axes["vgs"], self.axes["vds"][1:], self.axes["vsb"])
 
     def _lengths(self, l, linear=False):
-        lengths = self.axes["l"]
-        _within("L", l, lengths[0], lengths[-1], "um")
-        exact = np.nonzero(np.abs(lengths - l) < 1e-9)[0]
-        if exact.size:
-            return [(int(exact[0]), 1.0)]
-        upper = int(np.searchsorted(lengths, l))
-        low, high = lengths[upper - 1], lengths[upper]
-        weight = (l - low) / (high - low) if linear else math.log(l / low) / math.log(high / low)
-        return [(upper - 1, 1.0 - weight), (upper, weight)]
+        return length_weights(self.axes["l"], l, linear)
 
     def _cell(self, name, value):
         axis = self.axes[name]
@@ -789,14 +852,22 @@ class MosTable:
                 self._refuse(f"a step of VTH between L = {self.axes['l'][lengths[0]]:g} "
                              f"and {self.axes['l'][lengths[1]]:g} um", l, vgs, vds, vsb)
 
+    def _values(self, l, vgs, vds, vsb):
+        """Every interpolated quantity at one point, by name."""
+        total = dict.fromkeys(self.INTERPOLATED, 0.0)
+        for linear in (False, True):
+            for index, weight in self._lengths(l, linear):
+                spline, scales = self._spline(index)
+                row = spline([[vgs, vds, vsb]])[0] * scales
+                for number, quantity in enumerate(self.INTERPOLATED):
+                    if (quantity in self.CAPACITANCES) == linear:
+                        total[quantity] += weight * float(row[number])
+        return total
+
     def _value(self, quantity, l, vgs, vds, vsb, check=True):
         if check:
             self._check(l, vgs, vds, vsb)
-        total = 0.0
-        for index, weight in self._lengths(l, linear=quantity in self.CAPACITANCES):
-            spline, scale = self._spline(index, quantity)
-            total += weight * scale * float(spline([[vgs, vds, vsb]])[0])
-        return total
+        return self._values(l, vgs, vds, vsb)[quantity]
 
     def _bounds(self, vgs, vds, vsb):
         axes = self.axes
@@ -807,8 +878,7 @@ class MosTable:
     def point(self, l, vgs, vds, vsb):
         self._bounds(vgs, vds, vsb)
         self._check(l, vgs, vds, vsb)
-        value = {quantity: self._value(quantity, l, vgs, vds, vsb, check=False)
-                 for quantity in self.INTERPOLATED}
+        value = self._values(l, vgs, vds, vsb)
         current = math.exp(value["log_id"])
         return {
             "id_per_w": current,
@@ -859,6 +929,78 @@ class MosTable:
                 return math.exp(self._value("log_id", l, vgs, vds, vsb, check=False)), vgs
         raise TableError(f"{self.name}: gm/ID = {gm_id:g} 1/V is outside the table's "
                          f"{min(ratios):.4g} to {max(ratios):.4g} 1/V")
+
+
+class MosStack:
+    """One transistor size over several tables (corners and temperatures), evaluated together.
+
+    Queries are arrays of shape (tables, n), one row for each table. Voltages are
+    held inside the grid while a solver iterates, and check() refuses what the
+    lookup of a single point would refuse.
+    """
+
+    def __init__(self, tables, l):
+        self.tables = list(tables)
+        self.l = l
+        first = self.tables[0]
+        self.axes = first.spline_axes()
+        for table in self.tables[1:]:
+            if any(not np.array_equal(a, b) for a, b in zip(table.spline_axes(), self.axes)) \
+                    or not np.array_equal(table.axes["l"], first.axes["l"]):
+                raise TableError(f"{table.name} has another grid than {first.name}")
+        self.parts = {}
+        for linear in (False, True):
+            for index, weight in length_weights(first.axes["l"], l, linear):
+                if index not in self.parts:
+                    stacked = [table.fields(index) for table in self.tables]
+                    field = np.stack([field for field, _ in stacked], axis=-2)
+                    scales = np.stack([scales for _, scales in stacked])
+                    self.parts[index] = (tensor_spline(self.axes, field), scales)
+        self.weights = {linear: length_weights(first.axes["l"], l, linear)
+                        for linear in (False, True)}
+        self.capacitance = np.array([quantity in MosTable.CAPACITANCES
+                                     for quantity in MosTable.INTERPOLATED])
+
+    def clip(self, vgs, vds, vsb):
+        return tuple(np.clip(value, axis[0], axis[-1])
+                     for value, axis in zip((vgs, vds, vsb), self.axes))
+
+    def evaluate(self, vgs, vds, vsb):
+        """Quantities per metre of width, each of the queries' shape, by the names of point()."""
+        vgs, vds, vsb = np.broadcast_arrays(*self.clip(vgs, vds, vsb))
+        count, per_table = vgs.shape
+        queries = np.stack([vgs.ravel(), vds.ravel(), vsb.ravel()], axis=-1)
+        rows = np.repeat(np.arange(count), per_table)
+        total = np.zeros((count * per_table, len(MosTable.INTERPOLATED)))
+        for linear in (False, True):
+            for index, weight in self.weights[linear]:
+                spline, scales = self.parts[index]
+                # Each query is evaluated in every table and its own one kept.
+                values = spline(queries)[np.arange(len(rows)), rows] * scales[rows]
+                total += weight * np.where(self.capacitance == linear, values, 0.0)
+        value = {quantity: total[:, number].reshape(count, per_table)
+                 for number, quantity in enumerate(MosTable.INTERPOLATED)}
+        current = np.exp(value["log_id"])
+        return {
+            "id_per_w": current,
+            "gm_id": value["gm_id"],
+            "gds_id": value["gds_id"],
+            "gmb_id": value["gmb_id"],
+            "vth": value["vth"],
+            "cgg_per_w": value["cgg"],
+            "cgs_per_w": value["cgs"],
+            "cgd_per_w": value["cgd"],
+            "cdd_per_w": value["cdd"],
+        }
+
+    def check(self, vgs, vds, vsb):
+        """Raise TableError at the first query that a single lookup would refuse."""
+        vgs, vds, vsb = np.broadcast_arrays(vgs, vds, vsb)
+        for number, table in enumerate(self.tables):
+            for point in zip(vgs[number], vds[number], vsb[number]):
+                point = tuple(float(value) for value in point)
+                table._bounds(*point)
+                table._check(self.l, *point)
 
 
 class _PassiveTable:
