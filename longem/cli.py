@@ -53,6 +53,62 @@ def _lookup(args):
     return 0
 
 
+def _core(args):
+    from . import model, params, predict, tables
+    if args.cell != "cmbias":
+        raise ParamError(f"no model of cell {args.cell!r} (have cmbias)")
+    model.prove()
+    core_params = params.load(args.params or f"designs/{args.cell}.params.toml")
+    grid = tables.load_grid(args.grid)
+    found = predict.points(grid)
+    chosen = predict.pick(found, args.corner, args.temp)
+    return predict.Core(core_params, grid, args.tables, [found[number] for number in chosen])
+
+
+def _print_points(core, figures, names):
+    for number, point in enumerate(core.points):
+        print(f"# {point.describe()}")
+        for name in names:
+            print(f"{name} = {figures[name][number]:.6g}")
+
+
+def _predict(args):
+    import time
+    from . import predict
+    core = _core(args)
+    figures = core.operating_point().figures()
+    _print_points(core, figures, predict.FIGURES)
+    if args.repeat:
+        spent = []
+        for _ in range(args.repeat):
+            start = time.process_time()
+            core.operating_point().figures()
+            spent.append(time.process_time() - start)
+        spent.sort()
+        print(f"# one evaluation of {len(core.points)} points: median {spent[len(spent) // 2]:.4f} s "
+              f"CPU over {args.repeat} runs", file=sys.stderr)
+    return 0
+
+
+def _startup(args):
+    from . import predict
+    core = _core(args)
+    margins = predict.startup(core, core.operating_point())
+    _print_points(core, margins, list(margins))
+    for name in ("notes_on_margin_v", "notes_off_margin_v", "sensed_on_margin_v",
+                 "sensed_off_margin_v"):
+        value, point = predict.worst(margins[name], core.points)
+        print(f"# least {name} = {value:.4g} at {point.describe()}")
+    return 0
+
+
+def _proofs(args):
+    from . import model
+    for name in model.prove():
+        print(f"{name}: holds")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="longem")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -82,6 +138,23 @@ def main(argv=None):
     lookup.add_argument("--grid", default="designs/tables.toml")
     lookup.add_argument("--tables", default="build/tables")
     lookup.set_defaults(run=_lookup)
+
+    for name, run, about in (("predict", _predict, "figures of the sized core from the tables"),
+                             ("startup", _startup, "start-up conditions from the tables")):
+        command = commands.add_parser(name, help=about)
+        command.add_argument("cell")
+        command.add_argument("--params", help="parameter file (default designs/CELL.params.toml)")
+        command.add_argument("--corner", help="one corner of the specification")
+        command.add_argument("--temp", type=float, help="one temperature of the specification")
+        command.add_argument("--grid", default="designs/tables.toml")
+        command.add_argument("--tables", default="build/tables")
+        if name == "predict":
+            command.add_argument("--repeat", type=int, default=0,
+                                 help="time this many more evaluations and print the median")
+        command.set_defaults(run=run)
+
+    proofs = commands.add_parser("proofs", help="derive the model with sympy and check it against the notes")
+    proofs.set_defaults(run=_proofs)
 
     args = parser.parse_args(argv)
     try:

@@ -25,6 +25,8 @@ C {lab_wire.sym} 100 -100 0 0 {name=l5 lab=vdd}
 C {lab_wire.sym} 340 -20 0 0 {name=l6 lab=iout}
 C {code_shown.sym} 560 -140 0 0 {name=PARAMS only_toplevel=false value=".param vdd = 1.2"}
 C {code_shown.sym} 560 -40 0 0 {name=CONTROL only_toplevel=false value=".control
+* The device figures read by name need --schematic, because extraction
+* renumbers the devices.
 op
 let tail_vds_v = v(xdut.tail)
 let vbn_v = v(vbn)
@@ -36,4 +38,14 @@ echo \\"vbn_v = $&vbn_v\\"
 echo \\"d2_v = $&d2_v\\"
 echo \\"pg_v = $&pg_v\\"
 echo \\"su_v = $&su_v\\"
+let s2_v = v(xdut.s2)
+let da_v = v(xdut.da)
+let iout_ua = i(vsink) * 1e6
+let isupply_ua = -i(vdd) * 1e6
+let gm1_us = (@m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xm1_2.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xm1_3.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xm1_4.msky130_fd_pr__nfet_01v8_lvt[gm]) * 1e6
+echo \\"s2_v = $&s2_v\\"
+echo \\"da_v = $&da_v\\"
+echo \\"iout_ua = $&iout_ua\\"
+echo \\"isupply_ua = $&isupply_ua\\"
+echo \\"gm1_us = $&gm1_us\\"
 .endc"}

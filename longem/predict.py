@@ -1,0 +1,425 @@
+"""Operating point, loop gain and start-up figures of the cmbias core from the device tables."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import cmbias, kit as kits, model, tables
+from .measure import MeasureError, loop_margins
+from .network import GROUND, Network, tian_loop_gain
+from .params import ParamError
+
+SINK = 0.6                 # V, the dc bench's IOUT sink
+VDS_FLOOR = 0.04           # V, least |VDS| of the tables
+STEP = 0.1                 # V, largest Newton step of a node
+ITERATIONS = 200
+TOLERANCE = 1e-7           # V, Newton converged when no node moves more
+LOOP_FREQUENCIES = np.logspace(0, 9, 181)
+FIGURES = ("iout_ua", "gm1_us", "gm1rs", "tail_vds_v", "isupply_ua", "pm_deg")
+
+
+class PredictError(ParamError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: kits.Corner
+    temp: float
+
+    def describe(self):
+        return f"{self.corner.name} {self.temp:g} C"
+
+
+def points(grid):
+    return [Point(corner, temp) for corner in grid.corners for temp in grid.temps]
+
+
+def pick(found, corner=None, temp=None):
+    """Indices of the points of one corner and temperature, or of all of them."""
+    chosen = [number for number, point in enumerate(found)
+              if (corner is None or point.corner.name == corner)
+              and (temp is None or abs(point.temp - temp) < 1e-9)]
+    if not chosen:
+        raise PredictError(f"no point at corner {corner or 'any'} and "
+                           f"{'any temperature' if temp is None else f'{temp:g} C'}")
+    return chosen
+
+
+# DEVICES
+class Mos:
+    """One array of the core, with its stacked table across the points."""
+
+    def __init__(self, array, stack, sign):
+        self.name = array.name
+        self.drain, self.gate, self.source, self.bulk = array.nodes
+        self.stack = stack
+        self.sign = sign
+        self.width = array.units * float(dict(array.values)["w"]) * 1e-6   # m, all units
+
+    def evaluate(self, voltages):
+        """Drain current (drain to source, A) and its conductances at the node voltages.
+
+        Below the tables' least |VDS| the device is taken as a linear resistor
+        through the origin, which deep triode is. Drain and source swap when the
+        drain falls below the source, as the kit's devices are symmetric.
+        """
+        sign = self.sign
+        drain, gate, source, bulk = (voltages[node] for node in
+                                     (self.drain, self.gate, self.source, self.bulk))
+        swapped = sign * (drain - source) < 0
+        low = np.where(swapped, drain, source)
+        high = np.where(swapped, source, drain)
+        vgs = sign * (gate - low)
+        vds = sign * (high - low)
+        vsb = sign * (low - bulk)
+        table_vds = np.maximum(vds, VDS_FLOOR)
+        found = self.stack.evaluate(vgs[:, None], table_vds[:, None], vsb[:, None])
+        found = {name: value[:, 0] for name, value in found.items()}
+        current = found["id_per_w"] * self.width
+        scale = np.where(vds < VDS_FLOOR, vds / VDS_FLOOR, 1.0)
+        gm = found["gm_id"] * current * scale
+        gmb = found["gmb_id"] * current * scale
+        gds = np.where(vds < VDS_FLOOR, current / VDS_FLOOR, found["gds_id"] * current)
+        current = current * scale
+        return {
+            "current": np.where(swapped, -1.0, 1.0) * sign * current,
+            "swapped": swapped, "vgs": vgs, "vds": vds, "vsb": vsb,
+            "gm": gm, "gds": gds, "gmb": gmb, "vth": found["vth"],
+            "cgs": found["cgs_per_w"] * self.width,
+            "cgd": found["cgd_per_w"] * self.width,
+            "cgg": found["cgg_per_w"] * self.width,
+            "cdd": found["cdd_per_w"] * self.width,
+        }
+
+    def check(self, state):
+        """Refuse a solution that the tables do not cover."""
+        self.stack.check(state["vgs"][:, None], np.maximum(state["vds"], VDS_FLOOR)[:, None],
+                         state["vsb"][:, None])
+
+
+@dataclass
+class Passive:
+    name: str
+    a: str
+    b: str
+    value: np.ndarray          # ohm, or F for a capacitor
+    capacitor: bool = False
+
+
+class Core:
+    """The committed core at every corner and temperature point of the specification."""
+
+    def __init__(self, params, grid, tables_dir, found=None):
+        self.params = params
+        self.grid = grid
+        self.points = found or points(grid)
+        if params.kit != grid.kit:
+            raise PredictError(f"the parameters are for kit {params.kit}, the tables for {grid.kit}")
+        self.vdd = np.array([self._vdd(point) for point in self.points])
+        self.arrays = cmbias.arrays(params)
+
+        sizes = {}
+        for array in self.arrays:
+            if array.model in grid.mos["devices"]:
+                values = dict(array.values)
+                w, l = float(values["w"]), float(values["l"])
+                sizes.setdefault(array.model, {}).setdefault(w, set()).add(l)
+        opened = {}
+        for device, widths in sizes.items():
+            for point in self.points:
+                found_tables = tables.open_mos_tables(
+                    grid, tables_dir, device, point.corner.name, point.temp,
+                    {w: sorted(lengths) for w, lengths in widths.items()})
+                for w, table in found_tables.items():
+                    opened.setdefault((device, w), []).append(table)
+        stacks = {}
+        self.mos, self.passives = [], []
+        for array in self.arrays:
+            if array.model in grid.mos["devices"]:
+                values = dict(array.values)
+                key = (array.model, float(values["w"]), float(values["l"]))
+                if key not in stacks:
+                    stacks[key] = tables.MosStack(opened[key[:2]], key[2])
+                self.mos.append(Mos(array, stacks[key], tables._sign(array.model)))
+            elif array.chain:
+                self.passives.append(Passive(array.name, array.nodes[0], array.nodes[1],
+                                             self._chain(array, tables_dir)))
+            else:
+                values = dict(array.values)
+                self.passives.append(Passive(array.name, *array.nodes, self._capacitance(
+                    array.model, float(values["w"]), float(values["l"]), tables_dir), True))
+
+        self.fixed = {"VDD": self.vdd, "VSS": np.zeros(len(self.points)),
+                      "IOUT": np.full(len(self.points), SINK)}
+        nets = []
+        for device in self.mos:
+            nets += [device.drain, device.gate, device.source, device.bulk]
+        for passive in self.passives:
+            if not passive.capacitor:
+                nets += [passive.a, passive.b]
+        self.nodes = [net for net in dict.fromkeys(nets) if net not in self.fixed]
+
+    def _vdd(self, point):
+        if point.corner.vdd is None:
+            raise PredictError(f"corner {point.corner.name} gives no vdd")
+        return point.corner.vdd
+
+    def _chain(self, array, tables_dir):
+        resistor = (self.params.resistors["rs"] if array.name == "RS"
+                    else self.params.resistors["rz"])
+        return np.array([array.units * tables.open_table(
+            self.grid, tables_dir, resistor.model, point.corner.name, point.temp)
+            .resistance(resistor.w, resistor.l) for point in self.points])
+
+    def _capacitance(self, device, w, l, tables_dir):
+        return np.array([tables.open_table(self.grid, tables_dir, device, point.corner.name,
+                                           point.temp).capacitance(w, l)
+                         for point in self.points])
+
+    def resistance(self, name):
+        return next(passive.value for passive in self.passives if passive.name == name)
+
+    # DC SOLUTION
+    def _residual(self, voltages):
+        """KCL residual (A, current leaving each node) and its Jacobian over the nodes."""
+        count, size = len(self.points), len(self.nodes)
+        index = {node: number for number, node in enumerate(self.nodes)}
+        residual = np.zeros((count, size))
+        jacobian = np.zeros((count, size, size))
+        states = {}
+
+        def put(node, current):
+            if node in index:
+                residual[:, index[node]] += current
+
+        def derivative(row, column, value):
+            if row in index and column in index:
+                jacobian[:, index[row], index[column]] += value
+
+        for device in self.mos:
+            state = device.evaluate(voltages)
+            states[device.name] = state
+            current = state["current"]
+            put(device.drain, current)
+            put(device.source, -current)
+
+            # d(current)/d(terminal voltage), taken between the terminals in the
+            # roles they play; the sense flips when drain and source are swapped
+            gm, gds, gmb = state["gm"], state["gds"], state["gmb"]
+            swapped = state["swapped"]
+            sense = np.where(swapped, -1.0, 1.0)
+            by_drain = np.where(swapped, -(gm + gds + gmb), gds)
+            by_source = np.where(swapped, gds, -(gm + gds + gmb))
+            terms = {}
+            for node, value in ((device.gate, gm), (device.bulk, gmb),
+                                (device.drain, by_drain), (device.source, by_source)):
+                terms[node] = terms.get(node, 0.0) + value
+            for node, value in terms.items():
+                derivative(device.drain, node, sense * value)
+                derivative(device.source, node, -sense * value)
+
+        for passive in self.passives:
+            if passive.capacitor:
+                continue
+            conductance = 1.0 / passive.value
+            current = (voltages[passive.a] - voltages[passive.b]) * conductance
+            put(passive.a, current)
+            put(passive.b, -current)
+            derivative(passive.a, passive.a, conductance)
+            derivative(passive.a, passive.b, -conductance)
+            derivative(passive.b, passive.b, conductance)
+            derivative(passive.b, passive.a, -conductance)
+        return residual, jacobian, states
+
+    def seed(self):
+        """Node voltages from the square law, which only starts the Newton solve."""
+        count = len(self.points)
+        rs = self.resistance("RS")
+        gm1 = model.gm1_rs(self.params.k) / rs
+        m1 = next(device for device in self.mos if device.name == "M1")
+        grid = np.linspace(0.3, 1.0, 71)
+        found = m1.stack.evaluate(np.tile(grid, (count, 1)), np.tile(grid, (count, 1)),
+                                  np.zeros((count, len(grid))))
+        gm = found["gm_id"] * found["id_per_w"] * m1.width
+        vbn = np.array([np.interp(target, row, grid) for target, row in zip(gm1, gm)])
+        current = np.array([np.interp(target, row_gm, row_id) for target, row_gm, row_id
+                            in zip(gm1, gm, found["id_per_w"] * m1.width)]) / self.params.k
+        guess = {"VBN": vbn, "d2": vbn, "s2": current * rs, "pg": self.vdd - 0.6,
+                 "da": self.vdd - 0.6, "tail": np.full(count, 0.15), "su": np.full(count, 0.01)}
+        return {node: np.array(guess.get(node, vbn), dtype=float) for node in self.nodes}
+
+    def operating_point(self):
+        voltages = {**self.fixed, **self.seed()}
+        for _ in range(ITERATIONS):
+            residual, jacobian, states = self._residual(voltages)
+            step = np.linalg.solve(jacobian, -residual[..., None])[..., 0]
+            largest = np.max(np.abs(step), axis=1, keepdims=True)
+            step *= np.minimum(1.0, STEP / np.maximum(largest, 1e-30))
+            for number, node in enumerate(self.nodes):
+                voltages[node] = voltages[node] + step[:, number]
+            if np.max(np.abs(step)) < TOLERANCE:
+                break
+        else:
+            worst = int(np.argmax(np.max(np.abs(step), axis=1)))
+            raise PredictError(f"the operating point did not converge in {ITERATIONS} Newton "
+                               f"steps at {self.points[worst].describe()}")
+        residual, jacobian, states = self._residual(voltages)
+        for device in self.mos:
+            device.check(states[device.name])
+        return OperatingPoint(self, voltages, states)
+
+    # SMALL-SIGNAL LOOP
+    def loop_network(self, op):
+        """The core's small-signal network, with Tian's probe in series with the drivers of pg."""
+        network = Network()
+        ground = set(self.fixed)
+
+        def node(net):
+            return GROUND if net in ground else net
+
+        for device in self.mos:
+            state = op.states[device.name]
+            drain, source = device.drain, device.source
+            if "pg" in (drain, source) and device.gate != "pg":
+                drain = "pg_driver" if drain == "pg" else drain
+                source = "pg_driver" if source == "pg" else source
+            if np.any(state["swapped"]):
+                raise PredictError(f"{device.name} runs with drain and source swapped")
+            cgb = np.maximum(state["cgg"] - state["cgs"] - state["cgd"], 0.0)
+            cdb = np.maximum(state["cdd"] - state["cgd"], 0.0)
+            network.mos(node(drain), node(device.gate), node(source), node(device.bulk),
+                        state["gm"], state["gds"], state["gmb"],
+                        state["cgs"], state["cgd"], cgb, cdb)
+        for passive in self.passives:
+            if passive.capacitor:
+                network.capacitor(node(passive.a), node(passive.b), passive.value)
+            else:
+                network.resistor(node(passive.a), node(passive.b), passive.value)
+        network.voltage_source("probe_v", "pg", "pg_driver", 0.0)
+        network.current_source("probe_i", GROUND, "pg", 0.0)
+        return network
+
+    def loop_gain(self, op, frequencies=LOOP_FREQUENCIES):
+        return tian_loop_gain(self.loop_network(op), frequencies, "pg", "pg_driver",
+                              "probe_v", "probe_i")
+
+
+class OperatingPoint:
+    def __init__(self, core, voltages, states):
+        self.core = core
+        self.voltages = voltages
+        self.states = states
+
+    def current(self, name):
+        return self.states[name]["current"]
+
+    def supply(self):
+        """Current drawn from VDD (A): every device whose source or drain is on VDD."""
+        total = np.zeros(len(self.core.points))
+        for device in self.core.mos:
+            current = self.states[device.name]["current"]
+            if device.drain == "VDD":
+                total += current
+            if device.source == "VDD":
+                total -= current
+        return total
+
+    def figures(self):
+        core = self.core
+        gm1 = self.states["M1"]["gm"]
+        margins = []
+        gain = core.loop_gain(self)
+        for number, point in enumerate(core.points):
+            try:
+                margins.append(loop_margins(LOOP_FREQUENCIES, gain[number]).pm_deg)
+            except MeasureError as error:
+                raise PredictError(f"loop at {point.describe()}: {error}") from None
+        return {
+            "iout_ua": -self.current("MOUT") * 1e6,
+            "gm1_us": gm1 * 1e6,
+            "gm1rs": gm1 * core.resistance("RS"),
+            "tail_vds_v": self.voltages["tail"],
+            "isupply_ua": self.supply() * 1e6,
+            "pm_deg": np.array(margins),
+        }
+
+
+# START-UP
+def _threshold(stack, count, vsb=0.0, vds=None):
+    """VTH of a diode-connected device (VGS = VDS = VTH), or at a fixed |VDS|, at each point."""
+    vth = np.full((count, 1), 0.45)
+    vsb = np.broadcast_to(np.asarray(vsb, dtype=float), (count,))[:, None]
+    for _ in range(8):
+        drain = vth if vds is None else np.broadcast_to(vds, (count,))[:, None]
+        vth = stack.evaluate(vth, np.maximum(drain, VDS_FLOOR), vsb)["vth"]
+    return vth[:, 0]
+
+
+def _inverter(core, vbn):
+    """The sensed helper's inverter output su at a given VBN, by bisection on the tables."""
+    sense = next(device for device in core.mos if device.name == "MS1")
+    load = next(device for device in core.mos if device.name == "MS2")
+    low = np.zeros(len(core.points))
+    high = core.vdd.copy()
+    for _ in range(50):
+        middle = (low + high) / 2
+        voltages = {**core.fixed, "VBN": vbn, "su": middle}
+        pulled = sense.evaluate(voltages)["current"]      # su to VSS
+        pushed = -load.evaluate(voltages)["current"]      # VDD to su
+        rising = pushed > pulled
+        low = np.where(rising, middle, low)
+        high = np.where(rising, high, middle)
+    return (low + high) / 2
+
+
+def startup(core, op):
+    """Margins (V, positive when met) of the notes' start-up helper and of ours, at each point.
+
+    The notes' helper M5 is taken as a diode-connected unit of M1 between the
+    PMOS gates and VBN. Its source sits near VTH1 and VBN, above the tables'
+    VSB range, so its VTH is read at the tables' largest VSB and is a lower bound.
+    """
+    count = len(core.points)
+    by_name = {device.name: device for device in core.mos}
+    m1, m3, m4 = by_name["M1"].stack, by_name["M3"].stack, by_name["M4"].stack
+    pull = by_name["MS3"].stack
+    largest_vsb = m1.axes[2][-1]
+
+    vth1 = _threshold(m1, count)
+    vth5 = _threshold(m1, count, vsb=np.minimum(vth1, largest_vsb))
+    vth3 = _threshold(m3, count)
+    vbn, pg = op.voltages["VBN"], op.voltages["pg"]
+    vgs3 = core.vdd - pg
+    vth5_running = m1.evaluate(np.maximum(pg - vbn, 0.0)[:, None],
+                               np.maximum(np.abs(pg - vbn), VDS_FLOOR)[:, None],
+                               np.minimum(vbn, largest_vsb)[:, None])["vth"][:, 0]
+
+    # sensed helper, off: VBN at 0 V, pg where the mirror begins to conduct
+    su_off_core = _inverter(core, np.zeros(count))
+    pg_start = core.vdd - _threshold(m4, count)
+    vtn_start = pull.evaluate(su_off_core[:, None], np.maximum(pg_start, VDS_FLOOR)[:, None],
+                              np.zeros((count, 1)))["vth"][:, 0]
+    su_running = op.voltages["su"]
+    vtn_running = pull.evaluate(su_running[:, None], np.maximum(pg, VDS_FLOOR)[:, None],
+                                np.zeros((count, 1)))["vth"][:, 0]
+    return {
+        "vth1_v": vth1,
+        "vth5_v": vth5,
+        "vth3_v": vth3,
+        "notes_on_margin_v": model.helper_on_margin(core.vdd, vth1, vth5, vth3),
+        "notes_off_margin_v": model.helper_off_margin(core.vdd, vbn, vth5_running, vgs3),
+        "su_core_off_v": su_off_core,
+        "su_running_v": su_running,
+        "sensed_on_margin_v": model.sensed_on_margin(su_off_core, vtn_start),
+        "sensed_off_margin_v": model.sensed_off_margin(su_running, vtn_running),
+    }
+
+
+def worst(values, found, least=True):
+    """The least (or greatest) value and the point where it falls."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(found),) or not np.all(np.isfinite(values)):
+        raise PredictError(f"{len(found)} finite values wanted, got {values!r}")
+    number = int(np.argmin(values) if least else np.argmax(values))
+    return float(values[number]), found[number]

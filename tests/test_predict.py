@@ -1,0 +1,152 @@
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from longem import kit, params, predict, tables
+from longem.measure import loop_margins
+
+TABLES = "build/tables"
+
+
+@pytest.fixture(scope="module")
+def typical(request):
+    root = request.config.rootpath
+    grid = tables.load_grid(root / "designs/tables.toml")
+    found = predict.points(grid)
+    chosen = [found[number] for number in predict.pick(found, "tt", 27)]
+    core = predict.Core(params.load(root / "designs/cmbias.params.toml"), grid, root / TABLES,
+                        chosen)
+    op = core.operating_point()
+    return core, op, op.figures()
+
+
+# SECOND SIMULATION
+def cmbias_deck(root, grid, control, probe=False):
+    """A deck of the committed netlist at tt and 27 C, IOUT into the dc bench's 0.6 V sink."""
+    netlist = (root / "netlist/cmbias.spice").read_text()
+    top = "XDUT vdd 0 iout vbn cmbias"
+    if probe:
+        # every device with a diffusion on pg and its gate elsewhere moves to pgd
+        netlist = netlist.replace(".subckt cmbias VDD VSS IOUT VBN",
+                                  ".subckt cmbias VDD VSS IOUT VBN pg pgd")
+        netlist = re.sub(r"^(XM(?:A2|A4|S3)_\d+) pg ", r"\1 pgd ", netlist, flags=re.M)
+        top = ("XDUT vdd 0 iout vbn pg pgd cmbias\n"
+               "vprobe pg pgd dc 0 ac 1\n"
+               "iprobe 0 pg dc 0 ac 0")
+    return "\n".join(["* cmbias at tt and 27 C", kit.header(grid.kit, grid.corner("tt"), 27),
+                      netlist, top, "vdd vdd 0 1.2", "vsink iout 0 0.6",
+                      ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+
+
+def ngspice(folder, deck):
+    (folder / "run.sp").write_text(deck)
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                          text=True).stdout
+
+
+def test_operating_point_against_ngspice(root, tmp_path, typical):
+    core, op, figures = typical
+    gm = " + ".join(f"@m.xdut.xm1_{unit}.msky130_fd_pr__nfet_01v8_lvt[gm]" for unit in range(1, 5))
+    output = ngspice(tmp_path, cmbias_deck(root, core.grid, [
+        "op", f"let gm1 = {gm}", "let supply = -i(vdd)", "let iout = i(vsink)",
+        "print iout supply gm1 v(xdut.tail) v(vbn)"]))
+    found = {name: float(value) for name, value in
+             re.findall(r"^(iout|supply|gm1|v\(xdut\.tail\)|v\(vbn\)) = (\S+)", output, re.M)}
+    assert len(found) == 5, output
+    assert figures["iout_ua"][0] == pytest.approx(found["iout"] * 1e6, rel=0.01)
+    assert figures["isupply_ua"][0] == pytest.approx(found["supply"] * 1e6, rel=0.01)
+    assert figures["gm1_us"][0] == pytest.approx(found["gm1"] * 1e6, rel=0.01)
+    assert figures["tail_vds_v"][0] == pytest.approx(found["v(xdut.tail)"], abs=0.002)
+    assert op.voltages["VBN"][0] == pytest.approx(found["v(vbn)"], abs=0.002)
+
+
+def test_loop_against_ngspice_tian(root, tmp_path, typical):
+    core, op, figures = typical
+    ngspice(tmp_path, cmbias_deck(root, core.grid, [
+        "ac dec 20 1 1e9",
+        "wrdata voltage.txt real(v(pg)) imag(v(pg)) real(v(pgd)) imag(v(pgd))",
+        "alter vprobe acmag = 0", "alter iprobe acmag = 1",
+        "ac dec 20 1 1e9",
+        "wrdata current.txt real(i(vprobe)) imag(i(vprobe))"], probe=True))
+    voltage = np.loadtxt(tmp_path / "voltage.txt")
+    current = np.loadtxt(tmp_path / "current.txt")
+    frequencies = voltage[:, 0]
+    load = voltage[:, 1] + 1j * voltage[:, 3]
+    driver = voltage[:, 5] + 1j * voltage[:, 7]
+    # i(vprobe) runs from pg to pgd, so the driver delivers its negative into pg
+    delivered = -(current[:, 1] + 1j * current[:, 3])
+    driver_ratio = -driver / load
+    current_ratio = -delivered / (1 + delivered)
+    gain = (driver_ratio * current_ratio - 1) / (driver_ratio + current_ratio + 2)
+    simulated = loop_margins(frequencies, gain)
+    predicted = loop_margins(predict.LOOP_FREQUENCIES, core.loop_gain(op)[0])
+    assert predicted.pm_deg == pytest.approx(simulated.pm_deg, abs=5)
+    assert predicted.ugf_hz == pytest.approx(simulated.ugf_hz, rel=0.2)
+    assert figures["pm_deg"][0] == predicted.pm_deg
+
+
+# FIGURES
+def test_gm1rs_is_gm1_times_rs(typical):
+    core, _, figures = typical
+    rs = core.resistance("RS")[0]
+    assert 25e3 < rs < 32e3
+    assert figures["gm1rs"][0] == pytest.approx(figures["gm1_us"][0] * 1e-6 * rs)
+
+
+def test_startup_margins_have_their_sense(typical):
+    core, op, _ = typical
+    margins = predict.startup(core, op)
+    # the notes' helper needs more than 1.2 V with these devices
+    assert margins["notes_on_margin_v"][0] < 0
+    assert margins["sensed_on_margin_v"][0] > 0
+    assert margins["sensed_off_margin_v"][0] > 0
+    assert margins["su_running_v"][0] < 0.01
+
+
+# WORST POINT
+def test_worst_point_in_both_orders():
+    found = ["a", "b", "c"]
+    assert predict.worst([3.0, 1.0, 2.0], found) == (1.0, "b")
+    assert predict.worst([1.0, 3.0, 2.0], found) == (1.0, "a")
+    assert predict.worst([2.0, 3.0, 1.0], found) == (1.0, "c")
+    assert predict.worst([3.0, 1.0, 2.0], found, least=False) == (3.0, "a")
+    assert predict.worst([1.0, 2.0, 3.0], found, least=False) == (3.0, "c")
+
+
+@pytest.mark.parametrize("values", [[1.0, float("nan"), 2.0], [1.0, 2.0]])
+def test_worst_refuses_garbled_values(values):
+    with pytest.raises(predict.PredictError):
+        predict.worst(values, ["a", "b", "c"])
+
+
+# COMMAND
+def test_predict_one_point(longem):
+    result = longem("predict", "cmbias", "--corner", "tt", "--temp", "27")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "# tt 27 C"
+    assert [line.split(" = ")[0] for line in lines[1:]] == list(predict.FIGURES)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("tests/cases/no_such_params.toml", "no such parameter file"),
+    ("tests/cases/garbled/cmbias.params.toml", "not readable as TOML"),
+    ("tests/cases/params_no_rs/cmbias.params.toml", "[resistor.rs] is missing"),
+])
+def test_predict_refuses_parameter_file(longem, case, message):
+    result = longem("predict", "cmbias", "--params", case, "--corner", "tt", "--temp", "27")
+    assert result.returncode == 2
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["predict", "lna"], "no model of cell 'lna'"),
+    (["predict", "cmbias", "--corner", "typical"], "no point at corner typical"),
+    (["predict", "cmbias", "--temp", "85"], "no point at corner any and 85 C"),
+])
+def test_predict_refuses_what_it_has_not(longem, arguments, message):
+    result = longem(*arguments)
+    assert result.returncode == 2
+    assert message in result.stderr
