@@ -665,6 +665,8 @@ def _mos_table(grid, device, corner, temp, path, arrays, w, lengths=None):
         keep = slice(min(index[0] for index in indices), max(index[-1] for index in indices) + 1)
         sliced = {name: (value[keep] if name in MOS_QUANTITIES or name == "l" else value)
                   for name, value in sliced.items()}
+    # copies, so that the table of every width is not kept alive by its slices
+    sliced = {name: np.array(value) for name, value in sliced.items()}
     return MosTable(device, sliced, temp, grid.sanity,
                     f"{device} W = {w:g} um {corner.name} {temp:g} C")
 
