@@ -16,7 +16,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-1. The tool uses nominal RS, so its IOUT is about 0.54 and 2.2 times off at the slow and fast resistor corners, and it accepts a core that draws far more than 50 uA at the fast corner.
      - High
      - Tables at every corner of the specification, resistor and MIM included, paired as the specification pairs them.
-     - ``longem tables`` builds resistor and MIM tables at every corner and temperature of the specification, read from its limits file ("Device tables", section "Passives"). ``test_resistor_against_operating_point`` and ``test_resistor_by_hand`` in ``tests/test_tables.py`` hold the RS segment at the fast corner to its own operating point and to the kit's sheet resistance. The model that predicts IOUT from these tables is not built yet, and ``longem.model`` will cover that part.
+     - ``longem tables`` builds resistor and MIM tables at every corner and temperature of the specification, read from its limits file ("Device tables", section "Passives"). ``test_resistor_against_operating_point`` and ``test_resistor_by_hand`` in ``tests/test_tables.py`` hold the RS segment at the fast corner to its own operating point and to the kit's sheet resistance. ``longem predict cmbias`` solves the core with RS from the resistor tables at each point, and ``test_operating_point_against_ngspice`` in ``tests/test_predict.py`` holds its IOUT, supply and gm1 at typical within 1% of an ngspice operating point. At tt, slow and fast its IOUT and supply were within 0.11% of ``signoff sim signoff/cmbias.toml dc --schematic`` ("cmbias predictions", section "Comparison with ngspice").
    * - DR-2. A bent RS extracts 15 to 30% longer than drawn, and a straight replica in the ``gm`` bench never sees it.
      - Medium
      - RS as straight segments joined in metal, the same in the netlist and the bench replica.
@@ -56,7 +56,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-11. A PMOS helper is a source follower, so ``pg`` stays near VBN + \|VTP\| and M3 barely turns on at the slow corner and -40 C.
      - High
      - NMOS pull-down on ``pg`` driven by an inverter that senses VBN.
-     - Devices MS1 to MS3 in ``designs/cmbias.params.toml``. The ``dc`` bench sweeps VDD up from 0 V at every corner and temperature and finds the started core ("cmbias design notes", section "Sizing"). The on and off conditions from the tables wait for the model.
+     - Devices MS1 to MS3 in ``designs/cmbias.params.toml``. The ``dc`` bench sweeps VDD up from 0 V at every corner and temperature and finds the started core ("cmbias design notes", section "Sizing"). ``longem startup cmbias`` reads the on and off conditions from the tables at every point, and MS2's current is in the predicted supply ("cmbias predictions", section "Start-up"). ``test_sensed_on_margin`` and ``test_sensed_off_margin`` in ``tests/test_model.py`` put a case just past each bound, and ``test_startup_margins_have_their_sense`` in ``tests/test_predict.py`` checks the signs at typical.
    * - DR-12. With VGS1 near 0.66 V, the OTA tail is left 0.05 to 0.1 V at slow and -40 C, and regulation is lost.
      - High
      - Tail VDS of 0.12 V or more at slow, -40 C and 1.08 V.
@@ -72,7 +72,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-15. The compensation fault reruns a search of 5 to 25 minutes.
      - Medium
      - Numeric functions built once, fifteen points solved at once, the fault rerunning only compensation.
-     - Not built yet. The model and compensation steps will cover it.
+     - ``longem.model`` builds its numeric functions once a process with ``sympy.lambdify``, and ``longem predict cmbias`` solves the fifteen points in one batched Newton solve. One evaluation takes about 0.1 s of CPU ("cmbias predictions", section "Evaluation time"). The compensation step and its fault are not built yet.
    * - R2-1. The loop bench breaks the loop only at the PMOS gates, so the compensation capacitor from ``pg`` to the M2 drain closes positive feedback around the OTA, and a phase margin above 45° is printed for a loop that oscillates. A lag past 180° loses its sign, and a loop with no crossing prints 180.
      - High
      - The case held for the first compensation of the architecture. With an ideal 1 pF from ``pg`` to the M2 drain and no resistor, the core did not settle after a 1 us ramp at typical (IOUT swinging between 0.79 and 10.7 uA with a period of 0.96 us). Tian's method, with the break in series with the OTA output, gave a loop-gain phase of -258.5° to -265.5° at the unity crossing at typical, slow and fast. We put RZ (seven res_xhigh_po segments of 0.69 x 10 um) in series with a 30 x 30 um MIM capacitor, which keeps the path through the capacitor inverting up to the crossing. The same probe then gave 65.8° to 97.4° of margin on the extracted netlist over the 15 corner and temperature points, and IOUT settled within 3.3 us of the end of ramps of 1 us to 1 ms. The loop bench's rules stand on the pending row of ``pm``: the probe goes in series with the OTA output, the phase is unwrapped from DC and the margin is signed, and a run whose loop gain never reaches unity prints no margin, so that the row fails.

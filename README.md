@@ -23,6 +23,7 @@ The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK un
 |---|---|---|---|
 | Device tables | `longem tables` | `designs/tables.toml`, the corners of `signoff/cmbias.limits.toml` | `build/tables/` |
 | Views | `longem views cmbias` | `designs/cmbias.params.toml`, `designs/cmbias.sch` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl` |
+| Predictions | `longem predict cmbias`, `longem startup cmbias` | `designs/cmbias.params.toml`, `build/tables/` | the predicted figures and start-up margins at each corner and temperature, on standard output |
 | Layout | `make layout` (Magic runs `layout/cmbias.tcl`) | `build/layout/cmbias.params.tcl` | `build/gds/cmbias.gds` |
 | Testbenches | `make benches` (xschem netlists `benches/cmbias/*.sch`) | `build/xschem/cmbias.sym` | `build/benches/cmbias/*.spice` |
 | Sign-off | `signoff run signoff/cmbias.toml` | all of the above | `build/signoff/cmbias/` |
@@ -30,6 +31,8 @@ The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK un
 The topology of the core is drawn once in `designs/cmbias.sch`, a hand-written xschem file. `longem views` fills in the sizes from the parameters and turns each unit count into an instance array (`M1[3:0]`), which xschem netlists as separate devices. Testbenches are xschem schematics that place the `cmbias` symbol, with their ngspice control script in a code block. The `xschemrc` at the repository root adds `build/xschem` to the kit's search path, so xschem started from the root opens the benches as `make` netlists them.
 
 The device tables hold ngspice's figures for each transistor, resistor and capacitor of the grid at every corner and temperature of the specification. `longem lookup` reads them at one point, for example `longem lookup nfet_01v8_lvt --corner tt --temp 27 --l 1 --vgs 0.6 --vds 0.6 --vsb 0`, and the device tables note describes the grid, the sanity bounds and the build time.
+
+The model of the core is derived with sympy and checked against the reference notes by `longem proofs`, and every command that uses it runs those proofs first and refuses to run when one fails. `longem predict cmbias` solves the committed core from the tables and prints `iout_ua`, `gm1_us`, `gm1rs`, `tail_vds_v`, `isupply_ua` and `pm_deg` for each corner and temperature (`--corner` and `--temp` pick one). `longem startup cmbias` prints the start-up conditions of the notes' helper and of ours. The bias core model note gives the derivations, and the cmbias predictions note compares the predictions with ngspice.
 
 Each generator writes under `build/`. The committed copies in `netlist/` and `xschem/` name their generator in their first line, and sign-off fails when they differ from the fresh ones. After a change of the parameters, of the drawn schematic or of the tool, run `make views` and copy the new files over the committed ones.
 
@@ -44,5 +47,5 @@ Each generator writes under `build/`. The committed copies in `netlist/` and `xs
 | `benches/` | xschem testbenches, one folder a block |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
 | `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted bugs) |
-| `doc/` | design notes and the design review |
+| `doc/` | design notes, the model and its predictions, the device tables note and the design review |
 | `.ci/run` | the CI job |

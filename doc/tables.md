@@ -2,16 +2,16 @@
 
 The sizing works from tables that `longem tables` builds with ngspice from the kit's own models. Each table covers one device at one corner and one temperature. The corners and temperatures are those of the cmbias specification, read from its limits file, so there are fifteen tables of each device: the five process corners tt, slow, fast, sf and fs, each paired with the resistor and capacitor corner that the specification gives it, at -40, 27 and 125 C. The deck of each run includes the kit's parameter and model files for that pairing, in the order of the kit's own library sections.
 
-The grid is fixed in `designs/tables.toml`. The tables are written to `build/tables/` and are not committed, because they take about 570 MB and rebuild in about a minute.
+The grid is fixed in `designs/tables.toml`. The tables are written to `build/tables/` and are not committed, because they take about 940 MB and rebuild in about two minutes on two cores.
 
 ## Transistors
 
-nfet_01v8_lvt and pfet_01v8_lvt are tabulated at three widths and eight lengths, swept over the gate and drain voltages at five body biases. All 24 devices sit in one deck, share the terminal sources, and are read through their own operating-point vectors.
+nfet_01v8_lvt and pfet_01v8_lvt are tabulated at four widths and ten lengths, swept over the gate and drain voltages at five body biases. All 40 devices sit in one deck, share the terminal sources, and are read through their own operating-point vectors.
 
 | Axis | Values |
 |---|---|
-| W | 1, 2 and 4 um |
-| L | 0.35, 0.5, 0.75, 1, 1.5, 2, 3 and 4 um |
+| W | 0.42, 1, 2 and 4 um |
+| L | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6 and 10 um |
 | \|VGS\| | 0 to 1.32 V in 66 steps of 20 mV |
 | \|VDS\| | 0 to 1.32 V in 33 steps of 40 mV |
 | \|VSB\| | 0 to 0.4 V in 4 steps of 0.1 V |
@@ -29,7 +29,7 @@ Every quantity is stored per metre of width, with pfet voltages and currents as 
 
 ngspice reports `id` and `vth` of a pfet with the signs of an nfet, so both devices are stored without a sign change. BSIM4's `cgg` leaves out the overlap capacitances, which is why they are added. With them, Cgg, Cgs and Cgd agree with the gate current of a small-signal run within 0.3%, and Cdd with the drain current within 0.1%. The decks give no drain area or perimeter, as our netlists give none, so the junction in Cdd is the small one that the kit's subcircuit computes without them. An extracted netlist carries the drawn diffusion, and its drain capacitance is larger.
 
-The lookup fits a cubic spline, at each length, over |VGS|, |VDS| and |VSB|, of log ID and of gm/ID, gds/ID, gmb/ID, VTH and the capacitances. Between two lengths, capacitances are interpolated linearly in L and the other quantities linearly in log L. The VDS = 0 column is kept in the table but left out of the spline, because ID vanishes there, so a query needs |VDS| of at least 40 mV. The lookup also solves for |VGS| at a given ID/W, and for ID/W at a given gm/ID on the falling side of gm/ID.
+The lookup fits a not-a-knot cubic spline, at each length, over |VGS|, |VDS| and |VSB|, of log ID and of gm/ID, gds/ID, gmb/ID, VTH and the capacitances. It is fitted one axis at a time, with an exact banded solve along each, for all quantities at once. Between two lengths, capacitances are interpolated linearly in L and the other quantities linearly in log L. The VDS = 0 column is kept in the table but left out of the spline, because ID vanishes there, so a query needs |VDS| of at least 40 mV. The lookup also solves for |VGS| at a given ID/W, and for ID/W at a given gm/ID on the falling side of gm/ID.
 
 ## Passives
 
@@ -61,21 +61,18 @@ A transistor table is checked when it is built and again when it is opened, with
 
 The lookup refuses a query whose spline cell, widened by one cell on each side, touches a flagged point or a flagged |VGS| interval, and a query between two lengths whose interval is flagged. A query exactly at a tabulated length never crosses a length interval. Before a spline is fitted, each flagged point takes a value interpolated along |VGS| from its good neighbours, so that it cannot bend the spline in the cells that are not refused. The resistor and capacitor fits are flagged when a measured value departs from its line by more than 0.2%, and the lookup then refuses that width or that capacitor.
 
-The kit's models are continuous at their bin edges. At tt and 125 C, a pfet of W = 1 um just below and just above each edge from 0.5 to 4 um differs by less than 0.07% in ID. The length check therefore finds no bin edge in the present tables. It flags only the steep short-channel rise of the pfet threshold between 0.35 and 0.5 um at W = 2 and 4 um, at some body biases of the fast and fs corners. Note that a neighbour check cannot tell a bin edge from a steep but smooth change of VTH with length, and that VTH of the pfet is not monotonic in length either (at tt and 125 C it rises 36 mV from 1.5 to 2 um and then falls slightly), so the sizing should give every transistor a tabulated length.
+The kit's models are continuous at their bin edges. At tt and 125 C, a pfet of W = 1 um just below and just above each edge from 0.5 to 4 um differs by less than 0.07% in ID. The length check therefore finds no bin edge in the present tables. It flags only the steep short-channel rise of the pfet threshold between 0.35 and 0.5 um. At W = 0.42 um that interval is flagged in 13 of the 15 pfet tables, and at W = 2 and 4 um at some body biases of the fast, fs and sf corners. Note that a neighbour check cannot tell a bin edge from a steep but smooth change of VTH with length, and that VTH of the pfet is not monotonic in length either (at tt and 125 C it rises 36 mV from 1.5 to 2 um and then falls slightly), so the sizing should give every transistor a tabulated length.
 
 ## Accuracy
 
-`make test` compares the lookup with a direct operating point and a small-signal run of one device in ngspice, with the same kit files. At a tabulated width and length, ID, gm, gds, gmb and the four capacitances agree within 0.6% and VTH within 1 mV, at tt and 27 C and at slow and -40 C, for the nfet at W = 1 and 4 um and the pfet at W = 4 um, against test bounds of 1 to 3%. At L = 1.25 um, between two tabulated lengths, ID and gm are 2.1% and 1.9% low and the capacitances within 0.1%. The 0.69 x 9 um resistor at the fast corner agrees with its own operating point within 1%, and its body agrees with the kit's sheet resistance over the effective width (1700/0.634 ohm/um) within 0.2%. A 12 x 17 um MIM capacitor, a size not in the table, agrees with a small-signal run within 0.01%.
+`make test` compares the lookup with a direct operating point and a small-signal run of one device in ngspice, with the same kit files. At a tabulated width and length, ID, gm, gds, gmb and the four capacitances agree within 0.6% and VTH within 1 mV, at tt and 27 C and at slow and -40 C, for the nfet at W = 1 and 4 um and the pfet at W = 4 um, against test bounds of 1 to 3%. At L = 1.25 um, between two tabulated lengths, ID and gm are 2.1% and 1.9% low and the capacitances within 0.1%. The 0.69 x 9 um resistor at the fast corner agrees with its own operating point within 1%, and its body agrees with the kit's sheet resistance over the effective width (1700/0.634 ohm/um) within 0.2%. A 12 x 17 um MIM capacitor, a size not in the table, agrees with a small-signal run within 0.01%. These figures were read at commit 5bb4355, before the spline was fitted one axis at a time and the narrow width was added. At b3c64a8 the same tests pass within their bounds, and we have not read the figures again.
 
 ## Build time
 
-A full build is 60 ngspice runs: 30 transistor runs of about 4 s each and 30 passive runs of about half a second or less. Runs that are complete and match the grid, every kit model file that the deck reads, the ngspice version and the table format are kept, so a second `longem tables` runs nothing.
+A full build is 60 ngspice runs: 30 transistor runs of about 7 s each and 30 passive runs of about half a second or less. Runs that are complete and match the grid, every kit model file that the deck reads, the ngspice version and the table format are kept, so a second `longem tables` runs nothing.
 
-The build was timed at commit 43b62ca with `longem tables --out DIR --jobs 2`, and with the default number of workers, where DIR was an empty folder outside the repository. Each was timed as a whole process over three runs after a warm-up, and the medians were:
+The build was timed at commit 002e53b with `longem tables --out DIR --jobs 2`, pinned to two cores, where DIR was an empty folder outside the repository. It was timed as a whole process over three runs after a warm-up. The median was 108.9 s of wall time and 216.3 s of CPU, 1.65 times the 66.0 s and 130.3 s of the smaller grid of three widths and eight lengths (commit 43b62ca). We did not time the present grid on eight cores.
 
-| Cores | Workers | Wall | CPU |
-|---|---|---|---|
-| 2 (pinned) | 2 | 66.0 s | 130.3 s |
-| 8 | 8 (the default here) | 24.0 s | 169.0 s |
+CI builds the tables on two cores, so it spends about two minutes on them. One `longem lookup` of a transistor took 0.77 s of CPU at commit b3c64a8 (median of five runs, one core pinned), most of it reading the table and fitting the spline of one length.
 
-CI builds the tables on two cores, so it spends about a minute on them. One `longem lookup` of a transistor took 1.05 s of CPU at commit 43b62ca (median of five runs), most of it the spline fit of one length.
+The narrow width and the lengths of 6 and 10 um were added for the start-up inverter, whose load MS2 is drawn at 0.42/10 um, so that the model reads every device of the core at a tabulated size.
