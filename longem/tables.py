@@ -738,6 +738,13 @@ def _fill(field, flagged):
     return field
 
 
+def _named(value, current):
+    """Interpolated quantities under the names that a lookup returns."""
+    return {"id_per_w": current,
+            **{name: value[name] for name in ("gm_id", "gds_id", "gmb_id", "vth")},
+            **{f"{name}_per_w": value[name] for name in MosTable.CAPACITANCES}}
+
+
 def tensor_spline(axes, values):
     """Not-a-knot cubic spline over a regular grid, fitted one axis at a time.
 
@@ -881,18 +888,7 @@ class MosTable:
         self._bounds(vgs, vds, vsb)
         self._check(l, vgs, vds, vsb)
         value = self._values(l, vgs, vds, vsb)
-        current = math.exp(value["log_id"])
-        return {
-            "id_per_w": current,
-            "gm_id": value["gm_id"],
-            "gds_id": value["gds_id"],
-            "gmb_id": value["gmb_id"],
-            "vth": value["vth"],
-            "cgg_per_w": value["cgg"],
-            "cgs_per_w": value["cgs"],
-            "cgd_per_w": value["cgd"],
-            "cdd_per_w": value["cdd"],
-        }
+        return _named(value, math.exp(value["log_id"]))
 
     def vgs_for_id(self, id_per_w, l, vds, vsb):
         """|VGS| that carries id_per_w (A/m) at the given |VDS| and |VSB|."""
@@ -982,18 +978,7 @@ class MosStack:
                 total += weight * np.where(self.capacitance == linear, values, 0.0)
         value = {quantity: total[:, number].reshape(count, per_table)
                  for number, quantity in enumerate(MosTable.INTERPOLATED)}
-        current = np.exp(value["log_id"])
-        return {
-            "id_per_w": current,
-            "gm_id": value["gm_id"],
-            "gds_id": value["gds_id"],
-            "gmb_id": value["gmb_id"],
-            "vth": value["vth"],
-            "cgg_per_w": value["cgg"],
-            "cgs_per_w": value["cgs"],
-            "cgd_per_w": value["cgd"],
-            "cdd_per_w": value["cdd"],
-        }
+        return _named(value, np.exp(value["log_id"]))
 
     def check(self, vgs, vds, vsb):
         """Raise TableError at the first query that a single lookup would refuse."""
