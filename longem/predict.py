@@ -47,6 +47,12 @@ def pick(found, corner=None, temp=None):
 
 
 # DEVICES
+def _size(array):
+    """W and L of an array in um."""
+    values = dict(array.values)
+    return float(values["w"]), float(values["l"])
+
+
 class Mos:
     """One array of the core, with its stacked table across the points."""
 
@@ -55,7 +61,7 @@ class Mos:
         self.drain, self.gate, self.source, self.bulk = array.nodes
         self.stack = stack
         self.sign = sign
-        self.width = array.units * float(dict(array.values)["w"]) * 1e-6   # m, all units
+        self.width = array.units * _size(array)[0] * 1e-6   # m, all units
 
     def evaluate(self, voltages):
         """Drain current (drain to source, A) and its conductances at the node voltages.
@@ -122,8 +128,7 @@ class Core:
         sizes = {}
         for array in self.arrays:
             if array.model in grid.mos["devices"]:
-                values = dict(array.values)
-                w, l = float(values["w"]), float(values["l"])
+                w, l = _size(array)
                 sizes.setdefault(array.model, {}).setdefault(w, set()).add(l)
         opened = {}
         for device, widths in sizes.items():
@@ -137,8 +142,7 @@ class Core:
         self.mos, self.passives = [], []
         for array in self.arrays:
             if array.model in grid.mos["devices"]:
-                values = dict(array.values)
-                key = (array.model, float(values["w"]), float(values["l"]))
+                key = (array.model, *_size(array))
                 if key not in stacks:
                     stacks[key] = tables.MosStack(opened[key[:2]], key[2])
                 self.mos.append(Mos(array, stacks[key], tables._sign(array.model)))
@@ -146,9 +150,8 @@ class Core:
                 self.passives.append(Passive(array.name, array.nodes[0], array.nodes[1],
                                              self._chain(array, tables_dir)))
             else:
-                values = dict(array.values)
                 self.passives.append(Passive(array.name, *array.nodes, self._capacitance(
-                    array.model, float(values["w"]), float(values["l"]), tables_dir), True))
+                    array.model, *_size(array), tables_dir), True))
 
         self.fixed = {"VDD": self.vdd, "VSS": np.zeros(len(self.points)),
                       "IOUT": np.full(len(self.points), SINK)}
@@ -346,13 +349,12 @@ class OperatingPoint:
 
 
 # START-UP
-def _threshold(stack, count, vsb=0.0, vds=None):
-    """VTH of a diode-connected device (VGS = VDS = VTH), or at a fixed |VDS|, at each point."""
+def _threshold(stack, count, vsb=0.0):
+    """VTH of a diode-connected device (VGS = VDS = VTH) at each point."""
     vth = np.full((count, 1), 0.45)
     vsb = np.broadcast_to(np.asarray(vsb, dtype=float), (count,))[:, None]
     for _ in range(8):
-        drain = vth if vds is None else np.broadcast_to(vds, (count,))[:, None]
-        vth = stack.evaluate(vth, np.maximum(drain, VDS_FLOOR), vsb)["vth"]
+        vth = stack.evaluate(vth, np.maximum(vth, VDS_FLOOR), vsb)["vth"]
     return vth[:, 0]
 
 

@@ -661,7 +661,7 @@ def _mos_table(grid, device, corner, temp, path, arrays, w, lengths=None):
               for name, value in arrays.items()}
     if lengths:
         # A contiguous run of lengths keeps every interval check of the full table.
-        indices = [_length_index(path, arrays["l"], l) for l in lengths]
+        indices = [_length_index(arrays["l"], l) for l in lengths]
         keep = slice(min(index[0] for index in indices), max(index[-1] for index in indices) + 1)
         sliced = {name: (value[keep] if name in MOS_QUANTITIES or name == "l" else value)
                   for name, value in sliced.items()}
@@ -694,7 +694,7 @@ def open_mos_tables(grid, out, device, corner_name, temp, sizes):
             for w, lengths in sizes.items()}
 
 
-def _length_index(name, lengths, l):
+def _length_index(lengths, l):
     """Indices of the tabulated lengths at or around l."""
     lengths = np.asarray(lengths)
     _within("L", l, lengths[0], lengths[-1], "um")
@@ -761,7 +761,7 @@ def tensor_spline(axes, values):
 
 def length_weights(lengths, l, linear=False):
     """(index, weight) of the tabulated lengths that make up l, linear in L or in log L."""
-    indices = _length_index("L", lengths, l)
+    indices = _length_index(lengths, l)
     if len(indices) == 1:
         return [(indices[0], 1.0)]
     low, high = lengths[indices[0]], lengths[indices[1]]
