@@ -72,8 +72,12 @@ class Network:
     def unknowns(self):
         return list(self.nodes) + [f"i({name})" for name, *_ in self.voltage_sources]
 
-    def _stamps(self):
-        """(row, column, value, with_s) terms of Y(s), and (row, value) terms of b."""
+    def _stamps(self, sources=None):
+        """(row, column, value, with_s) terms of Y(s), and (row, value) terms of b.
+
+        sources maps a source name to a value that replaces its own.
+        """
+        sources = sources or {}
         index = {name: number for number, name in enumerate(self.nodes)}
         matrix, rhs = [], []
 
@@ -92,14 +96,16 @@ class Network:
             put(out_from, minus, -value, False)
             put(out_to, plus, -value, False)
             put(out_to, minus, value, False)
-        for number, (_, plus, minus, value) in enumerate(self.voltage_sources):
+        for number, (name, plus, minus, value) in enumerate(self.voltage_sources):
+            value = sources.get(name, value)
             branch = len(self.nodes) + number
             for node, sign in ((plus, 1), (minus, -1)):
                 if node in index:
                     matrix.append((index[node], branch, sign, False))
                     matrix.append((branch, index[node], sign, False))
             rhs.append((branch, value))
-        for _, from_node, to_node, value in self.current_sources:
+        for name, from_node, to_node, value in self.current_sources:
+            value = sources.get(name, value)
             if from_node in index:
                 rhs.append((index[from_node], -value))
             if to_node in index:
@@ -134,7 +140,7 @@ class Network:
         unknown = set(sources) - known
         if unknown:
             raise NetworkError(f"no source named {', '.join(sorted(unknown))}")
-        stamps, _ = self._stamps()
+        stamps, excitations = self._stamps(sources)
         values = [np.asarray(value, dtype=float) for *_, value, _ in stamps]
         batch = np.broadcast_shapes(*(value.shape for value in values)) if values else ()
         omega = 2j * np.pi * np.asarray(frequencies, dtype=float)
@@ -145,16 +151,8 @@ class Network:
             matrix[..., row, column] += value * omega if with_s else value
 
         rhs = np.zeros(batch + omega.shape + (size,), dtype=complex)
-        index = {name: number for number, name in enumerate(self.nodes)}
-        for number, (name, *_, value) in enumerate(self.voltage_sources):
-            value = np.asarray(sources.get(name, value), dtype=float)
-            rhs[..., len(self.nodes) + number] += np.broadcast_to(value, batch)[..., None]
-        for name, from_node, to_node, value in self.current_sources:
-            value = np.broadcast_to(np.asarray(sources.get(name, value), dtype=float), batch)[..., None]
-            if from_node in index:
-                rhs[..., index[from_node]] -= value
-            if to_node in index:
-                rhs[..., index[to_node]] += value
+        for row, value in excitations:
+            rhs[..., row] += np.broadcast_to(np.asarray(value, dtype=float), batch)[..., None]
         solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]
         return {name: solution[..., number] for number, name in enumerate(self.unknowns())}
 
