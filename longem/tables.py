@@ -2,7 +2,6 @@ import hashlib
 import json
 import math
 import os
-import subprocess
 import time
 import zipfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -14,6 +13,7 @@ from scipy.interpolate import NdBSpline, make_interp_spline
 from scipy.optimize import brentq
 
 from . import kit as kits
+from . import spice
 from .params import PREFIX, ParamError, read_toml, resistor_cell
 
 FORMAT = 3
@@ -422,17 +422,10 @@ def _current(path, expected):
 
 
 def _ngspice(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    for stale in folder.glob("*.raw"):
-        stale.unlink()
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
-    if result.returncode != 0:
-        raise TableError(f"ngspice failed in {folder} (exit {result.returncode}); "
-                         f"see ngspice.log")
+    try:
+        spice.run(folder, deck)
+    except spice.SpiceError as error:
+        raise TableError(str(error)) from None
 
 
 def _run_mos(grid, job, folder):
