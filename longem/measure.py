@@ -54,6 +54,19 @@ def _checked(frequencies, loop_gain):
     return frequencies, loop_gain
 
 
+def tian_loop_gain(load, driver, through):
+    """Loop gain from Tian's two runs of a probe in series with the driver.
+
+    load and driver are the voltages on the two sides of the probe's 0 V source
+    in the run that drives that source, and through is the current from the
+    driver side into the load side in the run that drives the probe's current
+    source into the load side. The result is positive at DC for negative feedback.
+    """
+    driver_ratio = -driver / load
+    current_ratio = -through / (1.0 + through)
+    return (driver_ratio * current_ratio - 1.0) / (driver_ratio + current_ratio + 2.0)
+
+
 def loop_margins(frequencies, loop_gain):
     frequencies, loop_gain = _checked(frequencies, loop_gain)
 

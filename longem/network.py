@@ -3,6 +3,8 @@
 import numpy as np
 import sympy
 
+from . import measure
+
 GROUND = "0"
 
 
@@ -167,7 +169,5 @@ def tian_loop_gain(network, frequencies, plus, minus, probe_voltage, probe_curre
     """
     voltage_run = network.solve_numeric(frequencies, {probe_voltage: 1.0, probe_current: 0.0})
     current_run = network.solve_numeric(frequencies, {probe_voltage: 0.0, probe_current: 1.0})
-    driver_ratio = -voltage_run[minus] / voltage_run[plus]
-    through = -current_run[f"i({probe_voltage})"]    # from the driver side into plus
-    current_ratio = -through / (1.0 + through)
-    return (driver_ratio * current_ratio - 1.0) / (driver_ratio + current_ratio + 2.0)
+    return measure.tian_loop_gain(voltage_run[plus], voltage_run[minus],
+                                  -current_run[f"i({probe_voltage})"])
