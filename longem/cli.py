@@ -1,10 +1,5 @@
 import argparse
-import os
 import sys
-
-# The spline fits of a lookup spin every core through OpenBLAS for no gain in
-# time, so the tool keeps to one thread unless the caller asks for more.
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from .params import ParamError
 
