@@ -1,0 +1,278 @@
+"""Tian's probe in series with the drivers of a net, and the loop gain it measures."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .measure import MeasureError, loop_margins, tian_loop_gain
+from .params import PREFIX
+
+VOLTAGE = "vprobe"
+CURRENT = "iprobe"
+DC_LIMIT = 1e-9                    # A, largest current in the probe's 0 V source at DC
+POINTS_PER_DECADE = 20
+START = 1.0                        # Hz
+STOP = 1e9                         # Hz
+SPICE_INIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
+
+# The kit's device cells by class. Only a MOS can drive the net, and the
+# order of its four terminals is the kit's: drain, gate, source, body.
+KIT_CLASSES = (
+    ("mos", re.compile(r"^(special_)?[np]fet_")),
+    ("resistor", re.compile(r"^res_")),
+    ("capacitor", re.compile(r"^cap_")),
+)
+PASSIVE = {"r": "resistor", "c": "capacitor"}
+
+
+class ProbeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Probed:
+    text: str
+    driver: str                 # the new net that the drivers' terminals moved to
+    moved: tuple                # (element, terminal) for each moved terminal
+
+
+# NETLIST
+@dataclass
+class _Statement:
+    first: int                  # index of its first line
+    last: int                   # index of its last continuation line
+    tokens: list
+
+
+def _statements(lines):
+    found = []
+    for number, line in enumerate(lines):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not found:
+                raise ProbeError(f"line {number + 1} continues no statement")
+            found[-1].tokens += text[1:].split()
+            found[-1].last = number
+            continue
+        found.append(_Statement(number, number, text.split()))
+    return found
+
+
+def _class(statement, number):
+    """The element's device class and its terminal nets."""
+    tokens = statement.tokens
+    name = tokens[0]
+    letter = name[0].lower()
+    positional = []
+    for token in tokens:
+        if "=" in token:
+            break
+        positional.append(token)
+    if letter == "x":
+        if len(positional) < 3:
+            raise ProbeError(f"line {number}: {name} has no nets or no cell")
+        model = positional[-1]
+        kind = "other"
+        if model.lower().startswith(PREFIX):
+            base = model[len(PREFIX):].lower()
+            kind = next((found for found, pattern in KIT_CLASSES if pattern.match(base)), "other")
+        nets = positional[1:-1]
+    elif letter == "m":
+        kind, nets = "mos", positional[1:-1]
+    else:
+        kind = PASSIVE.get(letter, "other")
+        nets = positional[1:3]
+    if kind == "mos" and len(nets) != 4:
+        raise ProbeError(f"line {number}: {name} is a MOS with {len(nets)} terminals, not 4")
+    if kind != "mos" and len(nets) < 2:
+        raise ProbeError(f"line {number}: {name} has fewer than two nets")
+    return kind, nets
+
+
+def insert(text, cell, net="pg"):
+    """The netlist with every driver of net moved to a new net and Tian's probe between the two.
+
+    A driver is a MOS with either diffusion terminal on net and its gate
+    elsewhere, whichever of the two the netlist calls the drain, because
+    extraction does not keep them apart. Capacitors and resistors stay on net.
+    """
+    lines = text.splitlines()
+    statements = _statements(lines)
+    start = next((index for index, statement in enumerate(statements)
+                  if statement.tokens[0].lower() == ".subckt" and len(statement.tokens) > 1
+                  and statement.tokens[1].lower() == cell.lower()), None)
+    if start is None:
+        raise ProbeError(f"the netlist has no .subckt {cell}")
+    end = next((index for index in range(start + 1, len(statements))
+                if statements[index].tokens[0].lower().startswith(".ends")), None)
+    if end is None:
+        raise ProbeError(f".subckt {cell} has no .ends")
+
+    key = net.lower()
+    driver = f"{net}_driver"
+    body = statements[start + 1:end]
+    names = {statement.tokens[0].lower() for statement in body}
+    for taken in (VOLTAGE, CURRENT):
+        if taken in names:
+            raise ProbeError(f"{cell} already has an element named {taken}")
+
+    ports = [port.lower() for port in statements[start].tokens[2:]]
+    if driver.lower() in ports:
+        raise ProbeError(f"{cell} already has a net named {driver}")
+    found_net = key in ports
+    moved, replaced = [], {}
+    for statement in body:
+        name = statement.tokens[0]
+        if name.lower() == ".subckt":
+            raise ProbeError(f"line {statement.first + 1}: a .subckt inside .subckt {cell}")
+        if name.startswith("."):
+            continue
+        kind, nets = _class(statement, statement.first + 1)
+        lowered = [node.lower() for node in nets]
+        if driver.lower() in lowered:
+            raise ProbeError(f"{cell} already has a net named {driver}")
+        if key not in lowered:
+            continue
+        found_net = True
+        if kind in ("resistor", "capacitor"):
+            continue
+        if kind != "mos":
+            raise ProbeError(f"line {statement.first + 1}: {name} on {net} is neither a MOS, "
+                             f"a resistor nor a capacitor, so its terminals cannot be told apart")
+        drain, gate, source, _ = lowered
+        if gate == key:
+            if key in (drain, source):
+                raise ProbeError(f"line {statement.first + 1}: {name} has its gate and a "
+                                 f"diffusion terminal on {net}, so no probe can break the loop there")
+            continue
+        tokens = list(statement.tokens)
+        for terminal, position in (("drain", 1), ("source", 3)):
+            if tokens[position].lower() == key:
+                tokens[position] = driver
+                moved.append((name, terminal))
+                replaced[statement.first] = statement.last, " ".join(tokens)
+
+    if not found_net:
+        raise ProbeError(f"{cell} has no net {net}")
+    if not moved:
+        raise ProbeError(f"no MOS of {cell} drives {net} (none has a diffusion terminal on it "
+                         f"and its gate elsewhere)")
+
+    out = []
+    number = 0
+    ends = statements[end].first
+    while number < len(lines):
+        if number == ends:
+            out += ["* TIAN PROBE", f"{VOLTAGE} {net} {driver} dc 0 ac 0",
+                    f"{CURRENT} 0 {net} dc 0 ac 0"]
+        if number in replaced:
+            last, line = replaced[number]
+            out.append(line)
+            number = last + 1
+            continue
+        out.append(lines[number])
+        number += 1
+    return Probed("\n".join(out) + "\n", driver, tuple(moved))
+
+
+# TIAN'S TWO RUNS
+@dataclass(frozen=True)
+class Loop:
+    probe_dc: float             # A, from the load side to the driver side
+    frequencies: np.ndarray
+    gain: np.ndarray
+
+    def margins(self):
+        return loop_margins(self.frequencies, self.gain)
+
+
+def control(net="pg", driver="pg_driver", instance=None):
+    """Control lines of the DC check and of Tian's two AC runs.
+
+    instance names the subcircuit that holds the probe (xdut), or None for a
+    probe at the top level.
+    """
+    scope = f"{instance}." if instance else ""
+    source = f"v.{scope}{VOLTAGE}" if instance else VOLTAGE
+    current = f"i.{scope}{CURRENT}" if instance else CURRENT
+    nodes = f"v({scope}{net}) v({scope}{driver})"
+    sweep = f"ac dec {POINTS_PER_DECADE} {START:g} {STOP:g}"
+    return [
+        "set wr_singlescale", "set wr_vecnames",
+        "op", f"wrdata dc.txt i({source})",
+        f"alter @{source}[acmag] = 1", sweep, f"wrdata voltage.txt {nodes}",
+        f"alter @{source}[acmag] = 0", f"alter @{current}[acmag] = 1", sweep,
+        f"wrdata current.txt i({source}) {nodes}",
+    ]
+
+
+def _table(path, columns, complex_values):
+    """The columns of a wrdata file after its header, as floats or complex pairs."""
+    try:
+        rows = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    width = 1 + columns * (2 if complex_values else 1)
+    header = rows[0].split()
+    if len(header) != width:
+        raise MeasureError(f"{path}: header {rows[0].strip()!r} has {len(header)} names, "
+                           f"not {width}")
+    try:
+        data = np.array([[float(value) for value in row.split()] for row in rows[1:]])
+    except ValueError:
+        raise MeasureError(f"{path}: a row is not numbers") from None
+    if data.ndim != 2 or data.shape[0] == 0 or data.shape[1] != width:
+        raise MeasureError(f"{path}: rows of {width} numbers wanted")
+    if not complex_values:
+        return data[:, 0], [data[:, 1 + column] for column in range(columns)]
+    return data[:, 0], [data[:, 1 + 2 * column] + 1j * data[:, 2 + 2 * column]
+                        for column in range(columns)]
+
+
+def read(folder):
+    """The loop from the files that the control lines wrote in folder."""
+    folder = Path(folder)
+    _, (probe_dc,) = _table(folder / "dc.txt", 1, False)
+    if probe_dc.size != 1:
+        raise MeasureError(f"{folder / 'dc.txt'}: one operating point wanted")
+    frequencies, (load, driver) = _table(folder / "voltage.txt", 2, True)
+    current_frequencies, (current, load_shunt, driver_shunt) = _table(
+        folder / "current.txt", 3, True)
+    if current_frequencies.shape != frequencies.shape or np.any(current_frequencies
+                                                                != frequencies):
+        raise MeasureError("the two AC runs have different frequencies")
+
+    # each run must have had exactly its own source switched on
+    if np.max(np.abs(load - driver - 1.0)) > 1e-6:
+        raise MeasureError("the probe's voltage source did not carry 1 V in the voltage run")
+    if np.max(np.abs(load_shunt - driver_shunt)) > 1e-9 * np.max(np.abs(load_shunt)) + 1e-15:
+        raise MeasureError("the probe's voltage source was not 0 V in the current run")
+    if not np.any(current):
+        raise MeasureError("no current reached the probe in the current run")
+
+    # i(vprobe) runs from the load side to the driver side
+    return Loop(float(probe_dc[0]), frequencies, tian_loop_gain(load, driver, -current))
+
+
+def measure(folder, circuit, net="pg", driver="pg_driver", instance=None):
+    """Run circuit, which holds the probe, in folder and return its loop.
+
+    The run fails when the probe's 0 V source carries more than DC_LIMIT at DC,
+    which means that a driver of net was left on the load side.
+    """
+    deck = "\n".join([circuit.rstrip("\n"), ".control",
+                      *control(net, driver, instance), ".endc", ".end", ""])
+    spice.run(folder, deck, SPICE_INIT)
+    loop = read(folder)
+    if not abs(loop.probe_dc) <= DC_LIMIT:
+        raise MeasureError(f"the probe carries {loop.probe_dc * 1e9:.3g} nA at DC, more than "
+                           f"{DC_LIMIT * 1e9:g} nA either way, so a driver of {net} is left on "
+                           f"its load side")
+    return loop

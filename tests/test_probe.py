@@ -1,0 +1,141 @@
+import re
+
+import pytest
+
+from longem.probe import ProbeError, insert
+
+from conftest import ROOT
+
+CASES = ROOT / "tests/cases"
+PROBE = ["vprobe pg pg_driver dc 0 ac 0", "iprobe 0 pg dc 0 ac 0"]
+DIFFUSION = {"drain": 1, "source": 3}
+KIT_PASSIVE = re.compile(r"^sky130_fd_pr__(cap|res)_", re.IGNORECASE)
+
+
+def case(name):
+    return (CASES / f"probe_{name}" / "cmbias.spice").read_text()
+
+
+def statements(text):
+    """Raw lines and tokens of every statement, with continuation lines joined."""
+    found = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            found[-1][0].append(line)
+            found[-1][1].extend(stripped[1:].split())
+            continue
+        found.append(([line], stripped.split()))
+    return found
+
+
+def passive(tokens):
+    if tokens[0][0].lower() in "rc":
+        return True
+    cells = [token for token in tokens if "=" not in token]
+    return tokens[0][0].lower() == "x" and bool(KIT_PASSIVE.match(cells[-1]))
+
+
+def in_order(wanted, lines):
+    remaining = iter(lines)
+    return all(line in remaining for line in wanted)
+
+
+def check_probed(text, moves):
+    probed = insert(text, "cmbias")
+    assert probed.driver == "pg_driver"
+    assert sorted(probed.moved) == sorted(moves)
+    lines = probed.text.splitlines()
+
+    # probe right before the cell's .ends
+    ends = next(number for number, line in enumerate(lines)
+                if line.strip().lower().startswith(".ends"))
+    assert sorted(lines[ends - 2:ends]) == sorted(PROBE)
+    assert sum(line in PROBE for line in lines) == 2
+
+    # comments kept
+    comments = [line for line in text.splitlines() if line.strip().startswith("*")]
+    assert in_order(comments, lines)
+
+    # statement by statement
+    before = statements(text)
+    after = [statement for statement in statements(probed.text)
+             if " ".join(statement[1]) not in PROBE]
+    assert [tokens[0] for _, tokens in after] == [tokens[0] for _, tokens in before]
+    names = {name for name, _ in moves}
+    for (old_lines, old), (new_lines, new) in zip(before, after):
+        if passive(old):
+            assert new_lines == old_lines
+        if old[0] not in names:
+            assert new_lines == old_lines
+            continue
+        assert (new[2], new[4:]) == (old[2], old[4:])    # gate, body, cell, parameters
+        for terminal, position in DIFFUSION.items():
+            if (old[0], terminal) in moves:
+                assert (old[position], new[position]) == ("pg", "pg_driver")
+            else:
+                assert new[position] == old[position]
+    return probed
+
+
+# ACCEPTED NETLISTS
+
+@pytest.mark.parametrize("name, moves", [
+    ("source_side", [("X6", "source"), ("X8", "drain"), ("X18", "drain"), ("X26", "drain")]),
+    ("mixed_array", [("X6", "drain"), ("X8", "drain"), ("X18", "drain"), ("X26", "source")]),
+    ("mim", [("X6", "source"), ("X8", "source"), ("X18", "source"), ("X26", "source")]),
+    ("continuation", [("X6", "source"), ("X8", "source"), ("X18", "source"),
+                      ("X26", "drain")]),
+    ("m_element", [("M6", "drain"), ("X8", "source"), ("X18", "source"), ("X26", "drain")]),
+])
+def test_accepted(name, moves):
+    check_probed(case(name), moves)
+
+
+def test_mim_top_plate_stays():
+    lines = check_probed(case("mim"), [("X6", "source"), ("X8", "source"), ("X18", "source"),
+                                       ("X26", "source")]).text.splitlines()
+    assert "X9 pg cz sky130_fd_pr__cap_mim_m3_1 l=30 w=30" in lines
+    assert "Cw44 cz pg 7.90898e-14" in lines
+
+
+def test_continued_driver_joined():
+    lines = check_probed(case("continuation"), [("X6", "source"), ("X8", "source"),
+                                                ("X18", "source"),
+                                                ("X26", "drain")]).text.splitlines()
+    assert ("X8 tail VBN pg_driver VSS sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 "
+            "ps=8.58 w=4 l=1") in lines
+    assert ("X26 pg_driver VBN tail VSS sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58 as=1.16 "
+            "ps=8.58 w=4 l=1") in lines
+    assert not any(line.startswith("+ ad=1.16") or line.startswith("+ tail") for line in lines)
+
+
+def test_schematic_netlist():
+    text = (ROOT / "netlist/cmbias.spice").read_text()
+    check_probed(text, [("XMA2_1", "drain"), ("XMA2_2", "drain"), ("XMA4_1", "drain"),
+                        ("XMS3_1", "drain")])
+
+
+# REFUSED NETLISTS
+
+@pytest.mark.parametrize("name, message", [
+    ("no_pg", "cmbias has no net pg"),
+    ("garbled", "line 4: X8 is a MOS with 3 terminals, not 4"),
+    ("gate_drain", "line 5: X10 has its gate and a diffusion terminal on pg"),
+    ("passive_only", "no MOS of cmbias drives pg"),
+    ("unknown_cell", "line 5: X30 on pg is neither a MOS, a resistor nor a capacitor"),
+    ("diode", "line 5: X31 on pg is neither a MOS, a resistor nor a capacitor"),
+    ("vsource", "line 5: Vforce on pg is neither a MOS, a resistor nor a capacitor"),
+    ("no_subckt", "the netlist has no .subckt cmbias"),
+    ("no_ends", ".subckt cmbias has no .ends"),
+    ("mos_terminals", "line 4: M8 is a MOS with 5 terminals, not 4"),
+    ("driver_net", "cmbias already has a net named pg_driver"),
+    ("driver_port", "cmbias already has a net named pg_driver"),
+    ("probe_name", "cmbias already has an element named vprobe"),
+])
+def test_refused(name, message):
+    with pytest.raises(ProbeError) as error:
+        insert(case(name), "cmbias")
+    assert message in str(error.value)
