@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := cmbias
 BENCHES := $(wildcard $(CELLS:%=benches/%/*.sch))
 
-.PHONY: all env tables views layout benches signoff test clean
+.PHONY: all env tables views layout extract benches signoff test clean
 
 all: tables signoff
 
@@ -31,6 +31,10 @@ layout: views
 	$(foreach cell,$(CELLS),magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(cell).tcl < /dev/null &&) true
 	$(foreach cell,$(CELLS),test -s build/gds/$(cell).gds &&) true
 
+# The loop bench's second simulation in make test reads this netlist.
+extract: layout
+	$(foreach cell,$(CELLS),signoff extract signoff/$(cell).toml $(cell) &&) true
+
 # CI starts with an empty HOME, so xschem gets one under build/ that already
 # holds .xschem. Undo is kept in memory, as xschem runs that start in the same
 # second can otherwise fail.
@@ -47,7 +51,7 @@ benches: views
 signoff: layout benches
 	$(foreach cell,$(CELLS),signoff run signoff/$(cell).toml &&) true
 
-test: tables
+test: tables extract
 	$(VENV)/bin/python -m pytest -q
 
 clean:

@@ -1,0 +1,79 @@
+"""Loop gain of the cmbias core by Tian's probe in series with the OTA output on pg."""
+
+import os
+import sys
+from pathlib import Path
+
+# The editable install maps longem to the checkout it was made in, so a copy of
+# the project (a fault's) would run that checkout's code without this line.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from longem.measure import MeasureError  # noqa: E402
+from longem.params import ParamError  # noqa: E402
+from longem import probe  # noqa: E402
+
+CELL = "cmbias"
+NET = "pg"
+SINK = 0.6          # V, IOUT held as in the dc bench
+TOP = {"vdd": "vdd", "vss": "0", "iout": "iout", "vbn": "vbn"}
+
+
+def ports(text):
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == CELL:
+            return words[2:]
+    raise probe.ProbeError(f"the netlist has no .subckt {CELL}")
+
+
+def circuit(header, probed, names):
+    unknown = [name for name in names if name.lower() not in TOP]
+    if unknown:
+        raise probe.ProbeError(f"{CELL} has ports {', '.join(unknown)} that the bench does not know")
+    return "\n".join([
+        f"* {CELL} loop gain by Tian's probe on {NET}",
+        f".include {header}",
+        f".include {probed}",
+        f"xdut {' '.join(TOP[name.lower()] for name in names)} {CELL}",
+        "vdd vdd 0 {vdd}",
+        f"vsink iout 0 {SINK}",
+    ])
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"loop: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    try:
+        text = netlist.read_text()
+        probed = probe.insert(text, CELL, NET)
+        path = folder / "probed.spice"
+        path.write_text(probed.text)
+        for name, terminal in probed.moved:
+            print(f"# moved to {probed.driver}: {name} {terminal}")
+        print(f"moved_terminals = {len(probed.moved)}")
+
+        loop = probe.measure(folder / "tian", circuit(header, path, ports(text)), NET,
+                             probed.driver, "xdut")
+        margins = loop.margins()
+    except (OSError, ParamError, MeasureError, probe.ProbeError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    print(f"probe_dc_na = {loop.probe_dc * 1e9:.6g}")
+    print(f"pm_deg = {margins.pm_deg:.6g}")
+    print(f"ugf_mhz = {margins.ugf_hz * 1e-6:.6g}")
+    if margins.gain_margin_db is None:
+        print("# no gain margin: the phase never reaches -180 deg")
+    else:
+        print(f"gain_margin_db = {margins.gain_margin_db:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,127 @@
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from longem import kit, probe, spice, tables
+
+NETLISTS = {
+    "schematic": "netlist/cmbias.spice",
+    "extracted": "build/extracted/cmbias.spice",    # make extract
+}
+
+
+def typical_header(root, folder):
+    grid = tables.load_grid(root / "designs/tables.toml")
+    path = folder / "header.spice"
+    path.write_text(kit.header(grid.kit, grid.corner("tt"), 27) + ".param vdd=1.2\n")
+    return path
+
+
+def run_bench(root, folder, netlist, **overrides):
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_HEADER=str(typical_header(root, folder)),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder))
+    for name, value in overrides.items():
+        if value is None:
+            environment.pop(name, None)
+        else:
+            environment[name] = value
+    return subprocess.run([sys.executable, "benches/cmbias/loop.py"], cwd=root,
+                          env=environment, capture_output=True, text=True)
+
+
+def figures(output):
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+
+
+@pytest.fixture(scope="module", params=sorted(NETLISTS))
+def measured(request, tmp_path_factory):
+    root = request.config.rootpath
+    netlist = root / NETLISTS[request.param]
+    assert netlist.is_file(), f"{netlist} is missing; run make extract"
+    folder = tmp_path_factory.mktemp(request.param)
+    result = run_bench(root, folder / "bench", netlist)
+    return root, netlist, folder, result
+
+
+def test_bench_prints_its_figures(measured):
+    _, _, _, result = measured
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["moved_terminals"] == 4    # MA2's two units, MA4 and MS3
+    assert abs(found["probe_dc_na"]) <= 1
+    assert 45 < found["pm_deg"] < 135
+    assert 0.5 < found["ugf_mhz"] < 20
+    assert found["gain_margin_db"] > 0
+
+
+# SECOND SIMULATION
+# Current injection alone, with the probe's voltage source left at 0 V. The
+# injected current splits into the driver side (the current in the 0 V source)
+# and the load side, and their ratio approaches the loop gain where the drivers'
+# output impedance is far above that of pg, which holds near the crossing but
+# not at DC. The ratio falls as -90 deg from DC, as pg carries only gates and
+# capacitors there.
+def injection_margin(root, netlist, folder):
+    probed = probe.insert(netlist.read_text(), "cmbias")
+    (folder / "probed.spice").write_text(probed.text)
+    deck = "\n".join([
+        "* cmbias loop gain by current injection on pg",
+        f".include {typical_header(root, folder)}", f".include {folder / 'probed.spice'}",
+        "xdut vdd 0 iout vbn cmbias", "vdd vdd 0 1.2", "vsink iout 0 0.6",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "alter @i.xdut.iprobe[acmag] = 1", "ac dec 40 1 1e9",
+        "wrdata injection.txt i(v.xdut.vprobe)", ".endc", ".end", ""])
+    spice.run(folder / "injection", deck, probe.SPICE_INIT)
+    data = np.loadtxt(folder / "injection" / "injection.txt", skiprows=1)
+    frequencies = data[:, 0]
+    into_driver = data[:, 1] + 1j * data[:, 2]
+    ratio = into_driver / (1 - into_driver)
+
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    level = np.log10(np.abs(ratio))
+    below = np.flatnonzero((level[:-1] > 0) & (level[1:] <= 0))
+    assert below.size == 1, "one crossing wanted"
+    step = below[0]
+    fraction = level[step] / (level[step] - level[step + 1])
+    crossing = 10 ** (np.log10(frequencies[step]) + fraction
+                      * np.log10(frequencies[step + 1] / frequencies[step]))
+    return 180 + phase[step] + fraction * (phase[step + 1] - phase[step]), crossing
+
+
+def test_bench_against_current_injection(measured):
+    root, netlist, folder, result = measured
+    found = figures(result.stdout)
+    margin, crossing = injection_margin(root, netlist, folder)
+    print(f"{netlist.name}: Tian {found['pm_deg']:.2f} deg at {found['ugf_mhz']:.3f} MHz, "
+          f"injection {margin:.2f} deg at {crossing * 1e-6:.3f} MHz")
+    assert found["pm_deg"] == pytest.approx(margin, abs=5)
+    assert found["ugf_mhz"] == pytest.approx(crossing * 1e-6, rel=0.2)
+
+
+# REFUSALS
+def test_bench_refuses_a_netlist_without_pg(root, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(re.sub(r"\bpg\b", "pgate", (root / NETLISTS["schematic"]).read_text()))
+    result = run_bench(root, tmp_path / "bench", netlist)
+    assert result.returncode == 1
+    assert "has no net pg" in result.stderr
+    assert "pm_deg" not in result.stdout
+
+
+def test_bench_refuses_a_missing_netlist(root, tmp_path):
+    result = run_bench(root, tmp_path / "bench", tmp_path / "nothing.spice")
+    assert result.returncode == 1
+    assert "nothing.spice" in result.stderr
+
+
+def test_bench_needs_its_environment(root, tmp_path):
+    result = run_bench(root, tmp_path / "bench", root / NETLISTS["schematic"],
+                       SIGNOFF_HEADER=None)
+    assert result.returncode == 2
+    assert "SIGNOFF_HEADER is not set" in result.stderr

@@ -11,7 +11,7 @@ On a fresh machine, from the repository root:
 | Command | What it does |
 |---|---|
 | `make` | Builds the Python environment and the device tables, writes every view, draws the layout, netlists the testbenches and runs sign-off |
-| `make test` | Builds the Python environment and the device tables, and runs the unit tests |
+| `make test` | Builds the Python environment and the device tables, draws and extracts the layout, and runs the unit tests |
 
 The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages are pinned in `pyproject.toml` and installed into `.venv` from PyPI.
 
@@ -33,6 +33,8 @@ The topology of the core is drawn once in `designs/cmbias.sch`, a hand-written x
 The device tables hold ngspice's figures for each transistor, resistor and capacitor of the grid at every corner and temperature of the specification. `longem lookup` reads them at one point, for example `longem lookup nfet_01v8_lvt --corner tt --temp 27 --l 1 --vgs 0.6 --vds 0.6 --vsb 0`, and the device tables note describes the grid, the sanity bounds and the build time.
 
 The model of the core is derived with sympy and checked against the reference notes by `longem proofs`, and every command that uses it runs those proofs first and refuses to run when one fails. `longem predict cmbias` solves the committed core from the tables and prints `iout_ua`, `gm1_us`, `gm1rs`, `tail_vds_v`, `isupply_ua` and `pm_deg` for each corner and temperature (`--corner` and `--temp` pick one). `longem startup cmbias` prints the start-up conditions of the notes' helper and of ours. The bias core model note gives the derivations, and the cmbias predictions note compares the predictions with ngspice.
+
+The `loop` bench is a command, `benches/cmbias/loop.py`, because its deck depends on the netlist it is given. On the extracted netlist that sign-off hands it, it finds every MOS with a diffusion terminal on `pg` and its gate elsewhere, moves those terminals to a new net `pg_driver`, and places Tian's probe between the two, so that the loop through CC and RZ is broken too. It prints the number of terminals moved, `pm_deg`, `ugf_mhz` and `gain_margin_db`, and it exits non-zero when the probe carries more than 1 nA at DC, when the loop gain is not in the negative-feedback sense at 1 Hz, or when it never crosses unity. `make test` compares it with current injection alone on the schematic and on the layout extracted by `signoff extract`.
 
 Each generator writes under `build/`. The committed copies in `netlist/` and `xschem/` name their generator in their first line, and sign-off fails when they differ from the fresh ones. After a change of the parameters, of the drawn schematic or of the tool, run `make views` and copy the new files over the committed ones.
 

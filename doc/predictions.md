@@ -10,7 +10,7 @@ Below the tables' least |VDS| of 40 mV a transistor is taken as a resistor throu
 
 ## Loop gain
 
-Every transistor of the netlist enters the node equations with its gm, gds, gmb and capacitances from its table, at its operating point. Cgs and Cgd are the table's, Cgb is Cgg less both, and Cdb is Cdd less Cgd. RS, RZ (as one resistor of all its segments) and CC come from the passive tables. The loop is broken as the `loop` bench will break it, by Tian's probe in series with the OTA output. Every transistor with a diffusion on `pg` and its gate elsewhere (MA2, MA4 and MS3) has that terminal moved to the probe's driver side, and CC stays on `pg`. The two probe runs are solved with numpy at 20 points a decade from 1 Hz to 1 GHz, and the phase margin is taken as the specification defines `pm_deg`.
+Every transistor of the netlist enters the node equations with its gm, gds, gmb and capacitances from its table, at its operating point. Cgs and Cgd are the table's, Cgb is Cgg less both, and Cdb is Cdd less Cgd. RS, RZ (as one resistor of all its segments) and CC come from the passive tables. The loop is broken as the `loop` bench breaks it, by Tian's probe in series with the OTA output. Every transistor with a diffusion on `pg` and its gate elsewhere (MA2, MA4 and MS3) has that terminal moved to the probe's driver side, and CC stays on `pg`. The two probe runs are solved with numpy at 20 points a decade from 1 Hz to 1 GHz, and the phase margin is taken as the specification defines `pm_deg`.
 
 The prediction leaves out the wiring capacitance of the layout, so it is the margin of the schematic. The sizing step will add the wiring capacitances of `pg`, `d2` and `da` from an extraction of the core. It also leaves out the source junctions, which the tables do not hold, and the resistors' capacitance to the substrate (the kit gives about 0.1 fF/um² of poly to substrate).
 
@@ -32,7 +32,7 @@ We compared the prediction with `signoff sim signoff/cmbias.toml dc --schematic`
 
 Every ratio lies between 0.999 and 1.0011, far inside 0.8 to 1.25. The schematic and the tables use the same kit models. At the three corners of nominal resistance (tt, sf and fs) the `op` bench and the prediction give the same RS voltage to the printed digit at every temperature, and the residue of up to 0.11% comes only at the slow and fast corners, whose resistor and capacitor corners are high and low. We have not traced it. VBN differs by at most 1.2 mV (slow, -40 C). The extracted netlist adds wiring and junction capacitance, which moves no DC figure, so the `pred_iout` and `pred_gm1` rows should see similar ratios once the `predict` bench exists.
 
-The phase margin is held against the `loop` bench once that bench exists, and until then the `pred_pm` row stands on the pending list. One comparison exists. `test_loop_against_ngspice_tian` in `tests/test_predict.py` runs Tian's probe in ngspice on the committed netlist at typical and 27 C, with MA2, MA4 and MS3 moved to the driver side as above, and holds the prediction to it within 5° and 20%. Its deck, run once outside the test at commit dabb8f9 to print the figures, gave 102.6° at 1.91 MHz and a gain margin of 11.7 dB. The prediction is 104.9° at 1.89 MHz and 15.6 dB. The phase margin and the crossing agree within 2.3° and 1.2%, and the gain margin does not. We have not found the cause of the 3.9 dB. The gain margin is not a figure of the prediction, but the missing capacitances named above are where we will look first.
+The `loop` bench now measures the margin on the extracted netlist ("cmbias design notes", section "Loop gain"), but the `predict` bench that holds the prediction against it is not built yet, so the `pred_pm` row stands on the pending list. One comparison exists. `test_loop_against_ngspice_tian` in `tests/test_predict.py` runs Tian's probe in ngspice on the committed netlist at typical and 27 C, with MA2, MA4 and MS3 moved to the driver side as above, and holds the prediction to it within 5° and 20%. Its deck, run once outside the test at commit dabb8f9 to print the figures, gave 102.6° at 1.91 MHz and a gain margin of 11.7 dB. The prediction is 104.9° at 1.89 MHz and 15.6 dB. The phase margin and the crossing agree within 2.3° and 1.2%, and the gain margin does not. We have not found the cause of the 3.9 dB. The gain margin is not a figure of the prediction, but the missing capacitances named above are where we will look first.
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
