@@ -75,8 +75,8 @@ Each row names the test or run that covers the fix, and only what exists in the 
      - ``longem.model`` builds its numeric functions once a process with ``sympy.lambdify``, and ``longem predict cmbias`` solves the fifteen points in one batched Newton solve. One evaluation takes about 0.1 s of CPU ("cmbias predictions", section "Evaluation time"). The compensation step and its fault are not built yet.
    * - R2-1. The loop bench breaks the loop only at the PMOS gates, so the compensation capacitor from ``pg`` to the M2 drain closes positive feedback around the OTA, and a phase margin above 45° is printed for a loop that oscillates. A lag past 180° loses its sign, and a loop with no crossing prints 180.
      - High
-     - The case held for the first compensation of the architecture. With an ideal 1 pF from ``pg`` to the M2 drain and no resistor, the core did not settle after a 1 us ramp at typical (IOUT swinging between 0.79 and 10.7 uA with a period of 0.96 us). Tian's method, with the break in series with the OTA output, gave a loop-gain phase of -258.5° to -265.5° at the unity crossing at typical, slow and fast. We put RZ (seven res_xhigh_po segments of 0.69 x 10 um) in series with a 30 x 30 um MIM capacitor, which keeps the path through the capacitor inverting up to the crossing. The same probe then gave 65.8° to 97.4° of margin on the extracted netlist over the 15 corner and temperature points, and IOUT settled within 3.3 us of the end of ramps of 1 us to 1 ms. The loop bench's rules stand on the pending row of ``pm``: the probe goes in series with the OTA output, the phase is unwrapped from DC and the margin is signed, and a run whose loop gain never reaches unity prints no margin, so that the row fails.
-     - Prototype probe and transient runs outside the repository, with figures and a second simulation of each kind in "cmbias design notes", section "Compensation". The ``loop`` bench is not built yet.
+     - The case held for the first compensation of the architecture. With an ideal 1 pF from ``pg`` to the M2 drain and no resistor, the core did not settle after a 1 us ramp at typical (IOUT swinging between 0.79 and 10.7 uA with a period of 0.96 us). Tian's method, with the break in series with the OTA output, gave a loop-gain phase of -258.5° to -265.5° at the unity crossing at typical, slow and fast. We put RZ (seven res_xhigh_po segments of 0.69 x 10 um) in series with a 30 x 30 um MIM capacitor, which keeps the path through the capacitor inverting up to the crossing. The same probe then gave 65.8° to 97.4° of margin on the extracted netlist over the 15 corner and temperature points, and IOUT settled within 3.3 us of the end of ramps of 1 us to 1 ms. The ``loop`` bench follows the rules that this case sets: the probe goes in series with the OTA output, the phase is unwrapped from DC and the margin is signed, and a run whose loop gain never reaches unity prints no margin, so that the row fails.
+     - The ``loop`` bench (``benches/cmbias/loop.py``) places the probe in series with every driver of ``pg``, so CC and RZ stay on the load side, and ``signoff run signoff/cmbias.toml`` meets ``pm`` (65.8° to 97.3°) and ``pm_mc`` (55.5° to 90.6°) with it on the extracted netlist ("cmbias design notes", section "Loop gain"). The signed margin, the unwrapped phase and the failure with no crossing are tested on hand-calculated loops in ``tests/test_loop_cases.py`` (``loop_lag_240`` prints −60°, ``loop_below_unity`` fails). The 1 pF oscillation and the settling figures come from prototype runs outside the repository ("cmbias design notes", section "Compensation").
    * - R2-2. With the kit's resistor temperature coefficient (tc1 = -2.47e-3/K), RS at 125 C is 0.76 of its 27 C value, so a core sized to 45 uA at the fast corner draws 59 to 78 uA, and at -40 C an IOUT sized to 1 uA falls below its row.
      - Medium
      - The hand-sized core has margin for it. With RS and RZ scaled by the kit's body coefficients (tc1 = -2.47e-3/K and tc2 = 2.7e-6/K² about 25 C), the fast corner at 125 C drew 43.4 uA and the slow corner at -40 C gave 1.54 uA of IOUT, both inside the specification's rows. The search must apply the coefficient in its supply and IOUT bounds. A miss in the study outside CI is treated as a missed crossing.
@@ -84,7 +84,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-16. Extraction does not keep drain and source apart, so a probe that picks the OTA output by drain position moves only part of it, and a margin is printed for a loop that was never broken. A MIM line read as drain, gate and source moves CC to the driver side.
      - High
      - Drivers found by device class and connection, capacitors and resistors left on ``pg``, the count of moved terminals printed, and a run with more than 1 nA in the probe at DC failed.
-     - Not built yet. The ``loop`` bench and its insertion tests will cover it.
+     - ``longem.probe.insert`` finds the drivers by connection, and ``tests/test_probe.py`` checks it on parsed netlists: ``pg`` on the source side of one unit, on the drain of one unit and the source of the other within one array, a MIM top plate and wiring capacitors on ``pg`` (which stay), and refusals of a netlist without ``pg``, without a driver, with a gate and a diffusion on ``pg``, or garbled. On the extracted netlist of ``signoff run signoff/cmbias.toml`` every one of the four moved terminals is a source, and the bench prints ``moved_terminals = 4`` and a DC probe current of 0 at every point. ``tests/test_loop_cases.py`` fails loops with 1.1 nA and −1.1 nA in the probe at DC and passes one with 0.9 nA.
    * - DR-17. Once sizing is generated, the views and the faults can read different parameter files, so a fault edits a file that nothing reads.
      - High
      - The committed parameters are the design database that views and layout read, CI regenerates them under ``build/designs/`` for ``[[rebuilt]]``, and ``make layout`` runs neither tables nor search.
@@ -100,4 +100,4 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-20. A bench that reads 0.4° high prints 45.3° for a 44.9° loop, and a loop in positive feedback at DC gets the margin of its mirror image.
      - Medium
      - The 44.9° case must print below 45 and the 45.1° case at or above 45, and the bench requires the negative-feedback sense at the lowest frequency.
-     - Not built yet. The ``loop`` bench's tests will cover it.
+     - ``tests/test_loop_cases.py`` runs hand-calculated loops of resistors, capacitors and controlled sources through the bench's own code in ngspice. The 44.9° loop prints 44.92° and the 45.1° loop 45.12°, each within 0.1° of its hand value, and a loop with a DC gain of −3 fails the negative-feedback check. ``tests/test_measure.py`` holds the margin arithmetic to the same cases on sampled loops.

@@ -74,14 +74,16 @@ The kit's generators draw their contacts wrongly while Magic's units are microns
 
 ## Sign-off on the extracted netlist
 
-`signoff run signoff/cmbias.toml` at commit d3e9199 ended in SIGNOFF OPEN in 51 s on this machine: drc, lvs, pex, lock and rebuilt passed, and every open item stands on its own row of `signoff/pending`.
+`signoff run signoff/cmbias.toml` at commit 9a73657 ended in SIGNOFF OPEN in 79 s of wall time on this machine (eight cores): drc, lvs, pex, lock and rebuilt passed, and every open item stands on its own row of `signoff/pending`.
 
 | Row | Figure on the extracted netlist | Where |
 |---|---|---|
 | iout | 1.900 uA least, 4.364 uA most | least at slow, -40 C |
 | supply | 28.81 uA most, 12.51 uA least | most at fast, 125 C |
+| pm | 65.8° least, 97.3° most | least at fast, 125 C |
 | iout_mc | 2.140 to 3.209 uA over 30 samples | typical |
 | supply_mc | 14.48 to 21.04 uA over 30 samples | typical |
+| pm_mc | 55.5° to 90.6° over 30 samples | least at sample 21 |
 
 ## Testbenches
 
@@ -101,34 +103,52 @@ The first compensation of the architecture, 1 pF from `pg` to the M2 drain with 
 
 The loop gain was found with Tian's method, the probe in series with the OTA output so that the capacitor stays on the `pg` side, and the phase unwrapped from DC. With an ideal 1 pF and no RZ, the loop crossed unity at 15 to 17 MHz with a phase of -258.5° to -265.5° (typical at 27 C, slow at -40 C, fast at 125 C). A transient at typical after a 1 us ramp did not settle, and IOUT swung between 0.79 and 10.7 uA with a period of 0.96 us.
 
-With the committed circuit (RZ of seven 10 um segments, CC of 30 x 30 um) there is one unity crossing at each of the 15 corner and temperature points.
+The committed circuit puts RZ (seven 10 um segments) in series with CC (30 x 30 um). The `loop` bench, described in the next section, gives it at least 65.8° of margin on the extracted netlist.
 
-| Netlist | Phase margin | Unity crossing | Gain margin |
-|---|---|---|---|
-| schematic | 75.8° to 117.7° | 1.35 to 3.42 MHz | 9.5 to 13.0 dB |
-| extracted | 65.8° to 97.4° | 1.48 to 4.25 MHz | 5.2 to 7.6 dB |
+On the extracted netlist, IOUT settled to 1% of its final value within 3.3 us of the ramp's end after ramps of 1 us, 100 us and 1 ms. The longest settling was 3.28 us, after the 1 us ramp at slow and -40 C. The points were typical at 27 C, slow at -40 C, fast at 125 C, sf at -40 C, fs at 125 C, fast at -40 C and slow at 125 C, with gear integration and a largest step of tramp/500, but no less than 10 ns. A second simulation with trapezoidal integration gave the same figures.
 
-| Point, extracted netlist | Phase margin | Unity crossing | Gain margin |
-|---|---|---|---|
-| typical, 27 C | 89.1° | 2.14 MHz | 6.7 dB |
-| slow, -40 C, 1.08 V | 81.5° | 3.98 MHz | 5.2 dB |
-| fast, 125 C, 1.32 V | 65.8° | 2.06 MHz | 7.2 dB |
-
-The extraction costs up to 36° of margin and about 5 dB of gain margin. The gain margin is not a row of the specification, but it is the figure to watch when the search moves CC and RZ.
-
-On the extracted netlist, IOUT settled to 1% of its final value within 3.3 us of the ramp's end after ramps of 1 us, 100 us and 1 ms. The longest settling was 3.28 us, after the 1 us ramp at slow and -40 C. The points were typical at 27 C, slow at -40 C, fast at 125 C, sf at -40 C, fs at 125 C, fast at -40 C and slow at 125 C, with gear integration and a largest step of tramp/500, but no less than 10 ns.
-
-Each kind of figure was also found by a second simulation at typical and 27 C:
-
-| Figure | First simulation | Second simulation |
+| Figure | Gear | Trapezoidal |
 |---|---|---|
-| loop gain, extracted | Tian: 89.1°, 2.14 MHz, 6.7 dB | current injection alone: 88.5°, 2.36 MHz, 6.9 dB |
-| loop gain, schematic | Tian: 102.7°, 1.91 MHz, 11.7 dB | current injection alone: 104.2°, 2.09 MHz, 12.3 dB |
-| settling after a 1 us ramp, extracted | gear: 0.655 us | trapezoidal: 0.655 us |
-| settling after a 100 us ramp, extracted | gear: 0.060 us | trapezoidal: 0.060 us |
-| oscillation with 1 pF and no RZ | gear: 0.96 us period, 0.79 to 10.7 uA | trapezoidal: 0.96 us period, 0.79 to 10.7 uA |
+| settling after a 1 us ramp, extracted | 0.655 us | 0.655 us |
+| settling after a 100 us ramp, extracted | 0.060 us | 0.060 us |
+| oscillation with 1 pF and no RZ | 0.96 us period, 0.79 to 10.7 uA | 0.96 us period, 0.79 to 10.7 uA |
 
-Current injection alone is close to the loop gain where the OTA's output impedance is far above that of the `pg` node, which holds near the crossing but not at DC. The probe, ramp and DC runs of this section and the next used prototype ngspice decks outside the repository at commit c056f77. They ran on the kit's models at the specification's corners, with the start-up file that sign-off writes. They are not part of CI. The `loop` and `startup` benches will measure both on the extracted netlist.
+The 1 pF probe runs and the ramp runs of this section, and the DC runs of the section "Resistor temperature coefficient", used prototype ngspice decks outside the repository at commit c056f77. They ran on the kit's models at the specification's corners, with the start-up file that sign-off writes, and they are not part of CI. The `startup` bench, not built yet, will measure the settling on the extracted netlist.
+
+## Loop gain
+
+The `loop` bench, `benches/cmbias/loop.py`, is a command that sign-off runs once for each corner, temperature and mismatch sample, on the netlist that it hands the bench. It breaks the loop on `pg`, which every feedback path of the core crosses. Every MOS with a diffusion terminal on `pg` and its gate elsewhere has that terminal moved to a new net `pg_driver`, and Tian's probe (a 0 V source from `pg` to `pg_driver` and a current source into `pg`) joins the two. CC's top plate, the wiring capacitors and the gates of M3, M4 and MOUT stay on `pg`. On the extracted netlist the four terminals that move are the sources, as Magic names them, of the two MA2 units, of MA4 and of MS3, which is why the drivers are found by connection and not by drain position. The bench runs an operating point and two AC analyses from 1 Hz to 1 GHz at 20 points a decade, IOUT held at 0.6 V as in the `dc` bench, and forms the loop gain from the two runs.
+
+It prints `moved_terminals`, the probe's DC current `probe_dc_na`, `pm_deg`, `ugf_mhz` and `gain_margin_db`. The phase is unwrapped from 1 Hz, the margin is the least over every unity crossing and keeps its sign, and the crossing is interpolated between points in log f. The bench exits non-zero, so that the row fails, when the probe carries more than 1 nA at DC (a driver left on the load side), when the loop gain at 1 Hz is not in the negative-feedback sense, when it never crosses unity, or when ngspice reports an error or drops an element line.
+
+`signoff run signoff/cmbias.toml` at commit 9a73657 met both rows on the extracted netlist. The least margin is 65.8° at fast and 125 C, where the loop crosses unity at 2.07 MHz with 7.3 dB of gain margin. The least gain margin over the corners is 5.4 dB, at slow and -40 C.
+
+| Corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 89.9° at 3.13 MHz, 6.0 dB | 89.0° at 2.15 MHz, 6.7 dB | 82.9° at 1.74 MHz, 7.3 dB |
+| slow | 81.5° at 3.98 MHz, 5.4 dB | 97.3° at 2.17 MHz, 6.1 dB | 95.5° at 1.48 MHz, 7.1 dB |
+| fast | 84.3° at 2.65 MHz, 6.9 dB | 74.8° at 2.29 MHz, 7.2 dB | 65.8° at 2.07 MHz, 7.3 dB |
+| sf | 84.0° at 4.25 MHz, 5.6 dB | 93.0° at 2.56 MHz, 6.3 dB | 89.2° at 1.94 MHz, 7.0 dB |
+| fs | 88.4° at 2.22 MHz, 6.6 dB | 80.8° at 1.81 MHz, 7.1 dB | 73.8° at 1.54 MHz, 7.6 dB |
+
+Over the 30 mismatch samples at typical the margin runs from 55.5° to 90.6°, the crossing from 1.27 to 5.94 MHz and the gain margin from 4.8 to 7.8 dB. The least margin, 55.5° at 5.94 MHz with 4.8 dB of gain margin, falls on sample 21, which also gives the largest IOUT of the `iout_mc` row (3.21 uA). In that sample the OTA output sits 74 mV below the mirror node `da` (an operating point of the bench's own deck), so the OTA runs unbalanced and the loop crosses unity at almost three times the typical frequency.
+
+`signoff sim signoff/cmbias.toml loop --schematic`, at the same commit, gave 75.7° to 117.7° over the corners (least at fast and 125 C) and 70.2° to 108.4° over the mismatch samples, with gain margins of 9.0 to 13.9 dB. The extraction therefore costs up to 36° of margin (slow, -40 C) and about 5 dB of gain margin. Note that a mismatch sample of the schematic is not the same draw as the sample of the same number on the extracted netlist, because the extracted devices come in another order and include the dummies. The gain margin is not a row of the specification, but it is the figure to watch when the search moves CC and RZ.
+
+### Second simulation
+
+`test_bench_against_current_injection` in `tests/test_loop_bench.py` runs the bench at typical and 27 C on the schematic and on the layout extracted by `signoff extract`, and holds it within 5° and 20% of current injection alone. That second method uses its own deck, which drives only the probe's current source and reads how the injected current splits between the drivers and `pg`. It is close to the loop gain where the drivers' output impedance is far above that of `pg`, which holds near the crossing but not at DC. The test printed these figures at commit 9a73657.
+
+| Netlist | Tian, loop bench | Current injection alone |
+|---|---|---|
+| extracted | 89.0° at 2.15 MHz | 88.6° at 2.36 MHz |
+| schematic | 102.6° at 1.91 MHz | 104.2° at 2.09 MHz |
+
+A probe whose two sides are swapped in the voltage run, or whose current is read in the wrong sense, is refused by the bench (the first fails the check that the 0 V source carried 1 V, the second the negative-feedback check), as a trial on a patched copy in memory showed.
+
+### Run time
+
+One run of the bench at typical and 27 C on the extracted netlist took a median of 0.62 s of CPU and of wall time (five runs timed as whole processes after a warm-up, at commit 9a73657). Importing numpy with OpenBLAS's default of one thread a core had cost 0.93 s of CPU alone, so `longem` now keeps OpenBLAS to one thread wherever it is imported. The whole row set, `signoff sim signoff/cmbias.toml loop` over 15 corner and temperature points and 30 samples, took 29.9 s of user and 3.9 s of system time, extraction included.
 
 ## Resistor temperature coefficient
 
@@ -145,6 +165,6 @@ A hand check brackets both. The core current scales as 1/RS in weak inversion an
 | K = 1 (`tests/faults/k_one.patch`, on the parameters) | IOUT 0.012 to 0.97 uA over 14 points, and one run (fast, 125 C) void with an ngspice error in the resistor expression | IOUT 0.0118 to 1.53 uA, 14 of 15 points below 1 uA | iout |
 | RS shorted (`tests/faults/rs_short.patch`, a metal1 strap from the s2 end of RS to its ring) | Supply 68 to 256 uA over the 15 points, netlist with M2's source on VSS | Supply 67.8 to 256.3 uA, all 15 points above 50 uA | supply |
 
-The schematic runs used `signoff sim signoff/cmbias.toml dc --schematic` on a patched copy of commit 8cb8764 (the RS short then as a netlist edit). The sign-off figures are from the run of commit d3e9199 above. The start-up, compensation and guard-ring faults have `[[fault]]` entries whose patches are not written yet, so they fail and stand on the pending list.
+The schematic runs used `signoff sim signoff/cmbias.toml dc --schematic` on a patched copy of commit 8cb8764 (the RS short then as a netlist edit). The sign-off figures are from a run of commit d3e9199, and the run of commit 9a73657 caught both faults again. The start-up, compensation and guard-ring faults have `[[fault]]` entries whose patches are not written yet, so they fail and stand on the pending list.
 
 A seeded draw of single-line mutations of `layout/cmbias.tcl`, made when the first core was reviewed, dropped the via3 that joins the passive block's p+ ring to its VSS line on metal4, and no check failed. `tests/faults/ring_strap.patch` plants that mutation. On a patched copy of commit e93dd41, `signoff run signoff/cmbias.toml --only drc,lvs,pex,spec` passed DRC, LVS and extraction, and the four measured rows gave the clean core's figures (IOUT 1.900 uA least, supply 28.81 uA most, IOUT 2.140 to 3.209 uA and supply 14.48 to 21.04 uA over the 30 samples). The ring still reaches VSS through the substrate, which is why nothing fails. A throwaway KLayout script outside the repository joined the tap, contact and metal layers of both GDS files without the substrate. The three p+ rings formed one net in the clean layout, and the passive block's ring was a net of its own in the patched one. A designer would reject a guard ring that is not strapped in metal to its rail, so the `ring_strap` entry runs `longem layoutcheck cmbias` and expects it to name the unstrapped ring. The check is not written yet, so the entry fails and stands on the pending list.
