@@ -91,17 +91,28 @@ def injection_margin(root, netlist, folder):
     fraction = level[step] / (level[step] - level[step + 1])
     crossing = 10 ** (np.log10(frequencies[step]) + fraction
                       * np.log10(frequencies[step + 1] / frequencies[step]))
-    return 180 + phase[step] + fraction * (phase[step + 1] - phase[step]), crossing
+    margin = 180 + phase[step] + fraction * (phase[step + 1] - phase[step])
+
+    passage = np.flatnonzero((phase[:-1] > -180) & (phase[1:] <= -180))
+    assert passage.size == 1, "one passage of -180 deg wanted"
+    step = passage[0]
+    fraction = (phase[step] + 180) / (phase[step] - phase[step + 1])
+    gain_margin = -20 * (level[step] + fraction * (level[step + 1] - level[step]))
+    return margin, crossing, gain_margin
 
 
 def test_bench_against_current_injection(measured):
     root, netlist, folder, result = measured
     found = figures(result.stdout)
-    margin, crossing = injection_margin(root, netlist, folder)
-    print(f"{netlist.name}: Tian {found['pm_deg']:.2f} deg at {found['ugf_mhz']:.3f} MHz, "
-          f"injection {margin:.2f} deg at {crossing * 1e-6:.3f} MHz")
+    margin, crossing, gain_margin = injection_margin(root, netlist, folder)
+    print(f"{netlist}: Tian {found['pm_deg']:.2f} deg at {found['ugf_mhz']:.3f} MHz "
+          f"and {found['gain_margin_db']:.2f} dB, injection {margin:.2f} deg at "
+          f"{crossing * 1e-6:.3f} MHz and {gain_margin:.2f} dB")
     assert found["pm_deg"] == pytest.approx(margin, abs=5)
     assert found["ugf_mhz"] == pytest.approx(crossing * 1e-6, rel=0.2)
+
+    # 2 dB catches a loop gain off by a factor of 2 (6 dB)
+    assert found["gain_margin_db"] == pytest.approx(gain_margin, abs=2)
 
 
 # REFUSALS

@@ -59,6 +59,18 @@ def hand_crossings(declared):
     return crossings, [180 + hand_phase(declared, f) for f in crossings]
 
 
+def hand_gain_margins(declared):
+    """Gain margin (dB) at every frequency where the phase passes -180 deg."""
+    def lag(f):
+        return hand_phase(declared, f) + 180
+
+    grid = np.logspace(0, 9, 9001)
+    signs = np.sign([lag(f) for f in grid])
+    passages = [brentq(lag, grid[number], grid[number + 1])
+                for number in np.nonzero(np.diff(signs))[0]]
+    return [-20 * math.log10(hand_magnitude(declared, f)) for f in passages]
+
+
 # MARGINS
 
 @pytest.mark.parametrize("name, least", [("loop_dip_lower", 0), ("loop_dip_upper", 1)])
@@ -87,6 +99,11 @@ def test_margin_keeps_its_sign(tmp_path):
     assert margins.pm_deg == pytest.approx(hand[0], abs=0.1)
     assert margins.pm_deg < 0
     assert margins.ugf_hz == pytest.approx(crossings[0], rel=0.01)
+
+    # The lag is 180 deg at f = pole sqrt(3), where |T| = gain/8.
+    gain_margins = hand_gain_margins(declared)
+    assert gain_margins == pytest.approx([20 * math.log10(8 / declared["gain"])], abs=1e-6)
+    assert margins.gain_margin_db == pytest.approx(gain_margins[0], abs=0.1)
 
 
 @pytest.mark.parametrize("name, margin", [("loop_pm_44p9", 44.9), ("loop_pm_45p1", 45.1)])

@@ -137,12 +137,12 @@ Over the 30 mismatch samples at typical the margin runs from 55.5° to 90.6°, t
 
 ### Second simulation
 
-`test_bench_against_current_injection` in `tests/test_loop_bench.py` runs the bench at typical and 27 C on the schematic and on the layout extracted by `signoff extract`, and holds it within 5° and 20% of current injection alone. That second method uses its own deck, which drives only the probe's current source and reads how the injected current splits between the drivers and `pg`. It is close to the loop gain where the drivers' output impedance is far above that of `pg`, which holds near the crossing but not at DC. The test printed these figures at commit 9a73657.
+`test_bench_against_current_injection` in `tests/test_loop_bench.py` runs the bench at typical and 27 C on the schematic and on the layout extracted by `signoff extract`, and holds it within 5°, 20% and 2 dB of current injection alone. That second method uses its own deck, which drives only the probe's current source and reads how the injected current splits between the drivers and `pg`. It is close to the loop gain where the drivers' output impedance is far above that of `pg`, which holds near the crossing but not at DC. The test printed these figures on the work tree that became the commit after 9a73657, whose bench and netlists are those of 9a73657.
 
 | Netlist | Tian, loop bench | Current injection alone |
 |---|---|---|
-| extracted | 89.0° at 2.15 MHz | 88.6° at 2.36 MHz |
-| schematic | 102.6° at 1.91 MHz | 104.2° at 2.09 MHz |
+| extracted | 89.0° at 2.15 MHz, gain margin 6.7 dB | 88.6° at 2.36 MHz, gain margin 7.0 dB |
+| schematic | 102.6° at 1.91 MHz, gain margin 11.7 dB | 104.2° at 2.09 MHz, gain margin 12.4 dB |
 
 A probe whose two sides are swapped in the voltage run, or whose current is read in the wrong sense, is refused by the bench (the first fails the check that the 0 V source carried 1 V, the second the negative-feedback check), as a trial on a patched copy in memory showed.
 
