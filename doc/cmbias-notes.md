@@ -137,7 +137,7 @@ Over the 30 mismatch samples at typical the margin runs from 55.5° to 90.6°, t
 
 ### Second simulation
 
-`test_bench_against_current_injection` in `tests/test_loop_bench.py` runs the bench at typical and 27 C on the schematic and on the layout extracted by `signoff extract`, and holds it within 5°, 20% and 2 dB of current injection alone. That second method uses its own deck, which drives only the probe's current source and reads how the injected current splits between the drivers and `pg`. It is close to the loop gain where the drivers' output impedance is far above that of `pg`, which holds near the crossing but not at DC. The test printed these figures on the work tree that became the commit after 9a73657, whose bench and netlists are those of 9a73657.
+`test_bench_against_current_injection` in `tests/test_loop_bench.py` runs the bench at typical and 27 C on the schematic and on the layout extracted by `signoff extract`, and holds it within 5°, 20% and 2 dB of current injection alone. That second method uses its own deck, which drives only the probe's current source and reads how the injected current splits between the drivers and `pg`. It is close to the loop gain where the drivers' output impedance is far above that of `pg`, which holds near the crossing but not at DC. The test printed these figures at commit 4bd5ced.
 
 | Netlist | Tian, loop bench | Current injection alone |
 |---|---|---|
