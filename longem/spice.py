@@ -12,7 +12,8 @@ LOG = "ngspice.log"
 # exist, a vector it cannot find) on its output and still exits 0. It also drops
 # an element line that has lost a node with no more than a warning, and runs the
 # circuit without it.
-ERROR = re.compile(r"^\s*error\b|is not a valid .* line, ignored", re.IGNORECASE | re.MULTILINE)
+ERROR = re.compile(r"^[ \t]*error\b.*|^.*is not a valid .* line, ignored.*",
+                   re.IGNORECASE | re.MULTILINE)
 
 
 class SpiceError(ParamError):
@@ -37,10 +38,10 @@ def run(folder, deck, init=()):
                             env=environment)
     output = result.stdout + result.stderr
     (folder / LOG).write_text(output)
-    if result.returncode != 0:
-        raise SpiceError(f"ngspice failed in {folder} (exit {result.returncode}); see {LOG}")
     error = ERROR.search(output)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice failed in {folder} (exit {result.returncode}): "
+                         f"{error[0].strip() if error else f'see {LOG}'}")
     if error:
-        line = output[error.start():].splitlines()[0].strip()
-        raise SpiceError(f"ngspice reported an error in {folder}: {line}")
+        raise SpiceError(f"ngspice reported an error in {folder}: {error[0].strip()}")
     return output
