@@ -37,6 +37,7 @@ class Probed:
     text: str
     driver: str                 # the new net that the drivers' terminals moved to
     moved: tuple                # (element, terminal) for each moved terminal
+    ports: tuple                # the cell's ports, in the order of its .subckt line
 
 
 # NETLIST
@@ -177,7 +178,8 @@ def insert(text, cell, net="pg"):
             continue
         out.append(lines[number])
         number += 1
-    return Probed("\n".join(out) + "\n", driver, tuple(moved))
+    return Probed("\n".join(out) + "\n", driver, tuple(moved),
+                  tuple(statements[start].tokens[2:]))
 
 
 # TIAN'S TWO RUNS

@@ -18,14 +18,6 @@ SINK = 0.6          # V, IOUT held as in the dc bench
 TOP = {"vdd": "vdd", "vss": "0", "iout": "iout", "vbn": "vbn"}
 
 
-def ports(text):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == CELL:
-            return words[2:]
-    raise probe.ProbeError(f"the netlist has no .subckt {CELL}")
-
-
 def circuit(header, probed, names):
     unknown = [name for name in names if name.lower() not in TOP]
     if unknown:
@@ -50,15 +42,14 @@ def main():
         return 2
 
     try:
-        text = netlist.read_text()
-        probed = probe.insert(text, CELL, NET)
+        probed = probe.insert(netlist.read_text(), CELL, NET)
         path = folder / "probed.spice"
         path.write_text(probed.text)
         for name, terminal in probed.moved:
             print(f"# moved to {probed.driver}: {name} {terminal}")
         print(f"moved_terminals = {len(probed.moved)}")
 
-        loop = probe.measure(folder / "tian", circuit(header, path, ports(text)), NET,
+        loop = probe.measure(folder / "tian", circuit(header, path, probed.ports), NET,
                              probed.driver, "xdut")
         margins = loop.margins()
     except (OSError, ParamError, MeasureError, probe.ProbeError) as error:
