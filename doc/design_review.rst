@@ -1,7 +1,7 @@
 Design review
 =============
 
-The Longem architecture was reviewed before design work by readers who had no part in it. The first review sent fifteen findings, DR-1 to DR-15. A second review sent the cases R2-1 and R2-2, which its author found by reading the architecture and the specification, and for each we ran prototype simulations outside the repository on the ``cmbias`` netlists. A later round read the new parts of the architecture (the loop probe, the compensation step, the search, the predictions, the drawn schematic and the testbenches) and sent DR-16 to DR-20.
+The Longem architecture was reviewed before design work by readers who had no part in it. The first review sent fifteen findings, DR-1 to DR-15. A second review sent the cases R2-1 and R2-2, which its author found by reading the architecture and the specification, and for each we ran prototype simulations outside the repository on the ``cmbias`` netlists. A later round read the new parts of the architecture (the loop probe, the compensation step, the search, the predictions, the drawn schematic and the testbenches) and sent DR-16 to DR-20. A third round tried the tool as a new user would, found a third operating point of a legal sizing, and read the plans for the power-up path, the one source of topology, the layout check and the start-up and line benches. It sent DR-21 to DR-25 and the power-up finding.
 
 Each row names the test or run that covers the fix, and only what exists in the repository now. Where the part is not built yet, the row says so and names what will build it. The figures cited are in "cmbias design notes".
 
@@ -101,3 +101,27 @@ Each row names the test or run that covers the fix, and only what exists in the 
      - Medium
      - The 44.9° case must print below 45 and the 45.1° case at or above 45, and the bench requires the negative-feedback sense at the lowest frequency.
      - ``tests/test_loop_cases.py`` runs hand-calculated loops of resistors, capacitors and controlled sources through the bench's own code in ngspice. The 44.9° loop prints 44.92° and the 45.1° loop 45.12°, each within 0.1° of its hand value, and a loop with a DC gain of −3 fails the negative-feedback check. ``tests/test_measure.py`` holds the margin arithmetic to the same cases on sampled loops.
+   * - DR-21. A core that is still rising when a 1 us ramp ends, at 40% of its DC value, enters the 1% band 14 us later, and a figure defined by the last time IOUT leaves the band reads 0 us.
+     - High
+     - ``settle_us`` is the last instant in the window at which IOUT is outside the band, minus the end of the ramp, and 0 only when IOUT is inside from the end of the ramp on.
+     - Not built yet. The ``startup`` bench will cover it, with the 14 us case as a test.
+   * - DR-22. A ``views`` that refuses K of 1 or writes nothing for a design that ``predict`` refuses cannot build the ``k_one`` fault.
+     - Medium
+     - ``views`` refuses only what it cannot build, and ``predict`` and ``size`` refuse K = 1.
+     - ``views`` builds ``k_one`` today, and ``signoff run signoff/cmbias.toml`` catches it by ``spec:iout``. The refusals of ``predict`` and ``size`` are not built yet.
+   * - DR-23. A line bench that starts the core with one sweep and then sweeps from 1.32 V down can land on the intended 2.8 uA point of a sizing that powers up into 93 uA.
+     - High
+     - The line change is read from one continuous sweep up from 0 V to 1.32 V.
+     - Not built yet. The ``line`` bench will cover it. A sweep up to 1.32 V and back down on the short-mirror case stays on the 93 uA branch both ways ("cmbias predictions", section "Other operating points").
+   * - DR-24. Three units each of M1 and M2 give ABA over BAB, whose gate centroids sit a third of a row pitch apart.
+     - Medium
+     - Even and equal M1 and M2 counts only, proposed by the search and required by ``views``.
+     - Not built yet. ``longem size`` and the layout check will cover it.
+   * - DR-25. A rule of two cuts per join fails the committed layout, whose passive ring reaches VSS through single vias.
+     - Low
+     - The rule is stated as the layout script draws it, and the passive ring's single strap is covered by the ``ring_strap`` fault.
+     - Not built yet. The layout check will cover it, and ``ring_strap`` stands on the pending list.
+   * - Power-up. With M4 and MOUT at L = 0.4 um, ``longem predict`` gave the intended point at 2.8 uA and exited 0, while the dc sweep from 0 V reaches 93 uA.
+     - High
+     - The prediction follows VDD up from 0 V in the ``dc`` bench's steps, counts the operating points, marks a point that powers up elsewhere and exits non-zero.
+     - ``tests/test_powerup.py`` runs the short-mirror case (``tests/cases/powerup_short_mirror``) and the committed core against an ngspice sweep of VDD from 0 V and holds the three operating points of the case to ngspice operating points seeded at each. ``test_committed_core_is_intended_everywhere`` and ``test_case_is_refused_with_its_powerup_point`` run the command, and ``test_path_through_a_gap_fails`` plants a table without current in a band of VGS. The figures at tt, slow and fast are in "cmbias predictions", section "Power-up against the dc bench". The search that rejects such a trial is not built yet.

@@ -69,20 +69,54 @@ def _print_points(core, figures, names):
 
 def _predict(args):
     import time
-    from . import predict
+    from . import predict, spec
+    marking = spec.load(args.limits).marking(predict.MARKED)
     core = _core(args)
     figures = core.operating_point().figures()
-    _print_points(core, figures, predict.FIGURES)
+    found, lost, reached = predict.powerup_figures(core, figures)
+    figures.update(found)
+    solutions, failed, uncut = core.operating_points(reached, lost)
+    misses = spec.mark(marking, figures, core.points, powerup=True)
+    for number, point in enumerate(core.points):
+        if uncut[number]:
+            misses.append(spec.Miss("operating_points", "operating_points", number, point,
+                                    "the operating points were not all counted"))
+    misses.sort(key=lambda miss: miss.number)
+
+    names = predict.FIGURES + predict.POWERUP_FIGURES + ("powerup",)
+    for number, point in enumerate(core.points):
+        print(f"# {point.describe()}")
+        for name in names:
+            value = figures[name][number]
+            shown = value if isinstance(value, str) else f"{value:.6g}"
+            print(f"{name} = {shown}{spec.note(misses, name, number)}")
+        if lost[number]:
+            print(f"# power-up path lost: {lost[number]}")
+        currents = " ".join(f"{found['iout_ua']:.6g}" for found in solutions[number])
+        print(f"operating_points = {len(solutions[number])}"
+              f"{spec.note(misses, 'operating_points', number)}")
+        print(f"iout_points_ua = {currents}")
+        if failed[number]:
+            print(f"# seeds that did not converge: {', '.join(failed[number])}")
+        if uncut[number]:
+            print(f"# the cut at pg did not converge at pg = "
+                  f"{', '.join(f'{value:.2f}' for value in uncut[number])} V")
+    print(spec.summary(misses))
+
     if args.repeat:
-        spent = []
-        for _ in range(args.repeat):
-            start = time.process_time()
-            core.operating_point().figures()
-            spent.append(time.process_time() - start)
-        spent.sort()
-        print(f"# one evaluation of {len(core.points)} points: median {spent[len(spent) // 2]:.4f} s "
-              f"CPU over {args.repeat} runs", file=sys.stderr)
-    return 0
+        for name, evaluate in (
+                ("without the power-up path", lambda: core.operating_point().figures()),
+                ("with the power-up path", lambda: predict.powerup_figures(
+                    core, core.operating_point().figures()))):
+            spent = []
+            for _ in range(args.repeat):
+                start = time.process_time()
+                evaluate()
+                spent.append(time.process_time() - start)
+            spent.sort()
+            print(f"# one evaluation of {len(core.points)} points {name}: median "
+                  f"{spent[len(spent) // 2]:.4f} s CPU over {args.repeat} runs", file=sys.stderr)
+    return 1 if misses else 0
 
 
 def _startup(args):
@@ -146,6 +180,8 @@ def main(argv=None):
         if name == "predict":
             command.add_argument("--repeat", type=int, default=0,
                                  help="time this many more evaluations and print the median")
+            command.add_argument("--limits", default="signoff/cmbias.limits.toml",
+                                 help="specification that marks the figures")
         command.set_defaults(run=run)
 
     proofs = commands.add_parser("proofs", help="derive the model with sympy and check it against the notes")

@@ -14,8 +14,26 @@ VDS_FLOOR = 0.04           # V, least |VDS| of the tables
 STEP = 0.1                 # V, largest Newton step of a node
 ITERATIONS = 200
 TOLERANCE = 1e-7           # V, Newton converged when no node moves more
+CUT_STEP = 0.01            # V, of pg while the loop is cut there
+POWERUP_STEP = 0.01        # V, the dc bench's VDD step
+PATH_ITERATIONS = 40       # Newton steps of one supply step
+PATH_HALVINGS = 6          # of a supply step that does not converge
+POWERUP_MATCH = 0.01       # power-up IOUT within 1% of the intended one
+DISTINCT = 1e-3            # V, two solutions differ when a node moves more
 LOOP_FREQUENCIES = np.logspace(0, 9, 181)
 FIGURES = ("iout_ua", "gm1_us", "gm1rs", "tail_vds_v", "isupply_ua", "pm_deg")
+POWERUP_FIGURES = ("iout_powerup_ua", "isupply_powerup_ua")
+
+# MARKS OF THE SPECIFICATION
+# Predicted figure and the figure of the rows that mark it. The dc rows read IOUT
+# and the supply after VDD is swept up from 0 V, which the power-up figures model.
+MARKED = {
+    "iout_ua": "dc.iout_ua",
+    "isupply_ua": "dc.isupply_ua",
+    "pm_deg": "loop.pm_deg",
+    "iout_powerup_ua": "dc.iout_ua",
+    "isupply_powerup_ua": "dc.isupply_ua",
+}
 
 
 class PredictError(ParamError):
@@ -82,7 +100,11 @@ class Mos:
         table_vds = np.maximum(vds, VDS_FLOOR)
         found = self.stack.evaluate(vgs[:, None], table_vds[:, None], vsb[:, None])
         found = {name: value[:, 0] for name, value in found.items()}
-        current = found["id_per_w"] * self.width
+
+        # Below the tables' least VGS the device is deeper in weak inversion, so
+        # its current keeps falling at the edge's gm/ID instead of holding there.
+        below = np.minimum(vgs - self.stack.axes[0][0], 0.0)
+        current = found["id_per_w"] * self.width * np.exp(found["gm_id"] * below)
         scale = np.where(vds < VDS_FLOOR, vds / VDS_FLOOR, 1.0)
         gm = found["gm_id"] * current * scale
         gmb = found["gmb_id"] * current * scale
@@ -184,10 +206,11 @@ class Core:
         return next(passive.value for passive in self.passives if passive.name == name)
 
     # DC SOLUTION
-    def _residual(self, voltages):
+    def _residual(self, voltages, nodes=None):
         """KCL residual (A, current leaving each node) and its Jacobian over the nodes."""
-        count, size = len(self.points), len(self.nodes)
-        index = {node: number for number, node in enumerate(self.nodes)}
+        nodes = self.nodes if nodes is None else nodes
+        count, size = len(self.points), len(nodes)
+        index = {node: number for number, node in enumerate(nodes)}
         residual = np.zeros((count, size))
         jacobian = np.zeros((count, size, size))
         states = {}
@@ -252,25 +275,201 @@ class Core:
                  "da": self.vdd - 0.6, "tail": np.full(count, 0.15), "su": np.full(count, 0.01)}
         return {node: np.array(guess.get(node, vbn), dtype=float) for node in self.nodes}
 
-    def operating_point(self):
-        voltages = {**self.fixed, **self.seed()}
-        for _ in range(ITERATIONS):
-            residual, jacobian, states = self._residual(voltages)
+    def solve(self, seed, vdd=None, iterations=ITERATIONS):
+        """Newton's method from the seed at the given supplies (the corners' own by default).
+
+        Returns the node voltages, the device states and which points converged.
+        """
+        supply = self.vdd if vdd is None else np.asarray(vdd, dtype=float)
+        voltages = {**self.fixed, "VDD": supply,
+                    **{node: np.array(seed[node], dtype=float) for node in self.nodes}}
+        return self._newton(voltages, self.nodes, iterations)
+
+    def _newton(self, voltages, nodes, iterations=ITERATIONS):
+        voltages = dict(voltages)
+        for _ in range(iterations):
+            residual, jacobian, states = self._residual(voltages, nodes)
             step = np.linalg.solve(jacobian, -residual[..., None])[..., 0]
-            largest = np.max(np.abs(step), axis=1, keepdims=True)
-            step *= np.minimum(1.0, STEP / np.maximum(largest, 1e-30))
-            for number, node in enumerate(self.nodes):
-                voltages[node] = voltages[node] + step[:, number]
-            if np.max(np.abs(step)) < TOLERANCE:
+            largest = np.max(np.abs(step), axis=1)
+            converged = largest < TOLERANCE
+            if converged.all():
                 break
-        else:
-            worst = int(np.argmax(np.max(np.abs(step), axis=1)))
+            step *= np.minimum(1.0, STEP / np.maximum(largest, 1e-30))[:, None]
+            for number, node in enumerate(nodes):
+                voltages[node] = voltages[node] + step[:, number]
+        _, _, states = self._residual(voltages, nodes)
+        return voltages, states, converged
+
+    def refusal(self, states, number):
+        """Why the tables do not cover the solution at one point, or None."""
+        for device in self.mos:
+            state = states[device.name]
+            table = device.stack.tables[number]
+            query = (float(state["vgs"][number]), float(max(state["vds"][number], VDS_FLOOR)),
+                     float(state["vsb"][number]))
+            try:
+                table._bounds(*query)
+                table._check(device.stack.l, *query)
+            except tables.TableError as error:
+                return f"{device.name}: {error}"
+        return None
+
+    def operating_point(self):
+        voltages, states, converged = self.solve(self.seed())
+        if not converged.all():
+            worst = int(np.argmin(converged))
             raise PredictError(f"the operating point did not converge in {ITERATIONS} Newton "
                                f"steps at {self.points[worst].describe()}")
-        residual, jacobian, states = self._residual(voltages)
         for device in self.mos:
             device.check(states[device.name])
         return OperatingPoint(self, voltages, states)
+
+    def powerup(self, step=POWERUP_STEP):
+        """Follow VDD up from 0 V to each corner's supply, each solve seeded from the last.
+
+        The supply passes every multiple of the step. A step that does not
+        converge is retried from the last solution in halves, down to a
+        sixty-fourth, as a simulator steps its sources. Returns the operating
+        point at the end of the path and, for each point, None or the reason
+        why the path could not be followed there.
+        """
+        count = len(self.points)
+        voltages = {node: np.zeros(count) for node in self.nodes}
+        supply = np.zeros(count)
+        size = np.full(count, step)
+        lost = [None] * count
+        while True:
+            active = (supply < self.vdd - 1e-9) & np.array([reason is None for reason in lost])
+            if not active.any():
+                break
+            grid = (np.floor(supply / step + 1e-6) + 1) * step
+            target = np.where(active, np.minimum(np.minimum(supply + size, grid), self.vdd), supply)
+            trial, states, converged = self.solve(voltages, target, PATH_ITERATIONS)
+            gaps = np.zeros(count, dtype=bool)
+            for device in self.mos:
+                state = states[device.name]
+                found = device.stack.gaps(state["vgs"], state["vds"], state["vsb"])
+                for point in np.flatnonzero(found & converged & active & ~gaps):
+                    lost[point] = (f"{device.name} crosses flagged points of its table at "
+                                   f"VDD = {target[point]:.3f} V")
+                gaps |= found
+            accepted = active & converged & ~gaps
+            for node in self.nodes:
+                voltages[node] = np.where(accepted, trial[node], voltages[node])
+            supply = np.where(accepted, target, supply)
+            size = np.where(accepted, np.minimum(size * 2, step),
+                            np.where(active & ~converged, size / 2, size))
+            for point in np.flatnonzero(active & ~converged & (size < step / 2**PATH_HALVINGS)):
+                lost[point] = (f"no convergence in {PATH_ITERATIONS} Newton steps at "
+                               f"VDD = {target[point]:.3f} V, also in steps of "
+                               f"{step / 2**PATH_HALVINGS * 1e3:.2g} mV")
+        voltages, states, _ = self.solve(voltages)
+        for point in range(count):
+            if lost[point] is None:
+                refused = self.refusal(states, point)
+                if refused:
+                    lost[point] = f"the end of the path leaves the tables ({refused})"
+        return OperatingPoint(self, voltages, states), lost
+
+    def high_seed(self):
+        """pg near VSS and VBN near VDD, where the mirror is fully on."""
+        count = len(self.points)
+        high = {"VBN": self.vdd - 0.1, "d2": self.vdd - 0.1, "pg": np.full(count, 0.1),
+                "da": self.vdd - 0.3, "tail": self.vdd - 0.6, "su": np.full(count, 0.0)}
+        return {node: np.array(high.get(node, self.vdd - 0.1), dtype=float)
+                for node in self.nodes}
+
+    def zero_seed(self):
+        """Every device off: pg at VDD and the NMOS gates at VSS."""
+        count = len(self.points)
+        zero = {"pg": self.vdd, "da": self.vdd, "su": self.vdd}
+        return {node: np.array(zero.get(node, np.zeros(count)), dtype=float)
+                for node in self.nodes}
+
+    def leaving(self, voltages, states, net):
+        """DC current leaving a net through the devices and resistors on it (A)."""
+        total = np.zeros(len(self.points))
+        for device in self.mos:
+            current = states[device.name]["current"]
+            total += np.where(device.drain == net, current, 0.0)
+            total -= np.where(device.source == net, current, 0.0)
+        for passive in self.passives:
+            if passive.capacitor or net not in (passive.a, passive.b):
+                continue
+            current = (voltages[passive.a] - voltages[passive.b]) / passive.value
+            total += current if passive.a == net else -current
+        return total
+
+    def cut(self, step=CUT_STEP):
+        """Seeds at every sign change of the current leaving pg, with pg held and swept.
+
+        With pg held, every other node follows from it alone, so the core's
+        operating points are exactly the zeros of the current that the rest of
+        the circuit draws from pg. pg is swept down from VDD, each solve seeded
+        from the last, and the state on each side of a zero seeds a full solve.
+        Returns, for each point, a list of seeds and the pg values that did not
+        converge.
+        """
+        count = len(self.points)
+        others = [node for node in self.nodes if node != "pg"]
+        voltages = {**self.fixed, **self.zero_seed()}
+        seeds = [[] for _ in range(count)]
+        lost = [[] for _ in range(count)]
+        before = None
+        for pg in np.arange(np.max(self.vdd), -step / 2, -step):
+            voltages["pg"] = np.minimum(pg, self.vdd)
+            voltages, states, converged = self._newton(voltages, others)
+            drawn = self.leaving(voltages, states, "pg")
+            for point in np.flatnonzero(~converged):
+                lost[point].append(float(voltages["pg"][point]))
+            if before is not None:
+                last_drawn, last_voltages = before
+                for point in np.flatnonzero(np.sign(drawn) != np.sign(last_drawn)):
+                    share = last_drawn[point] / (last_drawn[point] - drawn[point])
+                    seeds[point].append({node: last_voltages[node][point] + share * (
+                        voltages[node][point] - last_voltages[node][point])
+                        for node in self.nodes})
+            before = (drawn, dict(voltages))
+        return seeds, lost
+
+    def operating_points(self, powerup=None, lost=None):
+        """The distinct solutions from the fixed seeds, the cut's seeds and the power-up point.
+
+        Returns, for each point, every distinct solution (its IOUT in uA and its
+        node voltages) in ascending IOUT, the names of the fixed seeds that did
+        not converge, and the pg values at which the cut did not converge.
+        """
+        count = len(self.points)
+        found = [[] for _ in range(count)]
+        failed = [[] for _ in range(count)]
+        solutions = []
+        for name, seed in (("zero", self.zero_seed()), ("intended", self.seed()),
+                           ("high", self.high_seed())):
+            solutions.append((name, *self.solve(seed)))
+        seeds, lost = self.cut()
+        fallback = self.seed()
+        for rank in range(max(len(row) for row in seeds)):
+            seed = {node: np.array([row[rank][node] if rank < len(row) else fallback[node][point]
+                                    for point, row in enumerate(seeds)])
+                    for node in self.nodes}
+            solutions.append(("cut", *self.solve(seed)))
+        if powerup is not None:
+            followed = np.array([reason is None for reason in (lost or [None] * count)])
+            solutions.append(("powerup", powerup.voltages, powerup.states, followed))
+        for name, voltages, states, converged in solutions:
+            iout = -states["MOUT"]["current"] * 1e6
+            for point in range(count):
+                if not converged[point]:
+                    if name not in ("cut", "powerup"):
+                        failed[point].append(name)
+                    continue
+                nodes = np.array([voltages[node][point] for node in self.nodes])
+                if not any(np.max(np.abs(nodes - other)) < DISTINCT for other, _ in found[point]):
+                    found[point].append((nodes, float(iout[point])))
+        solutions = [[{"iout_ua": current, **dict(zip(self.nodes, nodes))}
+                      for nodes, current in sorted(row, key=lambda pair: pair[1])]
+                     for row in found]
+        return solutions, failed, lost
 
     # SMALL-SIGNAL LOOP
     def loop_network(self, op):
@@ -346,6 +545,34 @@ class OperatingPoint:
             "isupply_ua": self.supply() * 1e6,
             "pm_deg": np.array(margins),
         }
+
+
+# POWER-UP
+def powerup_state(intended, reached):
+    """"intended" where the power-up IOUT lies within 1% of the intended IOUT, else "other"."""
+    intended = np.asarray(intended, dtype=float)
+    reached = np.asarray(reached, dtype=float)
+    within = np.abs(reached - intended) <= POWERUP_MATCH * np.abs(intended)
+    return ["intended" if near else "other" for near in within]
+
+
+def powerup_figures(core, figures):
+    """IOUT and supply at the end of the power-up path, and whether that is the intended point.
+
+    A point whose path could not be followed gets NaN figures and the state
+    "lost", never the intended figures. Returns the figures, the reasons of the
+    lost points and the operating point reached.
+    """
+    reached, lost = core.powerup()
+    iout = -reached.current("MOUT") * 1e6
+    supply = reached.supply() * 1e6
+    state = powerup_state(figures["iout_ua"], iout)
+    for number, reason in enumerate(lost):
+        if reason is not None:
+            iout[number] = supply[number] = np.nan
+            state[number] = "lost"
+    return ({"iout_powerup_ua": iout, "isupply_powerup_ua": supply, "powerup": state},
+            lost, reached)
 
 
 # START-UP

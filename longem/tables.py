@@ -973,6 +973,24 @@ class MosStack:
                  for number, quantity in enumerate(MosTable.INTERPOLATED)}
         return _named(value, np.exp(value["log_id"]))
 
+    def gaps(self, vgs, vds, vsb):
+        """For each table, True where its query's cell, widened by one, touches a flagged point.
+
+        Queries are one value for each table. A query outside the grid takes the
+        cell at the grid's edge.
+        """
+        found = np.zeros(len(self.tables), dtype=bool)
+        for number, table in enumerate(self.tables):
+            ranges = []
+            for name, value in (("vgs", vgs[number]), ("vds", vds[number]), ("vsb", vsb[number])):
+                axis = table.axes[name]
+                upper = min(max(int(np.searchsorted(axis, value)), 1), len(axis) - 1)
+                ranges.append(slice(max(upper - 2, 0), min(upper + 2, len(axis))))
+            for index, _ in self.weights[False]:
+                if table.flags.points[index][tuple(ranges)].any():
+                    found[number] = True
+        return found
+
     def check(self, vgs, vds, vsb):
         """Raise TableError at the first query that a single lookup would refuse."""
         vgs, vds, vsb = np.broadcast_arrays(vgs, vds, vsb)

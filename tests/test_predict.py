@@ -4,10 +4,11 @@ import subprocess
 import numpy as np
 import pytest
 
-from longem import kit, params, predict, tables
+from longem import kit, params, predict, spec, tables
 from longem.measure import loop_margins
 
 TABLES = "build/tables"
+LIMITS = "signoff/cmbias.limits.toml"
 
 
 @pytest.fixture(scope="module")
@@ -127,7 +128,10 @@ def test_predict_one_point(longem):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert lines[0] == "# tt 27 C"
-    assert [line.split(" = ")[0] for line in lines[1:]] == list(predict.FIGURES)
+    names = [line.split(" = ")[0] for line in lines[1:-1] if not line.startswith("#")]
+    assert names == [*predict.FIGURES, *predict.POWERUP_FIGURES, "powerup", "operating_points",
+                     "iout_points_ua"]
+    assert lines[-1] == "# no misses"
 
 
 @pytest.mark.parametrize("case, message", [
@@ -150,3 +154,78 @@ def test_predict_refuses_what_it_has_not(longem, arguments, message):
     result = longem(*arguments)
     assert result.returncode == 2
     assert message in result.stderr
+
+
+# MARKS
+def misses_from_rows(root, stdout):
+    """Check every figure line's mark against the rows, and return the misses the rows give."""
+    marking = spec.load(root / LIMITS).marking(predict.MARKED)
+    found = []
+    for line in stdout.splitlines()[:-1]:
+        heading = re.fullmatch(r"# (\S+) (\S+) C", line)
+        if heading:
+            corner, temp = heading[1], float(heading[2])
+            where = line[2:]
+            continue
+        if line.startswith("# "):
+            continue
+        name, value = re.fullmatch(r"(\w+) = (.+?)(?:  # miss: .*)?", line).groups()
+        if name == "powerup":
+            missed = [] if value == "intended" else ["powerup"]
+        elif name == "operating_points":
+            missed = []
+        else:
+            missed = [row.name for row in marking.get(name, ())
+                      if row.applies(corner, temp) and not row.meets(float(value))]
+        assert ("# miss:" in line) == bool(missed), line
+        found += [f"{row} ({name}) at {where}" for row in missed]
+    return found
+
+
+def test_committed_core_has_no_misses(longem, root):
+    result = longem("predict", "cmbias")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "# no misses"
+    assert misses_from_rows(root, result.stdout) == []
+
+
+@pytest.mark.parametrize("case, named", [
+    ("k2", ["iout (iout_ua) at slow -40 C", "pm (pm_deg) at fast 27 C"]),
+    ("rs_double", ["iout (iout_ua) at slow -40 C", "pm (pm_deg) at fast 125 C"]),
+])
+def test_variant_misses(longem, root, case, named):
+    result = longem("predict", "cmbias", "--params", f"tests/cases/{case}/cmbias.params.toml")
+    assert result.returncode == 1, result.stderr
+    last = result.stdout.splitlines()[-1]
+    found = misses_from_rows(root, result.stdout)
+    assert last == "# misses: " + ", ".join(found)
+    assert all(miss in found for miss in named)
+    assert "supply" not in last
+
+
+def test_predict_reads_the_limits_given(longem, root, tmp_path):
+    limits = (root / LIMITS).read_text().replace('figure = "loop.pm_deg"\nmin = 45',
+                                                   'figure = "loop.pm_deg"\nmin = 110')
+    (tmp_path / "cmbias.limits.toml").write_text(limits)
+    result = longem("predict", "cmbias", "--corner", "tt", "--temp", "27",
+                    "--limits", tmp_path / "cmbias.limits.toml")
+    assert result.returncode == 1, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[6].endswith("  # miss: pm needs at least 110 deg")
+    assert lines[-1] == "# misses: pm (pm_deg) at tt 27 C"
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such limits file"),
+    ("[[spec]\nname = 'iout'", "not readable as TOML"),
+    ('[[spec]]\nname = "iout"\nfigure = "dc.iout_ua"\nunit = "uA"',
+     "row iout: neither 'min' nor 'max' is given"),
+])
+def test_predict_refuses_limits_file(longem, tmp_path, text, message):
+    path = tmp_path / "cmbias.limits.toml"
+    if text is not None:
+        path.write_text(text)
+    result = longem("predict", "cmbias", "--corner", "tt", "--temp", "27", "--limits", path)
+    assert result.returncode == 2
+    assert message in result.stderr and str(path) in result.stderr
+    assert result.stdout == ""

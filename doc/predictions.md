@@ -14,6 +14,29 @@ Every transistor of the netlist enters the node equations with its gm, gds, gmb 
 
 The prediction leaves out the wiring capacitance of the layout, so it is the margin of the schematic. The sizing step will add the wiring capacitances of `pg`, `d2` and `da` from an extraction of the core. It also leaves out the source junctions, which the tables do not hold, and the resistors' capacitance to the substrate (the kit gives about 0.1 fF/um² of poly to substrate).
 
+## Marks against the specification
+
+`longem predict` reads the rows of `signoff/cmbias.limits.toml` (or of the file given with `--limits`) that hold over corners and temperature, which are the rows without `samples`. Each predicted figure below is marked against every such row of its figure.
+
+| Predicted figure | Row | Figure of the row |
+|---|---|---|
+| `iout_ua` | `iout` | `dc.iout_ua` |
+| `isupply_ua` | `supply` | `dc.isupply_ua` |
+| `pm_deg` | `pm` | `loop.pm_deg` |
+
+A row marks a point only when the point's corner is among the row's `corners` and its temperature among its `at.temp`, where the row gives them. A value exactly at a limit meets it, as sign-off reads `min` and `max`, and a figure that is NaN or absent misses. A figure that misses gets a mark at the end of its line (`iout_ua = 0.845073  # miss: iout needs at least 1 uA`), and the last line names every miss by row, figure and point, or reads `# no misses`. The command exits with 1 when there is a miss and with 2 when it refuses its input. It refuses a limits file that is missing or not TOML, a row without a name or a figure, a limit that is not a number, a row with neither `min` nor `max`, and a marked figure that has no row over corners and temperature.
+
+Note that `iout_ua` and `isupply_ua` are the operating point that Newton's method reaches from the square-law seed, while the dc rows read the core after VDD is swept up from 0 V. The two agree only when the core starts into that point, which `longem startup cmbias` checks on its own.
+
+The committed core has no miss. We ran the two variants in `tests/cases` through the command with the prediction of commit bd6ef16, and both exit with 1.
+
+| Variant | Least IOUT (uA) | Least phase margin | `iout` misses | `pm` misses | `supply` misses |
+|---|---|---|---|---|---|
+| K = 2 (`tests/cases/k2`) | 0.728 at slow, -40 C | 12.7° at fs, 27 C | 8 | 14 | 0 |
+| RS of two segments (`tests/cases/rs_double`) | 0.784 at slow, -40 C | 17.7° at fast, 125 C | 5 | 9 | 0 |
+
+RS drawn as one segment of twice the length gives the same misses.
+
 ## Comparison with ngspice
 
 We compared the prediction with `signoff sim signoff/cmbias.toml dc --schematic` for IOUT and the supply, and with `signoff sim signoff/cmbias.toml op --schematic --at temp=-40,27,125` for gm1, the sum of M1's four `@m[gm]` values that the `op` bench prints. Both simulations and `longem predict cmbias` ran at commit dabb8f9, and the prediction was the same to the printed digit at b3c64a8. The ratio is the simulated figure over the predicted one.
