@@ -10,7 +10,6 @@ from .network import GROUND, Network, tian_loop_gain
 from .params import ParamError
 
 SINK = 0.6                 # V, the dc bench's IOUT sink
-VDS_FLOOR = 0.04           # V, least |VDS| of the tables
 STEP = 0.1                 # V, largest Newton step of a node
 ITERATIONS = 200
 TOLERANCE = 1e-7           # V, Newton converged when no node moves more
@@ -79,14 +78,15 @@ class Mos:
         vgs = sign * (gate - low)
         vds = sign * (high - low)
         vsb = sign * (low - bulk)
-        table_vds = np.maximum(vds, VDS_FLOOR)
+        floor = self.stack.least_vds
+        table_vds = np.maximum(vds, floor)
         found = self.stack.evaluate(vgs[:, None], table_vds[:, None], vsb[:, None])
         found = {name: value[:, 0] for name, value in found.items()}
         current = found["id_per_w"] * self.width
-        scale = np.where(vds < VDS_FLOOR, vds / VDS_FLOOR, 1.0)
+        scale = np.where(vds < floor, vds / floor, 1.0)
         gm = found["gm_id"] * current * scale
         gmb = found["gmb_id"] * current * scale
-        gds = np.where(vds < VDS_FLOOR, current / VDS_FLOOR, found["gds_id"] * current)
+        gds = np.where(vds < floor, current / floor, found["gds_id"] * current)
         current = current * scale
         return {
             "current": np.where(swapped, -1.0, 1.0) * sign * current,
@@ -100,7 +100,8 @@ class Mos:
 
     def check(self, state):
         """Refuse a solution that the tables do not cover."""
-        self.stack.check(state["vgs"][:, None], np.maximum(state["vds"], VDS_FLOOR)[:, None],
+        self.stack.check(state["vgs"][:, None],
+                         np.maximum(state["vds"], self.stack.least_vds)[:, None],
                          state["vsb"][:, None])
 
 
@@ -354,7 +355,7 @@ def _threshold(stack, count, vsb=0.0):
     vth = np.full((count, 1), 0.45)
     vsb = np.broadcast_to(np.asarray(vsb, dtype=float), (count,))[:, None]
     for _ in range(8):
-        vth = stack.evaluate(vth, np.maximum(vth, VDS_FLOOR), vsb)["vth"]
+        vth = stack.evaluate(vth, np.maximum(vth, stack.least_vds), vsb)["vth"]
     return vth[:, 0]
 
 
@@ -394,16 +395,16 @@ def startup(core, op):
     vbn, pg = op.voltages["VBN"], op.voltages["pg"]
     vgs3 = core.vdd - pg
     vth5_running = m1.evaluate(np.maximum(pg - vbn, 0.0)[:, None],
-                               np.maximum(np.abs(pg - vbn), VDS_FLOOR)[:, None],
+                               np.maximum(np.abs(pg - vbn), m1.least_vds)[:, None],
                                np.minimum(vbn, largest_vsb)[:, None])["vth"][:, 0]
 
     # sensed helper, off: VBN at 0 V, pg where the mirror begins to conduct
     su_off_core = _inverter(core, np.zeros(count))
     pg_start = core.vdd - _threshold(m4, count)
-    vtn_start = pull.evaluate(su_off_core[:, None], np.maximum(pg_start, VDS_FLOOR)[:, None],
+    vtn_start = pull.evaluate(su_off_core[:, None], np.maximum(pg_start, pull.least_vds)[:, None],
                               np.zeros((count, 1)))["vth"][:, 0]
     su_running = op.voltages["su"]
-    vtn_running = pull.evaluate(su_running[:, None], np.maximum(pg, VDS_FLOOR)[:, None],
+    vtn_running = pull.evaluate(su_running[:, None], np.maximum(pg, pull.least_vds)[:, None],
                                 np.zeros((count, 1)))["vth"][:, 0]
     return {
         "vth1_v": vth1,

@@ -96,17 +96,40 @@ def _positive(table, key, where):
     return float(value)
 
 
-def _axis(table, key, where):
-    sweep = table.get(key)
-    if not isinstance(sweep, dict) or set(sweep) != {"start", "stop", "steps"}:
-        raise ParamError(f"{where}: '{key}' must give start, stop and steps")
+def _segment(sweep, key, where):
+    if not isinstance(sweep, dict) or not {"start", "stop", "steps"} <= set(sweep) \
+            or not set(sweep) <= {"start", "stop", "steps", "spacing"}:
+        raise ParamError(f"{where}: '{key}' must give start, stop and steps, and may give spacing")
     start, stop, steps = sweep["start"], sweep["stop"], sweep["steps"]
-    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 3:
-        raise ParamError(f"{where}: '{key}' needs at least 3 steps")
+    if isinstance(steps, bool) or not isinstance(steps, int) or steps < 1:
+        raise ParamError(f"{where}: '{key}' needs a whole number of steps in each segment")
     if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
                for value in (start, stop)) or not 0 <= start < stop:
         raise ParamError(f"{where}: '{key}' must run from a start of 0 or more up to its stop")
-    return np.round(np.linspace(start, stop, steps + 1), 9)
+    spacing = sweep.get("spacing", "uniform")
+    if spacing == "uniform":
+        return np.linspace(start, stop, steps + 1)
+    if spacing == "geometric":
+        if not start > 0:
+            raise ParamError(f"{where}: '{key}' needs a start above 0 for geometric spacing")
+        return np.geomspace(start, stop, steps + 1)
+    raise ParamError(f"{where}: '{key}' spacing must be uniform or geometric, not {spacing!r}")
+
+
+def _axis(table, key, where):
+    """An axis from one segment or a list of joined segments, each uniform or geometric."""
+    sweep = table.get(key)
+    segments = sweep if isinstance(sweep, list) and sweep else [sweep]
+    values = []
+    for number, segment in enumerate(segments):
+        points = _segment(segment, key, where)
+        if values and abs(points[0] - values[-1]) > 1e-9:
+            raise ParamError(f"{where}: '{key}' segment {number + 1} must start at "
+                             f"{values[-1]:g}, where segment {number} stops")
+        values += list(points[1:] if values else points)
+    if len(values) < 4:
+        raise ParamError(f"{where}: '{key}' needs at least 3 steps")
+    return np.round(np.array(values), 9)
 
 
 def _devices(table, where, kit):
@@ -140,6 +163,9 @@ def load_grid(path):
         mos = {"devices": devices, "w": _numbers(mos, "w", where),
                "l": _numbers(mos, "l", where),
                **{key: _axis(mos, key, where) for key in ("vgs", "vds", "vsb")}}
+        # The lookup leaves the first VDS column out of its spline, as ID vanishes there.
+        if mos["vds"][0] != 0:
+            raise ParamError(f"{where}: 'vds' must start at 0")
 
         resistor = data.get("resistor", {})
         where = "[resistor]"
@@ -179,6 +205,16 @@ def _instance(device, index):
     return f"@m.x{index}.m{PREFIX}{device}"
 
 
+def _terminal(node, values, sign):
+    """A B source that puts node at the axis value of the index that source v{node}x sweeps.
+
+    The index runs 0, 1, 2 ... in a dc sweep, so an axis of any spacing is swept
+    in one dc, where a plain source could only step uniformly.
+    """
+    table = ", ".join(f"{index}, {sign * value:.9g}" for index, value in enumerate(values))
+    return [f"v{node}x {node}x 0 0", f"b{node} {node} 0 v = pwl(v({node}x), {table})"]
+
+
 def _mos_deck(grid, device, corner, temp):
     sign = _sign(device)
     mos = grid.mos
@@ -188,16 +224,15 @@ def _mos_deck(grid, device, corner, temp):
     sizes = [(width, length) for width in mos["w"] for length in mos["l"]]
     for index, (width, length) in enumerate(sizes):
         lines.append(f"X{index} d g 0 b {PREFIX}{device} w={width} l={length}")
-    lines += ["vg g 0 0", "vd d 0 0", "vb b 0 0", ".control", "set num_threads=1",
-              "set filetype=binary"]
+    lines += [*_terminal("g", vgs, sign), *_terminal("d", vds, sign), "vb b 0 0", ".control",
+              "set num_threads=1", "set filetype=binary"]
     vectors = ["v(g)", "v(d)", "v(b)"] + [f"{_instance(device, index)}[{field}]"
                                          for index in range(len(sizes))
                                          for field in MOS_FIELDS]
     lines.append("save " + " ".join(vectors))
-    gate = f"vg {sign * vgs[0]:.9g} {sign * vgs[-1]:.9g} {sign * (vgs[1] - vgs[0]):.9g}"
-    drain = f"vd {sign * vds[0]:.9g} {sign * vds[-1]:.9g} {sign * (vds[1] - vds[0]):.9g}"
+    sweep = f"dc vgx 0 {len(vgs) - 1} 1 vdx 0 {len(vds) - 1} 1"
     for index, value in enumerate(vsb):
-        lines += [f"alter vb dc = {-sign * value:.9g}", f"dc {gate} {drain}",
+        lines += [f"alter vb dc = {-sign * value:.9g}", sweep,
                   f"write vsb{index}.raw " + " ".join(vectors)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
@@ -951,6 +986,11 @@ class MosStack:
                         for linear in (False, True)}
         self.capacitance = np.array([quantity in MosTable.CAPACITANCES
                                      for quantity in MosTable.INTERPOLATED])
+
+    @property
+    def least_vds(self):
+        """The least |VDS| of the spline (V), the first tabulated one above 0."""
+        return float(self.axes[1][0])
 
     def clip(self, vgs, vds, vsb):
         return tuple(np.clip(value, axis[0], axis[-1])

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from longem import kit, params, predict, tables
+from longem import kit, params, predict, tables, views
 from longem.measure import loop_margins
 
 TABLES = "build/tables"
@@ -23,9 +23,8 @@ def typical(request):
 
 
 # SECOND SIMULATION
-def cmbias_deck(root, grid, control, probe=False):
-    """A deck of the committed netlist at tt and 27 C, IOUT into the dc bench's 0.6 V sink."""
-    netlist = (root / "netlist/cmbias.spice").read_text()
+def cmbias_deck(netlist, grid, control, probe=False, corner="tt", temp=27):
+    """A deck of a cmbias netlist at one corner, IOUT into the dc bench's 0.6 V sink."""
     top = "XDUT vdd 0 iout vbn cmbias"
     if probe:
         # every device with a diffusion on pg and its gate elsewhere moves to pgd
@@ -35,8 +34,10 @@ def cmbias_deck(root, grid, control, probe=False):
         top = ("XDUT vdd 0 iout vbn pg pgd cmbias\n"
                "vprobe pg pgd dc 0 ac 1\n"
                "iprobe 0 pg dc 0 ac 0")
-    return "\n".join(["* cmbias at tt and 27 C", kit.header(grid.kit, grid.corner("tt"), 27),
-                      netlist, top, "vdd vdd 0 1.2", "vsink iout 0 0.6",
+    corner = grid.corner(corner)
+    return "\n".join([f"* cmbias at {corner.name} and {temp} C",
+                      kit.header(grid.kit, corner, temp), netlist, top,
+                      f"vdd vdd 0 {corner.vdd}", "vsink iout 0 0.6",
                       ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
@@ -46,10 +47,32 @@ def ngspice(folder, deck):
                           text=True).stdout
 
 
+TIAN = ["ac dec 20 1 1e9",
+        "wrdata voltage.txt real(v(pg)) imag(v(pg)) real(v(pgd)) imag(v(pgd))",
+        "alter vprobe acmag = 0", "alter iprobe acmag = 1",
+        "ac dec 20 1 1e9",
+        "wrdata current.txt real(i(vprobe)) imag(i(vprobe))"]
+
+
+def tian_gain(folder):
+    """Frequencies and loop gain from the two probe runs of TIAN."""
+    voltage = np.loadtxt(folder / "voltage.txt")
+    current = np.loadtxt(folder / "current.txt")
+    frequencies = voltage[:, 0]
+    load = voltage[:, 1] + 1j * voltage[:, 3]
+    driver = voltage[:, 5] + 1j * voltage[:, 7]
+    # i(vprobe) runs from pg to pgd, so the driver delivers its negative into pg
+    delivered = -(current[:, 1] + 1j * current[:, 3])
+    driver_ratio = -driver / load
+    current_ratio = -delivered / (1 + delivered)
+    return frequencies, (driver_ratio * current_ratio - 1) / (driver_ratio + current_ratio + 2)
+
+
 def test_operating_point_against_ngspice(root, tmp_path, typical):
     core, op, figures = typical
     gm = " + ".join(f"@m.xdut.xm1_{unit}.msky130_fd_pr__nfet_01v8_lvt[gm]" for unit in range(1, 5))
-    output = ngspice(tmp_path, cmbias_deck(root, core.grid, [
+    netlist = (root / "netlist/cmbias.spice").read_text()
+    output = ngspice(tmp_path, cmbias_deck(netlist, core.grid, [
         "op", f"let gm1 = {gm}", "let supply = -i(vdd)", "let iout = i(vsink)",
         "print iout supply gm1 v(xdut.tail) v(vbn)"]))
     found = {name: float(value) for name, value in
@@ -64,27 +87,59 @@ def test_operating_point_against_ngspice(root, tmp_path, typical):
 
 def test_loop_against_ngspice_tian(root, tmp_path, typical):
     core, op, figures = typical
-    ngspice(tmp_path, cmbias_deck(root, core.grid, [
-        "ac dec 20 1 1e9",
-        "wrdata voltage.txt real(v(pg)) imag(v(pg)) real(v(pgd)) imag(v(pgd))",
-        "alter vprobe acmag = 0", "alter iprobe acmag = 1",
-        "ac dec 20 1 1e9",
-        "wrdata current.txt real(i(vprobe)) imag(i(vprobe))"], probe=True))
-    voltage = np.loadtxt(tmp_path / "voltage.txt")
-    current = np.loadtxt(tmp_path / "current.txt")
-    frequencies = voltage[:, 0]
-    load = voltage[:, 1] + 1j * voltage[:, 3]
-    driver = voltage[:, 5] + 1j * voltage[:, 7]
-    # i(vprobe) runs from pg to pgd, so the driver delivers its negative into pg
-    delivered = -(current[:, 1] + 1j * current[:, 3])
-    driver_ratio = -driver / load
-    current_ratio = -delivered / (1 + delivered)
-    gain = (driver_ratio * current_ratio - 1) / (driver_ratio + current_ratio + 2)
-    simulated = loop_margins(frequencies, gain)
+    netlist = (root / "netlist/cmbias.spice").read_text()
+    ngspice(tmp_path, cmbias_deck(netlist, core.grid, TIAN, probe=True))
+    simulated = loop_margins(*tian_gain(tmp_path))
     predicted = loop_margins(predict.LOOP_FREQUENCIES, core.loop_gain(op)[0])
     assert predicted.pm_deg == pytest.approx(simulated.pm_deg, abs=5)
     assert predicted.ugf_hz == pytest.approx(simulated.ugf_hz, rel=0.2)
     assert figures["pm_deg"][0] == predicted.pm_deg
+
+
+# INPUT PAIR IN TRIODE
+# With K = 8 at the slow corner and -40 C the OTA input pair runs below 40 mV of VDS.
+@pytest.fixture(scope="module")
+def triode(request):
+    root = request.config.rootpath
+    design = "tests/cases/k8/cmbias.params.toml"
+    grid = tables.load_grid(root / "designs/tables.toml")
+    found = predict.points(grid)
+    chosen = [found[number] for number in predict.pick(found, "slow", -40)]
+    core = predict.Core(params.load(root / design), grid, root / TABLES, chosen)
+    return core, core.operating_point(), views.netlist(params.load(root / design), design)
+
+
+def test_triode_operating_point_against_ngspice(tmp_path, triode):
+    core, op, netlist = triode
+    output = ngspice(tmp_path, cmbias_deck(netlist, core.grid, [
+        "op", "let iout = i(vsink)", "let ma1 = v(xdut.da) - v(xdut.tail)",
+        "let ma2 = v(xdut.pg) - v(xdut.tail)", "print iout v(vbn) v(xdut.tail) ma1 ma2"],
+        corner="slow", temp=-40))
+    found = {name: float(value) for name, value in
+             re.findall(r"^(iout|v\(vbn\)|v\(xdut\.tail\)|ma1|ma2) = (\S+)", output, re.M)}
+    assert len(found) == 5, output
+    assert found["ma1"] < 0.04 and found["ma2"] < 0.04
+    assert op.states["MA1"]["vds"][0] < 0.04 and op.states["MA2"]["vds"][0] < 0.04
+    assert -op.current("MOUT")[0] == pytest.approx(found["iout"], rel=0.002)
+    assert op.voltages["VBN"][0] == pytest.approx(found["v(vbn)"], abs=0.0005)
+    assert op.voltages["tail"][0] == pytest.approx(found["v(xdut.tail)"], abs=0.0005)
+    assert op.states["MA1"]["vds"][0] == pytest.approx(found["ma1"], abs=0.0005)
+    assert op.states["MA2"]["vds"][0] == pytest.approx(found["ma2"], abs=0.0005)
+
+
+def test_triode_loop_against_ngspice_tian(tmp_path, triode):
+    core, op, netlist = triode
+    ngspice(tmp_path, cmbias_deck(netlist, core.grid, TIAN, probe=True, corner="slow",
+                                  temp=-40))
+    frequencies, gain = tian_gain(tmp_path)
+    predicted = core.loop_gain(op)[0]
+    assert frequencies[0] == predict.LOOP_FREQUENCIES[0]
+    assert 20 * np.log10(abs(predicted[0])) == pytest.approx(20 * np.log10(abs(gain[0])),
+                                                             abs=0.3)
+    simulated = loop_margins(frequencies, gain)
+    margins = loop_margins(predict.LOOP_FREQUENCIES, predicted)
+    assert margins.pm_deg == pytest.approx(simulated.pm_deg, abs=2)
+    assert margins.ugf_hz == pytest.approx(simulated.ugf_hz, rel=0.05)
 
 
 # FIGURES

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from longem import kit, tables
+from longem.params import ParamError
 
 from conftest import ROOT
 
@@ -89,6 +90,46 @@ def test_lookup_against_operating_point(built, root, tmp_path, device, corner, t
     assert point["cgd_per_w"] == pytest.approx(direct["drain"] / width, rel=0.02)
     assert point["cgs_per_w"] == pytest.approx(direct["source"] / width, rel=0.02)
     assert point["cdd_per_w"] == pytest.approx(direct["self"] / width, rel=0.02)
+
+
+# Below 40 mV the VDS axis steps geometrically from 2.5 mV. Against a 0.25 mV sweep
+# its spline was within 0.2% in ID and 0.7% in gds/ID there, so these bounds are
+# tighter than those above, except for the capacitances.
+@pytest.mark.parametrize("vds", [0.005, 0.015, 0.03])
+@pytest.mark.parametrize("device, corner, temp, w, l, vgs, vsb", [
+    ("nfet_01v8_lvt", "slow", -40, 4.0, 1.0, 0.43, 0.0),       # weak inversion
+    ("nfet_01v8_lvt", "tt", 27, 1.0, 1.0, 0.95, 0.05),         # strong inversion
+    ("pfet_01v8_lvt", "tt", 27, 4.0, 2.0, 0.27, 0.0),          # weak inversion
+    ("pfet_01v8_lvt", "tt", 27, 2.0, 2.0, 0.97, 0.1),          # strong inversion
+])
+def test_small_vds_against_operating_point(built, root, tmp_path, device, corner, temp, w, l,
+                                           vgs, vds, vsb):
+    table = tables.open_table(built, root / TABLES, device, corner, temp, w)
+    point = table.point(l, vgs, vds, vsb)
+    direct = operating_point(tmp_path, built, device, corner, temp, w, l, vgs, vds, vsb)
+    width = w * 1e-6
+    assert point["id_per_w"] == pytest.approx(direct["id"] / width, rel=0.005)
+    assert point["gm_id"] * point["id_per_w"] == pytest.approx(direct["gm"] / width, rel=0.005)
+    assert point["gds_id"] == pytest.approx(direct["gds"] / direct["id"], rel=0.01)
+    assert point["gmb_id"] == pytest.approx(direct["gmbs"] / direct["id"], rel=0.01)
+    assert point["vth"] == pytest.approx(direct["vth"], abs=0.001)
+    assert point["cgg_per_w"] == pytest.approx(direct["gate"] / width, rel=0.02)
+    assert point["cgd_per_w"] == pytest.approx(direct["drain"] / width, rel=0.02)
+    assert point["cgs_per_w"] == pytest.approx(direct["source"] / width, rel=0.02)
+    assert point["cdd_per_w"] == pytest.approx(direct["self"] / width, rel=0.02)
+
+
+def test_least_vds_refused(built, root):
+    table = tables.open_table(built, root / TABLES, "nfet_01v8_lvt", "tt", 27, 1.0)
+    least = built.mos["vds"][1]
+    assert 0 < least < 0.005
+    table.point(1.0, 0.5, least, 0.0)
+    with pytest.raises(tables.TableError, match=f"VDS = 0.002 V is outside the table's {least:g}"):
+        table.point(1.0, 0.5, 0.002, 0.0)
+    stack = tables.MosStack([table], 1.0)
+    assert stack.least_vds == least
+    with pytest.raises(tables.TableError, match="VDS = 0.002 V is outside"):
+        stack.check(np.array([[0.5]]), np.array([[0.002]]), np.array([[0.0]]))
 
 
 def test_resistor_against_operating_point(built, root, tmp_path):
@@ -317,6 +358,67 @@ def test_stale_table(built, root, tmp_path):
     grid = tables.load_grid(changed)
     with pytest.raises(tables.TableError, match="built for another grid; run longem tables"):
         tables.open_table(grid, root / TABLES, "nfet_01v8_lvt", "tt", 27)
+
+
+def grid_with_vds(root, folder, vds):
+    """A copy of the committed grid with its VDS axis replaced by the lines in vds."""
+    text = (root / GRID).read_text()
+    axis = re.compile(r"^vds = \[\n.*?^\]\n", re.M | re.S)
+    assert axis.search(text), "the committed grid gives no segmented vds"
+    path = folder / "tables.toml"
+    path.write_text(axis.sub(lambda _: vds + "\n" if vds else "", text, count=1))
+    return path
+
+
+def test_vds_segments_join(root, tmp_path, in_root):
+    single = grid_with_vds(root, tmp_path, "vds = {start = 0.0, stop = 1.32, steps = 33}")
+    uniform = tables.load_grid(single).mos["vds"]
+    joined = grid_with_vds(root, tmp_path, "vds = [{start = 0.0, stop = 0.12, steps = 3}, "
+                                           "{start = 0.12, stop = 1.32, steps = 30}]")
+    assert np.array_equal(tables.load_grid(joined).mos["vds"], uniform)
+
+    vds = tables.load_grid(root / GRID).mos["vds"]
+    ratios = vds[2:13] / vds[1:12]
+    assert vds[0] == 0 and vds[1] == 0.0025 and vds[12] == 0.12
+    assert ratios == pytest.approx(np.full(11, 48 ** (1 / 11)), rel=1e-6)
+    assert np.diff(vds[12:]) == pytest.approx(np.full(30, 0.04))
+
+
+@pytest.mark.parametrize("vds, message", [
+    # garbled
+    ('vds = "fine"', "'vds' must give start, stop and steps, and may give spacing"),
+    ("vds = [0.0, 0.0025, 0.005, 0.01]", "'vds' must give start, stop and steps"),
+    ("vds = [{start = 0.0, stop = 0.1, steps = 4, step = 0.025}]",
+     "'vds' must give start, stop and steps"),
+    ("vds = [{start = 0.0, stop = 0.1, steps = 2.5}]", "'vds' needs a whole number of steps"),
+    ("vds = [{start = 0.0, stop = \"0.1\", steps = 4}]",
+     "'vds' must run from a start of 0 or more up to its stop"),
+    ('vds = [{start = 0.0, stop = 0.1, steps = 4, spacing = "log"}]',
+     "'vds' spacing must be uniform or geometric, not 'log'"),
+    # unsorted
+    ("vds = [{start = 0.0, stop = 0.12, steps = 3}, {start = 0.0, stop = 0.01, steps = 2}]",
+     "'vds' segment 2 must start at 0.12, where segment 1 stops"),
+    ("vds = [{start = 0.0, stop = 0.12, steps = 3}, {start = 0.16, stop = 1.32, steps = 29}]",
+     "'vds' segment 2 must start at 0.12, where segment 1 stops"),
+    ("vds = [{start = 0.12, stop = 0.0, steps = 3}]",
+     "'vds' must run from a start of 0 or more up to its stop"),
+    # negative
+    ("vds = [{start = -0.01, stop = 0.12, steps = 4}]",
+     "'vds' must run from a start of 0 or more up to its stop"),
+    ("vds = [{start = 0.0, stop = 0.12, steps = 0}]", "'vds' needs a whole number of steps"),
+    ('vds = [{start = 0.0, stop = 0.12, steps = 6, spacing = "geometric"}]',
+     "'vds' needs a start above 0 for geometric spacing"),
+    ("vds = [{start = 0.01, stop = 1.32, steps = 33}]", "'vds' must start at 0"),
+    # missing
+    ("", "'vds' must give start, stop and steps"),
+    ("vds = []", "'vds' must give start, stop and steps"),
+    ("vds = [{start = 0.0, stop = 0.12}]", "'vds' must give start, stop and steps"),
+    ("vds = [{start = 0.0, stop = 0.01, steps = 2}]", "'vds' needs at least 3 steps"),
+])
+def test_vds_axis_refused(root, tmp_path, in_root, vds, message):
+    path = grid_with_vds(root, tmp_path, vds)
+    with pytest.raises(ParamError, match=re.escape(f"{path}: [mos]: {message}")):
+        tables.load_grid(path)
 
 
 @pytest.fixture(scope="session")

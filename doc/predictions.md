@@ -6,7 +6,21 @@
 
 The core is solved as ngspice would solve it, from the device list that also writes `netlist/cmbias.spice`. Each transistor draws its current from its table at its own width, length and terminal voltages, RS and RZ take their resistance from the resistor tables at the point's corner, and CC is open. VDD is the corner's supply and IOUT is held at 0.6 V, as in the `dc` bench. Newton's method solves the KCL of every inner node at all fifteen points at once, with the Jacobian from the tables' gm, gds and gmb, steps of at most 0.1 V and at most 200 iterations. It stops when no node moves by more than 0.1 uV. The square law only seeds it: VBN is set where M1's table gm equals 2√K(√K − 1)/RS, which the model derives for our core, and the other nodes follow from that current.
 
-Below the tables' least |VDS| of 40 mV a transistor is taken as a resistor through the origin, with the current and gm that the table gives at 40 mV scaled down linearly. Only the start-up inverter runs there (MS1 with `su` a few millivolts above VSS in the running core, and MS2 with `su` near VDD while the core is off). The solution is then checked against the tables, and a transistor whose point the lookup refuses stops the command.
+Below the tables' least |VDS|, the first point of their VDS axis above 0 (2.5 mV), a transistor is taken as a resistor through the origin, with the current and gm that the table gives at that point scaled down linearly. In the committed core only the start-up inverter runs there (MS1 at the points where `su` stays within 2.5 mV of VSS in the running core, and MS2 with `su` near VDD while the core is off). The solution is then checked against the tables, and a transistor whose point the lookup refuses stops the command.
+
+That floor was 40 mV until the tables were given fine VDS steps near 0 ("Device tables", section "Transistors"). With K = 8 at the slow corner and -40 C, the OTA input pair runs in triode at 32 mV (MA1) and 13 mV (MA2), and the straight line from 40 mV put the tail 2.2 mV low, the VDS of the pair 2.5 to 3.2 mV high and the loop gain 1.2 dB low. `test_triode_operating_point_against_ngspice` and `test_triode_loop_against_ngspice_tian` hold that point to an ngspice operating point and to Tian's probe, on the netlist that `longem views cmbias --designs tests/cases/k8` writes. Their bounds are 0.2% on IOUT, 0.5 mV on VBN, the tail and the VDS of MA1 and MA2, 0.3 dB on the loop gain at 1 Hz, 2° on the phase margin and 5% on the crossing.
+
+| Figure | ngspice | 40 mV floor | 2.5 mV floor |
+|---|---|---|---|
+| VDS of MA1 | 31.59 mV | 34.83 mV | 31.59 mV |
+| VDS of MA2 | 13.29 mV | 15.79 mV | 13.29 mV |
+| IOUT | 4.3244 uA | 4.3140 uA | 4.3243 uA |
+| VBN | 789.10 mV | 788.84 mV | 789.10 mV |
+| tail | 153.52 mV | 151.34 mV | 153.53 mV |
+| Loop gain at 1 Hz | 12.20 dB | 10.96 dB | 12.26 dB |
+| Phase margin | 122.1° at 297 kHz | 116.6° at 233 kHz | 122.7° at 301 kHz |
+
+The 40 mV column was read with the code and tables of commit bd6ef16, and the other two at bd6ef16 with the uncommitted changes that brought in the new VDS axis.
 
 ## Loop gain
 
@@ -44,6 +58,8 @@ The `loop` bench now measures the margin on the extracted netlist ("cmbias desig
 
 The predicted margins run from 78.2° to 121.8°, with the crossing between 1.34 and 3.36 MHz. The design notes give 75.8° to 117.7° and 1.35 to 3.42 MHz for the schematic from their prototype probe decks ("cmbias design notes", section "Compensation").
 
+The figures in the two tables above were predicted with the 40 mV floor. With the present tables, at bd6ef16 with the changes of the new VDS axis, they move by at most one in their last printed digit. The supply moves by up to 0.008% and the phase margin by up to 0.05°.
+
 ## Start-up
 
 The notes' helper ("Voltage Reference Circuits", section "Start-up Circuit") must conduct from VDD through a diode-connected PMOS, the helper M5 and M1, so it needs VTH1 + VTH5 + |VTH3| below VDD. We take the thresholds from the tables with each device diode-connected at its threshold: VTH1 of M1's unit, VTH3 of the M3 unit, and VTH5 of M1's unit with its source at VTH1. The tables stop at a VSB of 0.4 V, so VTH5 is read there and is a lower bound. The sum is above VDD at 12 of the 15 points, by up to 0.80 V at the slow corner and -40 C, so the tool rejects that helper. It is below VDD only at 125 C at the tt, fast and fs corners.
@@ -52,26 +68,28 @@ Our helper senses VBN with the inverter MS1 and MS2 and pulls `pg` down with MS3
 
 | Point | VTH1 + VTH5 + \|VTH3\| (V) | VDD (V) | Notes' helper, on (V) | Sensed helper, on (V) | `su` running (mV) | Sensed helper, off (V) |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 1.739 | 1.2 | -0.539 | +0.407 | 0.09 | +0.491 |
-| tt, 27 C | 1.492 | 1.2 | -0.292 | +0.467 | 0.74 | +0.431 |
-| tt, 125 C | 1.129 | 1.2 | +0.071 | +0.555 | 2.62 | +0.341 |
+| tt, -40 C | 1.739 | 1.2 | -0.539 | +0.407 | 0.08 | +0.491 |
+| tt, 27 C | 1.492 | 1.2 | -0.292 | +0.467 | 0.64 | +0.431 |
+| tt, 125 C | 1.129 | 1.2 | +0.071 | +0.555 | 2.37 | +0.341 |
 | slow, -40 C | 1.879 | 1.08 | -0.799 | +0.260 | 0.00 | +0.519 |
 | slow, 27 C | 1.631 | 1.08 | -0.551 | +0.320 | 0.02 | +0.459 |
-| slow, 125 C | 1.269 | 1.08 | -0.189 | +0.408 | 0.44 | +0.371 |
-| fast, -40 C | 1.600 | 1.32 | -0.280 | +0.554 | 1.75 | +0.462 |
-| fast, 27 C | 1.352 | 1.32 | -0.032 | +0.614 | 3.54 | +0.400 |
-| fast, 125 C | 0.986 | 1.32 | +0.334 | +0.702 | 6.34 | +0.309 |
+| slow, 125 C | 1.269 | 1.08 | -0.189 | +0.408 | 0.40 | +0.371 |
+| fast, -40 C | 1.600 | 1.32 | -0.280 | +0.554 | 1.45 | +0.462 |
+| fast, 27 C | 1.352 | 1.32 | -0.032 | +0.614 | 3.10 | +0.400 |
+| fast, 125 C | 0.986 | 1.32 | +0.334 | +0.702 | 5.84 | +0.310 |
 | sf, -40 C | 1.822 | 1.2 | -0.622 | +0.449 | 0.01 | +0.449 |
-| sf, 27 C | 1.574 | 1.2 | -0.374 | +0.509 | 0.16 | +0.389 |
-| sf, 125 C | 1.206 | 1.2 | -0.006 | +0.597 | 1.31 | +0.301 |
-| fs, -40 C | 1.651 | 1.2 | -0.451 | +0.366 | 0.64 | +0.532 |
-| fs, 27 C | 1.403 | 1.2 | -0.203 | +0.426 | 1.89 | +0.471 |
-| fs, 125 C | 1.041 | 1.2 | +0.159 | +0.513 | 4.24 | +0.381 |
+| sf, 27 C | 1.574 | 1.2 | -0.374 | +0.509 | 0.14 | +0.389 |
+| sf, 125 C | 1.206 | 1.2 | -0.006 | +0.597 | 1.18 | +0.301 |
+| fs, -40 C | 1.651 | 1.2 | -0.451 | +0.366 | 0.52 | +0.532 |
+| fs, 27 C | 1.403 | 1.2 | -0.203 | +0.426 | 1.63 | +0.471 |
+| fs, 125 C | 1.041 | 1.2 | +0.159 | +0.513 | 3.85 | +0.382 |
 
-A margin is positive when its condition is met. The least margins of our helper are +0.260 V on (slow, -40 C) and +0.301 V off (sf, 125 C). The `op` bench gave `su` of 0.63 mV at typical and 27 C and 5.8 mV at fast and 125 C, against 0.74 and 6.34 mV here, where `su` lies below the tables' 40 mV and the linear triode model stands in. The inverter's static current is part of the predicted supply, as MS2 is in the device list.
+A margin is positive when its condition is met. The least margins of our helper are +0.260 V on (slow, -40 C) and +0.301 V off (sf, 125 C). The `op` bench gave `su` of 0.63 mV at typical and 27 C and 5.8 mV at fast and 125 C, against 0.64 and 5.84 mV here. With the 40 mV floor the prediction was 0.74 and 6.34 mV. At typical and 27 C `su` still lies below the tables' 2.5 mV, where the linear triode model stands in. The inverter's static current is part of the predicted supply, as MS2 is in the device list.
 
 ## Evaluation time
 
 The sizing will evaluate the model thousands of times, so the evaluation is built to run once per trial at all fifteen points. Building the model costs about 2 s for the proofs and a few seconds more to read the tables and fit one stacked spline for each transistor size, once per process. After that, one evaluation solves the operating point, the loop gain and the figures at the fifteen points.
 
 We timed the whole command `longem predict cmbias` with one core pinned, five runs after a warm-up, at commit b3c64a8. The median was 8.00 s of wall time and 8.00 s of CPU, with a peak of 378 MB. Of that, the proofs take about 2.2 s and the rest goes to reading the thirty transistor tables and fitting the stacked splines of the seven transistor sizes. `longem predict cmbias --repeat 20` then times twenty more evaluations of the fifteen points in the same process. Three such calls gave medians of 0.096, 0.098 and 0.102 s of CPU for one evaluation. A search of 1000 trials at fixed sizes would therefore spend about two minutes evaluating, and each new transistor size costs one more spline fit, about 0.5 s, once per process.
+
+With the finer VDS axis (bd6ef16 with its uncommitted changes) the whole command took a median of 8.96 s and peaked at 447 MB, 1.18 times the 7.59 s of bd6ef16 itself, in alternate runs on one pinned core of a machine that other jobs shared. The difference is the larger tables, whose splines have 43 points along VDS instead of 34. We have not timed `--repeat` on the new tables.

@@ -2,7 +2,7 @@
 
 The sizing works from tables that `longem tables` builds with ngspice from the kit's own models. Each table covers one device at one corner and one temperature. The corners and temperatures are those of the cmbias specification, read from its limits file, so there are fifteen tables of each device: the five process corners tt, slow, fast, sf and fs, each paired with the resistor and capacitor corner that the specification gives it, at -40, 27 and 125 C. The deck of each run includes the kit's parameter and model files for that pairing, in the order of the kit's own library sections.
 
-The grid is fixed in `designs/tables.toml`. The tables are written to `build/tables/` and are not committed, because they take about 940 MB and rebuild in about two minutes on two cores.
+The grid is fixed in `designs/tables.toml`. The tables are written to `build/tables/` and are not committed, because they take about 1.2 GB and rebuild in about two minutes on two cores.
 
 ## Transistors
 
@@ -13,8 +13,14 @@ nfet_01v8_lvt and pfet_01v8_lvt are tabulated at four widths and ten lengths, sw
 | W | 0.42, 1, 2 and 4 um |
 | L | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6 and 10 um |
 | \|VGS\| | 0 to 1.32 V in 66 steps of 20 mV |
-| \|VDS\| | 0 to 1.32 V in 33 steps of 40 mV |
+| \|VDS\| | 0, then 2.5 to 120 mV in 11 geometric steps of a factor 1.42, then 120 mV to 1.32 V in 30 steps of 40 mV |
 | \|VSB\| | 0 to 0.4 V in 4 steps of 0.1 V |
+
+An axis in the grid file is one segment (`{start, stop, steps}`) or a list of segments, each of which must start where the one before stops. A segment is uniform unless it gives `spacing = "geometric"`, in which case it steps by a constant factor and must start above 0. The VDS axis must start at 0.
+
+The VDS axis is dense near 0 because every transistor of the core passes through that region on power-up, and some sit there in a running core (the OTA input pair at 13 and 32 mV with K = 8 at the slow corner and -40 C). In weak inversion ID follows 1 - exp(-VDS/UT), and in deep triode it is nearly proportional to VDS, so log ID goes as log VDS and gds/ID as 1/VDS below about 100 mV. Geometric steps give the spline about the same relative error in every cell there, with 9 more points than the 40 mV axis had.
+
+The deck drives the gate and the drain through B sources whose voltage is a `pwl` of a swept index source, so one two-dimensional `dc` at each body bias covers an axis of any spacing. The build checks every gate, drain and body voltage in the raw files against the grid.
 
 Every quantity is stored per metre of width, with pfet voltages and currents as magnitudes. The width is a table axis, because ID/W is not constant in this kit. At tt, 27 C and VGS = VDS = 0.6 V, ID/W of a 4 um nfet (L = 1 um) is 1.25 times that of a 1 um one, and that of a 4 um pfet (L = 2 um) is 0.82 times. The lookup refuses a width that is not tabulated, so the sizing must draw its units at one of the three.
 
@@ -29,7 +35,7 @@ Every quantity is stored per metre of width, with pfet voltages and currents as 
 
 ngspice reports `id` and `vth` of a pfet with the signs of an nfet, so both devices are stored without a sign change. BSIM4's `cgg` leaves out the overlap capacitances, which is why they are added. With them, Cgg, Cgs and Cgd agree with the gate current of a small-signal run within 0.3%, and Cdd with the drain current within 0.1%. The decks give no drain area or perimeter, as our netlists give none, so the junction in Cdd is the small one that the kit's subcircuit computes without them. An extracted netlist carries the drawn diffusion, and its drain capacitance is larger.
 
-The lookup fits a not-a-knot cubic spline, at each length, over |VGS|, |VDS| and |VSB|, of log ID and of gm/ID, gds/ID, gmb/ID, VTH and the capacitances. It is fitted one axis at a time, with an exact banded solve along each, for all quantities at once. Between two lengths, capacitances are interpolated linearly in L and the other quantities linearly in log L. The VDS = 0 column is kept in the table but left out of the spline, because ID vanishes there, so a query needs |VDS| of at least 40 mV. The lookup also solves for |VGS| at a given ID/W, and for ID/W at a given gm/ID on the falling side of gm/ID.
+The lookup fits a not-a-knot cubic spline, at each length, over |VGS|, |VDS| and |VSB|, of log ID and of gm/ID, gds/ID, gmb/ID, VTH and the capacitances. It is fitted one axis at a time, with an exact banded solve along each, for all quantities at once. Between two lengths, capacitances are interpolated linearly in L and the other quantities linearly in log L. The VDS = 0 column is kept in the table but left out of the spline, because ID vanishes there, so a query needs |VDS| of at least 2.5 mV, the first point above 0. The lookup also solves for |VGS| at a given ID/W, and for ID/W at a given gm/ID on the falling side of gm/ID.
 
 ## Passives
 
@@ -59,6 +65,8 @@ A transistor table is checked when it is built and again when it is opened, with
 - An interval between two neighbouring lengths is flagged when VTH changes across it by more than 0.1 V.
 - An interval between two neighbouring |VGS| points is flagged when gm/ID changes across it by more than 4 1/V. The largest change in the present tables is 2.7 1/V, at -40 C in moderate inversion.
 
+The points below 120 mV raised no new flag. None of them is flagged for its ID, its gm/ID or a step of gm/ID, and the largest gm/ID and its largest step are those of the 40 mV axis. The length check flags the same pfet intervals, at the same widths, corners and body biases, as with the 40 mV axis (see below).
+
 The lookup refuses a query whose spline cell, widened by one cell on each side, touches a flagged point or a flagged |VGS| interval, and a query between two lengths whose interval is flagged. A query exactly at a tabulated length never crosses a length interval. Before a spline is fitted, each flagged point takes a value interpolated along |VGS| from its good neighbours, so that it cannot bend the spline in the cells that are not refused. The resistor and capacitor fits are flagged when a measured value departs from its line by more than 0.2%, and the lookup then refuses that width or that capacitor.
 
 The kit's models are continuous at their bin edges. At tt and 125 C, a pfet of W = 1 um just below and just above each edge from 0.5 to 4 um differs by less than 0.07% in ID. The length check therefore finds no bin edge in the present tables. It flags only the steep short-channel rise of the pfet threshold between 0.35 and 0.5 um. At W = 0.42 um that interval is flagged in 13 of the 15 pfet tables, and at W = 2 and 4 um at some body biases of the fast, fs and sf corners. Note that a neighbour check cannot tell a bin edge from a steep but smooth change of VTH with length, and that VTH of the pfet is not monotonic in length either (at tt and 125 C it rises 36 mV from 1.5 to 2 um and then falls slightly), so the sizing should give every transistor a tabulated length.
@@ -67,12 +75,43 @@ The kit's models are continuous at their bin edges. At tt and 125 C, a pfet of W
 
 `make test` compares the lookup with a direct operating point and a small-signal run of one device in ngspice, with the same kit files. At a tabulated width and length, ID, gm, gds, gmb and the four capacitances agree within 0.6% and VTH within 1 mV, at tt and 27 C and at slow and -40 C, for the nfet at W = 1 and 4 um and the pfet at W = 4 um, against test bounds of 1 to 3%. At L = 1.25 um, between two tabulated lengths, ID and gm are 2.1% and 1.9% low and the capacitances within 0.1%. The 0.69 x 9 um resistor at the fast corner agrees with its own operating point within 1%, and its body agrees with the kit's sheet resistance over the effective width (1700/0.634 ohm/um) within 0.2%. A 12 x 17 um MIM capacitor, a size not in the table, agrees with a small-signal run within 0.01%. These figures were read at commit 5bb4355, before the spline was fitted one axis at a time and the narrow width was added. At b3c64a8 the same tests pass within their bounds, and we have not read the figures again.
 
+Below 40 mV, `test_small_vds_against_operating_point` compares the lookup with a direct operating point at 5, 15 and 30 mV, between tabulated points of VDS and VGS. The nfet is taken at W = 4 um and L = 1 um at slow and -40 C in weak inversion (gm/ID of 33 1/V), and at W = 1 um and L = 1 um at tt and 27 C in strong inversion (2.3 1/V). The pfet is taken at L = 2 um at tt and 27 C, at W = 4 um in weak inversion (21 1/V) and at W = 2 um in strong inversion (2.7 1/V).
+
+| Quantity | Largest difference | Test bound |
+|---|---|---|
+| ID, gm | 0.01% | 0.5% |
+| gds/ID | 0.04% | 1% |
+| gmb/ID | 0.01% | 1% |
+| VTH | 0.01 mV | 1 mV |
+| Cgg, Cgs, Cgd | 0.64% | 2% |
+| Cdd | 1.1% | 2% |
+
+The bounds of ID and of the ratios are tighter than those above, because the spline along VDS was checked separately before the axis was chosen. We compared it with an ngspice sweep at 0.25 mV steps up to 240 mV, at |VGS| from 0.2 V up, for three sizes of each device (nfet 4/1, 1/2 and 1/0.35 um, pfet 4/2, 2/2 and 0.42/10 um) at slow and -40 C (VSB of 0 and 0.2 V), tt and 27 C, fast and 125 C and fs and 125 C. The table gives the largest error of the spline through the tabulated VDS points of each axis.
+
+| \|VDS\| | ID, 40 mV axis | gds/ID, 40 mV axis | ID, present axis | gds/ID, present axis |
+|---|---|---|---|---|
+| 2.5 to 10 mV | not tabulated | not tabulated | 0.17% | 0.61% |
+| 10 to 40 mV | not tabulated | not tabulated | 0.03% | 0.38% |
+| 40 to 120 mV | 1.7% | 27% | 0.06% | 2.3% |
+| 120 to 240 mV | 0.13% | 13% | 0.03% | 1.6% |
+
+gm/ID was within 0.08% on the present axis and 0.71% on the 40 mV one. Note that the finer steps below 120 mV also cut the error of gds/ID above 120 mV. Cdd of the nfet in strong inversion reads 1.2% above the small-signal drain current at a tabulated point too, so that difference lies in what Cdd is made of and not in the spline. It falls to 0.7% at 120 mV and to 0.1% at 0.6 V. These figures were read at commit bd6ef16 with the uncommitted changes that brought in the present VDS axis.
+
 ## Build time
 
-A full build is 60 ngspice runs: 30 transistor runs of about 7 s each and 30 passive runs of about half a second or less. Runs that are complete and match the grid, every kit model file that the deck reads, the ngspice version and the table format are kept, so a second `longem tables` runs nothing.
+A full build is 60 ngspice runs: 30 transistor runs of about 8 s each and 30 passive runs of about half a second or less. Runs that are complete and match the grid, every kit model file that the deck reads, the ngspice version and the table format are kept, so a second `longem tables` runs nothing.
 
-The build was timed at commit 002e53b with `longem tables --out DIR --jobs 2`, pinned to two cores, where DIR was an empty folder outside the repository. It was timed as a whole process over three runs after a warm-up. The median was 108.9 s of wall time and 216.3 s of CPU, 1.65 times the 66.0 s and 130.3 s of the smaller grid of three widths and eight lengths (commit 43b62ca). We did not time the present grid on eight cores.
+The build is timed with `longem tables --out DIR --jobs 2`, pinned to cores 0 and 1, where DIR is a new empty folder outside the repository for every run. It is timed as a whole process over three runs after a warm-up, and the median is quoted.
 
-CI builds the tables on two cores, so it spends about two minutes on them. One `longem lookup` of a transistor took 0.77 s of CPU at commit b3c64a8 (median of five runs, one core pinned), most of it reading the table and fitting the spline of one length.
+| Grid | Commit | Wall | CPU | Size |
+|---|---|---|---|---|
+| three widths, eight lengths | 43b62ca | 66.0 s | 130.3 s | |
+| 40 mV VDS axis | 002e53b | 108.9 s | 216.3 s | |
+| 40 mV VDS axis, timed again | bd6ef16 | 87.5 s | 173.8 s | 944 MB |
+| present grid | bd6ef16 with uncommitted changes | 114.1 s | 226.7 s | 1192 MB |
+
+The last two rows were timed run by run in alternation, on a machine that other jobs shared, and the present grid took 1.32 times the wall time and the CPU of the 40 mV axis (median of the three pairs). An earlier call of the same kind gave 122.9 s against 108.2 s, a ratio of 1.15, so the machine's load moved the absolute times by up to 20% between calls. The VDS axis has 43 points where the old one had 34, so the tables are 1.26 times as large. We did not time the present grid on eight cores.
+
+CI builds the tables on two cores, so it spends about two minutes on them. One `longem lookup` of a transistor took 0.77 s of CPU at commit b3c64a8 (median of five runs, one core pinned), most of it reading the table and fitting the spline of one length. With the present grid it took 1.02 and 1.16 times the CPU of the 40 mV axis in two calls of five alternate runs each (medians of 0.80 and 1.02 s).
 
 The narrow width and the lengths of 6 and 10 um were added for the start-up inverter, whose load MS2 is drawn at 0.42/10 um, so that the model reads every device of the core at a tabulated size.
