@@ -153,3 +153,14 @@ def test_path_through_a_gap_fails(root, tmp_path, longem):
     assert re.search(r"^# power-up path lost: M\w+ crosses flagged points of its table at VDD",
                      result.stdout, re.M)
     assert "iout_powerup_ua = nan" in result.stdout
+
+
+def test_path_without_convergence_is_lost(root, monkeypatch):
+    # One Newton step a supply step cannot meet the tolerance, even in the finest steps.
+    core = core_at(root, COMMITTED, "tt", 27)
+    figures = core.operating_point().figures()
+    monkeypatch.setattr(predict, "PATH_ITERATIONS", 1)
+    found, lost, _ = predict.powerup_figures(core, figures)
+    assert lost[0].startswith("no convergence in 1 Newton steps at VDD = 0.000 V")
+    assert found["powerup"] == ["lost"]
+    assert np.isnan(found["iout_powerup_ua"][0]) and np.isnan(found["isupply_powerup_ua"][0])

@@ -1,6 +1,6 @@
 # cmbias predictions
 
-`longem predict cmbias` predicts the committed core from the device tables at the fifteen corner and temperature points of the specification. It solves the operating point of every node of the netlist, forms the loop gain from the small-signal node equations, and prints `iout_ua`, `gm1_us`, `gm1rs`, `tail_vds_v`, `isupply_ua` and `pm_deg` for each point. `--corner` and `--temp` pick one point. `longem startup cmbias` prints the start-up conditions at the same points. Both run the proofs of the bias core model first and refuse to run when one fails.
+`longem predict cmbias` predicts the committed core from the device tables at the fifteen corner and temperature points of the specification. It solves the operating point of every node of the netlist, forms the loop gain from the small-signal node equations, and prints `iout_ua`, `gm1_us`, `gm1rs`, `tail_vds_v`, `isupply_ua` and `pm_deg` for each point. It also follows VDD up from 0 V as the `dc` bench does, prints the IOUT and supply of the point that power-up reaches, counts the operating points, and marks every figure that misses the specification. `--corner` and `--temp` pick one point. `longem startup cmbias` prints the start-up conditions at the same points. Both run the proofs of the bias core model first and refuse to run when one fails.
 
 ## Operating point
 
@@ -20,7 +20,31 @@ That floor was 40 mV until the tables were given fine VDS steps near 0 ("Device 
 | Loop gain at 1 Hz | 12.20 dB | 10.96 dB | 12.26 dB |
 | Phase margin | 122.1° at 297 kHz | 116.6° at 233 kHz | 122.7° at 301 kHz |
 
-The 40 mV column was read with the code and tables of commit bd6ef16, and the other two at bd6ef16 with the uncommitted changes that brought in the new VDS axis.
+The 40 mV column was read with the code and tables of commit bd6ef16, and the other two at bd6ef16 with the uncommitted changes that brought in the new VDS axis (committed as a191f6a). The tests still pass within their bounds with the tables of the present grid, whose VSB axis reaches 0.6 V.
+
+Below the tables' least VGS of 0 V, which a device on the off side of the OTA pair reaches while VDD rises, the current falls on exponentially at the gm/ID of the table's edge, as in weak inversion, instead of holding at its value there.
+
+## Power-up path
+
+ngspice's `dc` bench sweeps VDD up from 0 V in 10 mV steps and starts each point from the last, so it ends in the operating point that the chip powers up into. `longem predict` follows the same path at all fifteen points at once. It starts with every node at 0 V and VDD at 0 V, steps VDD through every multiple of 10 mV up to the corner supply, and solves each step by Newton's method from the last solution, with at most 40 iterations a step. A step that does not converge is tried again from the last solution in halves, down to 10 mV/64, as a simulator steps its sources. IOUT is held at 0.6 V throughout, so MOUT conducts backwards into VDD while VDD is below 0.6 V, which moves no inner node.
+
+Each point prints `iout_powerup_ua` and `isupply_powerup_ua` at the end of the path, and `powerup`, which is `intended` when the power-up IOUT lies within 1% of `iout_ua`, and `other` when it does not. The path is lost at a point, and `powerup` reads `lost` with NaN figures and a line that gives the reason, when a step does not converge even at the finest step, when a step's solution lies next to flagged points of a table (the lookup's own refusal), or when the end of the path falls outside the tables. A lost point is never given the intended figures.
+
+The committed core powers up into its intended point at all fifteen points. The short-mirror case (`tests/cases/powerup_short_mirror`, the committed core with M4 and MOUT at L = 0.4 um, so that M3 follows) powers up elsewhere at 14 of the 15 points, into a point of 52 to 165 uA. Only at fs and 125 C does it reach its intended point. Newton's method from the square-law seed gives 2.82 uA at typical and 27 C, which is why the prediction alone accepted the case before the path existed.
+
+## Other operating points
+
+The model also solves from three fixed seeds, each at the corner supply: the zero state (`pg` at VDD, VBN and the other NMOS gates at VSS), the square-law seed of the intended point, and a high-current seed with `pg` at 0.1 V and VBN 0.1 V below VDD. Seeds alone can miss a point whose basin none of them lies in, so the model also cuts the loop at `pg`. With `pg` held, every other node follows from it alone (VBN from M3 into the diode M1, `d2` from M4 against M2 and RS, the OTA's inner nodes and `su` from those), so the core's operating points are exactly the zeros of the current that the rest of the circuit draws from `pg`. `pg` is swept from VDD down to 0 V in 10 mV steps, each solve seeded from the last, and the state on either side of every sign change seeds a full Newton solve. Two solutions are distinct when a node differs by more than 1 mV. Each point prints `operating_points`, the number of distinct solutions, and `iout_points_ua`, the IOUT of each in ascending order, and names any fixed seed that did not converge. A point where the cut does not converge counts as a miss, because its count could be short.
+
+The committed core has one operating point at every point. The zero seed never converges, because there is no zero state to converge to. With `pg` held anywhere from VDD down to the intended point, the current drawn from `pg` stays positive, so `pg` keeps falling. It comes closest to zero at about 79 nA at typical and 27 C, with `pg` near 0.79 V, where the start-up inverter trips and MS3 lets go of `pg`. Below that point MA2 alone pulls `pg` down with the OTA's tail current, while MA1 and the loads are still off. Newton's method cycles around that near-zero instead of converging. An ngspice run outside the repository at commit bd6ef16 agreed: from every zero seed it tried (`pg` at VDD and VBN at 0 V, every node seeded, MS3's gate tied to VSS, and a sweep with MS3 removed) it landed on the intended point, because the OTA alone starts the loop at DC in these models.
+
+The short-mirror case has three operating points at every point. At typical and 27 C the model gives 2.82, 22.2 and 93.3 uA, and ngspice, run from `.nodeset` at each of the model's solutions, holds them at 2.825, 22.22 and 92.80 uA (`test_case_operating_points_hold_in_ngspice`).
+
+- The intended point at 2.8 uA has every device saturated and the OTA input pair in weak inversion, with a differential gain of about 47 and a loop gain of 261 at 1 Hz.
+- The middle point at 22 uA is unstable. MA1, whose gate is `d2` at 1.11 V, has left saturation, and so has M4. The loop gain there is -60, in positive feedback, so the point has a pole in the right half plane and separates the basins of the other two.
+- The high-current point at 93 uA is stable. VBN at 1.06 V asks the tail MA5 for more than the 2/2 um PMOS loads can give, so MA5 falls into triode with the tail at 0.233 V, and the input pair sits in triode 8 to 10 mV above it. The OTA's gain falls from about 47 to 0.012 from `d2` and 0.036 from VBN, more than 60 dB lost, and `pg` rests at the OTA's lowest output of 0.244 V. With a fixed gate drive of about 0.96 V, the short PMOS (five times the W/L of the committed 4/2 um unit, and 72 mV lower VTH) drive M3 and M4 into triode, which holds VBN high and the OTA stuck. The loop gain is -0.083, so 1 + T stays positive and the point holds.
+
+These device figures come from ngspice operating points of the schematic at typical and 27 C, run outside the repository at commit bd6ef16. The same runs showed that the intended point cannot be reached from the sweep at all. On the way up the core follows the high branch from 0.40 V on. The intended and middle points appear together at a fold between 0.82 and 0.84 V, unconnected to it, and a sweep up to 1.32 V and back down stays on the high branch both ways. A core brought to the intended point and swept down drops to the high branch at 0.82 V. A transient ramp of VDD over 10 us and over 1 ms also settles at 92.77 uA.
 
 ## Loop gain
 
@@ -37,19 +61,23 @@ The prediction leaves out the wiring capacitance of the layout, so it is the mar
 | `iout_ua` | `iout` | `dc.iout_ua` |
 | `isupply_ua` | `supply` | `dc.isupply_ua` |
 | `pm_deg` | `pm` | `loop.pm_deg` |
+| `iout_powerup_ua` | `iout` | `dc.iout_ua` |
+| `isupply_powerup_ua` | `supply` | `dc.isupply_ua` |
+
+A point whose `powerup` is not `intended` is a miss of its own, named `powerup`.
 
 A row marks a point only when the point's corner is among the row's `corners` and its temperature among its `at.temp`, where the row gives them. A value exactly at a limit meets it, as sign-off reads `min` and `max`, and a figure that is NaN or absent misses. A figure that misses gets a mark at the end of its line (`iout_ua = 0.845073  # miss: iout needs at least 1 uA`), and the last line names every miss by row, figure and point, or reads `# no misses`. The command exits with 1 when there is a miss and with 2 when it refuses its input. It refuses a limits file that is missing or not TOML, a row without a name or a figure, a limit that is not a number, a row with neither `min` nor `max`, and a marked figure that has no row over corners and temperature.
 
-Note that `iout_ua` and `isupply_ua` are the operating point that Newton's method reaches from the square-law seed, while the dc rows read the core after VDD is swept up from 0 V. The two agree only when the core starts into that point, which `longem startup cmbias` checks on its own.
+The dc rows read the core after VDD is swept up from 0 V, so the power-up figures are the ones that the rows will see, and the solved figures are marked too, so that a design whose intended point misses is named even where it powers up elsewhere.
 
-The committed core has no miss. We ran the two variants in `tests/cases` through the command with the prediction of commit bd6ef16, and both exit with 1.
+The committed core has no miss. We ran the two variants in `tests/cases` through the command at commit bd6ef16, before the power-up path existed, and again with the present tables, and both exit with 1. Both power up into their intended point at all fifteen points, so the power-up figures miss exactly where the solved ones do. The counts are of the present run.
 
-| Variant | Least IOUT (uA) | Least phase margin | `iout` misses | `pm` misses | `supply` misses |
+| Variant | Least IOUT (uA) | Least phase margin | `iout` misses (solved, power-up) | `pm` misses | `supply` misses |
 |---|---|---|---|---|---|
-| K = 2 (`tests/cases/k2`) | 0.728 at slow, -40 C | 12.7° at fs, 27 C | 8 | 14 | 0 |
-| RS of two segments (`tests/cases/rs_double`) | 0.784 at slow, -40 C | 17.7° at fast, 125 C | 5 | 9 | 0 |
+| K = 2 (`tests/cases/k2`) | 0.728 at slow, -40 C | 12.6° at fs, 27 C | 8, 8 | 14 | 0 |
+| RS of two segments (`tests/cases/rs_double`) | 0.784 at slow, -40 C | 17.7° at fast, 125 C | 5, 5 | 9 | 0 |
 
-RS drawn as one segment of twice the length gives the same misses.
+RS drawn as one segment of twice the length gives the same misses. The short-mirror case misses `powerup` at 14 points and `supply` at every one of them.
 
 ## Comparison with ngspice
 
@@ -83,29 +111,58 @@ The predicted margins run from 78.2° to 121.8°, with the crossing between 1.34
 
 The figures in the two tables above were predicted with the 40 mV floor. With the present tables, at bd6ef16 with the changes of the new VDS axis, they move by at most one in their last printed digit. The supply moves by up to 0.008% and the phase margin by up to 0.05°.
 
+## Power-up against the dc bench
+
+We held `iout_powerup_ua` and `isupply_powerup_ua` to the `dc` bench on the schematic for the committed core and the short-mirror case, at tt, slow and fast and every temperature. The bench ran as `signoff sim signoff/cmbias.toml dc --schematic --corner tt,slow,fast --at temp=-40,27,125 --samples 0` in a copy of commit bd6ef16, with each design's parameters in `designs/cmbias.params.toml` and its views written again. The predictions are those of `longem predict` with the tables of the present grid. The ratio is the simulated figure over the predicted one.
+
+| Design | Point | `powerup` | IOUT predicted (uA) | IOUT simulated (uA) | Ratio | Supply predicted (uA) | Supply simulated (uA) | Ratio |
+|---|---|---|---|---|---|---|---|---|
+| committed | tt, -40 C | intended | 2.2383 | 2.2384 | 1.0000 | 14.738 | 14.738 | 1.0000 |
+| committed | tt, 27 C | intended | 2.7385 | 2.7385 | 1.0000 | 18.042 | 18.042 | 1.0000 |
+| committed | tt, 125 C | intended | 3.5061 | 3.5062 | 1.0000 | 23.127 | 23.127 | 1.0000 |
+| committed | slow, -40 C | intended | 1.8995 | 1.9001 | 1.0003 | 12.504 | 12.510 | 1.0005 |
+| committed | slow, 27 C | intended | 2.3099 | 2.3089 | 0.9996 | 15.206 | 15.204 | 0.9999 |
+| committed | slow, 125 C | intended | 2.9428 | 2.9399 | 0.9990 | 19.372 | 19.359 | 0.9993 |
+| committed | fast, -40 C | intended | 2.7384 | 2.7366 | 0.9994 | 18.049 | 18.035 | 0.9992 |
+| committed | fast, 27 C | intended | 3.3790 | 3.3797 | 1.0002 | 22.300 | 22.300 | 1.0000 |
+| committed | fast, 125 C | intended | 4.3591 | 4.3639 | 1.0011 | 28.783 | 28.811 | 1.0010 |
+| short mirror | tt, -40 C | other | 101.00 | 100.38 | 0.9939 | 300.21 | 299.21 | 0.9967 |
+| short mirror | tt, 27 C | other | 93.319 | 92.695 | 0.9933 | 268.10 | 267.15 | 0.9965 |
+| short mirror | tt, 125 C | other | 83.412 | 82.818 | 0.9929 | 234.10 | 233.25 | 0.9963 |
+| short mirror | slow, -40 C | other | 51.382 | 50.689 | 0.9865 | 163.44 | 161.72 | 0.9895 |
+| short mirror | slow, 27 C | other | 53.060 | 52.407 | 0.9877 | 158.61 | 157.18 | 0.9910 |
+| short mirror | slow, 125 C | other | 52.209 | 51.621 | 0.9887 | 149.66 | 148.56 | 0.9927 |
+| short mirror | fast, -40 C | other | 164.92 | 165.16 | 1.0015 | 475.10 | 476.60 | 1.0032 |
+| short mirror | fast, 27 C | other | 144.23 | 144.14 | 0.9994 | 406.93 | 407.66 | 1.0018 |
+| short mirror | fast, 125 C | other | 121.75 | 121.68 | 0.9994 | 338.86 | 339.28 | 1.0012 |
+
+Every power-up figure lies within 1.4% of the bench, inside the 2% that the path must meet. The committed core powers up into the point of the comparison above, to the same digits. The case's high-current point is predicted up to 1.4% high, most at the slow corner. We have not traced that residue. `test_case_powers_up_as_the_dc_sweep` and `test_committed_core_powers_up_as_the_dc_sweep` in `tests/test_powerup.py` repeat the comparison at typical and 27 C against an ngspice sweep of VDD from 0 V in the same steps, within 2%.
+
+The case's intended point also shows a limit of the loop prediction. At typical and 27 C the model gives 124.8° at 11.0 MHz with a gain margin of 6.2 dB, while Tian's probe in ngspice on the schematic, run outside the repository at commit bd6ef16, gave 66.8° at 23.1 MHz. The loop gain at 1 Hz agrees (264 against 261), so the difference lies above the crossing, where the short PMOS push it towards the non-dominant poles. We have not traced it. The committed core agrees within 2.3° (section "Comparison with ngspice"), and the `pred_pm` row will hold the prediction against the extracted netlist once the `predict` bench exists.
+
 ## Start-up
 
-The notes' helper ("Voltage Reference Circuits", section "Start-up Circuit") must conduct from VDD through a diode-connected PMOS, the helper M5 and M1, so it needs VTH1 + VTH5 + |VTH3| below VDD. We take the thresholds from the tables with each device diode-connected at its threshold: VTH1 of M1's unit, VTH3 of the M3 unit, and VTH5 of M1's unit with its source at VTH1. The tables stop at a VSB of 0.4 V, so VTH5 is read there and is a lower bound. The sum is above VDD at 12 of the 15 points, by up to 0.80 V at the slow corner and -40 C, so the tool rejects that helper. It is below VDD only at 125 C at the tt, fast and fs corners.
+The notes' helper ("Voltage Reference Circuits", section "Start-up Circuit") must conduct from VDD through a diode-connected PMOS, the helper M5 and M1, so it needs VTH1 + VTH5 + |VTH3| below VDD. We take the thresholds from the tables with each device diode-connected at its threshold: VTH1 of M1's unit, VTH3 of the M3 unit, and VTH5 of M1's unit with its source at VTH1. VTH1 is at most 0.59 V, inside the tables' VSB axis of 0.6 V, so VTH5 is read at its own source voltage. Until that axis was widened from 0.4 V, VTH5 was read at 0.4 V and the sum was a lower bound, up to 27 mV short. The sum is above VDD at 12 of the 15 points, by up to 0.83 V at the slow corner and -40 C, so the tool rejects that helper. It is below VDD only at 125 C at the tt, fast and fs corners.
 
 Our helper senses VBN with the inverter MS1 and MS2 and pulls `pg` down with MS3. With VBN at 0 V the inverter output `su` must stand at least 0.2 V above the threshold of MS3, read with `pg` where the mirror starts to conduct (VDD less the threshold of M4). In the running core `su` must stay at least 0.1 V below that threshold. Both hold at every point.
 
 | Point | VTH1 + VTH5 + \|VTH3\| (V) | VDD (V) | Notes' helper, on (V) | Sensed helper, on (V) | `su` running (mV) | Sensed helper, off (V) |
 |---|---|---|---|---|---|---|
-| tt, -40 C | 1.739 | 1.2 | -0.539 | +0.407 | 0.08 | +0.491 |
-| tt, 27 C | 1.492 | 1.2 | -0.292 | +0.467 | 0.64 | +0.431 |
-| tt, 125 C | 1.129 | 1.2 | +0.071 | +0.555 | 2.37 | +0.341 |
-| slow, -40 C | 1.879 | 1.08 | -0.799 | +0.260 | 0.00 | +0.519 |
-| slow, 27 C | 1.631 | 1.08 | -0.551 | +0.320 | 0.02 | +0.459 |
-| slow, 125 C | 1.269 | 1.08 | -0.189 | +0.408 | 0.40 | +0.371 |
-| fast, -40 C | 1.600 | 1.32 | -0.280 | +0.554 | 1.45 | +0.462 |
-| fast, 27 C | 1.352 | 1.32 | -0.032 | +0.614 | 3.10 | +0.400 |
+| tt, -40 C | 1.763 | 1.2 | -0.563 | +0.407 | 0.08 | +0.491 |
+| tt, 27 C | 1.507 | 1.2 | -0.307 | +0.467 | 0.64 | +0.431 |
+| tt, 125 C | 1.130 | 1.2 | +0.070 | +0.555 | 2.37 | +0.341 |
+| slow, -40 C | 1.906 | 1.08 | -0.826 | +0.260 | 0.00 | +0.519 |
+| slow, 27 C | 1.650 | 1.08 | -0.570 | +0.320 | 0.02 | +0.459 |
+| slow, 125 C | 1.274 | 1.08 | -0.194 | +0.408 | 0.40 | +0.371 |
+| fast, -40 C | 1.620 | 1.32 | -0.300 | +0.554 | 1.45 | +0.462 |
+| fast, 27 C | 1.363 | 1.32 | -0.043 | +0.614 | 3.10 | +0.400 |
 | fast, 125 C | 0.986 | 1.32 | +0.334 | +0.702 | 5.84 | +0.310 |
-| sf, -40 C | 1.822 | 1.2 | -0.622 | +0.449 | 0.01 | +0.449 |
-| sf, 27 C | 1.574 | 1.2 | -0.374 | +0.509 | 0.14 | +0.389 |
+| sf, -40 C | 1.840 | 1.2 | -0.640 | +0.449 | 0.01 | +0.449 |
+| sf, 27 C | 1.583 | 1.2 | -0.383 | +0.509 | 0.14 | +0.389 |
 | sf, 125 C | 1.206 | 1.2 | -0.006 | +0.597 | 1.18 | +0.301 |
-| fs, -40 C | 1.651 | 1.2 | -0.451 | +0.366 | 0.52 | +0.532 |
-| fs, 27 C | 1.403 | 1.2 | -0.203 | +0.426 | 1.63 | +0.471 |
-| fs, 125 C | 1.041 | 1.2 | +0.159 | +0.513 | 3.85 | +0.382 |
+| fs, -40 C | 1.680 | 1.2 | -0.480 | +0.366 | 0.52 | +0.532 |
+| fs, 27 C | 1.424 | 1.2 | -0.224 | +0.426 | 1.63 | +0.471 |
+| fs, 125 C | 1.048 | 1.2 | +0.152 | +0.513 | 3.85 | +0.382 |
 
 A margin is positive when its condition is met. The least margins of our helper are +0.260 V on (slow, -40 C) and +0.301 V off (sf, 125 C). The `op` bench gave `su` of 0.63 mV at typical and 27 C and 5.8 mV at fast and 125 C, against 0.64 and 5.84 mV here. With the 40 mV floor the prediction was 0.74 and 6.34 mV. At typical and 27 C `su` still lies below the tables' 2.5 mV, where the linear triode model stands in. The inverter's static current is part of the predicted supply, as MS2 is in the device list.
 

@@ -2,11 +2,11 @@
 
 The sizing works from tables that `longem tables` builds with ngspice from the kit's own models. Each table covers one device at one corner and one temperature. The corners and temperatures are those of the cmbias specification, read from its limits file, so there are fifteen tables of each device: the five process corners tt, slow, fast, sf and fs, each paired with the resistor and capacitor corner that the specification gives it, at -40, 27 and 125 C. The deck of each run includes the kit's parameter and model files for that pairing, in the order of the kit's own library sections.
 
-The grid is fixed in `designs/tables.toml`. The tables are written to `build/tables/` and are not committed, because they take about 1.2 GB and rebuild in about two minutes on two cores.
+The grid is fixed in `designs/tables.toml`. The tables are written to `build/tables/` and are not committed, because they take about 1.7 GB and rebuild in a few minutes on two cores.
 
 ## Transistors
 
-nfet_01v8_lvt and pfet_01v8_lvt are tabulated at four widths and ten lengths, swept over the gate and drain voltages at five body biases. All 40 devices sit in one deck, share the terminal sources, and are read through their own operating-point vectors.
+nfet_01v8_lvt and pfet_01v8_lvt are tabulated at four widths and ten lengths, swept over the gate and drain voltages at seven body biases. All 40 devices sit in one deck, share the terminal sources, and are read through their own operating-point vectors.
 
 | Axis | Values |
 |---|---|
@@ -14,11 +14,13 @@ nfet_01v8_lvt and pfet_01v8_lvt are tabulated at four widths and ten lengths, sw
 | L | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6 and 10 um |
 | \|VGS\| | 0 to 1.32 V in 66 steps of 20 mV |
 | \|VDS\| | 0, then 2.5 to 120 mV in 11 geometric steps of a factor 1.42, then 120 mV to 1.32 V in 30 steps of 40 mV |
-| \|VSB\| | 0 to 0.4 V in 4 steps of 0.1 V |
+| \|VSB\| | 0 to 0.6 V in 6 steps of 0.1 V |
 
 An axis in the grid file is one segment (`{start, stop, steps}`) or a list of segments, each of which must start where the one before stops. A segment is uniform unless it gives `spacing = "geometric"`, in which case it steps by a constant factor and must start above 0. The VDS axis must start at 0.
 
 The VDS axis is dense near 0 because every transistor of the core passes through that region on power-up, and some sit there in a running core (the OTA input pair at 13 and 32 mV with K = 8 at the slow corner and -40 C). In weak inversion ID follows 1 - exp(-VDS/UT), and in deep triode it is nearly proportional to VDS, so log ID goes as log VDS and gds/ID as 1/VDS below about 100 mV. Geometric steps give the spline about the same relative error in every cell there, with 9 more points than the 40 mV axis had.
+
+The VSB axis reaches 0.6 V because the power-up path must be able to follow a core into a high-current point. In the short-mirror case of the power-up tests, the source of M2 sits at 0.43 to 0.47 V at the fast corner, where the axis used to stop at 0.4 V.
 
 The deck drives the gate and the drain through B sources whose voltage is a `pwl` of a swept index source, so one two-dimensional `dc` at each body bias covers an axis of any spacing. The build checks every gate, drain and body voltage in the raw files against the grid.
 
