@@ -54,9 +54,8 @@ def _chain(name, res, start, end, group):
 def arrays(core):
     dev = core.devices
     res = core.resistors
-    cc = core.capacitors["cc"]
 
-    return [
+    found = [
         # BETA MULTIPLIER
         _mos("M1", dev["m1"], "VBN", "VBN", "VSS", "VSS", "beta multiplier"),
         _mos("M2", dev["m2"], "d2", "VBN", "s2", "VSS", "beta multiplier"),
@@ -78,9 +77,16 @@ def arrays(core):
         _mos("MS2", dev["su_load"], "su", "VBN", "VDD", "VDD", "start-up"),
         _mos("MS3", dev["su_pull"], "pg", "su", "VSS", "VSS", "start-up"),
 
-        # COMPENSATION
-        # The top plate goes on pg and the bottom plate on the resistor side.
-        Array("CC", 1, ("pg", "cz"), cc.subckt, (("w", size(cc.w)), ("l", size(cc.l))),
-              "compensation", indexed=False),
-        _chain("RZ", res["rz"], "cz", "d2", "compensation"),
     ]
+
+    # COMPENSATION
+    # A sized core has none until `longem compensate` adds it. The top plate
+    # goes on pg and the bottom plate on the resistor side.
+    if "cc" in core.capacitors:
+        cc = core.capacitors["cc"]
+        found += [
+            Array("CC", 1, ("pg", "cz"), cc.subckt, (("w", size(cc.w)), ("l", size(cc.l))),
+                  "compensation", indexed=False),
+            _chain("RZ", res["rz"], "cz", "d2", "compensation"),
+        ]
+    return found

@@ -1,5 +1,7 @@
+import ast
 import functools
 import hashlib
+import operator
 import os
 import re
 import subprocess
@@ -126,6 +128,84 @@ def devices(kit):
 def check_device(kit, device):
     if device not in devices(kit):
         raise ParamError(f"kit {kit!r} has no device {device!r}")
+
+
+# RESISTOR TEMPERATURE COEFFICIENTS
+# The deck's own values of the switches that header() sets.
+HEADER_PARAMETERS = {"corner_factor": 1.0, "process_mc_factor": 1.0, "MC_PR_SWITCH": 0.0,
+                     "MC_MM_SWITCH": 0.0, "mismatch_factor": 1.0}
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*\{([^}]*)\}", re.IGNORECASE | re.MULTILINE)
+TEMPCO_MODEL = re.compile(r"^\.model\s+(\w+)\s+r\s+tc1\s*=\s*(\{[^}]*\}|\S+)\s+"
+                          r"tc2\s*=\s*(\{[^}]*\}|\S+)\s+tnom\s*=\s*(\S+)",
+                          re.IGNORECASE | re.MULTILINE)
+
+
+def _evaluate(text, names, where):
+    """A number from the arithmetic of a model file, with the given parameters."""
+    def walk(node):
+        if isinstance(node, ast.Expression):
+            return walk(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id in names:
+            return names[node.id]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.operand))
+        raise ParamError(f"{where}: cannot evaluate {text!r}")
+
+    try:
+        return walk(ast.parse(text.strip().strip("{}"), mode="eval"))
+    except SyntaxError:
+        raise ParamError(f"{where}: cannot evaluate {text!r}") from None
+
+
+@functools.cache
+def resistor_tempco(kit, model, res):
+    """tc1 (1/K), tc2 (1/K^2) and tnom (C) of a resistor's body and heads at a resistor corner.
+
+    They are read from the subcircuit of the model in the kit's continuous
+    resistor models, with the sheet resistance of the corner's parameter file.
+    """
+    base = root(kit) / "continuous"
+    models = base / "models_resistors.spice"
+    text = models.read_text(errors="replace")
+    found = re.search(rf"^\.subckt\s+{PREFIX}{model}\s.*?^\.ends", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ParamError(f"{models}: no subcircuit {PREFIX}{model}")
+
+    parameters = base / f"parameters_res_{PARAMETER_CORNERS[res]}.spice"
+    if not parameters.is_file():
+        raise ParamError(f"kit {kit!r} lacks {parameters}")
+    # A parameter's Monte Carlo term follows its braces, and MC_PR_SWITCH is 0.
+    names = dict(HEADER_PARAMETERS)
+    for name, value in PARAMETER.findall(parameters.read_text(errors="replace")):
+        try:
+            names[name] = _evaluate(value, HEADER_PARAMETERS, parameters)
+        except ParamError:
+            continue
+
+    coefficients = {}
+    for name, tc1, tc2, tnom in TEMPCO_MODEL.findall(found[0]):
+        coefficients[name.lower()] = tuple(_evaluate(value, names, models)
+                                           for value in (tc1, tc2, tnom))
+    for part in ("resbody", "reshead"):
+        if part not in coefficients:
+            raise ParamError(f"{models}: {PREFIX}{model} has no model {part} with tc1, tc2 and tnom")
+    return coefficients["resbody"], coefficients["reshead"]
+
+
+def resistor_factors(kit, model, res, temp):
+    """Resistance at temp over resistance at tnom, of the body and of the heads."""
+    factors = []
+    for tc1, tc2, tnom in resistor_tempco(kit, model, res):
+        rise = temp - tnom
+        factors.append(1.0 + tc1 * rise + tc2 * rise**2)
+    return tuple(factors)
 
 
 # CORNERS OF THE SPECIFICATION

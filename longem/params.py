@@ -22,6 +22,7 @@ CORE_DEVICES = ("m1", "m2", "m4", "mout", "ota_in", "ota_load", "ota_tail",
                 "su_sense", "su_load", "su_pull")
 CORE_RESISTORS = ("rs", "rz")
 CORE_CAPACITORS = ("cc",)
+COMPENSATION = {"resistor": ("rz",), "capacitor": ("cc",)}
 
 
 class ParamError(ValueError):
@@ -165,7 +166,8 @@ def read_toml(path, what):
         raise ParamError(f"{path}: not readable as TOML ({error})") from None
 
 
-def load(path):
+def load(path, compensated=True):
+    """The core of a parameter file, or of a sized file without CC and RZ."""
     path = Path(path)
     data = read_toml(path, "parameter file")
 
@@ -177,14 +179,24 @@ def load(path):
         raise ParamError(f"{path}: 'cell' must name the cell")
     k = _count(data.get("core", {}), "k", f"{path} [core]")
 
+    resistors, capacitors = CORE_RESISTORS, CORE_CAPACITORS
+    if not compensated:
+        for group, names in COMPENSATION.items():
+            for name in names:
+                if name in data.get(group, {}):
+                    raise ParamError(f"{path}: [{group}.{name}] belongs in the compensated "
+                                     f"parameters, not the sized ones")
+        resistors = tuple(name for name in resistors if name not in COMPENSATION["resistor"])
+        capacitors = ()
+
     try:
         return CoreParams(
             cell=cell,
             kit=kit,
             k=k,
             devices={name: mos(data, name) for name in CORE_DEVICES},
-            resistors={name: resistor(data, name) for name in CORE_RESISTORS},
-            capacitors={name: capacitor(data, name) for name in CORE_CAPACITORS},
+            resistors={name: resistor(data, name) for name in resistors},
+            capacitors={name: capacitor(data, name) for name in capacitors},
         )
     except ParamError as error:
         raise ParamError(f"{path}: {error}") from None

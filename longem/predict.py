@@ -137,44 +137,60 @@ class Passive:
 
 
 class Core:
-    """The committed core at every corner and temperature point of the specification."""
+    """A core at every corner and temperature point of the specification.
 
-    def __init__(self, params, grid, tables_dir, found=None):
+    wiring maps nets to their wiring capacitance to ground (F), which the loop
+    carries. With tempco the resistors follow the kit's temperature
+    coefficients, which ngspice does not apply to them. stacks is a dictionary
+    that keeps the stacked tables of each transistor size for later cores.
+    """
+
+    def __init__(self, params, grid, tables_dir, found=None, wiring=None, tempco=False,
+                 stacks=None):
         self.params = params
         self.grid = grid
         self.points = found or points(grid)
+        self.wiring = dict(wiring or {})
+        self.tempco = tempco
         if params.kit != grid.kit:
             raise PredictError(f"the parameters are for kit {params.kit}, the tables for {grid.kit}")
         self.vdd = np.array([self._vdd(point) for point in self.points])
         self.arrays = cmbias.arrays(params)
 
-        sizes = {}
+        stacks = {} if stacks is None else stacks
+        key_points = tuple((point.corner.name, point.temp) for point in self.points)
+        wanted = {}
         for array in self.arrays:
             if array.model in grid.mos["devices"]:
                 w, l = _size(array)
-                sizes.setdefault(array.model, {}).setdefault(w, set()).add(l)
-        opened = {}
-        for device, widths in sizes.items():
+                if (array.model, w, l, key_points) not in stacks:
+                    wanted.setdefault(array.model, {}).setdefault(w, set()).add(l)
+        for device, widths in wanted.items():
+            opened = {}
             for point in self.points:
                 found_tables = tables.open_mos_tables(
                     grid, tables_dir, device, point.corner.name, point.temp,
                     {w: sorted(lengths) for w, lengths in widths.items()})
                 for w, table in found_tables.items():
-                    opened.setdefault((device, w), []).append(table)
-        stacks = {}
+                    opened.setdefault(w, []).append(table)
+            for w, lengths in widths.items():
+                for l in lengths:
+                    stacks[(device, w, l, key_points)] = tables.MosStack(opened[w], l)
+
         self.mos, self.passives = [], []
         for array in self.arrays:
             if array.model in grid.mos["devices"]:
-                key = (array.model, *_size(array))
-                if key not in stacks:
-                    stacks[key] = tables.MosStack(opened[key[:2]], key[2])
-                self.mos.append(Mos(array, stacks[key], tables._sign(array.model)))
+                stack = stacks[(array.model, *_size(array), key_points)]
+                self.mos.append(Mos(array, stack, tables._sign(array.model)))
             elif array.chain:
                 self.passives.append(Passive(array.name, array.nodes[0], array.nodes[1],
                                              self._chain(array, tables_dir)))
             else:
                 self.passives.append(Passive(array.name, *array.nodes, self._capacitance(
                     array.model, *_size(array), tables_dir), True))
+        for net in self.wiring:
+            if net not in {node for array in self.arrays for node in array.nodes}:
+                raise PredictError(f"wiring capacitance on {net}, which the core does not have")
 
         self.fixed = {"VDD": self.vdd, "VSS": np.zeros(len(self.points)),
                       "IOUT": np.full(len(self.points), SINK)}
@@ -192,11 +208,19 @@ class Core:
         return point.corner.vdd
 
     def _chain(self, array, tables_dir):
-        resistor = (self.params.resistors["rs"] if array.name == "RS"
-                    else self.params.resistors["rz"])
-        return np.array([array.units * tables.open_table(
-            self.grid, tables_dir, resistor.model, point.corner.name, point.temp)
-            .resistance(resistor.w, resistor.l) for point in self.points])
+        resistor = self.params.resistors[array.name.lower()]
+        values = []
+        for point in self.points:
+            table = tables.open_table(self.grid, tables_dir, resistor.model, point.corner.name,
+                                      point.temp)
+            value = array.units * table.resistance(resistor.w, resistor.l)
+            if self.tempco:
+                body, head = kits.resistor_factors(self.params.kit, resistor.model,
+                                                   point.corner.res, point.temp)
+                end, _ = table.end_and_body(resistor.w)
+                value = value * body + array.units * end * (head - body)
+            values.append(value)
+        return np.array(values)
 
     def _capacitance(self, device, w, l, tables_dir):
         return np.array([tables.open_table(self.grid, tables_dir, device, point.corner.name,
@@ -500,6 +524,8 @@ class Core:
                 network.capacitor(node(passive.a), node(passive.b), passive.value)
             else:
                 network.resistor(node(passive.a), node(passive.b), passive.value)
+        for net, capacitance in self.wiring.items():
+            network.capacitor(node(net), GROUND, np.full(len(self.points), capacitance))
         network.voltage_source("probe_v", "pg", "pg_driver", 0.0)
         network.current_source("probe_i", GROUND, "pg", 0.0)
         return network
