@@ -38,7 +38,7 @@ The model also solves from three fixed seeds, each at the corner supply: the zer
 
 The committed core has one operating point at every point. The zero seed never converges, because there is no zero state to converge to. With `pg` held anywhere from VDD down to the intended point, the current drawn from `pg` stays positive, so `pg` keeps falling. It comes closest to zero at about 79 nA at typical and 27 C, with `pg` near 0.79 V, where the start-up inverter trips and MS3 lets go of `pg`. Below that point MA2 alone pulls `pg` down with the OTA's tail current, while MA1 and the loads are still off. Newton's method cycles around that near-zero instead of converging. An ngspice run outside the repository at commit bd6ef16 agreed: from every zero seed it tried (`pg` at VDD and VBN at 0 V, every node seeded, MS3's gate tied to VSS, and a sweep with MS3 removed) it landed on the intended point, because the OTA alone starts the loop at DC in these models.
 
-The short-mirror case has three operating points at every point. At typical and 27 C the model gives 2.82, 22.2 and 93.3 uA, and ngspice, run from `.nodeset` at each of the model's solutions, holds them at 2.825, 22.22 and 92.80 uA (`test_case_operating_points_hold_in_ngspice`).
+The short-mirror case has three operating points at every point. At typical and 27 C the model gives 2.82, 22.2 and 93.3 uA at commit 494c7c3, and ngspice, run from `.nodeset` at each of the model's solutions, holds them at 2.825, 22.22 and 92.80 uA (`test_case_operating_points_hold_in_ngspice`).
 
 - The intended point at 2.8 uA has every device saturated and the OTA input pair in weak inversion, with a differential gain of about 47 and a loop gain of 261 at 1 Hz.
 - The middle point at 22 uA is unstable. MA1, whose gate is `d2` at 1.11 V, has left saturation, and so has M4. The loop gain there is -60, in positive feedback, so the point has a pole in the right half plane and separates the basins of the other two.
@@ -70,7 +70,7 @@ A row marks a point only when the point's corner is among the row's `corners` an
 
 The dc rows read the core after VDD is swept up from 0 V, so the power-up figures are the ones that the rows will see, and the solved figures are marked too, so that a design whose intended point misses is named even where it powers up elsewhere.
 
-The committed core has no miss. We ran the two variants in `tests/cases` through the command at commit bd6ef16, before the power-up path existed, and again with the present tables, and both exit with 1. Both power up into their intended point at all fifteen points, so the power-up figures miss exactly where the solved ones do. The counts are of the present run.
+The committed core has no miss. We ran the two variants in `tests/cases` through the command at commit bd6ef16, before the power-up path existed, and again at commit 494c7c3, and both exit with 1. Both power up into their intended point at all fifteen points, so the power-up figures miss exactly where the solved ones do. The counts are of the run at 494c7c3.
 
 | Variant | Least IOUT (uA) | Least phase margin | `iout` misses (solved, power-up) | `pm` misses | `supply` misses |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ The figures in the two tables above were predicted with the 40 mV floor. With th
 
 ## Power-up against the dc bench
 
-We held `iout_powerup_ua` and `isupply_powerup_ua` to the `dc` bench on the schematic for the committed core and the short-mirror case, at tt, slow and fast and every temperature. The bench ran as `signoff sim signoff/cmbias.toml dc --schematic --corner tt,slow,fast --at temp=-40,27,125 --samples 0` in a copy of commit bd6ef16, with each design's parameters in `designs/cmbias.params.toml` and its views written again. The predictions are those of `longem predict` with the tables of the present grid. The ratio is the simulated figure over the predicted one.
+We held `iout_powerup_ua` and `isupply_powerup_ua` to the `dc` bench on the schematic for the committed core and the short-mirror case, at tt, slow and fast and every temperature. The bench ran as `signoff sim signoff/cmbias.toml dc --schematic --corner tt,slow,fast --at temp=-40,27,125 --samples 0` in a copy of commit bd6ef16, with each design's parameters in `designs/cmbias.params.toml` and its views written again. The predictions were made by `longem predict cmbias` at commit 494c7c3. The ratio is the simulated figure over the predicted one.
 
 | Design | Point | `powerup` | IOUT predicted (uA) | IOUT simulated (uA) | Ratio | Supply predicted (uA) | Supply simulated (uA) | Ratio |
 |---|---|---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ Our helper senses VBN with the inverter MS1 and MS2 and pulls `pg` down with MS3
 | fs, 27 C | 1.424 | 1.2 | -0.224 | +0.426 | 1.63 | +0.471 |
 | fs, 125 C | 1.048 | 1.2 | +0.152 | +0.513 | 3.85 | +0.382 |
 
-A margin is positive when its condition is met. The least margins of our helper are +0.260 V on (slow, -40 C) and +0.301 V off (sf, 125 C). The `op` bench gave `su` of 0.63 mV at typical and 27 C and 5.8 mV at fast and 125 C, against 0.64 and 5.84 mV here. With the 40 mV floor the prediction was 0.74 and 6.34 mV. At typical and 27 C `su` still lies below the tables' 2.5 mV, where the linear triode model stands in. The inverter's static current is part of the predicted supply, as MS2 is in the device list.
+The table was printed by `longem startup cmbias` at commit 494c7c3. A margin is positive when its condition is met. The least margins of our helper are +0.260 V on (slow, -40 C) and +0.301 V off (sf, 125 C). The `op` bench gave `su` of 0.63 mV at typical and 27 C and 5.8 mV at fast and 125 C, against 0.64 and 5.84 mV here. With the 40 mV floor the prediction was 0.74 and 6.34 mV. At typical and 27 C `su` still lies below the tables' 2.5 mV, where the linear triode model stands in. The inverter's static current is part of the predicted supply, as MS2 is in the device list.
 
 ## Evaluation time
 
@@ -172,4 +172,8 @@ The sizing will evaluate the model thousands of times, so the evaluation is buil
 
 We timed the whole command `longem predict cmbias` with one core pinned, five runs after a warm-up, at commit b3c64a8. The median was 8.00 s of wall time and 8.00 s of CPU, with a peak of 378 MB. Of that, the proofs take about 2.2 s and the rest goes to reading the thirty transistor tables and fitting the stacked splines of the seven transistor sizes. `longem predict cmbias --repeat 20` then times twenty more evaluations of the fifteen points in the same process. Three such calls gave medians of 0.096, 0.098 and 0.102 s of CPU for one evaluation. A search of 1000 trials at fixed sizes would therefore spend about two minutes evaluating, and each new transistor size costs one more spline fit, about 0.5 s, once per process.
 
-With the finer VDS axis (bd6ef16 with its uncommitted changes) the whole command took a median of 8.96 s and peaked at 447 MB, 1.18 times the 7.59 s of bd6ef16 itself, in alternate runs on one pinned core of a machine that other jobs shared. The difference is the larger tables, whose splines have 43 points along VDS instead of 34. We have not timed `--repeat` on the new tables.
+With the finer VDS axis (bd6ef16 with its uncommitted changes) the whole command took a median of 8.96 s and peaked at 447 MB, 1.18 times the 7.59 s of bd6ef16 itself, in alternate runs on one pinned core of a machine that other jobs shared. The difference is the larger tables, whose splines have 43 points along VDS instead of 34.
+
+With the power-up path and the count of operating points (commit d2abe77 with the notes' uncommitted edits, tables of commit 494c7c3), the whole command took a median of 20.8 s of wall time and CPU over five runs on one pinned core, with a peak of 594 MB. `longem predict cmbias --repeat 5`, called three times on one pinned core, gave medians of 0.077, 0.080 and 0.081 s of CPU for one evaluation of the fifteen points without the path, and 5.03, 5.16 and 5.68 s with it, so the path costs about 65 times an evaluation. The path's solves take most of the difference, because every one of them evaluates every query in all fifteen tables of a stacked spline.
+
+At that cost the path cannot run on every trial of a search. The search should run it only on a trial that meets every other constraint and would improve on the best trial found so far, since no other trial can become the search's pick. The search itself is not built yet.

@@ -110,10 +110,11 @@ The build is timed with `longem tables --out DIR --jobs 2`, pinned to cores 0 an
 | three widths, eight lengths | 43b62ca | 66.0 s | 130.3 s | |
 | 40 mV VDS axis | 002e53b | 108.9 s | 216.3 s | |
 | 40 mV VDS axis, timed again | bd6ef16 | 87.5 s | 173.8 s | 944 MB |
-| present grid | bd6ef16 with uncommitted changes | 114.1 s | 226.7 s | 1192 MB |
+| small-VDS axis, VSB to 0.4 V | bd6ef16 with uncommitted changes | 114.1 s | 226.7 s | 1192 MB |
+| present grid, VSB to 0.6 V | 494c7c3 | 154.3 s | 300.8 s | 1668 MB |
 
-The last two rows were timed run by run in alternation, on a machine that other jobs shared, and the present grid took 1.32 times the wall time and the CPU of the 40 mV axis (median of the three pairs). An earlier call of the same kind gave 122.9 s against 108.2 s, a ratio of 1.15, so the machine's load moved the absolute times by up to 20% between calls. The VDS axis has 43 points where the old one had 34, so the tables are 1.26 times as large. We did not time the present grid on eight cores.
+The third and fourth rows were timed run by run in alternation, on a machine that other jobs shared, and the small-VDS axis took 1.32 times the wall time and the CPU of the 40 mV axis (median of the three pairs). An earlier call of the same kind gave 122.9 s against 108.2 s, a ratio of 1.15, so the machine's load moved the absolute times by up to 20% between calls. The VDS axis has 43 points where the old one had 34, so the tables are 1.26 times as large. The last row was timed on its own, three runs after a warm-up, while sizing runs and an extraction ran on other cores of the eight. Its VSB axis has seven points where the row above had five, so the tables are 1.4 times as large and took 1.33 times the CPU. A build of the present grid on all eight cores, with nothing else running, took 43 s of wall time and 291 s of CPU, timed once with `time`.
 
-CI builds the tables on two cores, so it spends about two minutes on them. One `longem lookup` of a transistor took 0.77 s of CPU at commit b3c64a8 (median of five runs, one core pinned), most of it reading the table and fitting the spline of one length. With the present grid it took 1.02 and 1.16 times the CPU of the 40 mV axis in two calls of five alternate runs each (medians of 0.80 and 1.02 s).
+CI builds the tables on two cores, so it spends about two and a half minutes on them. One `longem lookup` of a transistor took 0.77 s of CPU at commit b3c64a8 (median of five runs, one core pinned), most of it reading the table and fitting the spline of one length. With the present grid it took 1.02 and 1.16 times the CPU of the 40 mV axis in two calls of five alternate runs each (medians of 0.80 and 1.02 s).
 
 The narrow width and the lengths of 6 and 10 um were added for the start-up inverter, whose load MS2 is drawn at 0.42/10 um, so that the model reads every device of the core at a tabulated size.
