@@ -7,9 +7,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := cmbias
 BENCHES := $(wildcard $(CELLS:%=benches/%/*.sch))
 
-.PHONY: all env tables views layout extract benches signoff test clean
+.PHONY: all env tables size designs views layout extract benches signoff test clean
 
-all: tables signoff
+all: tables designs signoff
 
 env: $(VENV)/.done
 
@@ -22,6 +22,17 @@ $(VENV)/.done: pyproject.toml
 # Rebuilds only the tables whose grid or kit model files changed.
 tables: env
 	$(LONGEM) tables
+
+# The committed parameters are the design database that views and layout read.
+# size writes them in place for a designer, and designs writes fresh copies
+# under build/designs, which sign-off holds equal to the committed ones.
+size: tables
+	$(LONGEM) size cmbias
+	$(LONGEM) compensate cmbias
+
+designs: tables
+	$(LONGEM) size cmbias --out build/designs
+	$(LONGEM) compensate cmbias --sized build/designs/cmbias.sized.toml --out build/designs
 
 views: env
 	$(foreach cell,$(CELLS),$(LONGEM) views $(cell) &&) true

@@ -13,10 +13,12 @@ SINK = 0.6                 # V, the dc bench's IOUT sink
 STEP = 0.1                 # V, largest Newton step of a node
 ITERATIONS = 200
 TOLERANCE = 1e-7           # V, Newton converged when no node moves more
+ABSTOL = 1e-12             # A, ngspice's abstol
+RELTOL = 1e-3              # of the largest device current, ngspice's reltol
 CUT_STEP = 0.01            # V, of pg while the loop is cut there
 POWERUP_STEP = 0.01        # V, the dc bench's VDD step
-PATH_ITERATIONS = 40       # Newton steps of one supply step
-PATH_HALVINGS = 6          # of a supply step that does not converge
+PATH_ITERATIONS = 20       # Newton steps of one supply step
+PATH_HALVINGS = 4          # of a supply step that does not converge
 POWERUP_MATCH = 0.01       # power-up IOUT within 1% of the intended one
 DISTINCT = 1e-3            # V, two solutions differ when a node moves more
 LOOP_FREQUENCIES = np.logspace(0, 9, 181)
@@ -103,8 +105,13 @@ class Mos:
 
         # Below the tables' least VGS the device is deeper in weak inversion, so
         # its current keeps falling at the edge's gm/ID instead of holding there.
-        below = np.minimum(vgs - self.stack.axes[0][0], 0.0)
-        current = found["id_per_w"] * self.width * np.exp(found["gm_id"] * below)
+        # A forward-biased body (VSB below the axis, as MOUT has while VDD is
+        # below the IOUT sink) raises it at the edge's gmb/ID alike.
+        axes = self.stack.axes
+        below = np.minimum(vgs - axes[0][0], 0.0)
+        forward = np.minimum(vsb - axes[2][0], 0.0)
+        current = found["id_per_w"] * self.width * np.exp(found["gm_id"] * below
+                                                          - found["gmb_id"] * forward)
         scale = np.where(vds < floor, vds / floor, 1.0)
         gm = found["gm_id"] * current * scale
         gmb = found["gmb_id"] * current * scale
@@ -136,6 +143,35 @@ class Passive:
     capacitor: bool = False
 
 
+def stack_points(found):
+    return tuple((point.corner.name, point.temp) for point in found)
+
+
+def load_stacks(grid, tables_dir, found, sizes, stacks):
+    """Stacked tables over the points of every (model, w, l) not yet in stacks.
+
+    Each table file is read once for all the sizes, as reading it costs more
+    than fitting one size.
+    """
+    key_points = stack_points(found)
+    wanted = {}
+    for device, w, l in sizes:
+        if (device, w, l, key_points) not in stacks:
+            wanted.setdefault(device, {}).setdefault(w, set()).add(l)
+    for device, widths in wanted.items():
+        opened = {}
+        for point in found:
+            found_tables = tables.open_mos_tables(
+                grid, tables_dir, device, point.corner.name, point.temp,
+                {w: sorted(lengths) for w, lengths in widths.items()})
+            for w, table in found_tables.items():
+                opened.setdefault(w, []).append(table)
+        for w, lengths in widths.items():
+            for l in lengths:
+                stacks[(device, w, l, key_points)] = tables.MosStack(opened[w], l)
+    return stacks
+
+
 class Core:
     """A core at every corner and temperature point of the specification.
 
@@ -158,24 +194,10 @@ class Core:
         self.arrays = cmbias.arrays(params)
 
         stacks = {} if stacks is None else stacks
-        key_points = tuple((point.corner.name, point.temp) for point in self.points)
-        wanted = {}
-        for array in self.arrays:
-            if array.model in grid.mos["devices"]:
-                w, l = _size(array)
-                if (array.model, w, l, key_points) not in stacks:
-                    wanted.setdefault(array.model, {}).setdefault(w, set()).add(l)
-        for device, widths in wanted.items():
-            opened = {}
-            for point in self.points:
-                found_tables = tables.open_mos_tables(
-                    grid, tables_dir, device, point.corner.name, point.temp,
-                    {w: sorted(lengths) for w, lengths in widths.items()})
-                for w, table in found_tables.items():
-                    opened.setdefault(w, []).append(table)
-            for w, lengths in widths.items():
-                for l in lengths:
-                    stacks[(device, w, l, key_points)] = tables.MosStack(opened[w], l)
+        key_points = stack_points(self.points)
+        load_stacks(grid, tables_dir, self.points,
+                    [(array.model, *_size(array)) for array in self.arrays
+                     if array.model in grid.mos["devices"]], stacks)
 
         self.mos, self.passives = [], []
         for array in self.arrays:
@@ -312,16 +334,45 @@ class Core:
 
     def _newton(self, voltages, nodes, iterations=ITERATIONS):
         voltages = dict(voltages)
+        best = {node: voltages[node].copy() for node in nodes}
+        least = np.full(len(self.points), np.inf)
+        previous = np.zeros((len(self.points), len(nodes)))
+        damping = np.ones(len(self.points))
         for _ in range(iterations):
             residual, jacobian, states = self._residual(voltages, nodes)
+            largest_current = np.max([np.abs(state["current"]) for state in states.values()],
+                                     axis=0)
+            worst = np.max(np.abs(residual), axis=1) / (ABSTOL + RELTOL * largest_current)
+            closer = worst < least
+            least = np.where(closer, worst, least)
+            for node in nodes:
+                best[node] = np.where(closer, voltages[node], best[node])
             step = np.linalg.solve(jacobian, -residual[..., None])[..., 0]
             largest = np.max(np.abs(step), axis=1)
             converged = largest < TOLERANCE
             if converged.all():
                 break
-            step *= np.minimum(1.0, STEP / np.maximum(largest, 1e-30))[:, None]
+
+            # A step that turns back on the last one halves the damping of its
+            # point, which breaks the two-step cycles that the start-up loop
+            # can hold Newton's method in, and a step that goes on doubles it
+            # again up to 1.
+            turning = np.sum(step * previous, axis=1) < 0
+            damping = np.where(turning, damping / 2, np.minimum(damping * 2, 1.0))
+            step *= (damping * np.minimum(1.0, STEP / np.maximum(largest, 1e-30)))[:, None]
+            previous = step
             for number, node in enumerate(nodes):
                 voltages[node] = voltages[node] + step[:, number]
+        else:
+            # With every device off, low on the power-up path, the nodes carry
+            # picoamperes and the tables' gm and gds no longer match the slope
+            # of their current, so the steps wander by millivolts around a state
+            # that meets KCL. The iterate nearest to KCL is taken there when
+            # every node's residual is within ngspice's current tolerance.
+            settled = ~converged & (least < 1.0)
+            for node in nodes:
+                voltages[node] = np.where(settled, best[node], voltages[node])
+            converged = converged | settled
         _, _, states = self._residual(voltages, nodes)
         return voltages, states, converged
 
@@ -364,10 +415,18 @@ class Core:
         supply = np.zeros(count)
         size = np.full(count, step)
         lost = [None] * count
+        stuck = np.zeros(count, dtype=bool)
+        stuck_at = np.zeros(count)
         while True:
-            active = (supply < self.vdd - 1e-9) & np.array([reason is None for reason in lost])
+            going = (supply < self.vdd - 1e-9) & np.array([reason is None for reason in lost])
+            active = going & ~stuck
             if not active.any():
-                break
+                if not stuck.any():
+                    break
+                self._jump(voltages, supply, stuck, stuck_at, lost, step)
+                size = np.where(stuck, step, size)
+                stuck[:] = False
+                continue
             grid = (np.floor(supply / step + 1e-6) + 1) * step
             target = np.where(active, np.minimum(np.minimum(supply + size, grid), self.vdd), supply)
             trial, states, converged = self.solve(voltages, target, PATH_ITERATIONS)
@@ -385,10 +444,9 @@ class Core:
             supply = np.where(accepted, target, supply)
             size = np.where(accepted, np.minimum(size * 2, step),
                             np.where(active & ~converged, size / 2, size))
-            for point in np.flatnonzero(active & ~converged & (size < step / 2**PATH_HALVINGS)):
-                lost[point] = (f"no convergence in {PATH_ITERATIONS} Newton steps at "
-                               f"VDD = {target[point]:.3f} V, also in steps of "
-                               f"{step / 2**PATH_HALVINGS * 1e3:.2g} mV")
+            halted = active & ~converged & (size < step / 2**PATH_HALVINGS)
+            stuck |= halted
+            stuck_at = np.where(halted, target, stuck_at)
         voltages, states, _ = self.solve(voltages)
         for point in range(count):
             if lost[point] is None:
@@ -396,6 +454,27 @@ class Core:
                 if refused:
                     lost[point] = f"the end of the path leaves the tables ({refused})"
         return OperatingPoint(self, voltages, states), lost
+
+    def _jump(self, voltages, supply, stuck, stuck_at, lost, step):
+        """Carry each stuck point of the power-up path across the fold where its branch ends.
+
+        Beyond a fold the simulator jumps to another state. The path does so
+        too where exactly one state lies beyond, and is lost otherwise. The
+        stuck points are taken together, as the cut that finds the states
+        costs as much for all points as for one.
+        """
+        # the points that are not stuck are cut too, at a supply that keeps the cut short
+        beyond = self.solutions(np.where(stuck, stuck_at, np.max(stuck_at[stuck])))
+        for point in np.flatnonzero(stuck):
+            if len(beyond[point]) == 1:
+                for node in self.nodes:
+                    voltages[node][point] = beyond[point][0][node]
+                supply[point] = stuck_at[point]
+            else:
+                lost[point] = (f"no convergence in {PATH_ITERATIONS} Newton steps at "
+                               f"VDD = {stuck_at[point]:.3f} V, also in steps of "
+                               f"{step / 2**PATH_HALVINGS * 1e3:.2g} mV, with "
+                               f"{len(beyond[point])} operating points there")
 
     def high_seed(self):
         """pg near VSS and VBN near VDD, where the mirror is fully on."""
@@ -405,10 +484,11 @@ class Core:
         return {node: np.array(high.get(node, self.vdd - 0.1), dtype=float)
                 for node in self.nodes}
 
-    def zero_seed(self):
+    def zero_seed(self, vdd=None):
         """Every device off: pg at VDD and the NMOS gates at VSS."""
         count = len(self.points)
-        zero = {"pg": self.vdd, "da": self.vdd, "su": self.vdd}
+        supply = self.vdd if vdd is None else vdd
+        zero = {"pg": supply, "da": supply, "su": supply}
         return {node: np.array(zero.get(node, np.zeros(count)), dtype=float)
                 for node in self.nodes}
 
@@ -426,7 +506,26 @@ class Core:
             total += current if passive.a == net else -current
         return total
 
-    def cut(self, step=CUT_STEP):
+    def solutions(self, vdd=None):
+        """The distinct operating points that the cut's seeds converge to, at the given supplies."""
+        supply = self.vdd if vdd is None else np.asarray(vdd, dtype=float)
+        count = len(self.points)
+        seeds, _ = self.cut(vdd=supply)
+        found = [[] for _ in range(count)]
+        for rank in range(max([len(row) for row in seeds] + [0])):
+            seed = {node: np.array([row[rank][node] if rank < len(row) else 0.0
+                                    for row in seeds]) for node in self.nodes}
+            voltages, _, converged = self.solve(seed, supply)
+            for point in range(count):
+                if rank >= len(seeds[point]) or not converged[point]:
+                    continue
+                nodes = {node: float(voltages[node][point]) for node in self.nodes}
+                if not any(max(abs(nodes[node] - other[node]) for node in self.nodes) < DISTINCT
+                           for other in found[point]):
+                    found[point].append(nodes)
+        return found
+
+    def cut(self, step=CUT_STEP, vdd=None):
         """Seeds at every sign change of the current leaving pg, with pg held and swept.
 
         With pg held, every other node follows from it alone, so the core's
@@ -437,13 +536,14 @@ class Core:
         converge.
         """
         count = len(self.points)
+        supply = self.vdd if vdd is None else np.asarray(vdd, dtype=float)
         others = [node for node in self.nodes if node != "pg"]
-        voltages = {**self.fixed, **self.zero_seed()}
+        voltages = {**self.fixed, "VDD": supply, **self.zero_seed(supply)}
         seeds = [[] for _ in range(count)]
         lost = [[] for _ in range(count)]
         before = None
-        for pg in np.arange(np.max(self.vdd), -step / 2, -step):
-            voltages["pg"] = np.minimum(pg, self.vdd)
+        for pg in np.arange(np.max(supply), -step / 2, -step):
+            voltages["pg"] = np.minimum(pg, supply)
             voltages, states, converged = self._newton(voltages, others)
             drawn = self.leaving(voltages, states, "pg")
             for point in np.flatnonzero(~converged):

@@ -1003,12 +1003,14 @@ class MosStack:
         queries = np.stack([vgs.ravel(), vds.ravel(), vsb.ravel()], axis=-1)
         rows = np.repeat(np.arange(count), per_table)
         total = np.zeros((count * per_table, len(MosTable.INTERPOLATED)))
+        found = {}
         for linear in (False, True):
             for index, weight in self.weights[linear]:
-                spline, scales = self.parts[index]
-                # Each query is evaluated in every table and its own one kept.
-                values = spline(queries)[np.arange(len(rows)), rows] * scales[rows]
-                total += weight * np.where(self.capacitance == linear, values, 0.0)
+                if index not in found:
+                    spline, scales = self.parts[index]
+                    # Each query is evaluated in every table and its own one kept.
+                    found[index] = spline(queries)[np.arange(len(rows)), rows] * scales[rows]
+                total += weight * np.where(self.capacitance == linear, found[index], 0.0)
         value = {quantity: total[:, number].reshape(count, per_table)
                  for number, quantity in enumerate(MosTable.INTERPOLATED)}
         return _named(value, np.exp(value["log_id"]))

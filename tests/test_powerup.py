@@ -156,11 +156,41 @@ def test_path_through_a_gap_fails(root, tmp_path, longem):
 
 
 def test_path_without_convergence_is_lost(root, monkeypatch):
-    # One Newton step a supply step cannot meet the tolerance, even in the finest steps.
+    # One Newton step a supply step cannot meet the tolerance, even in the finest
+    # steps, and the cut finds no state beyond to jump to.
     core = core_at(root, COMMITTED, "tt", 27)
     figures = core.operating_point().figures()
     monkeypatch.setattr(predict, "PATH_ITERATIONS", 1)
+    monkeypatch.setattr(predict.Core, "solutions", lambda self, vdd=None: [[]] * len(self.points))
     found, lost, _ = predict.powerup_figures(core, figures)
     assert lost[0].startswith("no convergence in 1 Newton steps at VDD = 0.000 V")
+    assert lost[0].endswith("with 0 operating points there")
     assert found["powerup"] == ["lost"]
     assert np.isnan(found["iout_powerup_ua"][0]) and np.isnan(found["isupply_powerup_ua"][0])
+
+
+# FOLD ON THE PATH
+FOLD = "tests/cases/powerup_fold/cmbias.params.toml"
+
+
+def test_path_jumps_a_fold_to_the_one_state_beyond(root, tmp_path):
+    core = core_at(root, FOLD, "tt", 27)
+    figures = core.operating_point().figures()
+    found, lost, _ = predict.powerup_figures(core, figures)
+    assert lost == [None]
+    assert found["powerup"] == ["intended"]
+    simulated = swept(root, tmp_path / "fold", FOLD, "tt", 27)
+    assert found["iout_powerup_ua"][0] == pytest.approx(simulated, rel=0.02)
+
+
+def test_path_is_lost_at_a_fold_with_two_states_beyond(root, monkeypatch):
+    core = core_at(root, FOLD, "tt", 27)
+    figures = core.operating_point().figures()
+    two = {node: 0.0 for node in core.nodes}
+    monkeypatch.setattr(predict.Core, "solutions",
+                        lambda self, vdd=None: [[two, two]] * len(self.points))
+    found, lost, _ = predict.powerup_figures(core, figures)
+    assert lost[0].endswith("with 2 operating points there")
+    assert found["powerup"] == ["lost"]
+
+

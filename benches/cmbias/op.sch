@@ -42,10 +42,10 @@ let s2_v = v(xdut.s2)
 let da_v = v(xdut.da)
 let iout_ua = i(vsink) * 1e6
 let isupply_ua = -i(vdd) * 1e6
-let gm1_us = (@m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xm1_2.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xm1_3.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xm1_4.msky130_fd_pr__nfet_01v8_lvt[gm]) * 1e6
+let gm1_unit_us = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e6
 echo \\"s2_v = $&s2_v\\"
 echo \\"da_v = $&da_v\\"
 echo \\"iout_ua = $&iout_ua\\"
 echo \\"isupply_ua = $&isupply_ua\\"
-echo \\"gm1_us = $&gm1_us\\"
+echo \\"gm1_unit_us = $&gm1_unit_us\\"
 .endc"}

@@ -1,0 +1,201 @@
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from longem import compensate, kit, model, params, predict, tables
+from longem.compensate import CompensationError
+
+TABLES = "build/tables"
+PATCH = "tests/faults/compensation_sign.patch"
+
+
+def point(corner, temp):
+    return predict.Point(kit.Corner(corner, "tt", None, None, 1.2), temp)
+
+
+SLOW_HOT = point("slow", 125)
+FAST_COLD = point("fast", -40)
+
+
+def sized_text(root):
+    """The committed sized core, as `longem size` writes it."""
+    return (root / "designs/cmbias.sized.toml").read_text()
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory, request):
+    path = tmp_path_factory.mktemp("sized") / "cmbias.sized.toml"
+    path.write_text(sized_text(request.config.rootpath))
+    return path
+
+
+def run(longem, sized, out, *more):
+    return longem("compensate", "cmbias", "--sized", sized, "--out", out, *more)
+
+
+# THE ONE COMPARISON
+def test_capacitance_at_the_bound_is_taken():
+    assert compensate.pick_side(1.0e-12, {10.0: np.array([1.0e-12, 1.2e-12])}) == 10.0
+
+
+def test_capacitance_a_hair_below_is_refused():
+    with pytest.raises(CompensationError, match="at least 1 pF"):
+        compensate.pick_side(1.0e-12 * (1 + 1e-9), {10.0: np.array([1.0e-12, 1.2e-12])})
+
+
+def test_least_side_that_meets_the_bound():
+    capacitances = {12.0: np.array([1.1e-12]), 10.0: np.array([1.0e-12 * (1 - 1e-9)]),
+                    11.0: np.array([1.0e-12])}
+    assert compensate.pick_side(1.0e-12, capacitances) == 11.0
+
+
+def test_least_capacitance_over_the_points_is_compared():
+    # 1.2 pF at one point does not carry a side that has 0.9 pF at another
+    capacitances = {10.0: np.array([1.2e-12, 0.9e-12]), 12.0: np.array([1.3e-12, 1.0e-12])}
+    assert compensate.pick_side(1.0e-12, capacitances) == 12.0
+
+
+def test_bound_above_the_largest_mim_is_refused(root):
+    grid = tables.load_grid(root / "designs/tables.toml")
+    opened = [tables.open_table(grid, root / TABLES, "cap_mim_m3_1", "tt", 27)]
+    with pytest.raises(CompensationError, match=r"at least 5 pF .* 30 x 30 um \(1\.8\d* pF\)"):
+        compensate.draw_cc(5e-12, opened)
+
+
+def test_mim_sides():
+    sides = compensate.mim_sides()
+    assert sides[0] == 2.0 and sides[-1] == 30.0 and len(sides) == 57
+
+
+# LARGEST OVER THE POINTS
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_rz_bound_either_order(order):
+    gme = np.array([25e-6, 20e-6])[::order]
+    found = [FAST_COLD, SLOW_HOT][::order]
+    needed, where = compensate.needed_rz(gme, found)
+    assert needed == pytest.approx(compensate.RZ_FACTOR / 20e-6, rel=1e-12)
+    assert where == SLOW_HOT
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_cc_bound_either_order(order):
+    bounds = np.array([0.4e-12, 0.7e-12])[::order]
+    found = [FAST_COLD, SLOW_HOT][::order]
+    needed, where = compensate.needed_cc(bounds, found)
+    assert needed == pytest.approx(compensate.CC_FACTOR * 0.7e-12, rel=1e-12)
+    assert where == SLOW_HOT
+
+
+def test_bound_that_is_not_a_number_is_refused():
+    with pytest.raises(predict.PredictError, match="finite"):
+        compensate.needed_cc(np.array([0.4e-12, np.nan]), [FAST_COLD, SLOW_HOT])
+
+
+# HAND CALCULATION
+def test_cc_bound_by_hand():
+    # GM = gme = 20 uS, go = gd = 0.5 uS, Cg = 200 fF, Cd = 100 fF, RZ = 1/gme = 50 kohm,
+    # 45 deg. With go gd = 0.25 pS^2 the node equations give
+    #   a1 go gd = go Cd + gd Cg + CC (go gd RZ + go + gd + gme) = 1.5e-19 + 21.0125e-6 CC
+    #   a2 go gd = Cg Cd + CC (RZ (go Cd + gd Cg) + Cg + Cd)    = 2e-26 + 307.5e-15 CC
+    # and a1^2 tan(45 deg) = T0 a2 with T0 go gd = GM gme = 400 pS^2 is
+    #   441.525e-12 CC^2 - 1.1670e-22 CC - 7.9775e-36 = 0, so CC = 320.65 fF.
+    least = model.cc_bound(20e-6, 20e-6, 0.5e-6, 0.5e-6, 200e-15, 100e-15, 50e3, 45.0)
+    assert least == pytest.approx(320.65e-15, rel=1e-4)
+
+
+def test_rz_bound_by_hand():
+    assert model.rz_bound(20e-6) == pytest.approx(50e3, rel=1e-12)
+
+
+# SIZED FILE
+@pytest.mark.parametrize("section", ["resistor.rz", "capacitor.cc"])
+def test_sized_file_with_compensation_is_refused(root, longem, tmp_path, section):
+    text = sized_text(root)
+    if section == "resistor.rz":
+        text += '\n[resistor.rz]\nmodel = "res_xhigh_po"\nw = 0.69\nl = 10.0\nsegments = 7\n'
+    else:
+        text += '\n[capacitor.cc]\nmodel = "cap_mim_m3_1"\nw = 30.0\nl = 30.0\n'
+    path = tmp_path / "cmbias.sized.toml"
+    path.write_text(text)
+    result = run(longem, path, tmp_path / "out")
+    assert result.returncode == 2
+    assert f"[{section}] belongs in the compensated parameters" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_sized_file(longem, tmp_path):
+    result = run(longem, tmp_path / "cmbias.sized.toml", tmp_path / "out")
+    assert result.returncode == 2
+    assert re.search(r"^longem: .*cmbias\.sized\.toml: no such parameter file", result.stderr, re.M)
+
+
+def test_garbled_sized_file(longem, tmp_path):
+    path = tmp_path / "cmbias.sized.toml"
+    path.write_text('cell = "cmbias"\n[device.m1\nmodel = \n')
+    result = run(longem, path, tmp_path / "out")
+    assert result.returncode == 2
+    assert "not readable as TOML" in result.stderr
+
+
+def test_missing_tables(longem, sized, tmp_path):
+    result = run(longem, sized, tmp_path / "out", "--tables", tmp_path / "none")
+    assert result.returncode == 2
+    assert "no table at" in result.stderr
+    assert not (tmp_path / "out" / "cmbias.params.toml").exists()
+
+
+# WRITTEN FILE
+@pytest.fixture(scope="module")
+def written(sized, tmp_path_factory, request):
+    root = request.config.rootpath
+    outputs = []
+    for name in ("first", "second"):
+        out = tmp_path_factory.mktemp(name)
+        result = subprocess.run(
+            [sys.executable, "-m", "longem", "compensate", "cmbias",
+             "--sized", str(sized), "--out", str(out)],
+            cwd=root, capture_output=True, text=True)
+        outputs.append((result, out / "cmbias.params.toml"))
+    return outputs
+
+
+def test_two_runs_write_the_same_bytes(written):
+    (first, first_path), (second, second_path) = written
+    assert first.returncode == 0, first.stderr
+    assert second.returncode == 0, second.stderr
+    assert first_path.read_bytes() == second_path.read_bytes()
+
+
+def test_written_file_is_the_sized_one_compensated(written, sized):
+    (result, path), _ = written
+    text = path.read_text()
+    assert text.splitlines()[0].startswith("# Generated by `longem size cmbias` and "
+                                           "`longem compensate cmbias`. Do not edit")
+    core = params.load(path)
+    plain = params.load(sized, compensated=False)
+    assert core.devices == plain.devices and core.resistors["rs"] == plain.resistors["rs"]
+    assert core.resistors["rz"].w == 0.69 and core.capacitors["cc"].w == core.capacitors["cc"].l
+
+
+def test_printed_figures(written):
+    (result, _), _ = written
+    for name in ("rz", "rz_needed", "cc", "cc_needed", "pm_least"):
+        assert re.search(rf"^{name} = ", result.stdout, re.M), name
+    assert len(re.findall(r"^# \S+ -?\d+ C: rz_bound = .* pm = ", result.stdout, re.M)) == 15
+
+
+# FAULT
+def test_fault_patch_swaps_the_one_comparison(root, tmp_path):
+    text = (root / PATCH).read_text()
+    assert text.startswith("Deliberate test bug")
+    assert re.findall(r"^-\s.*$", text, re.M) == ["-        fits = capacitance >= needed"]
+    assert re.findall(r"^\+\s.*$", text, re.M) == ["+        fits = capacitance < needed"]
+    (tmp_path / "longem").mkdir()
+    shutil.copy(root / "longem/compensate.py", tmp_path / "longem")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", root / PATCH], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
