@@ -72,7 +72,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-15. The compensation fault reruns a search of 5 to 25 minutes.
      - Medium
      - Numeric functions built once, fifteen points solved at once, the fault rerunning only compensation.
-     - ``longem.model`` builds its numeric functions once a process with ``sympy.lambdify``, and ``longem predict cmbias`` solves the fifteen points in one batched Newton solve. One evaluation takes about 0.1 s of CPU ("cmbias predictions", section "Evaluation time"). The compensation step and its fault are not built yet.
+     - ``longem.model`` builds its numeric functions once a process with ``sympy.lambdify``, and ``longem predict cmbias`` solves the fifteen points in one batched Newton solve. One evaluation takes about 0.1 s of CPU ("cmbias predictions", section "Evaluation time"). ``longem compensate`` is its own step after the search, and the ``compensation_sign`` fault builds with ``longem compensate cmbias`` and ``make layout`` only. The search of 300 trials took 141 s of CPU ("cmbias design notes", section "Sizing").
    * - R2-1. The loop bench breaks the loop only at the PMOS gates, so the compensation capacitor from ``pg`` to the M2 drain closes positive feedback around the OTA, and a phase margin above 45° is printed for a loop that oscillates. A lag past 180° loses its sign, and a loop with no crossing prints 180.
      - High
      - The case held for the first compensation of the architecture. With an ideal 1 pF from ``pg`` to the M2 drain and no resistor, the core did not settle after a 1 us ramp at typical (IOUT swinging between 0.79 and 10.7 uA with a period of 0.96 us). Tian's method, with the break in series with the OTA output, gave a loop-gain phase of -258.5° to -265.5° at the unity crossing at typical, slow and fast. We put RZ (seven res_xhigh_po segments of 0.69 x 10 um) in series with a 30 x 30 um MIM capacitor, which keeps the path through the capacitor inverting up to the crossing. The same probe then gave 65.8° to 97.4° of margin on the extracted netlist over the 15 corner and temperature points, and IOUT settled within 3.3 us of the end of ramps of 1 us to 1 ms. The ``loop`` bench follows the rules that this case sets: the probe goes in series with the OTA output, the phase is unwrapped from DC and the margin is signed, and a run whose loop gain never reaches unity prints no margin, so that the row fails.
@@ -80,15 +80,15 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - R2-2. With the kit's resistor temperature coefficient (tc1 = -2.47e-3/K), RS at 125 C is 0.76 of its 27 C value, so a core sized to 45 uA at the fast corner draws 59 to 78 uA, and at -40 C an IOUT sized to 1 uA falls below its row.
      - Medium
      - The hand-sized core has margin for it. With RS and RZ scaled by the kit's body coefficients (tc1 = -2.47e-3/K and tc2 = 2.7e-6/K² about 25 C), the fast corner at 125 C drew 43.4 uA and the slow corner at -40 C gave 1.54 uA of IOUT, both inside the specification's rows. The search must apply the coefficient in its supply and IOUT bounds. A miss in the study outside CI is treated as a missed crossing.
-     - Prototype DC runs outside the repository, with figures and a hand check in "cmbias design notes", section "Resistor temperature coefficient". The search is not built yet.
+     - Prototype DC runs outside the repository, with figures and a hand check in "cmbias design notes", section "Resistor temperature coefficient". ``longem.kit.resistor_tempco`` reads tc1, tc2 and tnom of the body and the heads from the kit's model text, and ``longem size`` holds IOUT at slow and -40 C and the supply at fast and 125 C with and without them ("cmbias design notes", section "Sizing").
    * - DR-16. Extraction does not keep drain and source apart, so a probe that picks the OTA output by drain position moves only part of it, and a margin is printed for a loop that was never broken. A MIM line read as drain, gate and source moves CC to the driver side.
      - High
      - Drivers found by device class and connection, capacitors and resistors left on ``pg``, the count of moved terminals printed, and a run with more than 1 nA in the probe at DC failed.
-     - ``longem.probe.insert`` finds the drivers by connection, and ``tests/test_probe.py`` checks it on parsed netlists: ``pg`` on the source side of one unit, on the drain of one unit and the source of the other within one array, a MIM top plate and wiring capacitors on ``pg`` (which stay), and refusals of a netlist without ``pg``, without a driver, with a gate and a diffusion on ``pg``, or garbled. On the extracted netlist of ``signoff run signoff/cmbias.toml`` every one of the four moved terminals is a source, and the bench prints ``moved_terminals = 4`` and a DC probe current of 0 at every point. ``tests/test_loop_cases.py`` fails loops with 1.1 nA and −1.1 nA in the probe at DC and passes one with 0.9 nA.
+     - ``longem.probe.insert`` finds the drivers by connection, and ``tests/test_probe.py`` checks it on parsed netlists: ``pg`` on the source side of one unit, on the drain of one unit and the source of the other within one array, a MIM top plate and wiring capacitors on ``pg`` (which stay), and refusals of a netlist without ``pg``, without a driver, with a gate and a diffusion on ``pg``, or garbled. On the extracted netlist of the hand core every one of the four moved terminals was a source, and the bench printed ``moved_terminals = 4`` and a DC probe current of 0 at every point. The sized core has one MA2 unit, so it prints 3, which ``tests/test_loop_bench.py`` takes from the parameters. ``tests/test_loop_cases.py`` fails loops with 1.1 nA and −1.1 nA in the probe at DC and passes one with 0.9 nA.
    * - DR-17. Once sizing is generated, the views and the faults can read different parameter files, so a fault edits a file that nothing reads.
      - High
      - The committed parameters are the design database that views and layout read, CI regenerates them under ``build/designs/`` for ``[[rebuilt]]``, and ``make layout`` runs neither tables nor search.
-     - Not built yet. ``longem size`` and ``longem compensate`` will cover it. Today ``make layout`` reads only ``designs/``.
+     - ``make designs`` writes ``cmbias.sized.toml`` and ``cmbias.params.toml`` under ``build/designs/``, and two ``[[rebuilt]]`` entries of ``signoff/cmbias.toml`` hold the committed ones equal to them. ``make size`` writes them in place, and ``make layout`` reads only ``designs/``. ``k_one.patch`` edits the generated parameter file, and ``compensation_sign`` runs ``longem compensate`` over the committed sized file before ``make layout``. ``test_two_runs_with_the_same_seed_write_the_same_bytes`` and the compensation step's ``test_two_runs_write_the_same_bytes`` hold the generators to the same bytes.
    * - DR-18. A replica of M1 with gate and drain on VBN sits in parallel with M1, halves K and drops IOUT to about 0.17 of nominal.
      - High
      - Only the replica's gate on VBN, its drain driven by a voltage-controlled copy of VBN, and a run that moves VBN or IOUT by more than 0.1% failed.
@@ -96,7 +96,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-19. The hand core lost 13.6° of margin to extraction at typical, so a tool that predicts the schematic margin is off by more than the ±15° of ``pred_pm``.
      - Medium
      - Wiring capacitances of ``pg``, the M2 drain and the OTA's inner node as committed inputs of the target file, taken from an extraction of the core.
-     - Not built yet. The target file of ``longem size`` will cover it.
+     - ``designs/cmbias.toml`` carries 37.1, 35.4 and 18.8 fF on ``pg``, ``d2`` and ``da``, from the extraction of the hand core, and the search and the compensation place them in the loop. On the sized core the predicted margin lies 1.1 to 3.1° below the extracted one over the fifteen points ("cmbias design notes", section "Sizing"). The ``pred_pm`` row waits for the ``predict`` bench.
    * - DR-20. A bench that reads 0.4° high prints 45.3° for a 44.9° loop, and a loop in positive feedback at DC gets the margin of its mirror image.
      - Medium
      - The 44.9° case must print below 45 and the 45.1° case at or above 45, and the bench requires the negative-feedback sense at the lowest frequency.
@@ -124,4 +124,4 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - Power-up. With M4 and MOUT at L = 0.4 um, ``longem predict`` gave the intended point at 2.8 uA and exited 0, while the dc sweep from 0 V reaches 93 uA.
      - High
      - The prediction follows VDD up from 0 V in the ``dc`` bench's steps, counts the operating points, marks a point that powers up elsewhere and exits non-zero.
-     - ``tests/test_powerup.py`` runs the short-mirror case (``tests/cases/powerup_short_mirror``) and the committed core against an ngspice sweep of VDD from 0 V and holds the three operating points of the case to ngspice operating points seeded at each. ``test_committed_core_is_intended_everywhere`` and ``test_case_is_refused_with_its_powerup_point`` run the command, and ``test_path_through_a_gap_fails`` plants a table without current in a band of VGS. The figures at tt, slow and fast are in "cmbias predictions", section "Power-up against the dc bench". The search that rejects such a trial is not built yet.
+     - ``tests/test_powerup.py`` runs the short-mirror case (``tests/cases/powerup_short_mirror``) and the committed core against an ngspice sweep of VDD from 0 V and holds the three operating points of the case to ngspice operating points seeded at each. ``test_committed_core_is_intended_everywhere`` and ``test_case_is_refused_with_its_powerup_point`` run the command, and ``test_path_through_a_gap_fails`` plants a table without current in a band of VGS. The figures at tt, slow and fast are in "cmbias predictions", section "Power-up against the dc bench". ``longem size`` rejects a trial whose path does not reach the intended point at every point, and the path crosses a fold of the near-zero branch where the cut finds one state beyond (``tests/cases/powerup_fold``, held to an ngspice sweep in ``test_path_jumps_a_fold_to_the_one_state_beyond``).

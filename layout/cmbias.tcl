@@ -653,9 +653,17 @@ via3 $exit_x $middle
 add_landing VSS $middle
 dict set m4_lines VSS [list $middle $exit_x]
 
+# A small capacitor's top contact lies below the pg line, which then turns down
+# onto it in metal4.
 set pg_y [expr {$middle + 2 * $level_pitch}]
+lassign $top_plate top_x0 top_y0 top_x1 top_y1
+set pg_x [expr {$cap_x + min($top_x0 + 1.0, ($top_x0 + $top_x1) / 2.0)}]
+if {$pg_y > $cap_y + $top_y1 - $track_width} {
+    vwire metal4 $pg_x [expr {$cap_y + ($top_y0 + $top_y1) / 2.0}] \
+        [expr {$pg_y + $track_width / 2.0}] $track_width
+}
 add_landing pg $pg_y
-dict set m4_lines pg [list $pg_y [expr {$cap_x + [lindex $top_plate 0] + 1.0}]]
+dict set m4_lines pg [list $pg_y $pg_x]
 
 # ============================================================
 # SPINES

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from longem import kit, probe, spice, tables
+from longem import kit, params, probe, spice, tables
 
 NETLISTS = {
     "schematic": "netlist/cmbias.spice",
@@ -50,10 +50,12 @@ def measured(request, tmp_path_factory):
 
 
 def test_bench_prints_its_figures(measured):
-    _, _, _, result = measured
+    root, _, _, result = measured
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
-    assert found["moved_terminals"] == 4    # MA2's two units, MA4 and MS3
+    devices = params.load(root / "designs/cmbias.params.toml").devices
+    drivers = devices["ota_in"].units + devices["ota_load"].units + devices["su_pull"].units
+    assert found["moved_terminals"] == drivers    # the units of MA2, MA4 and MS3
     assert abs(found["probe_dc_na"]) <= 1
     assert 45 < found["pm_deg"] < 135
     assert 0.5 < found["ugf_mhz"] < 20

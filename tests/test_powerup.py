@@ -163,8 +163,8 @@ def test_path_without_convergence_is_lost(root, monkeypatch):
     monkeypatch.setattr(predict, "PATH_ITERATIONS", 1)
     monkeypatch.setattr(predict.Core, "solutions", lambda self, vdd=None: [[]] * len(self.points))
     found, lost, _ = predict.powerup_figures(core, figures)
-    assert lost[0].startswith("no convergence in 1 Newton steps at VDD = 0.000 V")
-    assert lost[0].endswith("with 0 operating points there")
+    assert re.fullmatch(r"no convergence in 1 Newton steps at VDD = \d\.\d{3} V, also in steps "
+                        r"of 0\.62 mV, with 0 operating points there", lost[0]), lost[0]
     assert found["powerup"] == ["lost"]
     assert np.isnan(found["iout_powerup_ua"][0]) and np.isnan(found["isupply_powerup_ua"][0])
 

@@ -71,7 +71,9 @@ def tian_gain(folder):
 
 def test_operating_point_against_ngspice(root, tmp_path, typical):
     core, op, figures = typical
-    gm = " + ".join(f"@m.xdut.xm1_{unit}.msky130_fd_pr__nfet_01v8_lvt[gm]" for unit in range(1, 5))
+    units = core.params.devices["m1"].units
+    gm = " + ".join(f"@m.xdut.xm1_{unit}.msky130_fd_pr__nfet_01v8_lvt[gm]"
+                    for unit in range(1, units + 1))
     netlist = (root / "netlist/cmbias.spice").read_text()
     output = ngspice(tmp_path, cmbias_deck(netlist, core.grid, [
         "op", f"let gm1 = {gm}", "let supply = -i(vdd)", "let iout = i(vsink)",

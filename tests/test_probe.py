@@ -2,6 +2,7 @@ import re
 
 import pytest
 
+from longem import params
 from longem.probe import ProbeError, insert
 
 from conftest import ROOT
@@ -114,8 +115,11 @@ def test_continued_driver_joined():
 
 def test_schematic_netlist():
     text = (ROOT / "netlist/cmbias.spice").read_text()
-    check_probed(text, [("XMA2_1", "drain"), ("XMA2_2", "drain"), ("XMA4_1", "drain"),
-                        ("XMS3_1", "drain")])
+    devices = params.load(ROOT / "designs/cmbias.params.toml").devices
+    check_probed(text, [(f"X{name}_{unit}", "drain")
+                        for name, device in (("MA2", "ota_in"), ("MA4", "ota_load"),
+                                             ("MS3", "su_pull"))
+                        for unit in range(1, devices[device].units + 1)])
 
 
 # REFUSED NETLISTS

@@ -219,13 +219,16 @@ def _devices(build, folder):
 
 
 def test_unit_count_moves_only_the_range(recount, tmp_path):
-    before, after = recount("device.m1", "units", 5)
-    _assert_changes(before, after, [("{name=M1[3:0] ", "{name=M1[4:0] ")])
+    from longem import params
+    m1 = params.load(Path(__file__).parent.parent / "designs/cmbias.params.toml").devices["m1"]
+    before, after = recount("device.m1", "units", m1.units + 2)
+    _assert_changes(before, after, [(f"{{name=M1[{m1.units - 1}:0] ",
+                                     f"{{name=M1[{m1.units + 1}:0] ")])
 
-    m1 = ("sky130_fd_pr__nfet_01v8_lvt", ("VBN", "VBN", "VSS", "VSS"), 1.0, 1.0)
+    m1 = ("sky130_fd_pr__nfet_01v8_lvt", ("VBN", "VBN", "VSS", "VSS"), m1.w, m1.l)
     old = Counter(_devices(before, tmp_path / "before"))
     new = Counter(_devices(after, tmp_path / "after"))
-    assert new - old == Counter({m1: 1}) and not old - new, f"added {dict(new - old)}"
+    assert new - old == Counter({m1: 2}) and not old - new, f"added {dict(new - old)}"
 
 
 def test_segment_count_moves_the_range_and_end_labels(recount, tmp_path):

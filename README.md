@@ -2,7 +2,7 @@
 
 Longem sizes constant-gm bias cores, and later the resistive-feedback LNAs they feed, on the SKY130 PDK (sky130A) with low-threshold devices at 1.2 V. It writes the xschem schematic, the SPICE netlist and the Magic layout of what it sized, and the sign-off command `signoff` judges them against the specification in `signoff/`.
 
-The first block is `cmbias`, a beta multiplier whose PMOS mirror sets the current ratio K and whose mirror gates are driven by a five-transistor OTA that holds the drains of M1 and M2 equal. An NMOS pull-down, driven by an inverter that senses VBN, starts the core, and a MIM capacitor in series with a res_xhigh_po resistor compensates the loop. Its sizing is hand-written for now in `designs/cmbias.params.toml`, and the cmbias design notes give the figures that support it.
+The first block is `cmbias`, a beta multiplier whose PMOS mirror sets the current ratio K and whose mirror gates are driven by a five-transistor OTA that holds the drains of M1 and M2 equal. An NMOS pull-down, driven by an inverter that senses VBN, starts the core, and a MIM capacitor in series with a res_xhigh_po resistor compensates the loop. `longem size` sizes it for the gm1 target of `designs/cmbias.toml`, `longem compensate` adds the compensation, and the cmbias design notes give the figures that support the result.
 
 ## Setting up
 
@@ -10,7 +10,7 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the Python environment and the device tables, writes every view, draws the layout, netlists the testbenches and runs sign-off |
+| `make` | Builds the Python environment and the device tables, sizes and compensates the core into `build/designs/`, writes every view, draws the layout, netlists the testbenches and runs sign-off |
 | `make test` | Builds the Python environment and the device tables, draws and extracts the layout, and runs the unit tests |
 
 The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages are pinned in `pyproject.toml` and installed into `.venv` from PyPI.
@@ -22,11 +22,17 @@ The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK un
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | Device tables | `longem tables` | `designs/tables.toml`, the corners of `signoff/cmbias.limits.toml` | `build/tables/` |
+| Sizing | `longem size cmbias` | `designs/cmbias.toml`, `build/tables/` | `designs/cmbias.sized.toml` |
+| Compensation | `longem compensate cmbias` | the sized file, `designs/cmbias.toml`, `build/tables/` | `designs/cmbias.params.toml` |
 | Views | `longem views cmbias` | `designs/cmbias.params.toml`, `designs/cmbias.sch` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl` |
 | Predictions | `longem predict cmbias`, `longem startup cmbias` | `designs/cmbias.params.toml`, `build/tables/`, `signoff/cmbias.limits.toml` | the predicted figures, marked where they miss the specification, and start-up margins at each corner and temperature, on standard output |
 | Layout | `make layout` (Magic runs `layout/cmbias.tcl`) | `build/layout/cmbias.params.tcl` | `build/gds/cmbias.gds` |
 | Testbenches | `make benches` (xschem netlists `benches/cmbias/*.sch`) | `build/xschem/cmbias.sym` | `build/benches/cmbias/*.spice` |
 | Sign-off | `signoff run signoff/cmbias.toml` | all of the above | `build/signoff/cmbias/` |
+
+The committed parameters in `designs/` are the design database, and the views and the layout read only them. `make size` sizes and compensates the core in place, for a designer who changed the target, the grid or the tool, and the new files are then committed. `make` and CI write fresh copies under `build/designs/`, and sign-off fails when they differ from the committed ones. `make layout` runs neither the tables nor the search.
+
+`longem size cmbias` is a TPE search of optuna with the target's seed and trial count, on one thread. Each trial draws the sizes of every device from the target's unit grid (M1 and M2 share one size and an even count) and the length of RS, solves the core from the tables at the fifteen corner and temperature points, compensates it as `longem compensate` does, and checks its constraints: gm1 within 2% of the target at typical and 27 C, IOUT of at least 1 uA at slow and -40 C and a supply of at most 45 uA at fast and 125 C, both also with the kit's resistor temperature coefficients applied, an OTA tail VDS of at least 0.12 V at slow and -40 C, the start-up margins at the slow and fast corners, a phase margin of at least 50° at every point with the target's wiring capacitances, and a power-up into the intended state at every point. The objective is the gm1 error plus the gm1·RS spread less one. The power-up path is followed only for a trial that meets every other constraint and betters the best trial so far. When no trial meets every constraint, the command exits with 2 and names the constraints that the best trial missed, with their figures.
 
 The topology of the core is drawn once in `designs/cmbias.sch`, a hand-written xschem file. `longem views` fills in the sizes from the parameters and turns each unit count into an instance array (`M1[3:0]`), which xschem netlists as separate devices. Testbenches are xschem schematics that place the `cmbias` symbol, with their ngspice control script in a code block. The `xschemrc` at the repository root adds `build/xschem` to the kit's search path, so xschem started from the root opens the benches as `make` netlists them.
 

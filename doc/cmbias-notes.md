@@ -2,7 +2,7 @@
 
 `cmbias` is a beta multiplier regulated by an amplifier. M1 is a diode-connected NMOS and M2, an equal NMOS, carries RS in its source. The PMOS mirror sets K as the ratio of M3 units to M4 units, so M1 runs at K times the current density of M2 (Voltage Reference Circuits, "Addition of RS to Define the Currents"). A five-transistor OTA with an NMOS input pair holds the M2 drain `d2` equal to VBN and drives the PMOS gates `pg`. MOUT copies the M4 branch into IOUT.
 
-The sizing below is hand-written in `designs/cmbias.params.toml` and stands until the search replaces it.
+The sizes below are written by `longem size cmbias` and `longem compensate cmbias` into `designs/cmbias.params.toml`, from the target in `designs/cmbias.toml`. They replaced a hand-written sizing, whose figures close the section "Sizing".
 
 ## Ports
 
@@ -17,20 +17,20 @@ The sizing below is hand-written in `designs/cmbias.params.toml` and stands unti
 
 | Device | Type | W/L (um) | Units | Nets (d g s) |
 |---|---|---|---|---|
-| M1 | nfet_01v8_lvt | 1/1 | 4 | VBN VBN VSS |
-| M2 | nfet_01v8_lvt | 1/1 | 4 | d2 VBN s2 |
-| M3 | pfet_01v8_lvt | 4/2 | 4 (K = 4) | VBN pg VDD |
-| M4 | pfet_01v8_lvt | 4/2 | 1 | d2 pg VDD |
-| MOUT | pfet_01v8_lvt | 4/2 | 1 | IOUT pg VDD |
-| MA1, MA2 | nfet_01v8_lvt | 4/1 | 2 each | da d2 tail, pg VBN tail |
-| MA3, MA4 | pfet_01v8_lvt | 2/2 | 1 each | da da VDD, pg da VDD |
-| MA5 | nfet_01v8_lvt | 1/2 | 1 | tail VBN VSS |
-| MS1 | nfet_01v8_lvt | 1/1 | 1 | su VBN VSS |
-| MS2 | pfet_01v8_lvt | 0.42/10 | 1 | su VBN VDD |
-| MS3 | nfet_01v8_lvt | 1/0.5 | 1 | pg su VSS |
-| RS | res_xhigh_po | 0.69 x 9 | 1 segment | s2 to VSS |
-| RZ | res_xhigh_po | 0.69 x 10 | 7 segments | cz to d2 |
-| CC | cap_mim_m3_1 | 30 x 30 | 1 | pg (top plate) to cz |
+| M1 | nfet_01v8_lvt | 1/0.5 | 2 | VBN VBN VSS |
+| M2 | nfet_01v8_lvt | 1/0.5 | 2 | d2 VBN s2 |
+| M3 | pfet_01v8_lvt | 4/1.5 | 4 (K = 4) | VBN pg VDD |
+| M4 | pfet_01v8_lvt | 4/1.5 | 1 | d2 pg VDD |
+| MOUT | pfet_01v8_lvt | 4/1.5 | 1 | IOUT pg VDD |
+| MA1, MA2 | nfet_01v8_lvt | 1/1 | 1 each | da d2 tail, pg VBN tail |
+| MA3, MA4 | pfet_01v8_lvt | 2/1.5 | 1 each | da da VDD, pg da VDD |
+| MA5 | nfet_01v8_lvt | 0.42/4 | 1 | tail VBN VSS |
+| MS1 | nfet_01v8_lvt | 0.42/0.5 | 1 | su VBN VSS |
+| MS2 | pfet_01v8_lvt | 0.42/6 | 1 | su VBN VDD |
+| MS3 | nfet_01v8_lvt | 2/1 | 1 | pg su VSS |
+| RS | res_xhigh_po | 0.69 x 9.05 | 1 segment | s2 to VSS |
+| RZ | res_xhigh_po | 0.69 x 9 | 7 segments | cz to d2 |
+| CC | cap_mim_m3_1 | 12 x 12 | 1 | pg (top plate) to cz |
 
 `d2` feeds the input device on the diode side of the OTA load, so it is the non-inverting input. A rise of `d2` raises `pg` and cuts the M4 current, which is the negative feedback that regulates the core.
 
@@ -44,7 +44,43 @@ RS and RZ are arrays too. Their M and P pins carry comma-separated bus labels (o
 
 ## Sizing
 
-We sized the core for three bounds and checked each on the schematic with the sign-off command.
+The target file gives gm1 at typical and 27 C (131.1 uS, the hand core's predicted figure), K = 4, the search's seed (1) and trial count (300), the unit grid of each device, and the wiring capacitance of `pg`, `d2` and `da` (37.1, 35.4 and 18.8 fF). The wiring is the sum of the extracted capacitors on each net of the hand core, read from `signoff extract signoff/cmbias.toml cmbias` at commit d2abe77, less the 79.1 fF from `pg` to `cz` that lies across CC and scales with it. The extraction of the sized core gives 30.8, 24.6 and 14.9 fF, so the committed figures, which the search and the compensation read, are the larger ones.
+
+Each trial of the search draws a width, a length and a unit count for every device group from the grid, and a length of RS from 3 to 20 um in steps of 0.05 um. M1 and M2 share one size and an even count, so the pair can be placed in common centroid, and M3 is K units of M4. The trial is solved from the tables at the fifteen points, compensated as the section "Compensation" describes, and solved again with its RZ and CC. It meets its constraints when
+
+- gm1 at typical and 27 C is within 2% of the target,
+- IOUT is at least 1 uA at slow and -40 C, and the supply at most 45 uA at fast and 125 C, both as ngspice simulates the resistors and with the kit's temperature coefficients applied (section "Resistor temperature coefficient"),
+- the OTA tail VDS is at least 0.12 V at slow and -40 C (1.08 V),
+- the start-up margins of the bias core model note ("Start-up conditions") are positive, on at every temperature of the slow corner and off at every temperature of the fast corner,
+- the phase margin of the full small-signal model, with the wiring capacitance, is at least 50° at every point,
+- and the supply sweep from 0 V reaches the intended operating point at every point.
+
+The objective is the gm1 error plus the gm1·RS spread (largest over least, less one). The power-up path costs as much as about sixty evaluations, so it is followed only for a trial that meets every other constraint and has a lower objective than the best trial so far, because no other trial can become the pick. TPE therefore learns the power-up outcome only from the trials on which the path ran.
+
+`make designs` at commit 0a23fab ran 300 trials in 141 s of CPU, and one trial (284) met every constraint, with a gm1 error of 1.25% and a predicted spread of 1.068. The power-up path ran once. Of the first 150 trials of an earlier run, two met every other constraint and the path was lost on both at low VDD, where the branch of the near-zero state ends in a fold. The path now jumps such a fold when the cut at that supply finds exactly one operating point (cmbias predictions note, "Power-up path"), and `tests/cases/powerup_fold` holds one of those two sizings.
+
+The predicted figures below are those of `longem predict cmbias` and, for the phase margin, of `longem compensate cmbias` (with the wiring), at commit 0a23fab. The simulated ones are from `signoff run signoff/cmbias.toml` at the same commit, on the extracted netlist.
+
+| Point | IOUT predicted (uA) | IOUT extracted (uA) | Supply predicted (uA) | Supply extracted (uA) | Margin predicted | Margin extracted |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 2.731 | 2.731 | 16.77 | 16.77 | 69.7° | 71.7° |
+| slow, -40 C | 1.920 | 1.919 | 11.73 | 11.72 | 81.8° | 83.5° |
+| fast, 125 C | 4.274 | 4.269 | 26.49 | 26.46 | 59.1° | 61.4° |
+| fs, -40 C | 2.255 | 2.255 | 13.86 | 13.86 | 67.3° | 69.8° |
+
+Over the fifteen points the predicted margin lies 1.1 to 3.1° below the extracted one. The predicted gm1·RS runs from 3.66 (fast, 125 C) to 3.91 (slow, -40 C), a spread of 1.068, which no bench measures yet.
+
+### Run time
+
+We timed `longem size cmbias --out DIR` as a whole process with one core pinned, three runs after a warm-up, at commit 0a23fab with the notes' changes. Proofs, reading the tables and fitting the stacked splines of the 42 transistor sizes of the grid take about 25 s of that, once per run.
+
+| Command | Wall | CPU |
+|---|---|---|
+| `longem size cmbias` | SIZE_WALL | SIZE_CPU |
+
+### The hand core
+
+The hand core had M1 and M2 of four 1/1 um units, PMOS units of 4/2 um, an OTA pair of two 4/1 um units with 2/2 um loads and a 1/2 um tail, a helper of 1/1, 0.42/10 and 1/0.5 um, RS of 9 um, RZ of seven 10 um segments and CC of 30 x 30 um. We sized it for three bounds and checked each on the schematic with the sign-off command.
 
 | Bound | Figure | Run |
 |---|---|---|
@@ -68,22 +104,24 @@ The start-up inverter holds `su` below 6 mV in the running core at every corner 
 - the OTA pair, tail and start-up NMOS, the pair interleaved with a dummy at each end, in a p+ ring on VSS;
 - the PMOS mirror (M3 units split on both sides of M4 and MOUT, with end dummies) and the OTA loads and MS2, in an n-well with an n+ ring on VDD.
 
-RS (one segment) and RZ (seven segments joined in metal1) lie side by side in a fourth p+ ring, with a dummy segment at each end of each group, and the MIM capacitor stands over them. Each net runs in a metal2 track beside its row to a metal3 spine west of the blocks, and the ports VDD, VSS, IOUT and VBN are labelled on metal3 at the foot of their spines. The cell is 71.95 x 55.63 um (4003 um²).
+RS (one segment) and RZ (seven segments joined in metal1) lie side by side in a fourth p+ ring, with a dummy segment at each end of each group, and the MIM capacitor stands over them. Each net runs in a metal2 track beside its row to a metal3 spine west of the blocks, and the ports VDD, VSS, IOUT and VBN are labelled on metal3 at the foot of their spines. The metal4 line from the `pg` spine ends on the capacitor's top contact, and where a small capacitor's contact lies below the line, the line turns down onto it. The sized core's cell is 53.98 x 53.63 um, for which sign-off reports 2901.7 um², and the hand core's was 71.95 x 55.63 um.
 
 The kit's generators draw their contacts wrongly while Magic's units are microns. The metal1 and mcon of a device shrink to one grid step, and every source and drain is left open. The script reads sizes in microns and returns to the default units after each reading.
 
 ## Sign-off on the extracted netlist
 
-`signoff run signoff/cmbias.toml` at commit 9a73657 ended in SIGNOFF OPEN in 79 s of wall time on this machine (eight cores): drc, lvs, pex, lock and rebuilt passed, and every open item stands on its own row of `signoff/pending`.
+`signoff run signoff/cmbias.toml` at commit 0a23fab with the layout change of the section "Layout" ended in SIGNOFF OPEN: drc, lvs, pex, lock and rebuilt passed, the sized and compensated parameters equal the ones that `make designs` wrote, and every open item stands on its own row of `signoff/pending`. Every row that the hand core met is still met.
 
-| Row | Figure on the extracted netlist | Where |
+| Row | Sized core, extracted | Hand core, extracted (commit 9a73657) |
 |---|---|---|
-| iout | 1.900 uA least, 4.364 uA most | least at slow, -40 C |
-| supply | 28.81 uA most, 12.51 uA least | most at fast, 125 C |
-| pm | 65.8° least, 97.3° most | least at fast, 125 C |
-| iout_mc | 2.140 to 3.209 uA over 30 samples | typical |
-| supply_mc | 14.48 to 21.04 uA over 30 samples | typical |
-| pm_mc | 55.5° to 90.6° over 30 samples | least at sample 21 |
+| iout | 1.919 uA least (slow, -40 C), 4.269 uA most | 1.900 uA least, 4.364 uA most |
+| supply | 26.46 uA most (fast, 125 C), 11.72 uA least | 28.81 uA most, 12.51 uA least |
+| pm | 61.4° least (fast, 125 C), 83.5° most | 65.8° least, 97.3° most |
+| iout_mc | 1.886 to 4.602 uA over 30 samples | 2.140 to 3.209 uA |
+| supply_mc | 11.99 to 26.18 uA over 30 samples | 14.48 to 21.04 uA |
+| pm_mc | 57.6° to 87.9° over 30 samples | 55.5° to 90.6° |
+
+The mismatch spread of IOUT is wider than the hand core's, because the sized pair has two units of 1/0.5 um a side against four of 1/1 um, a quarter of the gate area. The search has no constraint on mismatch, and the rows hold with room.
 
 ## Testbenches
 
@@ -103,7 +141,32 @@ The first compensation of the architecture, 1 pF from `pg` to the M2 drain with 
 
 The loop gain was found with Tian's method, the probe in series with the OTA output so that the capacitor stays on the `pg` side, and the phase unwrapped from DC. With an ideal 1 pF and no RZ, the loop crossed unity at 15 to 17 MHz with a phase of -258.5° to -265.5° (typical at 27 C, slow at -40 C, fast at 125 C). A transient at typical after a 1 us ramp did not settle, and IOUT swung between 0.79 and 10.7 uA with a period of 0.96 us.
 
-The committed circuit puts RZ (seven 10 um segments) in series with CC (30 x 30 um). The `loop` bench, described in the next section, gives it at least 65.8° of margin on the extracted netlist.
+The hand core put RZ (seven 10 um segments) in series with CC (30 x 30 um), and the `loop` bench, described in the next section, gave it at least 65.8° of margin on the extracted netlist.
+
+### The compensation step
+
+`longem compensate cmbias` chooses RZ and CC after the search, from the sized file, the target's wiring and the tables. It solves the sized core at the fifteen points and reads the values of the regulated loop of the bias core model note ("Regulated loop") from the devices.
+
+| Value | Taken from |
+|---|---|
+| GM | gm of MA1 |
+| gme | gm of M4 |
+| go | gds of MA2, MA4 and MS3, the drains on `pg` |
+| gd | gds of M4, and gds of M2 degenerated by RS, gds2 / (1 + RS (gm2 + gmb2 + gds2)) |
+| Cg | cgg of M3, M4 and MOUT, cdd of MA2, MA4 and MS3, and the wiring of `pg` |
+| Cd | cdd of M4 and M2, cgg of MA1, and the wiring of `d2` |
+
+RZ must be at least 3.6 times the largest 1/gme over the points. It is drawn in res_xhigh_po segments of 0.69 um width, as few as reach that value at 10 um, each then shortened on a 0.05 um grid while the least resistance over the points still reaches it. CC must be at least twice the largest bound of the regulated loop for 60° of margin, taken at each point with the drawn RZ. It is a square cap_mim_m3_1, the least side on a 0.5 um grid from 2 to 30 um whose least capacitance over the points meets that value, and the step refuses a core that needs more than 30 x 30 um. One comparison in `pick_side` applies the bound, and the compensation fault swaps it. The step then solves the compensated core with the full small-signal model and the wiring, and prints the margin at every point.
+
+The factors were set on the hand core's devices, with the step uncommitted on top of commit 58aab68. The bound reads the loop as two poles on `pg` and `d2` only, and the full model asks for more. With CC at the bound the full model gave 36.3° least margin, and at twice the bound 64.4°. The full model is also sensitive to RZ. Above about 3.9 times 1/gme the zero keeps the loop gain above unity up to the poles near 10 MHz, and below about 3.3 the margin falls again. With CC at twice the bound:
+
+| RZ over the largest 1/gme | 3.0 | 3.2 | 3.3 | 3.4 | 3.5 | 3.6 | 3.7 | 3.8 | 3.9 | 4.0 | 4.2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Least margin | 33.8° | 45.4° | 51.1° | 55.5° | 60.4° | 64.4° | 64.8° | 56.7° | 50.1° | 45.0° | 36.2° |
+
+This window was found on one core only. The search keeps its own 50° constraint on the full model's margin, so a sizing for which the rule lands outside the window is rejected there.
+
+On the sized core the step gives RZ of seven 9 um segments (168.7 to 228.5 kohm, for 3.6 times 46.87 kohm at slow and 125 C) and CC of 12 x 12 um (0.259 to 0.334 pF, for twice 0.128 pF at fs and -40 C). The predicted least margin is 59.1° at fast and 125 C, and the extracted netlist gives 61.4° there (section "Sizing").
 
 On the extracted netlist, IOUT settled to 1% of its final value within 3.3 us of the ramp's end after ramps of 1 us, 100 us and 1 ms. The longest settling was 3.28 us, after the 1 us ramp at slow and -40 C. The points were typical at 27 C, slow at -40 C, fast at 125 C, sf at -40 C, fs at 125 C, fast at -40 C and slow at 125 C, with gear integration and a largest step of tramp/500, but no less than 10 ns. A second simulation with trapezoidal integration gave the same figures.
 
@@ -164,7 +227,10 @@ A hand check brackets both. The core current scales as 1/RS in weak inversion an
 |---|---|---|---|
 | K = 1 (`tests/faults/k_one.patch`, on the parameters) | IOUT 0.012 to 0.97 uA over 14 points, and one run (fast, 125 C) void with an ngspice error in the resistor expression | IOUT 0.0118 to 1.53 uA, 14 of 15 points below 1 uA | iout |
 | RS shorted (`tests/faults/rs_short.patch`, a metal1 strap from the s2 end of RS to its ring) | Supply 68 to 256 uA over the 15 points, netlist with M2's source on VSS | Supply 67.8 to 256.3 uA, all 15 points above 50 uA | supply |
+| Compensation sign swapped (`tests/faults/compensation_sign.patch`, on `longem/compensate.py`) | Predicted margin -17.7 to -4.1°, with CC of 2 x 2 um | Margin -16.6 to -3.5°, all 15 points below 45° | pm |
 
-The schematic runs used `signoff sim signoff/cmbias.toml dc --schematic` on a patched copy of commit 8cb8764 (the RS short then as a netlist edit). The sign-off figures are from a run of commit d3e9199, and the run of commit 9a73657 caught both faults again. The start-up, compensation and guard-ring faults have `[[fault]]` entries whose patches are not written yet, so they fail and stand on the pending list.
+The first two rows are of the hand core. Their schematic runs used `signoff sim signoff/cmbias.toml dc --schematic` on a patched copy of commit 8cb8764 (the RS short then as a netlist edit), and the sign-off figures are from a run of commit d3e9199. On the sized core, the run of commit 0a23fab with the layout change caught both again, with IOUT of 0.0083 to 1.70 uA (13 of 15 points below 1 uA) for K = 1 and a supply of 83.7 to 317.9 uA for the short. `k_one.patch` now edits the generated parameter file.
+
+The compensation fault swaps the one comparison in `pick_side`, so the step takes the least MIM side, 2 x 2 um (7.5 to 11.2 fF), with RZ unchanged. Its entry builds with `longem compensate cmbias`, run from the copy's own source, and `make layout`. The predicted margins are from the patched step at commit 0a23fab's parent, and `signoff sim signoff/cmbias.toml loop --corner tt,slow,fast --at temp=-40,27,125 --samples 0` on a patched copy gave -16.6 to -3.5° on the extracted netlist, with the loop crossing unity at 7.5 to 12.7 MHz and gain margins of -1.3 to -8.1 dB. A 2 x 2 um capacitor first left the top plate unconnected, because the `pg` line missed its contact, so LVS failed and the loop bench found no `pg`. The layout now turns the line down onto a small contact (section "Layout"). The start-up and guard-ring faults have `[[fault]]` entries whose patch or check is not written yet, so they fail and stand on the pending list.
 
 A seeded draw of single-line mutations of `layout/cmbias.tcl`, made when the first core was reviewed, dropped the via3 that joins the passive block's p+ ring to its VSS line on metal4, and no check failed. `tests/faults/ring_strap.patch` plants that mutation. On a patched copy of commit e93dd41, `signoff run signoff/cmbias.toml --only drc,lvs,pex,spec` passed DRC, LVS and extraction, and the four measured rows gave the clean core's figures (IOUT 1.900 uA least, supply 28.81 uA most, IOUT 2.140 to 3.209 uA and supply 14.48 to 21.04 uA over the 30 samples). The ring still reaches VSS through the substrate, which is why nothing fails. A throwaway KLayout script outside the repository joined the tap, contact and metal layers of both GDS files without the substrate. The three p+ rings formed one net in the clean layout, and the passive block's ring was a net of its own in the patched one. A designer would reject a guard ring that is not strapped in metal to its rail, so the `ring_strap` entry runs `longem layoutcheck cmbias` and expects it to name the unstrapped ring. The check is not written yet, so the entry fails and stands on the pending list.

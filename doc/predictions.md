@@ -26,9 +26,13 @@ Below the tables' least VGS of 0 V, which a device on the off side of the OTA pa
 
 ## Power-up path
 
-ngspice's `dc` bench sweeps VDD up from 0 V in 10 mV steps and starts each point from the last, so it ends in the operating point that the chip powers up into. `longem predict` follows the same path at all fifteen points at once. It starts with every node at 0 V and VDD at 0 V, steps VDD through every multiple of 10 mV up to the corner supply, and solves each step by Newton's method from the last solution, with at most 40 iterations a step. A step that does not converge is tried again from the last solution in halves, down to 10 mV/64, as a simulator steps its sources. IOUT is held at 0.6 V throughout, so MOUT conducts backwards into VDD while VDD is below 0.6 V, which moves no inner node.
+ngspice's `dc` bench sweeps VDD up from 0 V in 10 mV steps and starts each point from the last, so it ends in the operating point that the chip powers up into. `longem predict` follows the same path at all fifteen points at once. It starts with every node at 0 V and VDD at 0 V, steps VDD through every multiple of 10 mV up to the corner supply, and solves each step by Newton's method from the last solution, with at most 20 iterations a step. A step that does not converge is tried again from the last solution in halves, down to 10 mV/16, as a simulator steps its sources. IOUT is held at 0.6 V throughout, so MOUT conducts backwards into VDD while VDD is below 0.6 V. Its body is then forward-biased, below the tables' VSB axis, and its current rises there at the edge's gmb/ID, as it falls below the VGS axis at the edge's gm/ID.
 
-Each point prints `iout_powerup_ua` and `isupply_powerup_ua` at the end of the path, and `powerup`, which is `intended` when the power-up IOUT lies within 1% of `iout_ua`, and `other` when it does not. The path is lost at a point, and `powerup` reads `lost` with NaN figures and a line that gives the reason, when a step does not converge even at the finest step, when a step's solution lies next to flagged points of a table (the lookup's own refusal), or when the end of the path falls outside the tables. A lost point is never given the intended figures.
+Low on the path every device is off and the nodes carry picoamperes. There the tables' gm and gds no longer match the slope of the interpolated current, and Newton's method can circle a state that already meets KCL. Two measures keep it converging. A step that turns back on the one before it (a negative dot product of the two) halves that point's damping, and one that goes on doubles it again up to 1. When the iterations run out, the iterate nearest to KCL is taken if every node's residual is below ngspice's current tolerance (1 pA plus 0.001 of the largest device current).
+
+Some sizings have a fold on the path. The branch that starts at the near-zero state ends at a supply where the start-up helper takes over, and no nearby state exists above it, so every halving fails. The simulator jumps there to whatever state lies beyond. The path does the same when the cut of the section "Other operating points", run at that supply, finds exactly one operating point, and it goes on from there. With two or more it is lost, because which one a simulator lands on is not known. The stuck points are cut together, once the others have reached their supply or stuck too. `tests/cases/powerup_fold`, a sizing from the search, folds at 12 of the 15 points near 0.4 V. At typical and 27 C its power-up IOUT is held to ngspice's sweep in `test_path_jumps_a_fold_to_the_one_state_beyond`.
+
+Each point prints `iout_powerup_ua` and `isupply_powerup_ua` at the end of the path, and `powerup`, which is `intended` when the power-up IOUT lies within 1% of `iout_ua`, and `other` when it does not. The path is lost at a point, and `powerup` reads `lost` with NaN figures and a line that gives the reason, when a step does not converge even at the finest step and the cut there does not give exactly one state, when a step's solution lies next to flagged points of a table (the lookup's own refusal), or when the end of the path falls outside the tables. A lost point is never given the intended figures.
 
 The committed core powers up into its intended point at all fifteen points. The short-mirror case (`tests/cases/powerup_short_mirror`, the committed core with M4 and MOUT at L = 0.4 um, so that M3 follows) powers up elsewhere at 14 of the 15 points, into a point of 52 to 165 uA. Only at fs and 125 C does it reach its intended point. Newton's method from the square-law seed gives 2.82 uA at typical and 27 C, which is why the prediction alone accepted the case before the path existed.
 
@@ -176,4 +180,4 @@ With the finer VDS axis (bd6ef16 with its uncommitted changes) the whole command
 
 With the power-up path and the count of operating points (commit d2abe77 with the notes' uncommitted edits, tables of commit 494c7c3), the whole command took a median of 20.8 s of wall time and CPU over five runs on one pinned core, with a peak of 594 MB. `longem predict cmbias --repeat 5`, called three times on one pinned core, gave medians of 0.077, 0.080 and 0.081 s of CPU for one evaluation of the fifteen points without the path, and 5.03, 5.16 and 5.68 s with it, so the path costs about 65 times an evaluation. The path's solves take most of the difference, because every one of them evaluates every query in all fifteen tables of a stacked spline.
 
-At that cost the path cannot run on every trial of a search. The search should run it only on a trial that meets every other constraint and would improve on the best trial found so far, since no other trial can become the search's pick. The search itself is not built yet.
+At that cost the path cannot run on every trial of a search. `longem size` runs it only on a trial that meets every other constraint and would improve on the best trial found so far, since no other trial can become the search's pick (cmbias design notes, "Sizing"). The fold handling of the section "Power-up path" came later, and one path of the fold case took 12 to 16 s of CPU in single calls at commit 0a23fab's parent, against 4 to 5 s for the committed core.
