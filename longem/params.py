@@ -206,27 +206,27 @@ def load(path, compensated=True):
 GROUPS = {"m1": "BETA MULTIPLIER", "ota_in": "OTA", "su_sense": "START-UP", "rs": "PASSIVES"}
 
 
-def _number_text(value):
+def number_text(value):
     return f"{value:.6g}" if value != int(value) else f"{value:.1f}"
+
+
+def section_lines(group, name, model, sizes, count):
+    """One table of a parameter file: its model, its sizes in um and a count."""
+    return ["", f"[{group}.{name}]", f'model = "{model}"',
+            *(f"{key} = {number_text(value)}" for key, value in sizes), *count]
 
 
 def dumps(core, header):
     """A parameter file of the core, with header as its first lines, the same bytes for the same core."""
     lines = [*(f"# {line}" for line in header), "", f'cell = "{core.cell}"', f'kit = "{core.kit}"',
              "", "[core]", f"k = {core.k}"]
-    for name, device in core.devices.items():
+    tables = ([("device", name, part, [f"units = {part.units}"])
+               for name, part in core.devices.items()]
+              + [("resistor", name, part, [f"segments = {part.segments}"])
+                 for name, part in core.resistors.items()]
+              + [("capacitor", name, part, []) for name, part in core.capacitors.items()])
+    for group, name, part, count in tables:
         if name in GROUPS:
             lines += ["", f"# {GROUPS[name]}"]
-        lines += ["", f"[device.{name}]", f'model = "{device.model}"',
-                  f"w = {_number_text(device.w)}", f"l = {_number_text(device.l)}",
-                  f"units = {device.units}"]
-    for name, res in core.resistors.items():
-        if name in GROUPS:
-            lines += ["", f"# {GROUPS[name]}"]
-        lines += ["", f"[resistor.{name}]", f'model = "{res.model}"',
-                  f"w = {_number_text(res.w)}", f"l = {_number_text(res.l)}",
-                  f"segments = {res.segments}"]
-    for name, cap in core.capacitors.items():
-        lines += ["", f"[capacitor.{name}]", f'model = "{cap.model}"',
-                  f"w = {_number_text(cap.w)}", f"l = {_number_text(cap.l)}"]
+        lines += section_lines(group, name, part.model, (("w", part.w), ("l", part.l)), count)
     return "\n".join(lines) + "\n"

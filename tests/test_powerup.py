@@ -86,14 +86,18 @@ def test_case_operating_points_hold_in_ngspice(root, tmp_path, case):
         assert solution["iout_ua"] == pytest.approx(simulated, rel=0.02)
 
 
-def test_committed_core_powers_up_as_the_dc_sweep(root, tmp_path):
-    core = core_at(root, COMMITTED, "tt", 27)
-    figures = core.operating_point().figures()
-    found, lost, _ = predict.powerup_figures(core, figures)
+def powers_up_as_the_dc_sweep(root, folder, design):
+    """The design reaches its intended point at typical and 27 C, at ngspice's IOUT."""
+    core = core_at(root, design, "tt", 27)
+    found, lost, _ = predict.powerup_figures(core, core.operating_point().figures())
     assert lost == [None]
     assert found["powerup"] == ["intended"]
-    assert found["iout_powerup_ua"][0] == pytest.approx(swept(root, tmp_path, COMMITTED, "tt", 27),
+    assert found["iout_powerup_ua"][0] == pytest.approx(swept(root, folder, design, "tt", 27),
                                                         rel=0.02)
+
+
+def test_committed_core_powers_up_as_the_dc_sweep(root, tmp_path):
+    powers_up_as_the_dc_sweep(root, tmp_path, COMMITTED)
 
 
 # POWER-UP STATE
@@ -174,13 +178,7 @@ FOLD = "tests/cases/powerup_fold/cmbias.params.toml"
 
 
 def test_path_jumps_a_fold_to_the_one_state_beyond(root, tmp_path):
-    core = core_at(root, FOLD, "tt", 27)
-    figures = core.operating_point().figures()
-    found, lost, _ = predict.powerup_figures(core, figures)
-    assert lost == [None]
-    assert found["powerup"] == ["intended"]
-    simulated = swept(root, tmp_path / "fold", FOLD, "tt", 27)
-    assert found["iout_powerup_ua"][0] == pytest.approx(simulated, rel=0.02)
+    powers_up_as_the_dc_sweep(root, tmp_path, FOLD)
 
 
 def test_path_is_lost_at_a_fold_with_two_states_beyond(root, monkeypatch):

@@ -74,18 +74,24 @@ def operating_point(folder, grid, device, corner, temp, w, l, vgs, vds, vsb):
 ])
 def test_lookup_against_operating_point(built, root, tmp_path, device, corner, temp, w, l,
                                         vgs, vds, vsb):
+    # Between two tabulated lengths ID and gm are interpolated, about 2% off.
+    tolerance = 0.01 if l in built.mos["l"] else 0.05
+    lookup_matches(built, root, tmp_path, (device, corner, temp, w, l, vgs, vds, vsb),
+                   current=tolerance, ratios=0.03, vth=0.005)
+
+
+def lookup_matches(built, root, tmp_path, where, current, ratios, vth):
+    """The lookup at one point within the given bounds of an ngspice operating point."""
+    device, corner, temp, w, l, vgs, vds, vsb = where
     table = tables.open_table(built, root / TABLES, device, corner, temp, w)
     point = table.point(l, vgs, vds, vsb)
     direct = operating_point(tmp_path, built, device, corner, temp, w, l, vgs, vds, vsb)
     width = w * 1e-6
-    # Between two tabulated lengths ID and gm are interpolated, about 2% off.
-    tolerance = 0.01 if l in built.mos["l"] else 0.05
-    assert point["id_per_w"] == pytest.approx(direct["id"] / width, rel=tolerance)
-    assert point["gm_id"] * point["id_per_w"] == pytest.approx(direct["gm"] / width,
-                                                               rel=tolerance)
-    assert point["gds_id"] == pytest.approx(direct["gds"] / direct["id"], rel=0.03)
-    assert point["gmb_id"] == pytest.approx(direct["gmbs"] / direct["id"], rel=0.03)
-    assert point["vth"] == pytest.approx(direct["vth"], abs=0.005)
+    assert point["id_per_w"] == pytest.approx(direct["id"] / width, rel=current)
+    assert point["gm_id"] * point["id_per_w"] == pytest.approx(direct["gm"] / width, rel=current)
+    assert point["gds_id"] == pytest.approx(direct["gds"] / direct["id"], rel=ratios)
+    assert point["gmb_id"] == pytest.approx(direct["gmbs"] / direct["id"], rel=ratios)
+    assert point["vth"] == pytest.approx(direct["vth"], abs=vth)
     assert point["cgg_per_w"] == pytest.approx(direct["gate"] / width, rel=0.02)
     assert point["cgd_per_w"] == pytest.approx(direct["drain"] / width, rel=0.02)
     assert point["cgs_per_w"] == pytest.approx(direct["source"] / width, rel=0.02)
@@ -104,19 +110,8 @@ def test_lookup_against_operating_point(built, root, tmp_path, device, corner, t
 ])
 def test_small_vds_against_operating_point(built, root, tmp_path, device, corner, temp, w, l,
                                            vgs, vds, vsb):
-    table = tables.open_table(built, root / TABLES, device, corner, temp, w)
-    point = table.point(l, vgs, vds, vsb)
-    direct = operating_point(tmp_path, built, device, corner, temp, w, l, vgs, vds, vsb)
-    width = w * 1e-6
-    assert point["id_per_w"] == pytest.approx(direct["id"] / width, rel=0.005)
-    assert point["gm_id"] * point["id_per_w"] == pytest.approx(direct["gm"] / width, rel=0.005)
-    assert point["gds_id"] == pytest.approx(direct["gds"] / direct["id"], rel=0.01)
-    assert point["gmb_id"] == pytest.approx(direct["gmbs"] / direct["id"], rel=0.01)
-    assert point["vth"] == pytest.approx(direct["vth"], abs=0.001)
-    assert point["cgg_per_w"] == pytest.approx(direct["gate"] / width, rel=0.02)
-    assert point["cgd_per_w"] == pytest.approx(direct["drain"] / width, rel=0.02)
-    assert point["cgs_per_w"] == pytest.approx(direct["source"] / width, rel=0.02)
-    assert point["cdd_per_w"] == pytest.approx(direct["self"] / width, rel=0.02)
+    lookup_matches(built, root, tmp_path, (device, corner, temp, w, l, vgs, vds, vsb),
+                   current=0.005, ratios=0.01, vth=0.001)
 
 
 def test_least_vds_refused(built, root):
