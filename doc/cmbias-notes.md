@@ -70,13 +70,9 @@ The predicted figures below are those of `longem predict cmbias` and, for the ph
 
 Over the fifteen points the predicted margin lies 1.1 to 3.1° below the extracted one. The predicted gm1·RS runs from 3.66 (fast, 125 C) to 3.91 (slow, -40 C), a spread of 1.068, which no bench measures yet.
 
-### Run time
+### Search time
 
-We timed `longem size cmbias --out DIR` as a whole process with one core pinned, three runs after a warm-up, at commit 0a23fab with the notes' changes. Proofs, reading the tables and fitting the stacked splines of the 42 transistor sizes of the grid take about 25 s of that, once per run.
-
-| Command | Wall | CPU |
-|---|---|---|
-| `longem size cmbias` | SIZE_WALL | SIZE_CPU |
+We timed `longem size cmbias --out DIR` with farm-bench as a whole process on one pinned core, three runs after a warm-up, at commit 3ad68c6, while CI and other jobs ran on other cores. The median was 128.4 s of wall time and 128.3 s of CPU (121.4 to 140.1 s), with a peak of 2.08 GB. Reading the tables and fitting the stacked splines of the 42 transistor sizes of the grid take about 25 s of that, once per run, and the proofs about 2 s. The architecture asks for about a minute, and the search takes two, because a trial that meets every constraint first came at trial 284.
 
 ### The hand core
 
