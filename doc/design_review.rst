@@ -92,11 +92,11 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-18. A replica of M1 with gate and drain on VBN sits in parallel with M1, halves K and drops IOUT to about 0.17 of nominal.
      - High
      - Only the replica's gate on VBN, its drain driven by a voltage-controlled copy of VBN, and a run that moves VBN or IOUT by more than 0.1% failed.
-     - Not built yet. The ``gm`` and ``predict`` benches will cover it.
+     - The ``predict`` bench builds its replica so and fails on a move of more than 0.1% (``longem.measure.replica_shift``). ``test_replica_on_vbn_fails_the_bench`` plants the replica of this finding, drain on VBN, and the bench fails. On the extracted netlist the replica moved neither VBN nor IOUT in the printed digits, and on the schematic its gm equals M1's own to six digits ("cmbias design notes", section "Predictions on the extracted netlist"). The ``gm`` bench is not built yet.
    * - DR-19. The hand core lost 13.6° of margin to extraction at typical, so a tool that predicts the schematic margin is off by more than the ±15° of ``pred_pm``.
      - Medium
      - Wiring capacitances of ``pg``, the M2 drain and the OTA's inner node as committed inputs of the target file, taken from an extraction of the core.
-     - ``designs/cmbias.toml`` carries 37.1, 35.4 and 18.8 fF on ``pg``, ``d2`` and ``da``, from the extraction of the hand core, and the search and the compensation place them in the loop. On the sized core the predicted margin lies 1.1 to 3.1° below the extracted one over the fifteen points ("cmbias design notes", section "Sizing"). The ``pred_pm`` row waits for the ``predict`` bench.
+     - ``designs/cmbias.toml`` carries 37.1, 35.4 and 18.8 fF on ``pg``, ``d2`` and ``da``, from the extraction of the hand core, and the search and the compensation place them in the loop. On the sized core the predicted margin lies 1.1 to 3.1° below the extracted one over the fifteen points ("cmbias design notes", section "Sizing"), and ``longem predict`` carries the same wiring, so the ``predict`` bench meets ``pred_pm`` with errors of +1.7 to +2.3° ("cmbias design notes", section "Predictions on the extracted netlist").
    * - DR-20. A bench that reads 0.4° high prints 45.3° for a 44.9° loop, and a loop in positive feedback at DC gets the margin of its mirror image.
      - Medium
      - The 44.9° case must print below 45 and the 45.1° case at or above 45, and the bench requires the negative-feedback sense at the lowest frequency.

@@ -49,15 +49,17 @@ def _lookup(args):
 
 
 def _core(args):
-    from . import model, params, predict, tables
+    from . import model, params, predict, tables, target as targets
     if args.cell != "cmbias":
         raise ParamError(f"no model of cell {args.cell!r} (have cmbias)")
     model.prove()
     core_params = params.load(args.params or f"designs/{args.cell}.params.toml")
+    wiring = targets.load(args.target or f"designs/{args.cell}.toml").wiring
     grid = tables.load_grid(args.grid)
     found = predict.points(grid)
     chosen = predict.pick(found, args.corner, args.temp)
-    return predict.Core(core_params, grid, args.tables, [found[number] for number in chosen])
+    return predict.Core(core_params, grid, args.tables, [found[number] for number in chosen],
+                        wiring=wiring)
 
 
 def _print_points(core, figures, names):
@@ -258,6 +260,8 @@ def main(argv=None):
         command = commands.add_parser(name, help=about)
         command.add_argument("cell")
         command.add_argument("--params", help="parameter file (default designs/CELL.params.toml)")
+        command.add_argument("--target", help="target file whose wiring capacitance the loop "
+                                              "carries (default designs/CELL.toml)")
         command.add_argument("--corner", help="one corner of the specification")
         command.add_argument("--temp", type=float, help="one temperature of the specification")
         command.add_argument("--grid", default="designs/tables.toml")

@@ -101,3 +101,47 @@ def loop_margins(frequencies, loop_gain):
 
     return Margins(pm_deg=float(margins[least]), ugf_hz=float(ugf),
                    gain_margin_db=gain_margin, crossings=int(margins.size))
+
+
+# PREDICTIONS AGAINST SIMULATION
+PREDICTED = ("iout_ua", "gm1_us", "pm_deg")
+REPLICA_LIMIT = 1e-3       # of VBN or IOUT, that adding the gm1 replica may move
+
+
+def _figure(found, name, side):
+    value = found.get(name)
+    if value is None:
+        raise MeasureError(f"the {side} gives no {name}")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"the {side} gives {name} = {value!r}, not a number") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"the {side} gives {name} = {value}")
+    return value
+
+
+def prediction_errors(predicted, simulated):
+    """Simulated IOUT and gm1 over the predicted ones, and the simulated margin less the predicted one."""
+    ratios = {}
+    for name, figure in (("iout_ua", "iout_ratio"), ("gm1_us", "gm1_ratio")):
+        guess = _figure(predicted, name, "prediction")
+        if guess <= 0:
+            raise MeasureError(f"the prediction gives {name} = {guess:g}, which no ratio can use")
+        ratios[figure] = _figure(simulated, name, "simulation") / guess
+    ratios["pm_error_deg"] = (_figure(simulated, "pm_deg", "simulation")
+                              - _figure(predicted, "pm_deg", "prediction"))
+    return ratios
+
+
+def replica_shift(without, with_replica):
+    """The largest relative move of VBN and IOUT that adding the replica causes, and its name."""
+    moves = {}
+    for name in ("vbn_v", "iout_ua"):
+        before = _figure(without, name, "run without the replica")
+        after = _figure(with_replica, name, "run with the replica")
+        if before == 0:
+            raise MeasureError(f"the run without the replica gives {name} = 0")
+        moves[name] = abs(after / before - 1.0)
+    name = max(moves, key=moves.get)
+    return moves[name], name

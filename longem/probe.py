@@ -263,6 +263,25 @@ def read(folder):
     return Loop(float(probe_dc[0]), frequencies, tian_loop_gain(load, driver, -current))
 
 
+# TESTBENCH
+TOP_NETS = {"vdd": "vdd", "vss": "0", "iout": "iout", "vbn": "vbn"}
+
+
+def testbench(title, cell, header, netlist, ports, sink):
+    """A deck's circuit: the cell from netlist as xdut, VDD from the header's vdd, IOUT into sink volts."""
+    unknown = [name for name in ports if name.lower() not in TOP_NETS]
+    if unknown:
+        raise ProbeError(f"{cell} has ports {', '.join(unknown)} that the bench does not know")
+    return "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f"xdut {' '.join(TOP_NETS[name.lower()] for name in ports)} {cell}",
+        "vdd vdd 0 {vdd}",
+        f"vsink iout 0 {sink}",
+    ])
+
+
 def measure(folder, circuit, net="pg", driver="pg_driver", instance=None):
     """Run circuit, which holds the probe, in folder and return its loop.
 

@@ -15,21 +15,6 @@ from longem import probe  # noqa: E402
 CELL = "cmbias"
 NET = "pg"
 SINK = 0.6          # V, IOUT held as in the dc bench
-TOP = {"vdd": "vdd", "vss": "0", "iout": "iout", "vbn": "vbn"}
-
-
-def circuit(header, probed, names):
-    unknown = [name for name in names if name.lower() not in TOP]
-    if unknown:
-        raise probe.ProbeError(f"{CELL} has ports {', '.join(unknown)} that the bench does not know")
-    return "\n".join([
-        f"* {CELL} loop gain by Tian's probe on {NET}",
-        f".include {header}",
-        f".include {probed}",
-        f"xdut {' '.join(TOP[name.lower()] for name in names)} {CELL}",
-        "vdd vdd 0 {vdd}",
-        f"vsink iout 0 {SINK}",
-    ])
 
 
 def main():
@@ -49,8 +34,9 @@ def main():
             print(f"# moved to {probed.driver}: {name} {terminal}")
         print(f"moved_terminals = {len(probed.moved)}")
 
-        loop = probe.measure(folder / "tian", circuit(header, path, probed.ports), NET,
-                             probed.driver, "xdut")
+        circuit = probe.testbench(f"{CELL} loop gain by Tian's probe on {NET}", CELL, header,
+                                  path, probed.ports, SINK)
+        loop = probe.measure(folder / "tian", circuit, NET, probed.driver, "xdut")
         margins = loop.margins()
     except (OSError, ParamError, MeasureError, probe.ProbeError) as error:
         print(f"loop: {error}", file=sys.stderr)

@@ -25,7 +25,7 @@ The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK un
 | Sizing | `longem size cmbias` | `designs/cmbias.toml`, `build/tables/` | `designs/cmbias.sized.toml` |
 | Compensation | `longem compensate cmbias` | the sized file, `designs/cmbias.toml`, `build/tables/` | `designs/cmbias.params.toml` |
 | Views | `longem views cmbias` | `designs/cmbias.params.toml`, `designs/cmbias.sch` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl` |
-| Predictions | `longem predict cmbias`, `longem startup cmbias` | `designs/cmbias.params.toml`, `build/tables/`, `signoff/cmbias.limits.toml` | the predicted figures, marked where they miss the specification, and start-up margins at each corner and temperature, on standard output |
+| Predictions | `longem predict cmbias`, `longem startup cmbias` | `designs/cmbias.params.toml`, the wiring of `designs/cmbias.toml`, `build/tables/`, `signoff/cmbias.limits.toml` | the predicted figures, marked where they miss the specification, and start-up margins at each corner and temperature, on standard output |
 | Layout | `make layout` (Magic runs `layout/cmbias.tcl`) | `build/layout/cmbias.params.tcl` | `build/gds/cmbias.gds` |
 | Testbenches | `make benches` (xschem netlists `benches/cmbias/*.sch`) | `build/xschem/cmbias.sym` | `build/benches/cmbias/*.spice` |
 | Sign-off | `signoff run signoff/cmbias.toml` | all of the above | `build/signoff/cmbias/` |
@@ -41,6 +41,8 @@ The device tables hold ngspice's figures for each transistor, resistor and capac
 The model of the core is derived with sympy and checked against the reference notes by `longem proofs`, and every command that uses it runs those proofs first and refuses to run when one fails. `longem predict cmbias` solves the committed core from the tables and prints `iout_ua`, `gm1_us`, `gm1rs`, `tail_vds_v`, `isupply_ua` and `pm_deg` for each corner and temperature (`--corner` and `--temp` pick one). It also follows VDD up from 0 V in the `dc` bench's 10 mV steps, as the chip powers up, and prints `iout_powerup_ua`, `isupply_powerup_ua` and `powerup` (`intended`, `other` when the power-up IOUT is more than 1% from the solved one, or `lost` when the path could not be followed), and it counts the distinct operating points at each point with the IOUT of each. It marks every IOUT, supply and phase margin that misses its row of `signoff/cmbias.limits.toml` and every point that does not power up into the intended state, ends with a line that names the misses, and exits with 1 when there is one. `longem startup cmbias` prints the start-up conditions of the notes' helper and of ours. The bias core model note gives the derivations, and the cmbias predictions note compares the predictions with ngspice.
 
 The `loop` bench is a command, `benches/cmbias/loop.py`, because its deck depends on the netlist it is given. On the extracted netlist that sign-off hands it, it finds every MOS with a diffusion terminal on `pg` and its gate elsewhere, moves those terminals to a new net `pg_driver`, and places Tian's probe between the two, so that the loop through CC and RZ is broken too. It prints the number of terminals moved, `pm_deg`, `ugf_mhz` and `gain_margin_db`, and it exits non-zero when the probe carries more than 1 nA at DC, when the loop gain is not in the negative-feedback sense at 1 Hz, or when it never crosses unity. `make test` compares it with current injection alone on the schematic and on the layout extracted by `signoff extract`.
+
+The `predict` bench, `benches/cmbias/predict.py`, is a command too. At each corner of the `pred_iout`, `pred_gm1` and `pred_pm` rows it runs `longem predict cmbias` for that corner, whose phase margin carries the wiring capacitance of `designs/cmbias.toml`, and measures the same figures on the extracted netlist: IOUT after the `dc` bench's sweep, gm1 from a replica of M1 outside the cell whose drain copies VBN, and the margin with the `loop` bench's probe. It prints `iout_ratio`, `gm1_ratio` and `pm_error_deg`, and it exits non-zero when a figure is missing on either side or when the replica moves VBN or IOUT by more than 0.1%.
 
 Each generator writes under `build/`. The committed copies in `netlist/` and `xschem/` name their generator in their first line, and sign-off fails when they differ from the fresh ones. After a change of the parameters, of the drawn schematic or of the tool, run `make views` and copy the new files over the committed ones.
 

@@ -119,6 +119,41 @@ The kit's generators draw their contacts wrongly while Magic's units are microns
 
 The mismatch spread of IOUT is wider than the hand core's, because the sized pair has two units of 1/0.5 um a side against four of 1/1 um, a quarter of the gate area. The search has no constraint on mismatch, and the rows hold with room.
 
+## Predictions on the extracted netlist
+
+The `predict` bench, `benches/cmbias/predict.py`, holds the tool's prediction to ngspice at the corners of the `pred_iout`, `pred_gm1` and `pred_pm` rows. For the corner and temperature that sign-off passes it runs `longem predict cmbias --corner C --temp T` and reads `iout_ua`, `gm1_us` and `pm_deg`, whose margin carries the target's wiring. On the netlist that sign-off hands it, it then
+
+- sweeps VDD up from 0 V in the `dc` bench's 10 mV steps and reads IOUT, VBN and `pg` at the corner supply,
+- solves the operating point again with a replica of M1 outside the cell, seeded at that VBN and `pg` by `.nodeset`, and sums the replica's gm,
+- and measures the margin with the `loop` bench's probe.
+
+The replica has M1's size and unit count and the kit's device. Its gate is on VBN and its drain on a voltage-controlled source that copies VBN, so the core feeds it no current (DR-18). The bench prints `iout_ratio` and `gm1_ratio` (simulated over predicted) and `pm_error_deg` (simulated less predicted). It exits non-zero when either side gives no figure or a garbled one, and when the replica moves VBN or IOUT by more than 0.1%.
+
+`signoff sim signoff/cmbias.toml predict --corner tt,slow,fast` on the extracted netlist of commit a1a2875, with the bench uncommitted, gave these figures. The replica moved neither VBN nor IOUT in the printed digits.
+
+| Corner | IOUT predicted / simulated (uA) | `iout_ratio` | gm1 predicted / simulated (uS) | `gm1_ratio` | Margin predicted / simulated | `pm_error_deg` |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 2.731 / 2.731 | 1.000 | 132.74 / 132.74 | 1.000 | 69.7° / 71.7° | +1.97 |
+| slow, -40 C | 1.920 / 1.919 | 0.999 | 119.18 / 119.18 | 1.000 | 81.8° / 83.5° | +1.70 |
+| fast, 125 C | 4.274 / 4.269 | 0.999 | 151.12 / 151.32 | 1.001 | 59.1° / 61.4° | +2.33 |
+
+At typical and 27 C on the schematic, `test_replica_gm_against_m1_own_gm` reads M1's own gm as the sum of `@m.xdut.xm1_N...[gm]` over its units in the same operating point as the replica. Both gave 132.743 uS, and the prediction is 132.742 uS. `tests/test_predict_bench.py` also fails the bench with the replica of DR-18 (its drain on VBN), with a prediction that lacks a figure, and with a corner that `longem predict` does not know.
+
+## A search without the start-up and loop constraints
+
+To see what the tool's constraints are worth, we ran the same TPE search (seed 1, 300 trials, the same target and grid) with the start-up margins, the power-up path and the phase-margin constraint taken out, and the gm1, IOUT, supply and tail constraints kept. The run used a script outside the repository that wraps `longem.search` at commit a1a2875, and the script is not committed. Each trial was still compensated by the rule of the section "Compensation", and the model's margin and start-up margins were kept for the count below.
+
+The search happened to land on a good point. Its pick (trial 178) has M1 and M2 of two 2/0.75 um units, PMOS units of 4/2 um, RS of 9.65 um, RZ of nine 9.05 um segments and a predicted least margin of 63.1°, and it powers up into its intended point at every point. Only one other trial (129, 58.0°) met every constraint that the search kept, and it powers up as intended too. Of the 225 trials whose operating point and compensation could be solved, 37 (16%) have a predicted margin below 45° at some point and would oscillate, and 10 of those also miss a start-up margin. The power-up path was followed only on the two trials that met every kept constraint, so the count of trials that would stall at zero is not known.
+
+The two picks on the schematic, with `signoff sim signoff/cmbias.toml dc --schematic` and `loop --schematic` at the five corners and three temperatures without mismatch (the study's pick in a scratch copy of the repository with its parameters, the tool's at commit a1a2875):
+
+| Pick | IOUT after the sweep from 0 V | Supply | Phase margin |
+|---|---|---|---|
+| Tool, trial 284 | 1.919 to 4.269 uA | 11.73 to 26.46 uA | 70.8 to 91.0° |
+| Without the constraints, trial 178 | 1.554 to 3.411 uA | 9.45 to 21.50 uA | 72.6 to 90.6° |
+
+With this target and grid, a search with a compensation rule and the gm1 target alone gives a working core, because the rule holds the margin for most sizings near the target. Still, one trial in six that solves would oscillate, and nothing in that search keeps its pick away from them. We did not try other seeds or trial counts.
+
 ## Testbenches
 
 The `dc` and `op` benches are xschem schematics in `benches/cmbias/`. Each places the `cmbias` symbol as XDUT with its sources and the 0.6 V sink, and carries its ngspice control script in a code block. `make benches` netlists them into `build/benches/cmbias/`, and sign-off reads those decks.
