@@ -4,6 +4,7 @@ LONGEM := $(VENV)/bin/longem
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC_TECH := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
 CELLS := cmbias
 BENCHES := $(wildcard $(CELLS:%=benches/%/*.sch))
 
@@ -37,10 +38,15 @@ designs: tables
 views: env
 	$(foreach cell,$(CELLS),$(LONGEM) views $(cell) &&) true
 
+# Without the kit's files Magic falls back to its minimum technology and still
+# exits 0, so they are checked first, and an old GDS is removed so that it
+# cannot pass for a new one.
 layout: views
+	@$(foreach file,$(MAGICRC) $(MAGIC_TECH),{ test -f $(file) || { echo "layout: $(file) does not exist (PDK_ROOT must hold sky130A)" >&2; false; }; } &&) true
 	mkdir -p build/gds
+	rm -f $(CELLS:%=build/gds/%.gds)
 	$(foreach cell,$(CELLS),magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(cell).tcl < /dev/null &&) true
-	$(foreach cell,$(CELLS),test -s build/gds/$(cell).gds &&) true
+	@$(foreach cell,$(CELLS),{ test -s build/gds/$(cell).gds || { echo "layout: Magic wrote no build/gds/$(cell).gds" >&2; false; }; } &&) true
 
 # The loop bench's second simulation in make test reads this netlist.
 extract: layout
@@ -52,12 +58,17 @@ extract: layout
 BENCH_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(BENCH_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
+# A bench whose code block is lost still netlists, and ngspice would then run
+# its deck without measuring anything.
+CONTROL_BLOCK = { grep -qi '^[.]control' $(1) && grep -qi '^[.]endc' $(1) || { echo "benches: $(1) has no .control block" >&2; false; }; }
+
 benches: views
 	test -n "$(BENCHES)"
 	mkdir -p $(BENCH_HOME)/.xschem $(sort $(dir $(BENCHES:%=build/%)))
 	rm -f $(BENCHES:%.sch=build/%.spice)
 	$(foreach bench,$(BENCHES),$(XSCHEM) -o $(CURDIR)/build/$(dir $(bench)) -N $(notdir $(bench:.sch=.spice)) $(bench) &&) true
 	$(foreach bench,$(BENCHES),test -s build/$(bench:.sch=.spice) &&) true
+	@$(foreach bench,$(BENCHES),$(call CONTROL_BLOCK,build/$(bench:.sch=.spice)) &&) true
 
 signoff: layout benches
 	$(foreach cell,$(CELLS),signoff run signoff/$(cell).toml &&) true

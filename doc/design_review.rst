@@ -108,7 +108,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-22. A ``views`` that refuses K of 1 or writes nothing for a design that ``predict`` refuses cannot build the ``k_one`` fault.
      - Medium
      - ``views`` refuses only what it cannot build, and ``predict`` and ``size`` refuse K = 1.
-     - ``views`` builds ``k_one`` today, and ``signoff run signoff/cmbias.toml`` catches it by ``spec:iout``. The refusals of ``predict`` and ``size`` are not built yet.
+     - ``views`` refuses an unknown key, a table the topology lacks, another cell, K below 1, a length under 0.35 um and odd or unequal pair counts, and builds K = 1 (``test_views_builds_k_one`` in ``tests/test_refusals.py``). ``predict``, ``startup`` and ``compensate`` refuse K = 1, naming the key and the zero-current state, and ``size`` refuses it in the target file (``test_prediction_refuses``, ``test_compensation_refuses_k_one``, ``test_sizing_refuses_k_one``). ``signoff run signoff/cmbias.toml`` still catches ``k_one`` by ``spec:iout``.
    * - DR-23. A line bench that starts the core with one sweep and then sweeps from 1.32 V down can land on the intended 2.8 uA point of a sizing that powers up into 93 uA.
      - High
      - The line change is read from one continuous sweep up from 0 V to 1.32 V.
@@ -116,7 +116,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-24. Three units each of M1 and M2 give ABA over BAB, whose gate centroids sit a third of a row pitch apart.
      - Medium
      - Even and equal M1 and M2 counts only, proposed by the search and required by ``views``.
-     - Not built yet. ``longem size`` and the layout check will cover it.
+     - ``longem size`` draws one even count for both (``designs/cmbias.toml`` refuses an odd one), and ``views``, ``predict`` and ``startup`` refuse odd or unequal counts (the ``pair_odd`` and ``pair_unequal`` cases of ``tests/test_refusals.py``). The layout check is not built yet.
    * - DR-25. A rule of two cuts per join fails the committed layout, whose passive ring reaches VSS through single vias.
      - Low
      - The rule is stated as the layout script draws it, and the passive ring's single strap is covered by the ``ring_strap`` fault.

@@ -100,13 +100,17 @@ proc ring {type x0 y0 x1 y1} {
 # wiring follows whatever the generator drew for the current sizes.
 
 # The generators draw their contacts wrongly while Magic's units are microns,
-# so every reading in microns returns to the default units after it.
+# so every reading in microns returns to internal units after it. Each
+# generator sets its snap to internal, which also switches the units and warns
+# when they are default, so they are kept internal from the start.
 proc in_microns {script} {
     units microns
     set result [uplevel 1 $script]
-    units default
+    units internal
     return $result
 }
+
+units internal
 
 proc extent {cell layer {window {-1000 -1000 1000 1000}}} {
     lassign $window x0 y0 x1 y1
@@ -510,7 +514,8 @@ set rs_cell [resistor [dict get $rs model] [dict get $rs w] [dict get $rs l]]
 set rz_cell [resistor [dict get $rz model] [dict get $rz w] [dict get $rz l]]
 set cc_cell [capacitor [dict get $cc model] [dict get $cc w] [dict get $cc l]]
 
-load $top
+# The top cell is new, so it has no file to read and load would say so
+load $top -silent
 box values 0 0 0 0
 
 set x0 0.0

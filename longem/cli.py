@@ -3,6 +3,11 @@ import sys
 
 from .params import ParamError
 
+UNITS = {"id_per_w": "A/m", "gm_id": "1/V", "gds_id": "1/V", "vth": "V", "cgg_per_w": "F/m",
+         "r_ohm": "ohm", "c_farad": "F"}
+CORNERS = "tt, slow, fast, sf or fs"
+TEMPS = "-40, 27 or 125"
+
 
 def _views(args):
     from . import views
@@ -17,12 +22,19 @@ def _tables(args):
     return 0
 
 
+TRANSISTOR_OPTIONS = ("vgs", "vds", "vsb")
+
+
 def _lookup(args):
     from . import tables
     from . import kit
     grid = tables.load_grid(args.grid)
     kit.check_device(grid.kit, args.device)
     kind = grid.kind(args.device)
+    if kind != "mos":
+        given = [f"--{name}" for name in TRANSISTOR_OPTIONS if getattr(args, name) is not None]
+        if given:
+            raise ParamError(f"{args.device} is a {kind} and takes no {' or '.join(given)}")
     if kind == "mos":
         table = tables.open_table(grid, args.tables, args.device, args.corner, args.temp,
                                   1.0 if args.w is None else args.w)
@@ -44,22 +56,29 @@ def _lookup(args):
             raise ParamError(f"{args.device} needs --w and --l")
         values = {"c_farad": table.capacitance(args.w, args.l)}
     for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g} {UNITS[name]}")
     return 0
+
+
+def _netlist(args):
+    from . import cmbias, netlist
+    return netlist.load(args.netlist or f"netlist/{args.cell}.spice", args.cell, cmbias.PORTS)
 
 
 def _core(args):
     from . import model, params, predict, tables, target as targets
     if args.cell != "cmbias":
         raise ParamError(f"no model of cell {args.cell!r} (have cmbias)")
+    path = args.params or f"designs/{args.cell}.params.toml"
+    core_params = params.load(path, cell=args.cell)
+    params.check_ratio(core_params.k, f"{path}: [core]")
     model.prove()
-    core_params = params.load(args.params or f"designs/{args.cell}.params.toml")
     wiring = targets.load(args.target or f"designs/{args.cell}.toml").wiring
     grid = tables.load_grid(args.grid)
     found = predict.points(grid)
     chosen = predict.pick(found, args.corner, args.temp)
     return predict.Core(core_params, grid, args.tables, [found[number] for number in chosen],
-                        wiring=wiring)
+                        wiring=wiring, netlist=_netlist(args))
 
 
 def _print_points(core, figures, names):
@@ -72,9 +91,12 @@ def _print_points(core, figures, names):
 def _predict(args):
     import time
     from . import predict, spec
+    if args.repeat is not None and args.repeat < 1:
+        raise ParamError(f"--repeat must be at least 1, not {args.repeat}")
     marking = spec.load(args.limits).marking(predict.MARKED)
     core = _core(args)
-    figures = core.operating_point().figures()
+    loop_failures = {}
+    figures = core.operating_point().figures(loop_failures)
     found, lost, reached = predict.powerup_figures(core, figures)
     figures.update(found)
     solutions, failed, uncut = core.operating_points(reached, lost)
@@ -92,6 +114,8 @@ def _predict(args):
             value = figures[name][number]
             shown = value if isinstance(value, str) else f"{value:.6g}"
             print(f"{name} = {shown}{spec.note(misses, name, number)}")
+        if number in loop_failures:
+            print(f"# no phase margin: {loop_failures[number]}")
         if lost[number]:
             print(f"# power-up path lost: {lost[number]}")
         currents = " ".join(f"{found['iout_ua']:.6g}" for found in solutions[number])
@@ -142,6 +166,7 @@ def _size(args):
     model.prove()
     target = targets.load(args.target)
     grid = tables.load_grid(args.grid)
+    netlist = _netlist(args)
     start = time.process_time()
 
     def report(trial):
@@ -151,7 +176,8 @@ def _size(args):
             print(f"# trial {trial.number}: objective {trial.objective:.4g} ({state})",
                   file=sys.stderr)
 
-    best, followed = search.search(target, grid, args.tables, args.trials, report)
+    best, followed = search.search(target, grid, args.tables, args.trials, report,
+                                   netlist=netlist)
     spent = time.process_time() - start
     print(f"# {args.trials or target.trials} trials in {spent:.1f} s CPU, "
           f"{followed} power-up paths followed")
@@ -178,15 +204,19 @@ def _compensate(args):
     if args.cell != "cmbias":
         raise ParamError(f"no model of cell {args.cell!r} (have cmbias)")
     sized_path = Path(args.sized or f"designs/{args.cell}.sized.toml")
-    sized = params.load(sized_path, compensated=False)
+    sized = params.load(sized_path, compensated=False, cell=args.cell)
+    params.check_ratio(sized.k, f"{sized_path}: [core]")
     wiring = targets.load(args.target or f"designs/{args.cell}.toml").wiring
     grid = tables.load_grid(args.grid)
+    netlist = _netlist(args)
     model.prove()
 
     stacks = {}
-    op = predict.Core(sized, grid, args.tables, wiring=wiring, stacks=stacks).operating_point()
+    op = predict.Core(sized, grid, args.tables, wiring=wiring, stacks=stacks,
+                      netlist=netlist).operating_point()
     found = compensate.compensate(sized, op, grid, args.tables, wiring)
-    margins = compensate.predicted_margins(found, grid, args.tables, wiring, stacks=stacks)
+    margins = compensate.predicted_margins(found, grid, args.tables, wiring, stacks=stacks,
+                                           netlist=netlist)
 
     out = Path(args.out) / f"{args.cell}.params.toml"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -230,66 +260,102 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     views = commands.add_parser("views", help="write the schematic, netlist and layout parameters")
-    views.add_argument("cell")
-    views.add_argument("--designs", default="designs")
-    views.add_argument("--build", default="build")
+    views.add_argument("cell", help="cell to write (cmbias)")
+    views.add_argument("--designs", default="designs",
+                       help="folder of the parameters and drawn schematics (default designs)")
+    views.add_argument("--build", default="build",
+                       help="folder that the views are written under (default build)")
     views.set_defaults(run=_views)
 
     tables = commands.add_parser("tables", help="build the device tables with ngspice")
-    tables.add_argument("--grid", default="designs/tables.toml")
-    tables.add_argument("--out", default="build/tables")
+    tables.add_argument("--grid", default="designs/tables.toml",
+                        help="grid file of the tables (default designs/tables.toml)")
+    tables.add_argument("--out", default="build/tables",
+                        help="folder that the tables are written to (default build/tables)")
     tables.add_argument("--jobs", type=int, default=None,
                         help="ngspice runs at once (default: the number of cores)")
     tables.set_defaults(run=_tables)
 
     lookup = commands.add_parser("lookup", help="values of a device table at one point")
-    lookup.add_argument("device")
-    lookup.add_argument("--corner", required=True)
-    lookup.add_argument("--temp", type=float, required=True)
-    lookup.add_argument("--l", type=float, help="length in um")
-    lookup.add_argument("--w", type=float, help="width in um (1 for a transistor if not given)")
-    lookup.add_argument("--vgs", type=float, help="|VGS| in V")
-    lookup.add_argument("--vds", type=float, help="|VDS| in V")
-    lookup.add_argument("--vsb", type=float, help="|VSB| in V")
-    lookup.add_argument("--grid", default="designs/tables.toml")
-    lookup.add_argument("--tables", default="build/tables")
+    lookup.add_argument("device", help="device of the grid: nfet_01v8_lvt, pfet_01v8_lvt, "
+                                       "res_xhigh_po or cap_mim_m3_1")
+    lookup.add_argument("--corner", required=True,
+                        help=f"corner of the specification: {CORNERS}")
+    lookup.add_argument("--temp", type=float, required=True,
+                        help=f"temperature of the specification in C: {TEMPS}")
+    lookup.add_argument("--l", type=float,
+                        help="length in um, of a transistor or resistor, or a capacitor's side")
+    lookup.add_argument("--w", type=float,
+                        help="width in um, 0.42, 1, 2 or 4 for a transistor (default 1) and "
+                             "0.35, 0.69, 1.41, 2.85 or 5.73 for a resistor, or a capacitor's "
+                             "other side")
+    lookup.add_argument("--vgs", type=float, help="|VGS| of a transistor in V")
+    lookup.add_argument("--vds", type=float, help="|VDS| of a transistor in V")
+    lookup.add_argument("--vsb", type=float, help="|VSB| of a transistor in V")
+    lookup.add_argument("--grid", default="designs/tables.toml",
+                        help="grid file of the tables (default designs/tables.toml)")
+    lookup.add_argument("--tables", default="build/tables",
+                        help="folder of the tables (default build/tables)")
     lookup.set_defaults(run=_lookup)
 
-    for name, run, about in (("predict", _predict, "figures of the sized core from the tables"),
-                             ("startup", _startup, "start-up conditions from the tables")):
-        command = commands.add_parser(name, help=about)
-        command.add_argument("cell")
+    for name, run, about, epilog in (
+            ("predict", _predict, "figures of the sized core from the tables",
+             'The figures are described in "cmbias predictions".'),
+            ("startup", _startup, "start-up conditions from the tables",
+             'Every name that is printed is explained in "Bias core model", section '
+             '"Start-up conditions".')):
+        command = commands.add_parser(name, help=about, epilog=epilog)
+        command.add_argument("cell", help="cell to predict (cmbias)")
         command.add_argument("--params", help="parameter file (default designs/CELL.params.toml)")
         command.add_argument("--target", help="target file whose wiring capacitance the loop "
                                               "carries (default designs/CELL.toml)")
-        command.add_argument("--corner", help="one corner of the specification")
-        command.add_argument("--temp", type=float, help="one temperature of the specification")
-        command.add_argument("--grid", default="designs/tables.toml")
-        command.add_argument("--tables", default="build/tables")
+        command.add_argument("--netlist", help="netlist whose devices and nets the model solves "
+                                              "(default netlist/CELL.spice)")
+        command.add_argument("--corner", help=f"only this corner of the specification: "
+                                              f"{CORNERS} (default every corner)")
+        command.add_argument("--temp", type=float,
+                             help=f"only this temperature of the specification in C: {TEMPS} "
+                                  f"(default every temperature)")
+        command.add_argument("--grid", default="designs/tables.toml",
+                             help="grid file of the tables (default designs/tables.toml)")
+        command.add_argument("--tables", default="build/tables",
+                             help="folder of the tables (default build/tables)")
         if name == "predict":
-            command.add_argument("--repeat", type=int, default=0,
+            command.add_argument("--repeat", type=int,
                                  help="time this many more evaluations and print the median")
             command.add_argument("--limits", default="signoff/cmbias.limits.toml",
-                                 help="specification that marks the figures")
+                                 help="limits file of the specification that marks the "
+                                      "figures (default signoff/cmbias.limits.toml)")
         command.set_defaults(run=run)
 
     sizing = commands.add_parser("size", help="size the core for its target with the TPE search")
-    sizing.add_argument("cell")
-    sizing.add_argument("--target", default="designs/cmbias.toml")
-    sizing.add_argument("--out", default="designs")
+    sizing.add_argument("cell", help="cell to size (cmbias)")
+    sizing.add_argument("--target", default="designs/cmbias.toml",
+                        help="target file (default designs/cmbias.toml)")
+    sizing.add_argument("--out", default="designs",
+                        help="folder that CELL.sized.toml is written to (default designs)")
     sizing.add_argument("--trials", type=int, help="trials instead of the target's own count")
+    sizing.add_argument("--netlist", help="netlist whose devices and nets the model solves "
+                                          "(default netlist/CELL.spice)")
     sizing.add_argument("--verbose", action="store_true", help="print every trial")
-    sizing.add_argument("--grid", default="designs/tables.toml")
-    sizing.add_argument("--tables", default="build/tables")
+    sizing.add_argument("--grid", default="designs/tables.toml",
+                        help="grid file of the tables (default designs/tables.toml)")
+    sizing.add_argument("--tables", default="build/tables",
+                        help="folder of the tables (default build/tables)")
     sizing.set_defaults(run=_size)
 
     compensation = commands.add_parser("compensate", help="CC and RZ of the sized core")
-    compensation.add_argument("cell")
+    compensation.add_argument("cell", help="cell to compensate (cmbias)")
     compensation.add_argument("--sized", help="sized file (default designs/CELL.sized.toml)")
     compensation.add_argument("--target", help="target file (default designs/CELL.toml)")
-    compensation.add_argument("--out", default="designs")
-    compensation.add_argument("--grid", default="designs/tables.toml")
-    compensation.add_argument("--tables", default="build/tables")
+    compensation.add_argument("--netlist", help="netlist whose devices and nets the model "
+                                                "solves (default netlist/CELL.spice)")
+    compensation.add_argument("--out", default="designs",
+                              help="folder that CELL.params.toml is written to (default designs)")
+    compensation.add_argument("--grid", default="designs/tables.toml",
+                              help="grid file of the tables (default designs/tables.toml)")
+    compensation.add_argument("--tables", default="build/tables",
+                              help="folder of the tables (default build/tables)")
     compensation.set_defaults(run=_compensate)
 
     proofs = commands.add_parser("proofs", help="derive the model with sympy and check it against the notes")

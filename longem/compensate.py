@@ -187,10 +187,11 @@ def compensate(sized, op, grid, tables_dir, wiring=None, cache=None):
                         cc_needed, cc_point, values)
 
 
-def predicted_margins(compensation, grid, tables_dir, wiring=None, found=None, stacks=None):
+def predicted_margins(compensation, grid, tables_dir, wiring=None, found=None, stacks=None, *,
+                      netlist):
     """Phase margin (deg) of the compensated core from the full model, at each point."""
     core = predict.Core(compensation.params, grid, tables_dir, found, wiring=wiring,
-                        stacks=stacks)
+                        stacks=stacks, netlist=netlist)
     return core.operating_point().figures()["pm_deg"]
 
 

@@ -7,12 +7,15 @@ KITS = ("sky130A",)
 PREFIX = "sky130_fd_pr__"
 
 # KIT LIMITS
-# Smallest drawable sizes in um, from the kit's device generators. A size below
+# Smallest drawable widths in um, from the kit's device generators. A width below
 # them has no model bin in ngspice, so it is refused here rather than at run time.
 MOS_RULES = {
-    "nfet_01v8_lvt": {"wmin": 0.42, "lmin": 0.15},
-    "pfet_01v8_lvt": {"wmin": 0.42, "lmin": 0.35},
+    "nfet_01v8_lvt": {"wmin": 0.42},
+    "pfet_01v8_lvt": {"wmin": 0.42},
 }
+# The kit draws an nfet down to 0.15 um, but the device tables and the search
+# start at 0.35 um, so a shorter transistor could be drawn and never predicted.
+LEAST_LENGTH = 0.35
 RES_WIDTHS = {"res_xhigh_po": (0.35, 0.69, 1.41, 2.85, 5.73)}
 RES_LMIN = 0.5
 MIM_RULES = {"cap_mim_m3_1": {"min": 2.0, "max": 30.0}}
@@ -23,6 +26,10 @@ CORE_DEVICES = ("m1", "m2", "m4", "mout", "ota_in", "ota_load", "ota_tail",
 CORE_RESISTORS = ("rs", "rz")
 CORE_CAPACITORS = ("cc",)
 COMPENSATION = {"resistor": ("rz",), "capacitor": ("cc",)}
+KEYS = {"device": ("model", "w", "l", "units"),
+        "resistor": ("model", "w", "l", "segments"),
+        "capacitor": ("model", "w", "l")}
+FILE_KEYS = {"cell", "kit", "core", *KEYS}
 
 
 class ParamError(ValueError):
@@ -106,6 +113,10 @@ def _section(data, group, name):
     table = data.get(group, {}).get(name)
     if not isinstance(table, dict):
         raise ParamError(f"[{group}.{name}] is missing")
+    unknown = sorted(set(table) - set(KEYS[group]))
+    if unknown:
+        raise ParamError(f"[{group}.{name}]: unknown key '{unknown[0]}' "
+                         f"(have {', '.join(KEYS[group])})")
     model = table.get("model")
     if not isinstance(model, str):
         raise ParamError(f"[{group}.{name}]: 'model' is missing")
@@ -122,8 +133,9 @@ def mos(data, name):
     rule = MOS_RULES[model]
     if w < rule["wmin"] - 1e-9:
         raise ParamError(f"{where}: w = {w} um is below the kit's {rule['wmin']} um for {model}")
-    if l < rule["lmin"] - 1e-9:
-        raise ParamError(f"{where}: l = {l} um is below the kit's {rule['lmin']} um for {model}")
+    if l < LEAST_LENGTH - 1e-9:
+        raise ParamError(f"{where}: l = {l} um is below {LEAST_LENGTH} um, the shortest length "
+                         f"of the device tables")
     return Mos(model, w, l, _count(table, "units", where))
 
 
@@ -156,6 +168,21 @@ def capacitor(data, name):
     return Mim(model, sides["w"], sides["l"])
 
 
+def check_pair(devices):
+    """Refuse M1 and M2 counts that the common-centroid rows cannot place."""
+    first, second = devices["m1"].units, devices["m2"].units
+    if first != second or first % 2:
+        raise ParamError(f"[device.m1] and [device.m2]: 'units' = {first} and {second}, but the "
+                         f"pair's common-centroid rows need one even count for both")
+
+
+def check_ratio(k, where):
+    """Refuse K = 1, at which M3 and M4 run at one current density and no current flows."""
+    if k == 1 and not isinstance(k, bool):
+        raise ParamError(f"{where}: 'k' must be a whole number of at least 2, not 1, as K = 1 "
+                         f"leaves the beta multiplier only its zero-current state")
+
+
 def read_toml(path, what):
     path = Path(path)
     if not path.is_file():
@@ -166,37 +193,61 @@ def read_toml(path, what):
         raise ParamError(f"{path}: not readable as TOML ({error})") from None
 
 
-def load(path, compensated=True):
-    """The core of a parameter file, or of a sized file without CC and RZ."""
+def load(path, compensated=True, cell=None):
+    """The core of a parameter file, or of a sized file without CC and RZ.
+
+    With cell given, a file that names another cell is refused.
+    """
     path = Path(path)
     data = read_toml(path, "parameter file")
 
+    unknown = sorted(set(data) - FILE_KEYS)
+    if unknown:
+        raise ParamError(f"{path}: unknown key or table '{unknown[0]}'")
     kit = data.get("kit")
     if kit not in KITS:
         raise ParamError(f"{path}: kit {kit!r} is not on this machine (have {', '.join(KITS)})")
-    cell = data.get("cell")
-    if not isinstance(cell, str) or not cell.isidentifier():
+    named = data.get("cell")
+    if not isinstance(named, str) or not named.isidentifier():
         raise ParamError(f"{path}: 'cell' must name the cell")
-    k = _count(data.get("core", {}), "k", f"{path} [core]")
+    if cell is not None and named != cell:
+        raise ParamError(f"{path}: 'cell' = {named!r}, not {cell!r}")
+    core = data.get("core", {})
+    if not isinstance(core, dict):
+        raise ParamError(f"{path}: [core] must be a table")
+    unknown = sorted(set(core) - {"k"})
+    if unknown:
+        raise ParamError(f"{path}: [core]: unknown key '{unknown[0]}'")
+    k = _count(core, "k", f"{path}: [core]")
 
-    resistors, capacitors = CORE_RESISTORS, CORE_CAPACITORS
+    names = {"device": CORE_DEVICES, "resistor": CORE_RESISTORS, "capacitor": CORE_CAPACITORS}
     if not compensated:
-        for group, names in COMPENSATION.items():
-            for name in names:
+        for group, compensation in COMPENSATION.items():
+            for name in compensation:
                 if name in data.get(group, {}):
                     raise ParamError(f"{path}: [{group}.{name}] belongs in the compensated "
                                      f"parameters, not the sized ones")
-        resistors = tuple(name for name in resistors if name not in COMPENSATION["resistor"])
-        capacitors = ()
+            names[group] = tuple(name for name in names[group] if name not in compensation)
+    for group, allowed in names.items():
+        tables = data.get(group, {})
+        if not isinstance(tables, dict):
+            raise ParamError(f"{path}: [{group}] must hold one table for each {group}")
+        unknown = sorted(set(tables) - set(allowed))
+        if unknown:
+            note = ", as M3 is K units of M4" if (group, unknown[0]) == ("device", "m3") else ""
+            raise ParamError(f"{path}: [{group}.{unknown[0]}] is not a {group} of {named}{note} "
+                             f"(have {', '.join(allowed)})")
 
     try:
+        devices = {name: mos(data, name) for name in names["device"]}
+        check_pair(devices)
         return CoreParams(
-            cell=cell,
+            cell=named,
             kit=kit,
             k=k,
-            devices={name: mos(data, name) for name in CORE_DEVICES},
-            resistors={name: resistor(data, name) for name in resistors},
-            capacitors={name: capacitor(data, name) for name in capacitors},
+            devices=devices,
+            resistors={name: resistor(data, name) for name in names["resistor"]},
+            capacitors={name: capacitor(data, name) for name in names["capacitor"]},
         )
     except ParamError as error:
         raise ParamError(f"{path}: {error}") from None

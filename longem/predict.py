@@ -175,14 +175,16 @@ def load_stacks(grid, tables_dir, found, sizes, stacks):
 class Core:
     """A core at every corner and temperature point of the specification.
 
-    wiring maps nets to their wiring capacitance to ground (F), which the loop
-    carries. With tempco the resistors follow the kit's temperature
-    coefficients, which ngspice does not apply to them. stacks is a dictionary
-    that keeps the stacked tables of each transistor size for later cores.
+    The devices and their nets come from netlist (a netlist.Netlist of the
+    sized schematic), their sizes from params. wiring maps nets to their wiring
+    capacitance to ground (F), which the loop carries. With tempco the
+    resistors follow the kit's temperature coefficients, which ngspice does not
+    apply to them. stacks is a dictionary that keeps the stacked tables of each
+    transistor size for later cores.
     """
 
     def __init__(self, params, grid, tables_dir, found=None, wiring=None, tempco=False,
-                 stacks=None):
+                 stacks=None, *, netlist):
         self.params = params
         self.grid = grid
         self.points = found or points(grid)
@@ -191,7 +193,8 @@ class Core:
         if params.kit != grid.kit:
             raise PredictError(f"the parameters are for kit {params.kit}, the tables for {grid.kit}")
         self.vdd = np.array([self._vdd(point) for point in self.points])
-        self.arrays = cmbias.arrays(params)
+        self.netlist = netlist
+        self.arrays = cmbias.sized(netlist, params)
 
         stacks = {} if stacks is None else stacks
         key_points = stack_points(self.points)
@@ -655,7 +658,13 @@ class OperatingPoint:
                 total -= current
         return total
 
-    def figures(self):
+    def figures(self, loop_failures=None):
+        """The predicted figures at every point.
+
+        A loop that gives no phase margin, such as one in the positive-feedback
+        sense, raises PredictError. With a dictionary as loop_failures its point
+        gets a NaN margin instead, and the reason is kept under the point's index.
+        """
         core = self.core
         gm1 = self.states["M1"]["gm"]
         margins = []
@@ -664,7 +673,10 @@ class OperatingPoint:
             try:
                 margins.append(loop_margins(LOOP_FREQUENCIES, gain[number]).pm_deg)
             except MeasureError as error:
-                raise PredictError(f"loop at {point.describe()}: {error}") from None
+                if loop_failures is None:
+                    raise PredictError(f"loop at {point.describe()}: {error}") from None
+                loop_failures[number] = str(error)
+                margins.append(np.nan)
         return {
             "iout_ua": -self.current("MOUT") * 1e6,
             "gm1_us": gm1 * 1e6,

@@ -133,8 +133,9 @@ def _miss(trial, name, value, limit, least, scale=None):
 class Evaluator:
     """Solves trials at the fifteen points, keeping the stacked tables of every size it meets."""
 
-    def __init__(self, target, grid, tables_dir):
+    def __init__(self, target, grid, tables_dir, netlist):
         self.target = target
+        self.netlist = netlist
         self.grid = grid
         self.tables_dir = tables_dir
         self.stacks = {}
@@ -150,9 +151,9 @@ class Evaluator:
     def cores(self, params):
         wiring = self.target.wiring
         return (predict.Core(params, self.grid, self.tables_dir, wiring=wiring,
-                             stacks=self.stacks),
+                             stacks=self.stacks, netlist=self.netlist),
                 predict.Core(params, self.grid, self.tables_dir, wiring=wiring, tempco=True,
-                             stacks=self.stacks))
+                             stacks=self.stacks, netlist=self.netlist))
 
     def evaluate(self, trial):
         """Fill in the trial's objective and the constraints it misses, all but the power-up."""
@@ -170,7 +171,8 @@ class Evaluator:
             trial.params = compensate.compensate(trial.params, op, self.grid, self.tables_dir,
                                                  self.target.wiring, self.passives).params
             compensated = predict.Core(trial.params, self.grid, self.tables_dir,
-                                       wiring=self.target.wiring, stacks=self.stacks)
+                                       wiring=self.target.wiring, stacks=self.stacks,
+                                       netlist=self.netlist)
             figures = compensated.operating_point().figures()
         except compensate.CompensationError as error:
             trial.missed["compensation"] = {"value": math.nan, "limit": math.nan,
@@ -216,7 +218,7 @@ class Evaluator:
     def powerup(self, trial):
         """Follow the supply up from 0 V and count the points that do not reach the intended state."""
         core = predict.Core(trial.params, self.grid, self.tables_dir, wiring=self.target.wiring,
-                            stacks=self.stacks)
+                            stacks=self.stacks, netlist=self.netlist)
         found, _, _ = predict.powerup_figures(core, trial.figures)
         other = [state for state in found["powerup"] if state != "intended"]
         trial.powerup = "intended" if not other else f"{len(other)} points elsewhere"
@@ -227,7 +229,7 @@ class Evaluator:
 
 
 # SEARCH
-def search(target, grid, tables_dir, trials=None, report=None):
+def search(target, grid, tables_dir, trials=None, report=None, *, netlist):
     """Run the TPE search and return the best trial and the number of power-up paths followed.
 
     The power-up path costs about sixty evaluations, so it is followed only on a
@@ -238,7 +240,7 @@ def search(target, grid, tables_dir, trials=None, report=None):
 
     check_grid(target, grid)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    evaluator = Evaluator(target, grid, tables_dir)
+    evaluator = Evaluator(target, grid, tables_dir, netlist)
     evaluator.preload(predict.points(grid))
     sampler = optuna.samplers.TPESampler(seed=target.seed)
     study = optuna.create_study(direction="minimize", sampler=sampler)

@@ -16,13 +16,15 @@ from . import kit as kits
 from . import spice
 from .params import PREFIX, ParamError, read_toml, resistor_cell
 
-FORMAT = 3
+FORMAT = 4
 Q_OVER_K = 11604.518  # K/V
 KELVIN = 273.15
 MOS_FIELDS = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd",
               "cgso", "cgdo", "cgbo", "capbd")
 MOS_QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd")
 POLARITY = {"nfet": 1.0, "pfet": -1.0}
+IDENTITY = "identity"                  # array of a table file that names its content
+IDENTITY_KEYS = ("device", "corner", "temp", "grid")
 
 
 class TableError(ParamError):
@@ -441,6 +443,11 @@ def _expected_meta(grid, job, models):
             "grid": grid.digest(job.device, job.corner), "models": models}
 
 
+def _identity(expected):
+    """What a table file holds, stored inside it so that a renamed or copied file shows."""
+    return {key: expected[key] for key in IDENTITY_KEYS}
+
+
 def _current(path, expected):
     """True when the table at path was built for the expected grid and models."""
     meta_path = _meta_path(path)
@@ -450,7 +457,7 @@ def _current(path, expected):
         meta = json.loads(meta_path.read_text())
         if any(meta.get(key) != value for key, value in expected.items()):
             return False
-        load_arrays(path, meta)
+        load_arrays(path, meta, expected)
     except (ValueError, TableError):
         return False
     return True
@@ -574,7 +581,7 @@ def _run(grid, job, out, expected):
     meta_path = _meta_path(path)
     meta_path.unlink(missing_ok=True)
     with open(path, "wb") as handle:
-        np.savez(handle, **arrays)
+        np.savez(handle, **arrays, **{IDENTITY: np.array(json.dumps(_identity(expected)))})
     for stale in folder.glob("*.raw"):
         stale.unlink()
     seconds = time.perf_counter() - start
@@ -583,23 +590,53 @@ def _run(grid, job, out, expected):
     return job, seconds, extra["flags"]
 
 
-def _describe_point(point):
+def _listed(values, unit=""):
+    words = [f"{value:g}" for value in sorted(values)]
+    text = words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+    return f"{text} {unit}" if unit else text
+
+
+def flag_summary(kind, device, found):
+    """What is flagged in a device's tables and what the lookup does there, in one line.
+
+    found holds the flag list of each table of the device. None when none is flagged.
+    """
+    flagged = [flags for flags in found if flags]
+    if not flagged:
+        return None
+    groups = {}
+    for number, flags in enumerate(found):
+        for flag in flags:
+            first = flag.get("first", flag)
+            span = tuple(first["l"]) if isinstance(first.get("l"), list) else None
+            widths, tables = groups.setdefault((flag["reason"], span), (set(), set()))
+            if "w" in first:
+                widths.add(first["w"])
+            tables.add(number)
+
     parts = []
-    for name, unit in (("l", "um"), ("w", "um"), ("vgs", "V"), ("vds", "V"), ("vsb", "V")):
-        if name in point:
-            value = point[name]
-            text = (f"{value[0]:g} to {value[1]:g}" if isinstance(value, list) else f"{value:g}")
-            parts.append(f"{name.upper()} = {text} {unit}")
-    return ", ".join(parts)
-
-
-def _flag_lines(job, flags):
-    lines = [f"  {job.describe()}: refused by the lookup at"]
-    for flag in flags:
-        where = _describe_point(flag.get("first", flag))
-        count = f"{flag['points']} points, first at " if "points" in flag else ""
-        lines.append(f"    {flag['reason']}: {count}{where}")
-    return lines
+    for (reason, span), (widths, tables) in groups.items():
+        where = [f"L = {span[0]:g} to {span[1]:g} um"] if span else []
+        where += [f"W = {_listed(widths, 'um')}"] if widths else []
+        place = f" at {' and '.join(where)}" if where else ""
+        plural = "" if len(tables) == 1 else "s"
+        count = f" in {len(tables)} table{plural}" if len(groups) > 1 else ""
+        parts.append(f"{reason}{place}{count}")
+    spans = sorted({span for _, span in groups if span})
+    if kind == "mos" and len(spans) == len(groups):
+        between = " or ".join(f"{low:g} and {high:g} um" for low, high in spans)
+        meaning = (f"The lookup refuses a length between {between} next to these flags "
+                   f"and reads every tabulated length as usual, so a design drawn at "
+                   f"tabulated lengths is not affected.")
+    elif kind == "mos":
+        meaning = ("The lookup refuses a query whose spline cell, widened by one, touches a "
+                   "flagged point or step, and a length inside a flagged interval, so a design "
+                   "that needs those points stops with the lookup's message.")
+    else:
+        meaning = ("The lookup refuses the flagged width or capacitor at those corners and "
+                   "temperatures, so a design that uses it stops with the lookup's message.")
+    return (f"tables: {device} has {len(flagged)} of {len(found)} tables flagged for "
+            f"{'; '.join(parts)}. {meaning}")
 
 
 def build(grid_path, out, workers=None, echo=print):
@@ -634,22 +671,46 @@ def build(grid_path, out, workers=None, echo=print):
     if failures:
         raise TableError("tables failed:\n  " + "\n  ".join(failures))
 
+    # one line a device
+    found = {}
     for job in jobs(grid):
         path = _meta_path(table_path(out, job.device, job.corner.name, job.temp))
-        flags = json.loads(path.read_text())["flags"]
-        if flags:
-            for line in _flag_lines(job, flags):
-                echo(line)
+        found.setdefault((job.kind, job.device), []).append(json.loads(path.read_text())["flags"])
+    for (kind, device), flags in found.items():
+        line = flag_summary(kind, device, flags)
+        if line:
+            echo(line)
     return grid
 
 
 # LOOKUP
-def load_arrays(path, meta):
+def _describe_identity(identity):
+    return f"{identity['device']} {identity['corner']} {identity['temp']:g} C"
+
+
+def load_arrays(path, meta, expected):
     try:
         with np.load(path) as data:
             arrays = {name: np.array(data[name]) for name in data.files}
     except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
         raise TableError(f"{path}: not a readable table ({error})") from None
+
+    # IDENTITY
+    stored = arrays.pop(IDENTITY, None)
+    try:
+        identity = json.loads(str(stored)) if stored is not None and stored.ndim == 0 else None
+    except ValueError:
+        identity = None
+    if not isinstance(identity, dict) or set(identity) != set(IDENTITY_KEYS):
+        raise TableError(f"{path} does not record what it holds; run longem tables")
+    wanted = _identity(expected)
+    if any(identity[key] != wanted[key] for key in ("device", "corner", "temp")):
+        raise TableError(f"{path} holds {_describe_identity(identity)}, not "
+                         f"{_describe_identity(wanted)}; run longem tables")
+    if identity["grid"] != wanted["grid"]:
+        raise TableError(f"{path} holds {_describe_identity(identity)} of another grid; "
+                         f"run longem tables")
+
     if sorted(arrays) != meta.get("arrays"):
         raise TableError(f"{path}: holds {sorted(arrays)}, its .json lists {meta.get('arrays')}")
     for name, values in arrays.items():
@@ -680,7 +741,7 @@ def _open(grid, out, device, corner_name, temp):
     for key, value in expected.items():
         if meta.get(key) != value:
             raise TableError(f"{path} was built for another {key}; run longem tables")
-    return kind, corner, temp, path, meta, load_arrays(path, meta)
+    return kind, corner, temp, path, meta, load_arrays(path, meta, expected)
 
 
 def _mos_table(grid, device, corner, temp, path, arrays, w, lengths=None):

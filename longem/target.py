@@ -2,9 +2,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .params import KITS, MOS_RULES, RES_WIDTHS, ParamError, read_toml
+from .params import KITS, LEAST_LENGTH, MOS_RULES, RES_WIDTHS, ParamError, check_ratio, read_toml
 
-LEAST_LENGTH = 0.35        # um, the shortest transistor of the search
 GROUPS = {                 # unit grid of each device group, and its transistor model
     "pair": "nfet_01v8_lvt",
     "mirror": "pfet_01v8_lvt",
@@ -149,6 +148,7 @@ def load(path):
 
     target = _table(data, "target", where)
     gm1 = _positive(target, "gm1_us", f"{where} [target]") * 1e-6
+    check_ratio(target.get("k"), f"{where} [target]")
     k = _whole(target, "k", f"{where} [target]", 2)
 
     search = _table(data, "search", where)

@@ -143,6 +143,42 @@ def test_least_gain_margin_of_several_passages(case, least):
     assert loop_margins(F, gain).gain_margin_db == pytest.approx(min(hand), abs=0.1)
 
 
+# EXACTLY UNITY
+# Loops sampled a decade apart from 1 kHz to 10 MHz, in which |T| comes down to
+# exactly 1 (the samples -1j and -0.6 - 0.8j have a magnitude of exactly 1.0). A
+# sample at exactly 1 is not above unity, so a touch reads as two crossings at that
+# sample and a plateau as one crossing at each end. The lag at -0.6 - 0.8j is
+# 180 - atan(4/3) deg, a margin of 53.13 deg, which is the least in every case.
+# The later crossing of "touch_then_cross", where |T| falls from 10 to 0.1 at
+# -90 deg, is at 10^6.5 Hz with 90 deg.
+DECADES = np.logspace(3, 7, 5)
+LAG_53 = 0.6 - 0.8j
+LAG_90 = -1j
+LAG_127 = -0.6 - 0.8j
+UNITY = {
+    "touch": ([100 * LAG_53, 10 * LAG_90, LAG_127, 10 * LAG_127, 100 * LAG_127],
+              1e5, 2),
+    "touch_then_cross": ([100 * LAG_53, 10 * LAG_90, LAG_127, 10 * LAG_90, 0.1 * LAG_90],
+                         1e5, 3),
+    "plateau": ([100 * LAG_53, 10 * LAG_90, LAG_90, LAG_127, 10 * LAG_127],
+                1e6, 2),
+}
+
+
+@pytest.mark.parametrize("case", UNITY)
+def test_margin_at_exactly_unity(case):
+    samples, ugf, crossings = UNITY[case]
+    loop_gain = np.array(samples)
+    assert 1.0 in np.abs(loop_gain)
+
+    margins = loop_margins(DECADES, loop_gain)
+
+    assert margins.pm_deg == pytest.approx(math.degrees(math.atan(4 / 3)), abs=1e-9)
+    assert margins.ugf_hz == pytest.approx(ugf, rel=1e-9)
+    assert margins.crossings == crossings
+    assert margins.gain_margin_db is None
+
+
 # REFUSED LOOPS
 
 @pytest.mark.parametrize("frequencies, loop_gain, message", [

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from longem import kit, params, predict, tables, views
+from longem import cmbias, kit, netlist, params, predict, tables, views
 
 TABLES = "build/tables"
 CASE = "tests/cases/powerup_short_mirror/cmbias.params.toml"
@@ -19,7 +19,8 @@ def deck(root, design, corner, temp, control, nodeset=None):
     core = params.load(root / design)
     lines = [f"* {design} at {corner} and {temp} C",
              kit.header(grid.kit, grid.corner(corner), temp),
-             views.netlist(core, design), "XDUT vdd 0 iout vbn cmbias",
+             views.netlist(core, design, root / "designs/cmbias.sch"),
+             "XDUT vdd 0 iout vbn cmbias",
              f"vdd vdd 0 {grid.corner(corner).vdd}", "vsink iout 0 0.6"]
     if nodeset:
         names = {node: f"v({node.lower()})" if node == "VBN" else f"v(xdut.{node})"
@@ -52,7 +53,9 @@ def core_at(root, design, corner, temp, tables_dir=TABLES):
     grid = tables.load_grid(root / "designs/tables.toml")
     found = predict.points(grid)
     chosen = [found[number] for number in predict.pick(found, corner, temp)]
-    return predict.Core(params.load(root / design), grid, root / tables_dir, chosen)
+    return predict.Core(params.load(root / design), grid, root / tables_dir, chosen,
+                        netlist=netlist.load(root / "netlist/cmbias.spice", "cmbias",
+                                             cmbias.PORTS))
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from longem import kit, params, predict, spec, tables, views
+from longem import cmbias, kit, netlist, params, predict, probe, spec, tables, views
 from longem.measure import loop_margins
 
 TABLES = "build/tables"
@@ -18,14 +18,20 @@ def typical(request):
     found = predict.points(grid)
     chosen = [found[number] for number in predict.pick(found, "tt", 27)]
     core = predict.Core(params.load(root / "designs/cmbias.params.toml"), grid, root / TABLES,
-                        chosen)
+                        chosen, netlist=committed(root))
     op = core.operating_point()
     return core, op, op.figures()
+
+
+def committed(root):
+    return netlist.load(root / "netlist/cmbias.spice", "cmbias", cmbias.PORTS)
 
 
 # SECOND SIMULATION
 def cmbias_deck(netlist, grid, control, probe=False, corner="tt", temp=27):
     """A deck of a cmbias netlist at one corner, IOUT into the dc bench's 0.6 V sink."""
+    # ngspice cannot address a device whose name holds brackets, so XM1[0] becomes XM1_0.
+    netlist = re.sub(r"^(X\w+)\[(\d+)\] ", r"\1_\2 ", netlist, flags=re.M)
     top = "XDUT vdd 0 iout vbn cmbias"
     if probe:
         # every device with a diffusion on pg and its gate elsewhere moves to pgd
@@ -73,7 +79,7 @@ def test_operating_point_against_ngspice(root, tmp_path, typical):
     core, op, figures = typical
     units = core.params.devices["m1"].units
     gm = " + ".join(f"@m.xdut.xm1_{unit}.msky130_fd_pr__nfet_01v8_lvt[gm]"
-                    for unit in range(1, units + 1))
+                    for unit in range(units))
     netlist = (root / "netlist/cmbias.spice").read_text()
     output = ngspice(tmp_path, cmbias_deck(netlist, core.grid, [
         "op", f"let gm1 = {gm}", "let supply = -i(vdd)", "let iout = i(vsink)",
@@ -99,6 +105,32 @@ def test_loop_against_ngspice_tian(root, tmp_path, typical):
     assert figures["pm_deg"][0] == predicted.pm_deg
 
 
+# LOOP GRID
+def test_loop_grid_is_the_bench_grid():
+    decades = np.log10(probe.STOP / probe.START)
+    count = round(decades * probe.POINTS_PER_DECADE) + 1
+    bench = probe.START * np.logspace(0, decades, count)
+    assert predict.LOOP_FREQUENCIES.shape == bench.shape
+    np.testing.assert_allclose(predict.LOOP_FREQUENCIES, bench, rtol=1e-9)
+
+
+# SWAPPED DEVICE
+# The loop network stamps every MOS with its drain and source as drawn, so an
+# operating point with one device reversed must be refused rather than stamped.
+@pytest.mark.parametrize("name", ["MA2", "M4"])
+def test_loop_refuses_a_swapped_device(typical, name):
+    core, op, _ = typical
+    core.loop_network(op)
+
+    states = {device: dict(state) for device, state in op.states.items()}
+    states[name]["swapped"] = np.ones_like(op.states[name]["swapped"], dtype=bool)
+    reversed_point = predict.OperatingPoint(core, op.voltages, states)
+    with pytest.raises(predict.PredictError, match=f"{name} runs with drain and source swapped"):
+        core.loop_network(reversed_point)
+    with pytest.raises(predict.PredictError, match=f"{name} runs with drain and source swapped"):
+        reversed_point.figures()
+
+
 # INPUT PAIR IN TRIODE
 # With K = 8 at the slow corner and -40 C the OTA input pair runs below 40 mV of VDS.
 @pytest.fixture(scope="module")
@@ -108,8 +140,10 @@ def triode(request):
     grid = tables.load_grid(root / "designs/tables.toml")
     found = predict.points(grid)
     chosen = [found[number] for number in predict.pick(found, "slow", -40)]
-    core = predict.Core(params.load(root / design), grid, root / TABLES, chosen)
-    return core, core.operating_point(), views.netlist(params.load(root / design), design)
+    core = predict.Core(params.load(root / design), grid, root / TABLES, chosen,
+                        netlist=committed(root))
+    return core, core.operating_point(), views.netlist(params.load(root / design), design,
+                                                       root / "designs/cmbias.sch")
 
 
 def test_triode_operating_point_against_ngspice(tmp_path, triode):

@@ -141,13 +141,16 @@ def test_replica_gm_against_m1_own_gm(root, tmp_path, monkeypatch, bench):
     """At typical on the schematic the replica's gm equals the sum of M1's own units."""
     header = environment(root, tmp_path, monkeypatch)
     device = params.load(root / "designs/cmbias.params.toml").devices["m1"]
-    netlist = root / "netlist/cmbias.spice"
+    # ngspice cannot address a device whose name holds brackets, so XM1[0] becomes XM1_0.
+    netlist = tmp_path / "cmbias.spice"
+    netlist.write_text(re.sub(r"^(X\w+)\[(\d+)\] ", r"\1_\2 ",
+                              (root / "netlist/cmbias.spice").read_text(), flags=re.M))
     circuit = bench.probe.testbench("second check", "cmbias", header, netlist,
                                     ("VDD", "VSS", "IOUT", "VBN"), 0.6)
     start = bench.started(tmp_path / "sweep", circuit, "1.2")
     lines, gm = bench.replica(device)
     own = " + ".join(f"@m.xdut.xm1_{unit}.m{device.subckt}[gm]"
-                     for unit in range(1, device.units + 1))
+                     for unit in range(device.units))
     deck = "\n".join([
         circuit, *lines, f".nodeset v(vbn)={float(start['vbn_v']):.6f}", ".control",
         "set num_threads=1", "op", f"let replica_us = ({gm}) * 1e6", f"let own_us = ({own}) * 1e6",

@@ -116,10 +116,10 @@ def test_continued_driver_joined():
 def test_schematic_netlist():
     text = (ROOT / "netlist/cmbias.spice").read_text()
     devices = params.load(ROOT / "designs/cmbias.params.toml").devices
-    check_probed(text, [(f"X{name}_{unit}", "drain")
+    check_probed(text, [(f"X{name}[{unit}]", "drain")
                         for name, device in (("MA2", "ota_in"), ("MA4", "ota_load"),
                                              ("MS3", "su_pull"))
-                        for unit in range(1, devices[device].units + 1)])
+                        for unit in range(devices[device].units)])
 
 
 # REFUSED NETLISTS

@@ -3,6 +3,7 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -185,20 +186,35 @@ def test_inverse_lookups(built, root):
         table.id_for_gm_id(60.0, 1.0, 0.6, 0.0)
 
 
+def printed_figures(output):
+    """Name, value and unit of each line of a lookup."""
+    figures = {}
+    for line in output.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+) (\S+)", line)
+        assert match, f"no unit on {line!r}"
+        figures[match[1]] = (float(match[2]), match[3])
+    return figures
+
+
 def test_lookup_command(built, longem):
     result = longem("lookup", "nfet_01v8_lvt", "--corner", "tt", "--temp", "27", "--l", "1",
                     "--vgs", "0.6", "--vds", "0.6", "--vsb", "0")
     assert result.returncode == 0, result.stderr
-    lines = result.stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == [
-        "id_per_w", "gm_id", "gds_id", "vth", "cgg_per_w"]
-    values = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines}
-    assert 0.1 < values["id_per_w"] < 10          # A/m, about 1.9 uA/um
-    assert 1e-9 < values["cgg_per_w"] < 1e-8      # F/m, about 5 fF/um
+    figures = printed_figures(result.stdout)
+    assert list(figures) == ["id_per_w", "gm_id", "gds_id", "vth", "cgg_per_w"]
+    assert {name: unit for name, (_, unit) in figures.items()} == {
+        "id_per_w": "A/m", "gm_id": "1/V", "gds_id": "1/V", "vth": "V", "cgg_per_w": "F/m"}
+    assert 0.1 < figures["id_per_w"][0] < 10          # about 1.9 uA/um
+    assert 1e-9 < figures["cgg_per_w"][0] < 1e-8      # about 5 fF/um
     result = longem("lookup", "res_xhigh_po", "--corner", "fast", "--temp", "27",
                     "--w", "0.69", "--l", "9")
     assert result.returncode == 0, result.stderr
-    assert re.fullmatch(r"r_ohm = \S+\n", result.stdout)
+    assert printed_figures(result.stdout)["r_ohm"][1] == "ohm"
+    result = longem("lookup", "cap_mim_m3_1", "--corner", "tt", "--temp", "27",
+                    "--w", "30", "--l", "30")
+    assert result.returncode == 0, result.stderr
+    capacitance, unit = printed_figures(result.stdout)["c_farad"]
+    assert unit == "F" and 1e-12 < capacitance < 3e-12  # about 1.8 pF
 
 
 # SANITY BOUNDS
@@ -312,6 +328,145 @@ def test_build_and_skip(root, tmp_path, in_root):
     rerun = sorted(line.split("] ")[1].split(":")[0] for line in third.stdout.splitlines()
                    if line.startswith("["))
     assert rerun == ["nfet_01v8_lvt fast -40 C", "res_xhigh_po slow 125 C"]
+
+
+def test_flags_summarised(tmp_path, in_root):
+    out = tmp_path / "tables"
+    grid = f"{CASES}/tables_short_pfet/tables.toml"
+    result = subprocess.run([sys.executable, "-m", "longem", "tables", "--grid", grid,
+                             "--out", out, "--jobs", "2"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = [line for line in result.stdout.splitlines() if not line.startswith("[")]
+    assert lines[0] == "tables: 45 tables, 0 current, 45 to run on 2 workers"
+    assert lines[1].startswith("tables: 45 runs in ")
+    assert lines[2:] == [
+        "tables: pfet_01v8_lvt has 13 of 15 tables flagged for VTH steps more than 0.1 V "
+        "between lengths at L = 0.35 to 0.5 um and W = 0.42 um. The lookup refuses a length "
+        "between 0.35 and 0.5 um next to these flags and reads every tabulated length as "
+        "usual, so a design drawn at tabulated lengths is not affected."]
+
+    # what the line says of the lookup
+    small = tables.load_grid(grid)
+    table = tables.open_table(small, out, "pfet_01v8_lvt", "tt", 27, 0.42)
+    with pytest.raises(tables.TableError, match="step of VTH between L = 0.35 and 0.5 um"):
+        table.point(0.4, 0.6, 0.6, 0.1)
+    for length in (0.35, 0.5):
+        assert table.point(length, 0.6, 0.6, 0.1)["id_per_w"] > 0
+
+
+@pytest.mark.parametrize("kind, flags, line", [
+    ("mos", [[], []], None),
+    ("mos", [[{"reason": "ID not positive", "points": 3,
+               "first": {"w": 1.0, "l": 2.0, "vgs": 0.0, "vds": 0.4, "vsb": 0.0}}],
+             [{"reason": "VTH steps more than 0.1 V between lengths", "points": 9,
+               "first": {"w": 4.0, "l": [0.35, 0.5], "vgs": 0.0, "vds": 0.4, "vsb": 0.0}}]],
+     "tables: dev has 2 of 2 tables flagged for ID not positive at W = 1 um in 1 table; "
+     "VTH steps more than 0.1 V between lengths at L = 0.35 to 0.5 um and W = 4 um in 1 "
+     "table. The lookup refuses a query whose spline cell, widened by one, touches a "
+     "flagged point or step, and a length inside a flagged interval, so a design that "
+     "needs those points stops with the lookup's message."),
+    ("resistor", [[{"reason": "departs 0.300% from a straight line in length", "w": 0.69}],
+                  [], []],
+     "tables: dev has 1 of 3 tables flagged for departs 0.300% from a straight line in "
+     "length at W = 0.69 um. The lookup refuses the flagged width or capacitor at those "
+     "corners and temperatures, so a design that uses it stops with the lookup's message."),
+])
+def test_flag_summary_kinds(kind, flags, line):
+    assert tables.flag_summary(kind, "dev", flags) == line
+
+
+# TABLES BOUND TO THEIR CONTENT
+SMALL = f"{CASES}/tables_small/tables.toml"
+
+
+def build_small(grid, out):
+    return subprocess.run([sys.executable, "-m", "longem", "tables", "--grid", grid, "--out", out,
+                           "--jobs", "2"], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.fixture(scope="session")
+def small_tables(tmp_path_factory):
+    out = tmp_path_factory.mktemp("small") / "tables"
+    result = build_small(SMALL, out)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return out
+
+
+@pytest.fixture
+def small_copy(small_tables, tmp_path):
+    out = tmp_path / "tables"
+    shutil.copytree(small_tables, out, ignore=shutil.ignore_patterns("runs"))
+    return out
+
+
+def rerun(result):
+    return sorted(line.split("] ")[1].split(":")[0] for line in result.stdout.splitlines()
+                  if line.startswith("["))
+
+
+def test_renamed_table_refused(small_copy, in_root):
+    folder = small_copy / "nfet_01v8_lvt"
+    shutil.copy(folder / "tt_27C.npz", folder / "tt_125C.npz")
+    grid = tables.load_grid(SMALL)
+    with pytest.raises(tables.TableError, match=re.escape(
+            f"{folder}/tt_125C.npz holds nfet_01v8_lvt tt 27 C, not nfet_01v8_lvt tt 125 C; "
+            f"run longem tables")):
+        tables.open_table(grid, small_copy, "nfet_01v8_lvt", "tt", 125)
+    tables.open_table(grid, small_copy, "nfet_01v8_lvt", "tt", 27)
+
+
+def test_renamed_table_rebuilt(small_copy, in_root):
+    folder = small_copy / "nfet_01v8_lvt"
+    with np.load(folder / "tt_125C.npz") as data:
+        current = np.array(data["id"])
+    shutil.copy(folder / "tt_27C.npz", folder / "tt_125C.npz")
+    result = build_small(SMALL, small_copy)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "45 tables, 44 current, 1 to run" in result.stdout
+    assert rerun(result) == ["nfet_01v8_lvt tt 125 C"]
+    table = tables.open_table(tables.load_grid(SMALL), small_copy, "nfet_01v8_lvt", "tt", 125)
+    assert np.array_equal(table.values["id"], current[0])
+
+
+def test_table_of_another_grid_refused(small_copy, root, tmp_path, in_root):
+    changed = tmp_path / "tables.toml"
+    text = (root / SMALL).read_text()
+    assert "gm_id_jump = 4.0" in text
+    changed.write_text(text.replace("gm_id_jump = 4.0", "gm_id_jump = 5.0"))
+    other = tmp_path / "other"
+    assert build_small(changed, other).returncode == 0
+    shutil.copy(other / "nfet_01v8_lvt/fast_27C.npz", small_copy / "nfet_01v8_lvt/fast_27C.npz")
+
+    grid = tables.load_grid(SMALL)
+    with pytest.raises(tables.TableError, match=re.escape(
+            f"{small_copy}/nfet_01v8_lvt/fast_27C.npz holds nfet_01v8_lvt fast 27 C of "
+            f"another grid; run longem tables")):
+        tables.open_table(grid, small_copy, "nfet_01v8_lvt", "fast", 27)
+    result = build_small(SMALL, small_copy)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert rerun(result) == ["nfet_01v8_lvt fast 27 C"]
+    tables.open_table(grid, small_copy, "nfet_01v8_lvt", "fast", 27)
+
+
+def test_predict_refuses_a_renamed_table(built, root, longem, tmp_path):
+    for kind in ("mos", "resistor", "capacitor"):
+        for device in getattr(built, kind)["devices"]:
+            (tmp_path / device).mkdir()
+            for suffix in (".npz", ".json"):
+                shutil.copy(root / TABLES / device / f"tt_125C{suffix}", tmp_path / device)
+    arguments = ["predict", "cmbias", "--params", f"{CASES}/table_renamed/cmbias.params.toml",
+                 "--corner", "tt", "--temp", "125", "--tables", tmp_path]
+    result = longem(*arguments)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert float(re.search(r"^iout_ua = (\S+)$", result.stdout, re.M)[1]) == \
+        pytest.approx(3.506, abs=0.001)
+
+    shutil.copy(root / TABLES / "nfet_01v8_lvt/tt_27C.npz", tmp_path / "nfet_01v8_lvt/tt_125C.npz")
+    result = longem(*arguments)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert result.stderr == (f"longem: {tmp_path}/nfet_01v8_lvt/tt_125C.npz holds nfet_01v8_lvt "
+                             f"tt 27 C, not nfet_01v8_lvt tt 125 C; run longem tables\n")
+    assert not result.stdout
 
 
 # REFUSED INPUTS

@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from longem import kit, params, predict, tables
+from longem import cmbias, kit, netlist, params, predict, tables
 from longem.params import ParamError
 
 KIT = "sky130A"
@@ -38,8 +38,10 @@ def test_core_resistance_follows_the_factors(root):
     grid = tables.load_grid(root / "designs/tables.toml")
     core_params = params.load(root / "designs/cmbias.params.toml")
     found = [point for point in predict.points(grid) if point.corner.name == "fast"]
-    plain = predict.Core(core_params, grid, root / "build/tables", found)
-    heated = predict.Core(core_params, grid, root / "build/tables", found, tempco=True)
+    devices = netlist.load(root / "netlist/cmbias.spice", "cmbias", cmbias.PORTS)
+    plain = predict.Core(core_params, grid, root / "build/tables", found, netlist=devices)
+    heated = predict.Core(core_params, grid, root / "build/tables", found, tempco=True,
+                          netlist=devices)
     ratio = heated.resistance("RS") / plain.resistance("RS")
     expected = [kit.resistor_factors(KIT, "res_xhigh_po", "low", point.temp)[0]
                 for point in found]

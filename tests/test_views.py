@@ -4,6 +4,8 @@ import pytest
 
 CASES = "tests/cases"
 MULTIPLIER = re.compile(r"(?:^|\s)(m|mult|mf)=", re.IGNORECASE)
+# xschem writes m=1 and mult=1 on every single device of the netlist.
+NETLIST_MULTIPLIER = re.compile(r"(?:^|\s)(m|mult|mf|nf)=(?!1(?:\s|$))", re.IGNORECASE)
 
 
 def generated(build):
@@ -58,9 +60,10 @@ def test_smallest_nfet_width(longem, tmp_path):
     assert result.returncode == 0, result.stderr
 
     netlist = (build / "netlist" / "cmbias.spice").read_text().splitlines()
-    m1 = [line for line in netlist if line.startswith("XM1_")]
+    m1 = [line for line in netlist if line.startswith("XM1[")]
     assert len(m1) == 4
-    assert all(line.endswith("sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1") for line in m1)
+    assert all(line.endswith(" VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 nf=1 m=1")
+               for line in m1)
 
     schematic = (build / "xschem" / "cmbias.sch").read_text()
     assert len(re.findall(r"\{name=M1\[3:0\] W=0\.42 L=1 ", schematic)) == 1
@@ -76,7 +79,8 @@ def test_no_multiplier_on_instances(longem, tmp_path):
             if path.suffix == ".spice" and line[:1] in ("X", "x") or \
                     path.suffix == ".sch" and line.startswith("C {"):
                 instances[path.suffix] += 1
-                assert not MULTIPLIER.search(line), f"{path.name}: {line}"
+                pattern = NETLIST_MULTIPLIER if path.suffix == ".spice" else MULTIPLIER
+                assert not pattern.search(line), f"{path.name}: {line}"
     assert all(instances.values()), instances
 
 

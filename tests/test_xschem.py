@@ -190,9 +190,12 @@ def recount(longem, root, tmp_path):
     shutil.copy(root / "designs" / "cmbias.sch", designs)
     params = (root / "designs" / "cmbias.params.toml").read_text()
 
-    def run(section, key, value):
+    def run(*edits):
+        edited = params
+        for section, key, value in edits:
+            edited = _edit(edited, section, key, value)
         builds = []
-        for text in (params, _edit(params, section, key, value)):
+        for text in (params, edited):
             (designs / "cmbias.params.toml").write_text(text)
             build = tmp_path / f"build{len(builds)}"
             result = longem("views", "cmbias", "--designs", designs, "--build", build)
@@ -218,21 +221,24 @@ def _devices(build, folder):
     return devices
 
 
+# M1 and M2 move together, as the pair's rows take one even count for both.
 def test_unit_count_moves_only_the_range(recount, tmp_path):
     from longem import params
     m1 = params.load(Path(__file__).parent.parent / "designs/cmbias.params.toml").devices["m1"]
-    before, after = recount("device.m1", "units", m1.units + 2)
-    _assert_changes(before, after, [(f"{{name=M1[{m1.units - 1}:0] ",
-                                     f"{{name=M1[{m1.units + 1}:0] ")])
+    before, after = recount(("device.m1", "units", m1.units + 2),
+                            ("device.m2", "units", m1.units + 2))
+    _assert_changes(before, after, [(f"{{name={name}[{m1.units - 1}:0] ",
+                                     f"{{name={name}[{m1.units + 1}:0] ") for name in ("M1", "M2")])
 
-    m1 = ("sky130_fd_pr__nfet_01v8_lvt", ("VBN", "VBN", "VSS", "VSS"), m1.w, m1.l)
+    added = {("sky130_fd_pr__nfet_01v8_lvt", ("VBN", "VBN", "VSS", "VSS"), m1.w, m1.l): 2,
+             ("sky130_fd_pr__nfet_01v8_lvt", ("d2", "VBN", "s2", "VSS"), m1.w, m1.l): 2}
     old = Counter(_devices(before, tmp_path / "before"))
     new = Counter(_devices(after, tmp_path / "after"))
-    assert new - old == Counter({m1: 2}) and not old - new, f"added {dict(new - old)}"
+    assert new - old == Counter(added) and not old - new, f"added {dict(new - old)}"
 
 
 def test_segment_count_moves_the_range_and_end_labels(recount, tmp_path):
-    before, after = recount("resistor.rz", "segments", 5)
+    before, after = recount(("resistor.rz", "segments", 5))
     _assert_changes(before, after, [
         ("{name=RZ[6:0] ", "{name=RZ[4:0] "),
         ("{name=RZ_M lab=rz_6,rz_5,rz_4,", "{name=RZ_M lab=rz_4,"),

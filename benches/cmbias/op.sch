@@ -23,10 +23,14 @@ C {gnd.sym} 400 100 0 0 {name=l3 lab=0}
 C {lab_pin.sym} 320 20 0 1 {name=l4 lab=vbn}
 C {lab_wire.sym} 100 -100 0 0 {name=l5 lab=vdd}
 C {lab_wire.sym} 340 -20 0 0 {name=l6 lab=iout}
-C {code_shown.sym} 560 -140 0 0 {name=PARAMS only_toplevel=false value=".param vdd = 1.2"}
+C {code_shown.sym} 560 -140 0 0 {name=PARAMS only_toplevel=false value=".param vdd = 1.2
+.include params.spice
+* One unit of M1 outside the core, its drain on a copy of VBN so that the
+* core feeds it nothing. The units of M1 are equal, so gm1 is m1_units times its gm.
+erep drep 0 vbn 0 1
+xrep drep vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=\{m1_w\} l=\{m1_l\}"}
 C {code_shown.sym} 560 -40 0 0 {name=CONTROL only_toplevel=false value=".control
-* The device figures read by name need --schematic, because extraction
-* renumbers the devices.
+* m1_units comes from params.spice.
 op
 let tail_vds_v = v(xdut.tail)
 let vbn_v = v(vbn)
@@ -42,10 +46,10 @@ let s2_v = v(xdut.s2)
 let da_v = v(xdut.da)
 let iout_ua = i(vsink) * 1e6
 let isupply_ua = -i(vdd) * 1e6
-let gm1_unit_us = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm] * 1e6
+let gm1_us = @m.xrep.msky130_fd_pr__nfet_01v8_lvt[gm] * m1_units * 1e6
 echo \\"s2_v = $&s2_v\\"
 echo \\"da_v = $&da_v\\"
 echo \\"iout_ua = $&iout_ua\\"
 echo \\"isupply_ua = $&isupply_ua\\"
-echo \\"gm1_unit_us = $&gm1_unit_us\\"
+echo \\"gm1_us = $&gm1_us\\"
 .endc"}

@@ -1,0 +1,89 @@
+# dc bench case: the hand core of commit 5c4c0cd with l = 0.8 um on M4 and MOUT (M3 follows M4).
+# Its supply sweep at typical and 27 C voided the run with an overflow in the kit's resistor expression.
+
+cell = "cmbias"
+kit = "sky130A"
+
+[core]
+k = 4                 # PMOS ratio, M3 units over M4 units
+
+# BETA MULTIPLIER
+[device.m1]
+model = "nfet_01v8_lvt"
+w = 1.0
+l = 1.0
+units = 4
+
+[device.m2]
+model = "nfet_01v8_lvt"
+w = 1.0
+l = 1.0
+units = 4
+
+[device.m4]
+model = "pfet_01v8_lvt"
+w = 4.0
+l = 0.8
+units = 1
+
+[device.mout]
+model = "pfet_01v8_lvt"
+w = 4.0
+l = 0.8
+units = 1
+
+# OTA
+[device.ota_in]
+model = "nfet_01v8_lvt"
+w = 4.0
+l = 1.0
+units = 2
+
+[device.ota_load]
+model = "pfet_01v8_lvt"
+w = 2.0
+l = 2.0
+units = 1
+
+[device.ota_tail]
+model = "nfet_01v8_lvt"
+w = 1.0
+l = 2.0
+units = 1
+
+# START-UP
+[device.su_sense]
+model = "nfet_01v8_lvt"
+w = 1.0
+l = 1.0
+units = 1
+
+[device.su_load]
+model = "pfet_01v8_lvt"
+w = 0.42
+l = 10.0
+units = 1
+
+[device.su_pull]
+model = "nfet_01v8_lvt"
+w = 1.0
+l = 0.5
+units = 1
+
+# PASSIVES
+[resistor.rs]
+model = "res_xhigh_po"
+w = 0.69
+l = 9.0
+segments = 1
+
+[resistor.rz]
+model = "res_xhigh_po"
+w = 0.69
+l = 10.0
+segments = 7
+
+[capacitor.cc]
+model = "cap_mim_m3_1"
+w = 30.0
+l = 30.0

@@ -1,0 +1,73 @@
+import pytest
+
+from longem import cmbias, netlist, params
+from longem.params import ParamError
+
+CELL = "cmbias"
+HEAD = ".subckt cmbias VDD VSS IOUT VBN\n"
+
+
+def devices(path):
+    return {array.name: array for array in netlist.load(path, CELL, cmbias.PORTS).devices}
+
+
+# REFUSED NETLISTS
+
+@pytest.mark.parametrize("body, message", [
+    ("XM1[0] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 m=2\n",
+     "a unit count must be an instance array"),
+    ("XM1[0] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29\n",
+     "ad=0.29, which the tool does not read"),
+    ("XM1[0] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1\n"
+     "XM1[2] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1\n",
+     "M1 has units [0, 2], not 0 to 1"),
+    ("XM1[0] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1\n"
+     "XM1[1] VBN d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1\n",
+     "M1[1] is wired to VBN d2 VSS VSS, but M1[0] to VBN VBN VSS VSS"),
+    ("XRZ[0] cz rz_1 VSS sky130_fd_pr__res_xhigh_po_0p69 L=9\n"
+     "XRZ[1] rz_2 d2 VSS sky130_fd_pr__res_xhigh_po_0p69 L=9\n",
+     "the segments of RZ do not run in series"),
+    ("XRZ[0] cz rz_1 VSS sky130_fd_pr__res_xhigh_po_0p69 L=9\n"
+     "XRZ[1] rz_1 d2 VSS sky130_fd_pr__res_xhigh_po_0p69 L=9\n"
+     "XM1[0] rz_1 VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1\n",
+     "net rz_1 inside the chain RZ reaches another terminal"),
+    ("R1 VBN VSS 1k\n", "cannot read the instance name 'R1'"),
+    ("XM1[0] VBN VBN VSS VSS nmos L=1 W=1\n", "which is no kit device"),
+    ("XM1[0] VBN VBN VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1\n", "has 3 terminals"),
+    ("XM1[0] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1\n", "XM1[0] gives no l"),
+])
+def test_reader_refuses(body, message):
+    with pytest.raises(ParamError, match=message.replace("[", r"\[").replace("]", r"\]")):
+        netlist.read(HEAD + body + ".ends\n", "cells.spice", CELL, cmbias.PORTS)
+
+
+def test_reader_refuses_a_port_order():
+    with pytest.raises(ParamError, match="has ports VDD VSS VBN IOUT, not VDD VSS IOUT VBN"):
+        netlist.read(".subckt cmbias VDD VSS VBN IOUT\n.ends\n", "cells.spice", CELL,
+                     cmbias.PORTS)
+
+
+def test_reader_refuses_a_statement_outside_the_cell():
+    with pytest.raises(ParamError, match="has statements outside .subckt cmbias"):
+        netlist.read(HEAD + ".ends\nvdd VDD 0 1.2\n", "cells.spice", CELL, cmbias.PORTS)
+
+
+# ACCEPTED NETLIST
+
+def test_reader_groups_units_and_chains(root):
+    found = devices(root / "netlist" / "cmbias.spice")
+    core = params.load(root / "designs/cmbias.params.toml")
+    assert found["M3"].units == core.k * core.devices["m4"].units
+    assert found["RZ"].chain and found["RZ"].units == core.resistors["rz"].segments
+    assert found["RZ"].nodes == ("cz", "d2", "VSS")
+    assert found["RS"].nodes == ("s2", "VSS", "VSS")
+    assert found["CC"].nodes == ("pg", "cz") and not found["CC"].chain
+
+
+def test_sizes_that_differ_from_the_parameters_are_refused(root):
+    text = (root / "netlist" / "cmbias.spice").read_text().replace(
+        "sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42", "sky130_fd_pr__nfet_01v8_lvt L=3 W=0.42")
+    found = netlist.read(text, "cells.spice", CELL, cmbias.PORTS)
+    with pytest.raises(ParamError, match=r"cells.spice: MA5 is 1 x nfet_01v8_lvt w=0.42 l=3, "
+                                         r"but the parameters give 1 x nfet_01v8_lvt w=0.42 l=4"):
+        cmbias.check_sizes(found, params.load(root / "designs/cmbias.params.toml"))

@@ -2,7 +2,7 @@
 
 Longem sizes constant-gm bias cores, and later the resistive-feedback LNAs they feed, on the SKY130 PDK (sky130A) with low-threshold devices at 1.2 V. It writes the xschem schematic, the SPICE netlist and the Magic layout of what it sized, and the sign-off command `signoff` judges them against the specification in `signoff/`.
 
-The first block is `cmbias`, a beta multiplier whose PMOS mirror sets the current ratio K and whose mirror gates are driven by a five-transistor OTA that holds the drains of M1 and M2 equal. An NMOS pull-down, driven by an inverter that senses VBN, starts the core, and a MIM capacitor in series with a res_xhigh_po resistor compensates the loop. `longem size` sizes it for the gm1 target of `designs/cmbias.toml`, `longem compensate` adds the compensation, and the cmbias design notes give the figures that support the result.
+The first block is `cmbias`, a beta multiplier whose PMOS mirror sets the current ratio K and whose mirror gates are driven by a five-transistor OTA that holds the drains of M1 and M2 equal. An NMOS pull-down, driven by an inverter that senses VBN, starts the core, and a MIM capacitor in series with a res_xhigh_po resistor compensates the loop. `longem size` sizes it for the gm1 target of `designs/cmbias.toml`, `longem compensate` adds the compensation, and "cmbias design notes" gives the figures that support the result.
 
 ## Setting up
 
@@ -13,19 +13,19 @@ On a fresh machine, from the repository root:
 | `make` | Builds the Python environment and the device tables, sizes and compensates the core into `build/designs/`, writes every view, draws the layout, netlists the testbenches and runs sign-off |
 | `make test` | Builds the Python environment and the device tables, draws and extracts the layout, and runs the unit tests |
 
-The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. The Python packages are pinned in `pyproject.toml` and installed into `.venv` from PyPI.
+The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`. `make layout` stops and names the missing file when `$PDK_ROOT` does not hold the kit's Magic startup and tech files. The Python packages are pinned in `pyproject.toml` and installed into `.venv` from PyPI.
 
-`signoff` is a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which CI prints.
+`signoff` is a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that some checks failed and every one of them is on the pending list, `signoff/pending`, which CI prints. Note that `signoff run`, and with it `make` and CI, exits with 0 on `SIGNOFF OPEN` as well as on `SIGNOFF PASS`, so the exit status does not tell the two apart. Read the last line of the run, and the pending list for what is still open. `make` fails on `SIGNOFF FAIL`, which means that a check failed that is not on the list.
 
 ## Flow
 
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | Device tables | `longem tables` | `designs/tables.toml`, the corners of `signoff/cmbias.limits.toml` | `build/tables/` |
-| Sizing | `longem size cmbias` | `designs/cmbias.toml`, `build/tables/` | `designs/cmbias.sized.toml` |
-| Compensation | `longem compensate cmbias` | the sized file, `designs/cmbias.toml`, `build/tables/` | `designs/cmbias.params.toml` |
-| Views | `longem views cmbias` | `designs/cmbias.params.toml`, `designs/cmbias.sch` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl` |
-| Predictions | `longem predict cmbias`, `longem startup cmbias` | `designs/cmbias.params.toml`, the wiring of `designs/cmbias.toml`, `build/tables/`, `signoff/cmbias.limits.toml` | the predicted figures, marked where they miss the specification, and start-up margins at each corner and temperature, on standard output |
+| Sizing | `longem size cmbias` | `designs/cmbias.toml`, `netlist/cmbias.spice`, `build/tables/` | `designs/cmbias.sized.toml` |
+| Compensation | `longem compensate cmbias` | the sized file, `designs/cmbias.toml`, `netlist/cmbias.spice`, `build/tables/` | `designs/cmbias.params.toml` |
+| Views | `longem views cmbias` (xschem netlists the sized schematic) | `designs/cmbias.params.toml`, `designs/cmbias.sch` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl`, `build/benches/cmbias/params.spice` |
+| Predictions | `longem predict cmbias`, `longem startup cmbias` | `designs/cmbias.params.toml`, `netlist/cmbias.spice`, the wiring of `designs/cmbias.toml`, `build/tables/`, `signoff/cmbias.limits.toml` | the predicted figures, marked where they miss the specification, and start-up margins at each corner and temperature, on standard output |
 | Layout | `make layout` (Magic runs `layout/cmbias.tcl`) | `build/layout/cmbias.params.tcl` | `build/gds/cmbias.gds` |
 | Testbenches | `make benches` (xschem netlists `benches/cmbias/*.sch`) | `build/xschem/cmbias.sym` | `build/benches/cmbias/*.spice` |
 | Sign-off | `signoff run signoff/cmbias.toml` | all of the above | `build/signoff/cmbias/` |
@@ -34,11 +34,11 @@ The committed parameters in `designs/` are the design database, and the views an
 
 `longem size cmbias` is a TPE search of optuna with the target's seed and trial count, on one thread. Each trial draws the sizes of every device from the target's unit grid (M1 and M2 share one size and an even count) and the length of RS, solves the core from the tables at the fifteen corner and temperature points, compensates it as `longem compensate` does, and checks its constraints: gm1 within 2% of the target at typical and 27 C, IOUT of at least 1 uA at slow and -40 C and a supply of at most 45 uA at fast and 125 C, both also with the kit's resistor temperature coefficients applied, an OTA tail VDS of at least 0.12 V at slow and -40 C, the start-up margins at the slow and fast corners, a phase margin of at least 50° at every point with the target's wiring capacitances, and a power-up into the intended state at every point. The objective is the gm1 error plus the gm1·RS spread less one. The power-up path is followed only for a trial that meets every other constraint and betters the best trial so far. When no trial meets every constraint, the command exits with 2 and names the constraints that the best trial missed, with their figures.
 
-The topology of the core is drawn once in `designs/cmbias.sch`, a hand-written xschem file. `longem views` fills in the sizes from the parameters and turns each unit count into an instance array (`M1[3:0]`), which xschem netlists as separate devices. Testbenches are xschem schematics that place the `cmbias` symbol, with their ngspice control script in a code block. The `xschemrc` at the repository root adds `build/xschem` to the kit's search path, so xschem started from the root opens the benches as `make` netlists them.
+The topology of the core is drawn once in `designs/cmbias.sch`, a hand-written xschem file, and nothing else describes it. `longem views` fills in the sizes from the parameters and turns each unit count into an instance array (`M1[3:0]`), and xschem netlists the sized schematic into `build/netlist/cmbias.spice`, an array as separate devices. The model that `size`, `compensate`, `predict` and `startup` solve takes its devices and their nets from the committed netlist (`--netlist` names another) and their sizes from the parameters, so a label moved in the drawing moves the prediction and LVS along with it. Testbenches are xschem schematics that place the `cmbias` symbol, with their ngspice control script in a code block, and `make benches` fails when a netlisted bench has no `.control` block. The `xschemrc` at the repository root adds `build/xschem` to the kit's search path, so xschem started from the root opens the benches as `make` netlists them.
 
-The device tables hold ngspice's figures for each transistor, resistor and capacitor of the grid at every corner and temperature of the specification. `longem lookup` reads them at one point, for example `longem lookup nfet_01v8_lvt --corner tt --temp 27 --l 1 --vgs 0.6 --vds 0.6 --vsb 0`, and the device tables note describes the grid, the sanity bounds and the build time.
+The device tables hold ngspice's figures for each transistor, resistor and capacitor of the grid at every corner and temperature of the specification. `longem lookup` reads them at one point, for example `longem lookup nfet_01v8_lvt --corner tt --temp 27 --l 1 --vgs 0.6 --vds 0.6 --vsb 0`, and "Device tables" describes the grid, the sanity bounds and the build time. Each figure is printed with its unit, and transistor figures are per metre of width (`id_per_w` in A/m, `cgg_per_w` in F/m).
 
-The model of the core is derived with sympy and checked against the reference notes by `longem proofs`, and every command that uses it runs those proofs first and refuses to run when one fails. `longem predict cmbias` solves the committed core from the tables and prints `iout_ua`, `gm1_us`, `gm1rs`, `tail_vds_v`, `isupply_ua` and `pm_deg` for each corner and temperature (`--corner` and `--temp` pick one). It also follows VDD up from 0 V in the `dc` bench's 10 mV steps, as the chip powers up, and prints `iout_powerup_ua`, `isupply_powerup_ua` and `powerup` (`intended`, `other` when the power-up IOUT is more than 1% from the solved one, or `lost` when the path could not be followed), and it counts the distinct operating points at each point with the IOUT of each. It marks every IOUT, supply and phase margin that misses its row of `signoff/cmbias.limits.toml` and every point that does not power up into the intended state, ends with a line that names the misses, and exits with 1 when there is one. `longem startup cmbias` prints the start-up conditions of the notes' helper and of ours. The bias core model note gives the derivations, and the cmbias predictions note compares the predictions with ngspice.
+The model of the core is derived with sympy and checked against the reference notes by `longem proofs`, and every command that uses it runs those proofs first and refuses to run when one fails. `longem predict cmbias` solves the committed core from the tables and prints `iout_ua`, `gm1_us`, `gm1rs`, `tail_vds_v`, `isupply_ua` and `pm_deg` for each corner and temperature (`--corner` and `--temp` pick one). It also follows VDD up from 0 V in the `dc` bench's 10 mV steps, as the chip powers up, and prints `iout_powerup_ua`, `isupply_powerup_ua` and `powerup` (`intended`, `other` when the power-up IOUT is more than 1% from the solved one, or `lost` when the path could not be followed), and it counts the distinct operating points at each point with the IOUT of each. It marks every IOUT, supply and phase margin that misses its row of `signoff/cmbias.limits.toml` and every point that does not power up into the intended state, ends with a line that names the misses, and exits with 1 when there is one. `longem startup cmbias` prints the start-up conditions of the notes' helper and of ours. "Bias core model" gives the derivations and explains the names that `longem startup` prints, and "cmbias predictions" compares the predictions with ngspice. Every command lists its options, with the corners and temperatures of the specification, under `longem COMMAND --help`.
 
 The `loop` bench is a command, `benches/cmbias/loop.py`, because its deck depends on the netlist it is given. On the extracted netlist that sign-off hands it, it finds every MOS with a diffusion terminal on `pg` and its gate elsewhere, moves those terminals to a new net `pg_driver`, and places Tian's probe between the two, so that the loop through CC and RZ is broken too. It prints the number of terminals moved, `pm_deg`, `ugf_mhz` and `gain_margin_db`, and it exits non-zero when the probe carries more than 1 nA at DC, when the loop gain is not in the negative-feedback sense at 1 Hz, or when it never crosses unity. `make test` compares it with current injection alone on the schematic and on the layout extracted by `signoff extract`.
 
@@ -56,6 +56,6 @@ Each generator writes under `build/`. The committed copies in `netlist/` and `xs
 | `layout/` | Magic Tcl layout generators |
 | `benches/` | xschem testbenches, one folder a block |
 | `signoff/` | sign-off configurations, copies of the locked limits, the pending list |
-| `tests/` | unit tests, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted bugs) |
-| `doc/` | design notes, the model and its predictions, the device tables note and the design review |
+| `tests/` | unit tests, `cases/` (own inputs), `faults/` (planted bugs) |
+| `doc/` | the notes "cmbias design notes", "Bias core model", "cmbias predictions", "Device tables" and "Design review" |
 | `.ci/run` | the CI job |

@@ -40,7 +40,9 @@ The topology is drawn once in `designs/cmbias.sch`, a hand-written xschem file, 
 
 RS and RZ are arrays too. Their M and P pins carry comma-separated bus labels (on RZ, `rz_6,...,rz_1,cz` and `d2,rz_6,...,rz_1`), so that the segments run in series from `cz` to `d2`. The two labels are named `RZ_M` and `RZ_P` (`RS_M` and `RS_P` for RS), and `longem views` rewrites them for the segment count. No wire may touch those pins, because it would take the whole bus.
 
-`longem views` refuses a drawing that lacks a device of the core, draws one twice or with another model, adds a device, source or ideal element that is not in the kit's library, puts a multiplier on a device, or lacks a port pin or a chain's end label. The netlist that LVS reads, `netlist/cmbias.spice`, is written from the same device list, and a unit test holds xschem's netlist of the sized schematic equal to it in devices, sizes and nets.
+`longem views` refuses a drawing that lacks a device of the core, draws one twice or with another model, adds a device, source or ideal element that is not in the kit's library, puts a multiplier on a device, or lacks a port pin or a chain's end label. The ends of a chain are the nets that its drawn labels name.
+
+The netlist that LVS reads, `netlist/cmbias.spice`, is xschem's netlist of the sized schematic, in the kit's LVS format and with the cell as a `.subckt`, under a first line that names the generator. `longem views` reads it back, groups the units of each array (`XM1[0]`, `XM1[1]`) into one device and refuses it unless every device carries exactly the sizes and unit counts of the parameters, which the layout parameters also carry. The model reads the same netlist for its devices and their nets. A drawing with the OTA's input labels swapped (MA1's gate on VBN, MA2's on `d2`) therefore gives a netlist and a model with the swap. `longem predict` then finds the loop in the positive-feedback sense, and at typical and 27 C its power-up path leaves the tables at 0.087 uA, which misses the IOUT row. LVS against the unchanged layout fails. `tests/test_topology.py` holds all three.
 
 ## Sizing
 
@@ -88,7 +90,7 @@ The same `dc` run gave IOUT from 2.17 to 3.66 uA and a supply of 14.6 to 23.5 uA
 
 RS is one straight segment. With three segments of 3 um in series, 13 of 30 mismatch samples of the `dc` sweep stopped with an ngspice error in the kit's resistor expression (`out of range for ^`) at some sweep point, and the run was void. One segment of 9 um gave none in 30 samples.
 
-The same error stays possible in the `dc` sweep, because direct Newton iteration fails at most sweep points and ngspice falls back on gmin stepping at each. On the extracted netlist at 5 mV steps, one of the 45 runs (typical, mismatch sample 24) stopped with it. A rerun of those 45 decks outside sign-off, with the same start-up file, gave 3652 gmin steppings in all. Removing the RZ chain from one typical deck took its count from 42 to 0 over 0.9 to 1.2 V, so the chain's nodes, which carry no DC current, are where Newton fails. Options that we tried on that deck (itl1 and itl2 of 500, rshunt, gmin, reltol, abstol, vntol) left the count near 40, or at 20 for the iteration limits. The bench now steps by 10 mV. This halved the gmin steppings, and all 45 runs ended without error, with the same final IOUT and supply as at 5 mV. It is a fix of the run count, not of the cause, and a new mismatch draw may meet the error again.
+The same error came back later, on the hand core with M4 and MOUT at 0.8 um, and the `dc` bench no longer sweeps (section "Testbenches").
 
 The start-up inverter holds `su` below 6 mV in the running core at every corner of the `op` run, so the pull-down MS3 is off. With VBN at 0 V, `su` is at VDD and MS3 pulls `pg` down.
 
@@ -137,7 +139,7 @@ The replica has M1's size and unit count and the kit's device. Its gate is on VB
 | slow, -40 C | 1.920 / 1.919 | 0.999 | 119.18 / 119.18 | 1.000 | 81.8° / 83.5° | +1.70 |
 | fast, 125 C | 4.274 / 4.269 | 0.999 | 151.12 / 151.32 | 1.001 | 59.1° / 61.4° | +2.33 |
 
-At typical and 27 C on the schematic, `test_replica_gm_against_m1_own_gm` reads M1's own gm as the sum of `@m.xdut.xm1_N...[gm]` over its units in the same operating point as the replica. Both gave 132.743 uS, and the prediction is 132.742 uS. `tests/test_predict_bench.py` also fails the bench with the replica of DR-18 (its drain on VBN), with a prediction that lacks a figure, and with a corner that `longem predict` does not know.
+At typical and 27 C on the schematic, `test_replica_gm_against_m1_own_gm` reads M1's own gm as the sum of `@m.xdut.xm1_N...[gm]` over its units (ngspice cannot address a name with brackets, so the test renames `XM1[N]` to `XM1_N`) in the same operating point as the replica. Both gave 132.743 uS, and the prediction is 132.742 uS. `tests/test_predict_bench.py` also fails the bench with the replica of DR-18 (its drain on VBN), with a prediction that lacks a figure, and with a corner that `longem predict` does not know.
 
 ## A search without the start-up and loop constraints
 
@@ -156,7 +158,11 @@ With this target and grid, a search with a compensation rule and the gm1 target 
 
 ## Testbenches
 
-The `dc` and `op` benches are xschem schematics in `benches/cmbias/`. Each places the `cmbias` symbol as XDUT with its sources and the 0.6 V sink, and carries its ngspice control script in a code block. `make benches` netlists them into `build/benches/cmbias/`, and sign-off reads those decks.
+The `dc` and `op` benches are xschem schematics in `benches/cmbias/`. Each places the `cmbias` symbol as XDUT with its sources and the 0.6 V sink, and carries its ngspice control script in a code block. `make benches` netlists them into `build/benches/cmbias/`, and sign-off reads those decks. `longem views` also writes `build/benches/cmbias/params.spice`, with the sizes and unit counts of every device group, which the benches include.
+
+The `dc` bench ramps VDD from 0 V at 1 V/s in a transient, at most 10 mV a step, and reads IOUT and the supply after 0.3 s at the corner supply. It used to sweep VDD with a dc analysis. In HSPICE mode, which sign-off sets, ngspice 45 solves every point of a dc sweep afresh, with gmin and source stepping. On the hand core with M4 and MOUT at 0.8 um (`tests/cases/dc_pmos_l0p8`), such a solve drove an RZ segment past the voltage at which the kit's voltage term makes the body resistance negative (about 73 V on a 9 um segment), and the term `(bq2*abs(v(t1,t2))*Efac)**2` overflowed with "out of range for ^", which voids the run. The ramp starts each step from the last. On the extracted committed core every figure that sign-off prints is unchanged, and one six-digit value in its table moved by one count (IOUT at slow and 125 C, 2.9353 to 2.93529 uA).
+
+The `op` bench prints `gm1_us` from one unit of M1 placed outside the core, its gate on VBN and its drain on a voltage-controlled copy of VBN, times the unit count of `params.spice`. It reads no device of the core by name, because xschem names the units `XM1[0]` and up, which ngspice cannot address, and extraction renames them again. `test_op_bench_sums_every_m1_unit` holds it to the sum of the six units' own gm of a core with six M1 units. No row reads it.
 
 They replaced two hand-written decks. Before the hand decks were deleted, both kinds ran side by side from a temporary configuration outside the repository, with `signoff sim CONFIG BENCH --corner tt` on the extracted netlist and again with `--schematic`, on the work tree of this change (parent commit e93dd41). Every figure agreed to the printed digit.
 

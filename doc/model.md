@@ -104,6 +104,22 @@ Each condition is a signed margin in volts that is positive when it is met. The 
 | sensed helper on, VBN at 0 V | su − (VTN + 0.2 V) |
 | sensed helper off in the running core | (VTN − 0.1 V) − su |
 
+`longem startup cmbias` prints, at each corner and temperature, the four margins and the voltages they are formed from. It ends with the least of each margin and the point where it falls.
+
+| Name | Value |
+|---|---|
+| `vth1_v` | VTH of M1, diode-connected (VGS = VDS = VTH) with its source at VSS |
+| `vth5_v` | VTH of the notes' helper M5, taken as a diode-connected unit of M1 with VSB = VTH1, or at the tables' largest VSB when VTH1 is above it, in which case it is a lower bound |
+| `vth3_v` | \|VTH\| of M3, diode-connected with its source at VDD |
+| `notes_on_margin_v` | notes' helper on, from `vth1_v`, `vth5_v` and `vth3_v` |
+| `notes_off_margin_v` | notes' helper off in the running core, with VGS1 = VBN, \|VGS3\| = VDD − pg, and VTH5 read at the running VBN and pg |
+| `su_core_off_v` | output `su` of the inverter MS1 and MS2 with VBN at 0 V |
+| `su_running_v` | `su` in the running core |
+| `sensed_on_margin_v` | sensed helper on, from `su_core_off_v` and the VTN of MS3 with `pg` at VDD − \|VTH4\|, where the mirror begins to conduct |
+| `sensed_off_margin_v` | sensed helper off in the running core, from `su_running_v` and the VTN of MS3 at the running `pg` |
+
+All of them are in volts. A negative margin means that the condition is not met at that point.
+
 ## Numeric functions
 
 The sizing evaluates the model at the 15 corner and temperature points at once. Each function below is built with `sympy.lambdify` from the derived expression the first time it is called in a process, and takes numpy arrays.

@@ -4,7 +4,7 @@
 
 ## Operating point
 
-The core is solved as ngspice would solve it, from the device list that also writes `netlist/cmbias.spice`. Each transistor draws its current from its table at its own width, length and terminal voltages, RS and RZ take their resistance from the resistor tables at the point's corner, and CC is open. VDD is the corner's supply and IOUT is held at 0.6 V, as in the `dc` bench. Newton's method solves the KCL of every inner node at all fifteen points at once, with the Jacobian from the tables' gm, gds and gmb, steps of at most 0.1 V and at most 200 iterations. It stops when no node moves by more than 0.1 uV. The square law only seeds it: VBN is set where M1's table gm equals 2√K(√K − 1)/RS, which the model derives for our core, and the other nodes follow from that current.
+The core is solved as ngspice would solve it, with the devices and nets of `netlist/cmbias.spice` and the sizes of the parameters. Each transistor draws its current from its table at its own width, length and terminal voltages, RS and RZ take their resistance from the resistor tables at the point's corner, and CC is open. VDD is the corner's supply and IOUT is held at 0.6 V, as in the `dc` bench. Newton's method solves the KCL of every inner node at all fifteen points at once, with the Jacobian from the tables' gm, gds and gmb, steps of at most 0.1 V and at most 200 iterations. It stops when no node moves by more than 0.1 uV. The square law only seeds it: VBN is set where M1's table gm equals 2√K(√K − 1)/RS, which the model derives for our core, and the other nodes follow from that current.
 
 Below the tables' least |VDS|, the first point of their VDS axis above 0 (2.5 mV), a transistor is taken as a resistor through the origin, with the current and gm that the table gives at that point scaled down linearly. In the committed core only the start-up inverter runs there (MS1 at the points where `su` stays within 2.5 mV of VSS in the running core, and MS2 with `su` near VDD while the core is off). The solution is then checked against the tables, and a transistor whose point the lookup refuses stops the command.
 
@@ -26,7 +26,7 @@ Below the tables' least VGS of 0 V, which a device on the off side of the OTA pa
 
 ## Power-up path
 
-ngspice's `dc` bench sweeps VDD up from 0 V in 10 mV steps and starts each point from the last, so it ends in the operating point that the chip powers up into. `longem predict` follows the same path at all fifteen points at once. It starts with every node at 0 V and VDD at 0 V, steps VDD through every multiple of 10 mV up to the corner supply, and solves each step by Newton's method from the last solution, with at most 20 iterations a step. A step that does not converge is tried again from the last solution in halves, down to 10 mV/16, as a simulator steps its sources. IOUT is held at 0.6 V throughout, so MOUT conducts backwards into VDD while VDD is below 0.6 V. Its body is then forward-biased, below the tables' VSB axis, and its current rises there at the edge's gmb/ID, as it falls below the VGS axis at the edge's gm/ID.
+ngspice's `dc` bench ramps VDD up from 0 V in steps of at most 10 mV and starts each step from the last, so it ends in the operating point that the chip powers up into. (Until the ramp replaced it, the bench swept VDD with a dc analysis, which sign-off's HSPICE mode solves afresh at every point with gmin and source stepping. The table of the section "Power-up against the dc bench" was made with that sweep, and the ramp gives the short-mirror case's nine values of tt, slow and fast again.) `longem predict` follows the same path at all fifteen points at once. It starts with every node at 0 V and VDD at 0 V, steps VDD through every multiple of 10 mV up to the corner supply, and solves each step by Newton's method from the last solution, with at most 20 iterations a step. A step that does not converge is tried again from the last solution in halves, down to 10 mV/16, as a simulator steps its sources. IOUT is held at 0.6 V throughout, so MOUT conducts backwards into VDD while VDD is below 0.6 V. Its body is then forward-biased, below the tables' VSB axis, and its current rises there at the edge's gmb/ID, as it falls below the VGS axis at the edge's gm/ID.
 
 Low on the path every device is off and the nodes carry picoamperes. There the tables' gm and gds no longer match the slope of the interpolated current, and Newton's method can circle a state that already meets KCL. Two measures keep it converging. A step that turns back on the one before it (a negative dot product of the two) halves that point's damping, and one that goes on doubles it again up to 1. When the iterations run out, the iterate nearest to KCL is taken if every node's residual is below ngspice's current tolerance (1 pA plus 0.001 of the largest device current).
 

@@ -24,7 +24,7 @@ The VSB axis reaches 0.6 V because the power-up path must be able to follow a co
 
 The deck drives the gate and the drain through B sources whose voltage is a `pwl` of a swept index source, so one two-dimensional `dc` at each body bias covers an axis of any spacing. The build checks every gate, drain and body voltage in the raw files against the grid.
 
-Every quantity is stored per metre of width, with pfet voltages and currents as magnitudes. The width is a table axis, because ID/W is not constant in this kit. At tt, 27 C and VGS = VDS = 0.6 V, ID/W of a 4 um nfet (L = 1 um) is 1.25 times that of a 1 um one, and that of a 4 um pfet (L = 2 um) is 0.82 times. The lookup refuses a width that is not tabulated, so the sizing must draw its units at one of the three.
+Every quantity is stored per metre of width, with pfet voltages and currents as magnitudes. The width is a table axis, because ID/W is not constant in this kit. At tt, 27 C and VGS = VDS = 0.6 V, ID/W of a 4 um nfet (L = 1 um) is 1.25 times that of a 1 um one, and that of a 4 um pfet (L = 2 um) is 0.82 times. The lookup refuses a width that is not tabulated, so the sizing must draw its units at one of the four (0.42, 1, 2 and 4 um).
 
 | Quantity | Unit | Taken from the model |
 |---|---|---|
@@ -71,6 +71,8 @@ The points below 120 mV raised no new flag. None of them is flagged for its ID, 
 
 The lookup refuses a query whose spline cell, widened by one cell on each side, touches a flagged point or a flagged |VGS| interval, and a query between two lengths whose interval is flagged. A query exactly at a tabulated length never crosses a length interval. Before a spline is fitted, each flagged point takes a value interpolated along |VGS| from its good neighbours, so that it cannot bend the spline in the cells that are not refused. The resistor and capacitor fits are flagged when a measured value departs from its line by more than 0.2%, and the lookup then refuses that width or that capacitor.
 
+At the end of every run, `longem tables` prints one line for each device that has flagged tables. The line gives how many tables are flagged, for which check, at which lengths and widths, and what the lookup does there. The first flagged point of each check and its count are kept in each table's `.json` file. With the present grid the only line is that of the pfet, whose VTH step between L = 0.35 and 0.5 um (below) flags 13 of its 15 tables. The lookup then refuses a length between 0.35 and 0.5 um and reads both tabulated lengths as usual, so nothing needs to be done while every pfet is drawn at a tabulated length.
+
 The kit's models are continuous at their bin edges. At tt and 125 C, a pfet of W = 1 um just below and just above each edge from 0.5 to 4 um differs by less than 0.07% in ID. The length check therefore finds no bin edge in the present tables. It flags only the steep short-channel rise of the pfet threshold between 0.35 and 0.5 um. At W = 0.42 um that interval is flagged in 13 of the 15 pfet tables, and at W = 2 and 4 um at some body biases of the fast, fs and sf corners. Note that a neighbour check cannot tell a bin edge from a steep but smooth change of VTH with length, and that VTH of the pfet is not monotonic in length either (at tt and 125 C it rises 36 mV from 1.5 to 2 um and then falls slightly), so the sizing should give every transistor a tabulated length.
 
 ## Accuracy
@@ -102,6 +104,8 @@ gm/ID was within 0.08% on the present axis and 0.71% on the 40 mV one. Note that
 ## Build time
 
 A full build is 60 ngspice runs: 30 transistor runs of about 8 s each and 30 passive runs of about half a second or less. Runs that are complete and match the grid, every kit model file that the deck reads, the ngspice version and the table format are kept, so a second `longem tables` runs nothing.
+
+Each table file also records, inside the archive, the device, corner and temperature it was built for and the digest of its grid, as its `.json` file does. The lookup refuses a file whose record does not match its name, such as a table copied over another, and `longem tables` builds it again. Tables of format 3 carry no such record, so all of them are built once more.
 
 The build is timed with `longem tables --out DIR --jobs 2`, pinned to cores 0 and 1, where DIR is a new empty folder outside the repository for every run. It is timed as a whole process over three runs after a warm-up, and the median is quoted.
 
