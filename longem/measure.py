@@ -1,4 +1,6 @@
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -145,3 +147,130 @@ def replica_shift(without, with_replica):
         moves[name] = abs(after / before - 1.0)
     name = max(moves, key=moves.get)
     return moves[name], name
+
+
+# SETTLING AFTER A SUPPLY RAMP
+IOUT_LEAST = 1e-6          # A, below which the core has not started
+SPAN_SLACK = 1e-6          # of the window, that the data may miss at either end
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnumk]?)")
+
+
+def si_number(text):
+    """A number with an optional SI prefix of f, p, n, u, m or k, as in 10u."""
+    match = SPICE_NUMBER.fullmatch(str(text).strip())
+    if match is None:
+        raise MeasureError(f"{text!r} is not a number with a prefix of f, p, n, u, m or k")
+    return float(match[1]) * PREFIXES[match[2]]
+
+
+def read_wrdata(path):
+    """Time and one vector from a file of ngspice's wrdata, with or without its line of names."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path} is not text") from None
+    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
+            if line.strip()]
+
+    # A row cut short can still read as two numbers, so the file must end its last line.
+    if rows and not text.endswith("\n"):
+        raise MeasureError(f"{path}, line {rows[-1][0]}: the last row is cut short")
+
+    # wr_vecnames adds the names as the first line
+    if rows and not any(_is_float(field) for field in rows[0][1]):
+        number, names = rows.pop(0)
+        if len(names) != 2:
+            raise MeasureError(f"{path}, line {number}: two names wanted, not {' '.join(names)!r}")
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+
+    data = np.empty((len(rows), 2))
+    for row, (number, fields) in enumerate(rows):
+        values = [float(field) for field in fields if _is_float(field)]
+        if len(fields) != 2 or len(values) != 2 or not np.all(np.isfinite(values)):
+            raise MeasureError(f"{path}, line {number}: two finite numbers wanted, not "
+                               f"{' '.join(fields)!r}")
+        data[row] = values
+    return data[:, 0], data[:, 1]
+
+
+def _is_float(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def settle_time(time, iout, ramp_end, window, dc, band=0.01):
+    """Time from ramp_end to the last instant of the window at which iout is outside the band.
+
+    The band is dc (1 +/- band), its edges inside. The result is 0 when iout is
+    inside from ramp_end to the end of the window, and the window length when
+    iout ends the window outside the band or below 1 uA. Each exit from the band
+    is interpolated linearly between samples.
+    """
+    try:
+        time = np.asarray(time, dtype=float)
+        iout = np.asarray(iout, dtype=float)
+        ramp_end, window, dc, band = (float(value) for value in (ramp_end, window, dc, band))
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"time, IOUT and the settling limits must be numbers "
+                           f"({error})") from None
+
+    # CHECKS
+    if time.ndim != 1 or iout.ndim != 1:
+        raise MeasureError("time and IOUT must be one-dimensional")
+    if time.size != iout.size:
+        raise MeasureError(f"{time.size} time points but {iout.size} IOUT samples")
+    if not all(np.isfinite(value) for value in (ramp_end, window, dc, band)):
+        raise MeasureError(f"the end of the ramp ({ramp_end:g} s), the window ({window:g} s), "
+                           f"the DC value ({dc:g} A) and the band ({band:g}) must be finite")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(iout)):
+        raise MeasureError("time and IOUT must be finite")
+    if window <= 0 or not 0 < band < 1:
+        raise MeasureError(f"the window ({window:g} s) must be positive and the band "
+                           f"({band:g}) between 0 and 1")
+    if dc < IOUT_LEAST:
+        raise MeasureError(f"the started core's DC value is below 1 uA ({dc * 1e6:.4g} uA)")
+    if np.any(np.diff(time) <= 0):
+        step = int(np.flatnonzero(np.diff(time) <= 0)[0])
+        raise MeasureError(f"time must rise ({time[step]:.9g} s is followed by "
+                           f"{time[step + 1]:.9g} s)")
+
+    end = ramp_end + window
+    slack = SPAN_SLACK * window
+    if np.count_nonzero((time >= ramp_end - slack) & (time <= end + slack)) < 2:
+        raise MeasureError(f"fewer than two samples between {ramp_end:g} s and {end:g} s")
+    if time[0] > ramp_end + slack:
+        raise MeasureError(f"the data start at {time[0]:.9g} s, after the end of the ramp "
+                           f"at {ramp_end:g} s")
+    if time[-1] < end - slack:
+        raise MeasureError(f"the data end at {time[-1]:.9g} s, before the end of the window "
+                           f"at {end:g} s")
+
+    # WAVEFORM OVER THE WINDOW
+    within = (time > ramp_end) & (time < end)
+    times = np.concatenate(([ramp_end], time[within], [end]))
+    values = np.concatenate(([np.interp(ramp_end, time, iout)], iout[within],
+                             [np.interp(end, time, iout)]))
+
+    # FINAL VALUE
+    upper = dc * (1 + band)
+    lower = dc * (1 - band)
+    if values[-1] < IOUT_LEAST or not lower <= values[-1] <= upper:
+        return window
+
+    # LAST EXIT
+    # The last crossing of each edge is an exit, because the window ends inside.
+    # The lower edge is taken on the negated waveform so that "outside" stays strict.
+    exits = [ramp_end]
+    for waveform, level in ((values, upper), (-values, -lower)):
+        index, fraction = _crossings(waveform, level)
+        if index.size:
+            exits.append(_at(times, index[-1], fraction[-1]))
+    return float(max(exits) - ramp_end)

@@ -42,6 +42,8 @@ The model of the core is derived with sympy and checked against the reference no
 
 The `loop` bench is a command, `benches/cmbias/loop.py`, because its deck depends on the netlist it is given. On the extracted netlist that sign-off hands it, it finds every MOS with a diffusion terminal on `pg` and its gate elsewhere, moves those terminals to a new net `pg_driver`, and places Tian's probe between the two, so that the loop through CC and RZ is broken too. It prints the number of terminals moved, `pm_deg`, `ugf_mhz` and `gain_margin_db`, and it exits non-zero when the probe carries more than 1 nA at DC, when the loop gain is not in the negative-feedback sense at 1 Hz, or when it never crosses unity. `make test` compares it with current injection alone on the schematic and on the layout extracted by `signoff extract`.
 
+The `startup` bench, `benches/cmbias/startup.sch`, ramps VDD from 0 V in each of the row's ramp lengths, and its post script `benches/cmbias/settle.py` prints `settle_us`, the time from the end of the ramp until IOUT last leaves the 1% band around the started DC value, within a 30 us window.
+
 The `predict` bench, `benches/cmbias/predict.py`, is a command too. At each corner of the `pred_iout`, `pred_gm1` and `pred_pm` rows it runs `longem predict cmbias` for that corner, whose phase margin carries the wiring capacitance of `designs/cmbias.toml`, and measures the same figures on the extracted netlist: IOUT after the `dc` bench's sweep, gm1 from a replica of M1 outside the cell whose drain copies VBN, and the margin with the `loop` bench's probe. It prints `iout_ratio`, `gm1_ratio` and `pm_error_deg`, and it exits non-zero when a figure is missing on either side or when the replica moves VBN or IOUT by more than 0.1%.
 
 Each generator writes under `build/`. The committed copies in `netlist/` and `xschem/` name their generator in their first line, and sign-off fails when they differ from the fresh ones. After a change of the parameters, of the drawn schematic or of the tool, run `make views` and copy the new files over the committed ones.

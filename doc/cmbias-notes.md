@@ -156,6 +156,23 @@ The two picks on the schematic, with `signoff sim signoff/cmbias.toml dc --schem
 
 With this target and grid, a search with a compensation rule and the gm1 target alone gives a working core, because the rule holds the margin for most sizings near the target. Still, one trial in six that solves would oscillate, and nothing in that search keeps its pick away from them. We did not try other seeds or trial counts.
 
+## Start-up
+
+The `startup` bench, `benches/cmbias/startup.sch`, ramps VDD from 0 V to the corner supply in `tramp`, which sign-off sets to each of the row's values (1 us, 10 us, 100 us and 1 ms), with IOUT into 0.6 V. The transient runs to 30 us after the end of the ramp, where the ramp's corner sets a breakpoint, with a largest step of tramp/500 but no less than 10 ns, and writes IOUT to `ramp.txt`. The started DC value comes from the same deck after `alterparam` stretches the ramp to 0.3 s, at most 10 mV a step as in the `dc` bench, so that it cannot rest at the zero state, and its last point goes to `dc.txt`. A post script, `benches/cmbias/settle.py`, reads both files and prints `settle_us`, `iout_final_ua` and `iout_dc_ua`. It fails when a file is missing or garbled and when the DC value is below 1 uA.
+
+`settle_us` is the time from the end of the ramp to the last instant in the window at which IOUT lies outside the band of 1% around the DC value, with the crossing interpolated between samples. It is 0 only when IOUT is inside the band from the end of the ramp on, and it is the window length (30 us) when IOUT ends the window outside the band or below 1 uA. A core that is still rising at the end of the ramp therefore reads the time it takes to enter the band (DR-21). `tests/test_settle.py` holds the function to waveforms whose figures were worked out on paper, the DR-21 case of 14 us among them, and runs an RC low-pass through ngspice whose settling into 1% after a 1 us ramp (8.731 us) follows from its time constant.
+
+`signoff sim signoff/cmbias.toml startup` on the extracted netlist of commit 3a6c142, with the bench uncommitted, met both rows. The 120 runs took 25 s of wall time and 136 s of CPU on six cores.
+
+| Row | Worst | Where | Range |
+|---|---|---|---|
+| startup | 3.29 us | slow, -40 C, 1 us ramp | 0 to 3.29 us over 60 runs |
+| startup_mc | 0.28 us | typical, 1 us ramp, sample 9 | 0 to 0.28 us over 60 runs |
+
+At slow and -40 C the second-worst figure is 2.60 us after a 10 us ramp, and every other point settles within 1.1 us. `doc/plot_startup.py` drew the worst run (`doc/startup_slow_m40_1us.png`). While VDD is below the 0.6 V sink, MOUT conducts backwards into VDD, so IOUT starts negative. The core then sits near zero for about 2.5 us after the ramp, until the helper pulls `pg` down, overshoots to 2.7 uA and enters the band at 3.29 us.
+
+The start-up fault shrinks the helper to the smallest sizes of the search grid, MS2 and MS3 of 0.42 x 10 um (`tests/faults/startup_shrunk.patch`). On a patched copy, `signoff sim signoff/cmbias.toml startup --schematic --corner tt,slow,fast --at tramp=1u` still gave 0.13 to 2.39 us, worst at slow and -40 C, so the row does not break and the fault stands on the pending list as a miss. With MS3 taken out of the netlist altogether, the same run stalled at 0.86 pA at slow and -40 C (30 us), and the other eight points started from the OTA alone within 18 us. The helper is therefore needed at the slow corner, but even an MS3 about 48 times weaker than the committed one (by W/L) does its work. The design was not weakened to catch the fault.
+
 ## Testbenches
 
 The `dc` and `op` benches are xschem schematics in `benches/cmbias/`. Each places the `cmbias` symbol as XDUT with its sources and the 0.6 V sink, and carries its ngspice control script in a code block. `make benches` netlists them into `build/benches/cmbias/`, and sign-off reads those decks. `longem views` also writes `build/benches/cmbias/params.spice`, with the sizes and unit counts of every device group, which the benches include.
@@ -213,7 +230,7 @@ On the extracted netlist, IOUT settled to 1% of its final value within 3.3 us of
 | settling after a 100 us ramp, extracted | 0.060 us | 0.060 us |
 | oscillation with 1 pF and no RZ | 0.96 us period, 0.79 to 10.7 uA | 0.96 us period, 0.79 to 10.7 uA |
 
-The 1 pF probe runs and the ramp runs of this section, and the DC runs of the section "Resistor temperature coefficient", used prototype ngspice decks outside the repository at commit c056f77. They ran on the kit's models at the specification's corners, with the start-up file that sign-off writes, and they are not part of CI. The `startup` bench, not built yet, will measure the settling on the extracted netlist.
+The 1 pF probe runs and the ramp runs of this section, and the DC runs of the section "Resistor temperature coefficient", used prototype ngspice decks outside the repository at commit c056f77. They ran on the kit's models at the specification's corners, with the start-up file that sign-off writes, and they are not part of CI. They are of the hand core. The `startup` bench measures the settling of the sized core (section "Start-up").
 
 ## Loop gain
 
