@@ -255,6 +255,13 @@ def _proofs(args):
     return 0
 
 
+def _table_options(command):
+    command.add_argument("--grid", default="designs/tables.toml",
+                         help="grid file of the tables (default designs/tables.toml)")
+    command.add_argument("--tables", default="build/tables",
+                         help="folder of the tables (default build/tables)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="longem")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -292,10 +299,7 @@ def main(argv=None):
     lookup.add_argument("--vgs", type=float, help="|VGS| of a transistor in V")
     lookup.add_argument("--vds", type=float, help="|VDS| of a transistor in V")
     lookup.add_argument("--vsb", type=float, help="|VSB| of a transistor in V")
-    lookup.add_argument("--grid", default="designs/tables.toml",
-                        help="grid file of the tables (default designs/tables.toml)")
-    lookup.add_argument("--tables", default="build/tables",
-                        help="folder of the tables (default build/tables)")
+    _table_options(lookup)
     lookup.set_defaults(run=_lookup)
 
     for name, run, about, epilog in (
@@ -316,10 +320,7 @@ def main(argv=None):
         command.add_argument("--temp", type=float,
                              help=f"only this temperature of the specification in C: {TEMPS} "
                                   f"(default every temperature)")
-        command.add_argument("--grid", default="designs/tables.toml",
-                             help="grid file of the tables (default designs/tables.toml)")
-        command.add_argument("--tables", default="build/tables",
-                             help="folder of the tables (default build/tables)")
+        _table_options(command)
         if name == "predict":
             command.add_argument("--repeat", type=int,
                                  help="time this many more evaluations and print the median")
@@ -338,10 +339,7 @@ def main(argv=None):
     sizing.add_argument("--netlist", help="netlist whose devices and nets the model solves "
                                           "(default netlist/CELL.spice)")
     sizing.add_argument("--verbose", action="store_true", help="print every trial")
-    sizing.add_argument("--grid", default="designs/tables.toml",
-                        help="grid file of the tables (default designs/tables.toml)")
-    sizing.add_argument("--tables", default="build/tables",
-                        help="folder of the tables (default build/tables)")
+    _table_options(sizing)
     sizing.set_defaults(run=_size)
 
     compensation = commands.add_parser("compensate", help="CC and RZ of the sized core")
@@ -352,10 +350,7 @@ def main(argv=None):
                                                 "solves (default netlist/CELL.spice)")
     compensation.add_argument("--out", default="designs",
                               help="folder that CELL.params.toml is written to (default designs)")
-    compensation.add_argument("--grid", default="designs/tables.toml",
-                              help="grid file of the tables (default designs/tables.toml)")
-    compensation.add_argument("--tables", default="build/tables",
-                              help="folder of the tables (default build/tables)")
+    _table_options(compensation)
     compensation.set_defaults(run=_compensate)
 
     proofs = commands.add_parser("proofs", help="derive the model with sympy and check it against the notes")
