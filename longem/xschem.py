@@ -333,7 +333,6 @@ def views(core, source, drawing, build):
 # a .subckt instead of a commented top level. xschem can exit without a netlist
 # when HOME has no .xschem folder, so it runs in an empty HOME of its own.
 XSCHEM_SETTINGS = "set undo_type memory; set top_is_subckt 1; set lvs_netlist 1"
-XSCHEM_TIMEOUT = 60        # s
 FIRST_LINE = "** sch_path: "
 
 
@@ -354,12 +353,8 @@ def netlist(schematic, kit, first_line):
         (home / ".xschem").mkdir(parents=True)
         command = [program, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile(kit)),
                    "--tcl", XSCHEM_SETTINGS, "-o", folder, "-N", "cell.spice", str(schematic)]
-        try:
-            result = subprocess.run(command, env=dict(os.environ, HOME=str(home)),
-                                    capture_output=True, text=True, timeout=XSCHEM_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise ParamError(f"xschem did not netlist {schematic} "
-                             f"within {XSCHEM_TIMEOUT} s") from None
+        result = subprocess.run(command, env=dict(os.environ, HOME=str(home)),
+                                capture_output=True, text=True)
         written = Path(folder) / "cell.spice"
         if result.returncode != 0 or not written.is_file():
             raise ParamError(f"xschem did not netlist {schematic} (exit {result.returncode}): "

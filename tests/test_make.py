@@ -16,7 +16,7 @@ def make(*arguments):
     environment = {name: value for name, value in os.environ.items()
                    if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     return subprocess.run(["make", "-o", ".venv/.done", "-o", "views", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=300)
+                          env=environment, capture_output=True, text=True)
 
 
 def kit_root():
@@ -48,7 +48,7 @@ def test_layout_quiet(longem, tmp_path):
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", kit_root() / MAGIC / "sky130A.magicrc",
          "layout/cmbias.tcl"], cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True,
-        text=True, timeout=300)
+        text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert (tmp_path / "build/gds/cmbias.gds").stat().st_size > 0

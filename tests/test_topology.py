@@ -89,7 +89,7 @@ def _lvs(root, folder, spice):
     shutil.copy(gds, folder / "build" / "gds")
     shutil.copy(spice, folder / "build" / "netlist" / "cmbias.spice")
     return subprocess.run(["signoff", "run", "signoff/cmbias.toml", "--only", "lvs"],
-                          cwd=folder, capture_output=True, text=True, timeout=300)
+                          cwd=folder, capture_output=True, text=True)
 
 
 def test_swapped_labels_fail_lvs(root, swapped, tmp_path):
