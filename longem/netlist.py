@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .cmbias import Array
 from .params import PREFIX, ParamError
+from .probe import KIT_CLASSES, ProbeError, read_statements
 
 INSTANCE = re.compile(r"X([A-Za-z]\w*?)(?:\[(\d+)\])?")
 SINGLE = ("nf", "m", "mult", "mf")     # xschem writes each as 1 on a single device
@@ -19,28 +20,20 @@ class Netlist:
 
 
 def _kind(subckt):
-    model = subckt.removeprefix(PREFIX)
+    """mos, resistor or capacitor for a kit device cell, else None."""
     if not subckt.startswith(PREFIX):
         return None
-    if re.match(r"[np]fet_", model):
-        return "mos"
-    if model.startswith("res_"):
-        return "resistor"
-    if model.startswith("cap_"):
-        return "capacitor"
-    return None
+    model = subckt.removeprefix(PREFIX)
+    return next((kind for kind, pattern in KIT_CLASSES if pattern.match(model)), None)
 
 
 def _statements(text, path):
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not found:
-                raise ParamError(f"{path}: line {number} continues no statement")
-            found[-1][1].extend(line[1:].split())
-        elif line.strip() and not line.startswith("*"):
-            found.append((number, line.split()))
-    return found
+    """(line number, words) of each statement, continuation lines joined."""
+    try:
+        found = read_statements(text.splitlines())
+    except ProbeError as error:
+        raise ParamError(f"{path}: {error}") from None
+    return [(statement.first + 1, statement.tokens) for statement in found]
 
 
 def _member(number, words, path):

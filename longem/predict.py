@@ -13,8 +13,6 @@ SINK = 0.6                 # V, the dc bench's IOUT sink
 STEP = 0.1                 # V, largest Newton step of a node
 ITERATIONS = 200
 TOLERANCE = 1e-7           # V, Newton converged when no node moves more
-ABSTOL = 1e-12             # A, ngspice's abstol
-RELTOL = 1e-3              # of the largest device current, ngspice's reltol
 CUT_STEP = 0.01            # V, of pg while the loop is cut there
 POWERUP_STEP = 0.01        # V, the dc bench's VDD step
 PATH_ITERATIONS = 20       # Newton steps of one supply step
@@ -337,45 +335,16 @@ class Core:
 
     def _newton(self, voltages, nodes, iterations=ITERATIONS):
         voltages = dict(voltages)
-        best = {node: voltages[node].copy() for node in nodes}
-        least = np.full(len(self.points), np.inf)
-        previous = np.zeros((len(self.points), len(nodes)))
-        damping = np.ones(len(self.points))
         for _ in range(iterations):
             residual, jacobian, states = self._residual(voltages, nodes)
-            largest_current = np.max([np.abs(state["current"]) for state in states.values()],
-                                     axis=0)
-            worst = np.max(np.abs(residual), axis=1) / (ABSTOL + RELTOL * largest_current)
-            closer = worst < least
-            least = np.where(closer, worst, least)
-            for node in nodes:
-                best[node] = np.where(closer, voltages[node], best[node])
             step = np.linalg.solve(jacobian, -residual[..., None])[..., 0]
             largest = np.max(np.abs(step), axis=1)
             converged = largest < TOLERANCE
             if converged.all():
                 break
-
-            # A step that turns back on the last one halves the damping of its
-            # point, which breaks the two-step cycles that the start-up loop
-            # can hold Newton's method in, and a step that goes on doubles it
-            # again up to 1.
-            turning = np.sum(step * previous, axis=1) < 0
-            damping = np.where(turning, damping / 2, np.minimum(damping * 2, 1.0))
-            step *= (damping * np.minimum(1.0, STEP / np.maximum(largest, 1e-30)))[:, None]
-            previous = step
+            step *= np.minimum(1.0, STEP / np.maximum(largest, 1e-30))[:, None]
             for number, node in enumerate(nodes):
                 voltages[node] = voltages[node] + step[:, number]
-        else:
-            # With every device off, low on the power-up path, the nodes carry
-            # picoamperes and the tables' gm and gds no longer match the slope
-            # of their current, so the steps wander by millivolts around a state
-            # that meets KCL. The iterate nearest to KCL is taken there when
-            # every node's residual is within ngspice's current tolerance.
-            settled = ~converged & (least < 1.0)
-            for node in nodes:
-                voltages[node] = np.where(settled, best[node], voltages[node])
-            converged = converged | settled
         _, _, states = self._residual(voltages, nodes)
         return voltages, states, converged
 

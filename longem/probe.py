@@ -48,7 +48,7 @@ class _Statement:
     tokens: list
 
 
-def _statements(lines):
+def read_statements(lines):
     found = []
     for number, line in enumerate(lines):
         text = line.strip()
@@ -103,7 +103,7 @@ def insert(text, cell, net="pg"):
     extraction does not keep them apart. Capacitors and resistors stay on net.
     """
     lines = text.splitlines()
-    statements = _statements(lines)
+    statements = read_statements(lines)
     start = next((index for index, statement in enumerate(statements)
                   if statement.tokens[0].lower() == ".subckt" and len(statement.tokens) > 1
                   and statement.tokens[1].lower() == cell.lower()), None)

@@ -28,9 +28,7 @@ Below the tables' least VGS of 0 V, which a device on the off side of the OTA pa
 
 ngspice's `dc` bench ramps VDD up from 0 V in steps of at most 10 mV and starts each step from the last, so it ends in the operating point that the chip powers up into. (Until the ramp replaced it, the bench swept VDD with a dc analysis, which sign-off's HSPICE mode solves afresh at every point with gmin and source stepping. The table of the section "Power-up against the dc bench" was made with that sweep, and the ramp gives the short-mirror case's nine values of tt, slow and fast again.) `longem predict` follows the same path at all fifteen points at once. It starts with every node at 0 V and VDD at 0 V, steps VDD through every multiple of 10 mV up to the corner supply, and solves each step by Newton's method from the last solution, with at most 20 iterations a step. A step that does not converge is tried again from the last solution in halves, down to 10 mV/16, as a simulator steps its sources. IOUT is held at 0.6 V throughout, so MOUT conducts backwards into VDD while VDD is below 0.6 V. Its body is then forward-biased, below the tables' VSB axis, and its current rises there at the edge's gmb/ID, as it falls below the VGS axis at the edge's gm/ID.
 
-Low on the path every device is off and the nodes carry picoamperes. There the tables' gm and gds no longer match the slope of the interpolated current, and Newton's method can circle a state that already meets KCL. Two measures keep it converging. A step that turns back on the one before it (a negative dot product of the two) halves that point's damping, and one that goes on doubles it again up to 1. When the iterations run out, the iterate nearest to KCL is taken if every node's residual is below ngspice's current tolerance (1 pA plus 0.001 of the largest device current).
-
-Some sizings have a fold on the path. The branch that starts at the near-zero state ends at a supply where the start-up helper takes over, and no nearby state exists above it, so every halving fails. The simulator jumps there to whatever state lies beyond. The path does the same when the cut of the section "Other operating points", run at that supply, finds exactly one operating point, and it goes on from there. With two or more it is lost, because which one a simulator lands on is not known. The stuck points are cut together, once the others have reached their supply or stuck too. `tests/cases/powerup_fold`, a sizing from the search, folds at 12 of the 15 points near 0.4 V. At typical and 27 C its power-up IOUT is held to ngspice's sweep in `test_path_jumps_a_fold_to_the_one_state_beyond`.
+Some sizings have a fold on the path. The branch that starts at the near-zero state ends at a supply where the start-up helper takes over, and no nearby state exists above it, so every halving fails. (A damping of steps that turn back and a looser current tolerance were tried against this first and did not help, so neither was kept.) The simulator jumps there to whatever state lies beyond. The path does the same when the cut of the section "Other operating points", run at that supply, finds exactly one operating point, and it goes on from there. With two or more it is lost, because which one a simulator lands on is not known. The stuck points are cut together, once the others have reached their supply or stuck too. `tests/cases/powerup_fold`, a sizing from the search, folds at 12 of the 15 points near 0.4 V. At typical and 27 C its power-up IOUT is held to ngspice's sweep in `test_path_jumps_a_fold_to_the_one_state_beyond`.
 
 Each point prints `iout_powerup_ua` and `isupply_powerup_ua` at the end of the path, and `powerup`, which is `intended` when the power-up IOUT lies within 1% of `iout_ua`, and `other` when it does not. The path is lost at a point, and `powerup` reads `lost` with NaN figures and a line that gives the reason, when a step does not converge even at the finest step and the cut there does not give exactly one state, when a step's solution lies next to flagged points of a table (the lookup's own refusal), or when the end of the path falls outside the tables. A lost point is never given the intended figures.
 
