@@ -816,14 +816,13 @@ def _fill(field, flagged):
     """
     field = np.array(field, dtype=float)
     bad = flagged | ~np.isfinite(field)
-    for j in range(field.shape[1]):
-        for k in range(field.shape[2]):
-            line = bad[:, j, k]
-            if line.all():
-                field[:, j, k] = 0.0
-            elif line.any():
-                good = np.nonzero(~line)[0]
-                field[line, j, k] = np.interp(np.nonzero(line)[0], good, field[good, j, k])
+    for j, k in zip(*np.nonzero(bad.any(axis=0))):
+        line = bad[:, j, k]
+        if line.all():
+            field[:, j, k] = 0.0
+        else:
+            good = np.nonzero(~line)[0]
+            field[line, j, k] = np.interp(np.nonzero(line)[0], good, field[good, j, k])
     return field
 
 
