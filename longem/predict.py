@@ -194,9 +194,15 @@ class Core:
         self.netlist = netlist
         self.arrays = cmbias.sized(netlist, params)
 
+        # A point may repeat, to solve one corner at several values of a resistor
+        # at once, and its tables are then fitted once.
         stacks = {} if stacks is None else stacks
-        key_points = stack_points(self.points)
-        load_stacks(grid, tables_dir, self.points,
+        self.opened = stacks
+        keys = stack_points(self.points)
+        unique = list(dict.fromkeys(keys))
+        key_points = tuple(unique)
+        rows = None if len(unique) == len(keys) else [unique.index(key) for key in keys]
+        load_stacks(grid, tables_dir, [self.points[keys.index(key)] for key in unique],
                     [(array.model, *_size(array)) for array in self.arrays
                      if array.model in grid.mos["devices"]], stacks)
 
@@ -204,6 +210,8 @@ class Core:
         for array in self.arrays:
             if array.model in grid.mos["devices"]:
                 stack = stacks[(array.model, *_size(array), key_points)]
+                if rows is not None:
+                    stack = stack.repeated(rows)
                 self.mos.append(Mos(array, stack, tables._sign(array.model)))
             elif array.chain:
                 self.passives.append(Passive(array.name, array.nodes[0], array.nodes[1],
@@ -234,8 +242,7 @@ class Core:
         resistor = self.params.resistors[array.name.lower()]
         values = []
         for point in self.points:
-            table = tables.open_table(self.grid, tables_dir, resistor.model, point.corner.name,
-                                      point.temp)
+            table = self._table(tables_dir, resistor.model, point)
             value = array.units * table.resistance(resistor.w, resistor.l)
             if self.tempco:
                 body, head = kits.resistor_factors(self.params.kit, resistor.model,
@@ -246,12 +253,26 @@ class Core:
         return np.array(values)
 
     def _capacitance(self, device, w, l, tables_dir):
-        return np.array([tables.open_table(self.grid, tables_dir, device, point.corner.name,
-                                           point.temp).capacitance(w, l)
+        return np.array([self._table(tables_dir, device, point).capacitance(w, l)
                          for point in self.points])
+
+    def _table(self, tables_dir, device, point):
+        """A passive's table at one point, read once for every core that shares the stacks."""
+        key = ("passive", str(tables_dir), device, point.corner.name, point.temp)
+        if key not in self.opened:
+            self.opened[key] = tables.open_table(self.grid, tables_dir, device,
+                                                 point.corner.name, point.temp)
+        return self.opened[key]
 
     def resistance(self, name):
         return next(passive.value for passive in self.passives if passive.name == name)
+
+    def set_resistance(self, name, values):
+        """Give a resistor its own value (ohm) at each point."""
+        values = np.asarray(values, dtype=float)
+        if values.shape != (len(self.points),):
+            raise PredictError(f"{len(self.points)} values of {name} wanted, got {values.shape}")
+        next(passive for passive in self.passives if passive.name == name).value = values
 
     # DC SOLUTION
     def _residual(self, voltages, nodes=None):

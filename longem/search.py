@@ -1,11 +1,13 @@
 """The sizing search of the cmbias core: optuna's TPE over the unit grid, each trial solved from the tables."""
 
+import dataclasses
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.optimize import brentq
 
-from . import compensate, predict, tables
+from . import compensate, model, predict, tables
 from .params import CoreParams, Mos, ParamError, Resistor
 
 # CONSTRAINTS
@@ -17,7 +19,11 @@ LEAST_TAIL_VDS = 0.12        # V, at slow and -40 C, whose supply is 1.08 V
 LEAST_PM = 50.0              # degrees, at every point
 GM1_TOLERANCE = 0.02         # of the target, at typical and 27 C
 CONSTRAINTS = ("operating_point", "compensation", "gm1", "iout", "supply", "tail_vds", "startup_on", "startup_off",
-               "pm", "powerup")
+               "pm")
+POWERUP_CANDIDATES = 5       # feasible trials whose power-up path is followed, best first
+PROGRESS_STEPS = 10          # progress lines over a search
+RS_TOLERANCE = 0.25          # of the RS step, for the root finder
+COARSE_STEPS = 10            # RS steps between the lengths of the first solve
 START_SCALE = 0.1            # V, of a start-up margin when shortfalls are compared
 UNITS = {"gm1": "uS", "iout": "uA", "supply": "uA", "tail_vds": "V", "startup_on": "V", "startup_off": "V",
          "pm": "deg", "powerup": "points"}
@@ -32,24 +38,41 @@ class Trial:
     number: int
     params: CoreParams
     objective: float = math.inf
+    gm1: float = math.nan                          # S, at typical and 27 C
     gm1_error: float = math.nan
     spread: float = math.nan
     missed: dict = field(default_factory=dict)     # constraint to its figure and what was wanted
     powerup: str = "not followed"
     figures: dict = None
+    reach: tuple = None                            # gm1 (S) at the longest and shortest RS
+
+    @property
+    def solved(self):
+        return "operating_point" not in self.missed
+
+    @property
+    def feasible(self):
+        """Every constraint met but the power-up, which is followed after the search."""
+        return not self.missed
 
     @property
     def meets(self):
         return not self.missed and self.powerup == "intended"
 
 
+def objective(gm1_error, spread):
+    """The gm1 error plus the gm1*RS spread less one, both zero for a perfect core."""
+    return gm1_error + (spread - 1.0)
+
+
 def better(first, second):
     """The better of two trials, the first on a tie.
 
     A trial that meets every constraint beats one that does not, and of two
-    such trials the lower objective wins. Of two that miss, one that meets the
-    gm1 target beats one that does not, and then the smaller shortfall wins,
-    so that the miss reported for a target is a miss of a trial at that target.
+    such trials the lower objective wins. Of two that miss, a solved trial beats
+    one without an operating point, one at the gm1 target beats one off it,
+    and then the smaller shortfall wins, so that the miss reported for a target
+    is a miss of a solved trial at that target.
     """
     if first is None:
         return second
@@ -63,9 +86,10 @@ def better(first, second):
 
 
 def _shortfall(trial):
-    """Whether the gm1 target is missed, and how far the trial is from its other constraints."""
+    """Unsolved, off the gm1 target and by how much, and how far from the other constraints."""
     others = sum(entry["relative"] for name, entry in trial.missed.items() if name != "gm1")
-    return ("gm1" in trial.missed, others)
+    off = trial.missed.get("gm1")
+    return (not trial.solved, off is not None, off["relative"] if off else 0.0, others)
 
 
 # TRIAL PARAMETERS
@@ -83,8 +107,6 @@ def propose(suggest, target):
     pair = device("pair")
     mirror = device("mirror")
     rs = target.rs
-    steps = int(round((rs.longest - rs.shortest) / rs.step))
-    rs_l = round(rs.shortest + rs.step * suggest("rs_step", tuple(range(steps + 1))), 6)
     devices = {
         "m1": pair,
         "m2": pair,
@@ -98,7 +120,19 @@ def propose(suggest, target):
         "su_pull": device("su_pull"),
     }
     return CoreParams(cell=target.cell, kit=target.kit, k=target.k, devices=devices,
-                      resistors={"rs": Resistor(rs.model, rs.w, rs_l, 1)}, capacitors={})
+                      resistors={"rs": Resistor(rs.model, rs.w, rs.shortest, 1)}, capacitors={})
+
+
+def with_rs(params, length):
+    rs = params.resistors["rs"]
+    return dataclasses.replace(params, resistors={
+        **params.resistors, "rs": Resistor(rs.model, rs.w, round(length, 6), rs.segments)})
+
+
+def rs_lengths(rs):
+    """Every RS length of the grid (um)."""
+    steps = int(round((rs.longest - rs.shortest) / rs.step))
+    return [round(rs.shortest + rs.step * number, 6) for number in range(steps + 1)]
 
 
 def check_grid(target, grid):
@@ -130,6 +164,10 @@ def _miss(trial, name, value, limit, least, scale=None):
                               "relative": relative}
 
 
+class Unsolved(Exception):
+    pass
+
+
 class Evaluator:
     """Solves trials at the fifteen points, keeping the stacked tables of every size it meets."""
 
@@ -140,13 +178,16 @@ class Evaluator:
         self.tables_dir = tables_dir
         self.stacks = {}
         self.passives = {}
+        found = predict.points(grid)
+        self.typical = [found[predict.pick(found, "tt", 27.0)[0]]]
 
     def preload(self, found):
         """Fit the stacked tables of every transistor size of the unit grid at once."""
         sizes = set()
         for choices in self.target.grid.values():
             sizes.update((choices.model, w, l) for w in choices.w for l in choices.l)
-        predict.load_stacks(self.grid, self.tables_dir, found, sorted(sizes), self.stacks)
+        for chosen in (found, self.typical):
+            predict.load_stacks(self.grid, self.tables_dir, chosen, sorted(sizes), self.stacks)
 
     def cores(self, params):
         wiring = self.target.wiring
@@ -155,18 +196,104 @@ class Evaluator:
                 predict.Core(params, self.grid, self.tables_dir, wiring=wiring, tempco=True,
                              stacks=self.stacks, netlist=self.netlist))
 
+    # RS FOR THE TARGET
+    def rs_curve(self, params, lengths):
+        """gm1 (S) and node voltages at typical and 27 C for each RS length, in one solve."""
+        count = len(lengths)
+        try:
+            core = predict.Core(params, self.grid, self.tables_dir, self.typical * count,
+                                stacks=self.stacks, netlist=self.netlist)
+            table = core._table(self.tables_dir, self.target.rs.model, self.typical[0])
+            core.set_resistance("RS", [table.resistance(self.target.rs.w, length)
+                                       for length in lengths])
+            voltages, states, converged = core.solve(core.seed())
+        except (ParamError, tables.TableError) as error:
+            raise Unsolved(f"RS from {lengths[0]:g} to {lengths[-1]:g} um at typical and "
+                           f"27 C: {error}") from None
+        gm1 = np.where(converged, states["M1"]["gm"], np.nan)
+        seeds = [{node: voltages[node][number] for node in core.nodes} for number in range(count)]
+        return gm1, seeds
+
+    def typical_gm1(self, params, length, seed):
+        """gm1 (S) at typical and 27 C with RS of the given length, from a seed of node voltages."""
+        try:
+            core = predict.Core(with_rs(params, length), self.grid, self.tables_dir, self.typical,
+                                stacks=self.stacks, netlist=self.netlist)
+            voltages, states, converged = core.solve(
+                {node: np.array([seed[node]]) for node in core.nodes})
+        except (ParamError, tables.TableError) as error:
+            raise Unsolved(f"RS of {length:g} um at typical and 27 C: {error}") from None
+        if not converged[0]:
+            raise Unsolved(f"no operating point at typical and 27 C with RS of {length:g} um "
+                           f"in {predict.ITERATIONS} Newton steps")
+        return float(states["M1"]["gm"][0])
+
+    def fit_rs(self, trial):
+        """Put RS on the grid length that meets the gm1 target at typical and 27 C.
+
+        gm1 falls as RS grows. One solve over a coarse ladder of lengths finds
+        the interval where gm1 crosses the target, or shows that the ends of
+        the grid do not bracket it, and brentq then solves within that
+        interval, each solve seeded from the ladder. Returns whether the
+        target is bracketed, with the trial's RS set to the root's grid length,
+        or else to the nearer end.
+        """
+        rs = self.target.rs
+        lengths = rs_lengths(rs)
+        ladder = lengths[::COARSE_STEPS]
+        if ladder[-1] != lengths[-1]:
+            ladder.append(lengths[-1])
+        wanted = self.target.gm1
+        gm1, seeds = self.rs_curve(trial.params, ladder)
+        for end in (0, -1):
+            if not np.isfinite(gm1[end]):
+                raise Unsolved(f"no operating point at typical and 27 C with RS of "
+                               f"{ladder[end]:g} um in {predict.ITERATIONS} Newton steps")
+        trial.reach = (float(gm1[-1]), float(gm1[0]))
+        if not gm1[-1] <= wanted <= gm1[0]:
+            trial.params = with_rs(trial.params, lengths[0] if wanted > gm1[0] else lengths[-1])
+            return False
+
+        # the crossing at the longest RS, where the current is least
+        above = np.flatnonzero(np.isfinite(gm1) & (gm1 >= wanted))
+        upper = int(above[-1])
+        lower = upper + 1 if upper + 1 < len(ladder) else upper
+        while not np.isfinite(gm1[lower]):
+            lower += 1
+
+        def error(length):
+            nearest = min((upper, lower), key=lambda number: abs(ladder[number] - length))
+            return math.log(self.typical_gm1(trial.params, length, seeds[nearest]) / wanted)
+
+        if gm1[upper] == wanted:
+            root = ladder[upper]
+        else:
+            root = brentq(error, ladder[upper], ladder[lower], xtol=RS_TOLERANCE * rs.step)
+        trial.params = with_rs(trial.params, lengths[int(round((root - lengths[0]) / rs.step))])
+        return True
+
+    # TRIAL
     def evaluate(self, trial):
-        """Fill in the trial's objective and the constraints it misses, all but the power-up."""
+        """Fill in the trial's RS, objective and the constraints it misses, all but the power-up."""
+        try:
+            bracketed = self.fit_rs(trial)
+        except Unsolved as error:
+            return _unsolved(trial, str(error))
+        if not bracketed:
+            gm1 = trial.reach[1] if self.target.gm1 > trial.reach[1] else trial.reach[0]
+            trial.gm1 = gm1
+            trial.gm1_error = abs(gm1 / self.target.gm1 - 1.0)
+            trial.missed["gm1"] = {"value": gm1 * 1e6, "limit": self.target.gm1 * 1e6,
+                                   "least": None, "relative": trial.gm1_error - GM1_TOLERANCE}
+            return trial
+
         try:
             plain, heated = self.cores(trial.params)
             op = plain.operating_point()
             heated_op = heated.operating_point()
             margins = predict.startup(plain, op)
         except (ParamError, tables.TableError) as error:
-            trial.missed["operating_point"] = {"value": math.nan, "limit": math.nan,
-                                               "least": True, "relative": math.inf,
-                                               "reason": str(error)}
-            return trial
+            return _unsolved(trial, str(error))
         try:
             trial.params = compensate.compensate(trial.params, op, self.grid, self.tables_dir,
                                                  self.target.wiring, self.passives).params
@@ -180,10 +307,7 @@ class Evaluator:
                                             "reason": str(error)}
             return trial
         except (ParamError, tables.TableError) as error:
-            trial.missed["operating_point"] = {"value": math.nan, "limit": math.nan,
-                                               "least": True, "relative": math.inf,
-                                               "reason": str(error)}
-            return trial
+            return _unsolved(trial, str(error))
         heated_figures = {"iout_ua": -heated_op.current("MOUT") * 1e6,
                           "isupply_ua": heated_op.supply() * 1e6}
 
@@ -205,13 +329,14 @@ class Evaluator:
         typical = _at(plain, "tt", 27.0)[0]
         gm1rs = figures["gm1rs"]
         gm1 = figures["gm1_us"][typical] * 1e-6
+        trial.gm1 = gm1
         trial.gm1_error = abs(gm1 / self.target.gm1 - 1.0)
         if trial.gm1_error > GM1_TOLERANCE:
             trial.missed["gm1"] = {"value": gm1 * 1e6, "limit": self.target.gm1 * 1e6,
                                    "least": None,
                                    "relative": trial.gm1_error - GM1_TOLERANCE}
         trial.spread = float(np.max(gm1rs) / np.min(gm1rs))
-        trial.objective = trial.gm1_error + (trial.spread - 1.0)
+        trial.objective = objective(trial.gm1_error, trial.spread)
         trial.figures = figures
         return trial
 
@@ -228,42 +353,102 @@ class Evaluator:
         return trial
 
 
-# SEARCH
-def search(target, grid, tables_dir, trials=None, report=None, *, netlist):
-    """Run the TPE search and return the best trial and the number of power-up paths followed.
+def _unsolved(trial, reason):
+    trial.missed["operating_point"] = {"value": math.nan, "limit": math.nan, "least": True,
+                                       "relative": math.inf, "reason": reason}
+    return trial
 
-    The power-up path costs about sixty evaluations, so it is followed only on a
-    trial that meets every other constraint and has a lower objective than the
-    best trial found so far, since no other trial can become the pick.
+
+# REACH OF THE GRID
+def reach(target, grid, tables_dir):
+    """The gm1 (S) that any core on the grid's RS can have at typical and 27 C, at most.
+
+    gm1*RS lies near the square law's 2*sqrt(K)*(sqrt(K) - 1). It is below that
+    in strong inversion, where the shortest RS of the committed grid gives 0.75
+    of it, and it never exceeds the weak-inversion K*ln(K), because gm/ID
+    cannot exceed 1/UT. The lower end therefore takes half the square law at
+    the longest RS, and the upper end K*ln(K) at the shortest.
+    """
+    table = tables.open_table(grid, tables_dir, target.rs.model, "tt", 27.0)
+    shortest = table.resistance(target.rs.w, target.rs.shortest)
+    longest = table.resistance(target.rs.w, target.rs.longest)
+    square = model.gm1_rs(target.k)
+    return square / 2.0 / longest, target.k * math.log(target.k) / shortest
+
+
+def check_reach(target, grid, tables_dir):
+    low, high = reach(target, grid, tables_dir)
+    if not low <= target.gm1 <= high:
+        raise SearchError(
+            f"{target.path} [target]: gm1_us = {target.gm1 * 1e6:.4g} is outside the "
+            f"{low * 1e6:.4g} to {high * 1e6:.4g} uS that K = {target.k} can reach with RS "
+            f"of {target.rs.shortest:g} to {target.rs.longest:g} um at {target.rs.w:g} um")
+
+
+# SEARCH
+@dataclass
+class Result:
+    best: Trial
+    trials: list
+    followed: int
+
+
+def search(target, grid, tables_dir, trials=None, report=None, progress=None, *, netlist):
+    """Run the TPE search over the device sizes, with RS solved in each trial.
+
+    The power-up path costs about sixty evaluations, so it is followed after
+    the search, on the feasible trials in order of their objective, until one
+    reaches the intended state at every point or POWERUP_CANDIDATES have failed.
+    progress is called with the trials done, the feasible count and the best
+    objective, PROGRESS_STEPS times over the search.
     """
     import optuna
 
     check_grid(target, grid)
+    count = trials or target.trials
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     evaluator = Evaluator(target, grid, tables_dir, netlist)
     evaluator.preload(predict.points(grid))
     sampler = optuna.samplers.TPESampler(seed=target.seed)
     study = optuna.create_study(direction="minimize", sampler=sampler)
-    best = None
-    followed = 0
+    done = []
+    marks = {math.ceil(count * step / PROGRESS_STEPS) for step in range(1, PROGRESS_STEPS + 1)}
 
-    def objective(trial):
-        nonlocal best, followed
+    def run(trial):
         params = propose(lambda name, choices: trial.suggest_categorical(name, choices), target)
         found = evaluator.evaluate(Trial(trial.number, params))
-        if not found.missed and (best is None or not best.meets
-                                 or found.objective < best.objective):
-            evaluator.powerup(found)
-            followed += 1
-        best = better(best, found)
+        done.append(found)
         for name in CONSTRAINTS:
             trial.set_constraint(name, _violation(found, name))
         if report:
             report(found)
-        return found.objective if math.isfinite(found.objective) else 1e9
+        if progress and len(done) in marks:
+            feasible = [each.objective for each in done if each.feasible]
+            progress(len(done), count, len(feasible), min(feasible, default=math.nan))
+        if math.isfinite(found.objective):
+            return found.objective
+        return 1.0 + found.gm1_error if math.isfinite(found.gm1_error) else 1e9
 
-    study.optimize(objective, n_trials=trials or target.trials, n_jobs=1)
-    return best, followed
+    study.optimize(run, n_trials=count, n_jobs=1)
+
+    followed = 0
+    candidates = sorted((each for each in done if each.feasible),
+                        key=lambda each: (each.objective, each.number))
+    for candidate in candidates[:POWERUP_CANDIDATES]:
+        evaluator.powerup(candidate)
+        followed += 1
+        if candidate.meets:
+            break
+    if not any(each.meets for each in candidates):
+        for candidate in candidates[POWERUP_CANDIDATES:]:
+            candidate.missed["powerup"] = {
+                "value": math.nan, "limit": 0.0, "least": False, "relative": math.inf,
+                "reason": f"not followed, as the power-up of the best {POWERUP_CANDIDATES} "
+                          f"feasible trials was"}
+    best = None
+    for each in done:
+        best = better(best, each)
+    return Result(best, done, followed)
 
 
 def _violation(trial, name):
@@ -273,6 +458,32 @@ def _violation(trial, name):
     return float(relative) if math.isfinite(relative) else 1e9
 
 
+# MESSAGES
+def failure(result, target):
+    """Why no trial meets every constraint: the gm1 target, the gm1 reached, and the best miss."""
+    solved = [each for each in result.trials if each.solved]
+    at_target = [each for each in solved if each.reach and "gm1" not in each.missed]
+    wanted = f"gm1 = {target.gm1 * 1e6:.4g} uS within {GM1_TOLERANCE:.0%} at typical and 27 C"
+    parts = [f"{len(at_target)} of {len(result.trials)} trials reached {wanted}" if at_target
+             else f"no trial of {len(result.trials)} reached {wanted}"]
+    reached = [value for each in solved if each.reach for value in each.reach]
+    if reached:
+        parts.append(f"the solved trials reached {min(reached) * 1e6:.4g} to "
+                     f"{max(reached) * 1e6:.4g} uS there, with RS from {target.rs.shortest:g} "
+                     f"to {target.rs.longest:g} um")
+    else:
+        first = result.trials[0] if result.trials else None
+        reason = first.missed["operating_point"]["reason"] if first else "no trials were run"
+        parts.append(f"no trial was solved (trial 0: {reason})")
+    if at_target:
+        best = None
+        for each in at_target:
+            best = better(best, each)
+        parts.append(f"the best trial at the target, trial {best.number}, misses "
+                     f"{describe_miss(best)}")
+    return "; ".join(parts)
+
+
 def describe_miss(trial):
     """Every constraint that a trial missed, with its figure, the largest share of its bound first."""
     return "; ".join(_describe(name, entry) for name, entry in
@@ -280,7 +491,7 @@ def describe_miss(trial):
 
 
 def _describe(name, entry):
-    if name in ("operating_point", "compensation"):
+    if "reason" in entry:
         return f"{name}: {entry['reason']}"
     if name == "gm1":
         return (f"gm1 = {entry['value']:.4g} uS at typical and 27 C, wanted within "

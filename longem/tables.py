@@ -1,3 +1,4 @@
+import copy
 import hashlib
 import json
 import math
@@ -833,17 +834,33 @@ def _named(value, current):
             **{f"{name}_per_w": value[name] for name in MosTable.CAPACITANCES}}
 
 
+_SOLVERS = {}
+
+
+def _axis_solver(axis):
+    """Knots of the not-a-knot cubic on one axis, and the matrix that turns values into coefficients."""
+    axis = np.asarray(axis, dtype=float)
+    key = axis.tobytes()
+    if key not in _SOLVERS:
+        unit = make_interp_spline(axis, np.eye(len(axis)), k=3)
+        _SOLVERS[key] = (unit.t, unit.c)
+    return _SOLVERS[key]
+
+
 def tensor_spline(axes, values):
     """Not-a-knot cubic spline over a regular grid, fitted one axis at a time.
 
     values may carry trailing axes beyond the grid's, which are fitted alike.
+    The fit along an axis is linear in the values, so the spline of the unit
+    vectors is fitted once for each axis and applied as a matrix, which is
+    about ten times faster than a fit for every size.
     """
     coefficients = np.asarray(values, dtype=float)
     knots = []
     for number, axis in enumerate(axes):
-        spline = make_interp_spline(axis, np.moveaxis(coefficients, number, 0), k=3)
-        coefficients = np.moveaxis(spline.c, 0, number)
-        knots.append(spline.t)
+        found, solver = _axis_solver(axis)
+        coefficients = np.moveaxis(np.tensordot(solver, coefficients, axes=(1, number)), 0, number)
+        knots.append(found)
     return NdBSpline(tuple(knots), coefficients, 3)
 
 
@@ -1046,6 +1063,14 @@ class MosStack:
                         for linear in (False, True)}
         self.capacitance = np.array([quantity in MosTable.CAPACITANCES
                                      for quantity in MosTable.INTERPOLATED])
+        self.rows = None
+
+    def repeated(self, rows):
+        """The same fitted stack read at repeated points, query row i in table rows[i]."""
+        view = copy.copy(self)
+        view.rows = np.asarray(rows, dtype=int)
+        view.tables = [self.tables[row] for row in view.rows]
+        return view
 
     @property
     def least_vds(self):
@@ -1061,7 +1086,7 @@ class MosStack:
         vgs, vds, vsb = np.broadcast_arrays(*self.clip(vgs, vds, vsb))
         count, per_table = vgs.shape
         queries = np.stack([vgs.ravel(), vds.ravel(), vsb.ravel()], axis=-1)
-        rows = np.repeat(np.arange(count), per_table)
+        rows = np.repeat(np.arange(count) if self.rows is None else self.rows, per_table)
         total = np.zeros((count * per_table, len(MosTable.INTERPOLATED)))
         found = {}
         for linear in (False, True):

@@ -15,6 +15,7 @@ GROUPS = {                 # unit grid of each device group, and its transistor 
     "su_pull": "nfet_01v8_lvt",
 }
 WIRED_NETS = ("pg", "d2", "da")
+FILE_KEYS = ("cell", "kit", "target", "search", "grid", "wiring")
 
 
 @dataclass(frozen=True)
@@ -116,9 +117,16 @@ def _choices(grid, group, model, where):
                    _list(table, "units", where, count))
 
 
+def _known(table, keys, where):
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise ParamError(f"{where}: unknown key '{unknown[0]}' (have {', '.join(keys)})")
+
+
 def _rs(grid, where):
     table = _table(grid, "rs", where)
     where = f"{where} [grid.rs]"
+    _known(table, ("w", "l", "step"), where)
     model = "res_xhigh_po"
     w = _positive(table, "w", where)
     if not any(abs(w - allowed) < 1e-9 for allowed in RES_WIDTHS[model]):
@@ -138,6 +146,7 @@ def load(path):
     data = read_toml(path, "target file")
     where = str(path)
 
+    _known(data, FILE_KEYS, where)
     kit = data.get("kit")
     if kit not in KITS:
         raise ParamError(f"{where}: 'kit' = {kit!r} is not on this machine "
@@ -147,11 +156,13 @@ def load(path):
         raise ParamError(f"{where}: 'cell' = {cell!r}, and only cmbias has a search")
 
     target = _table(data, "target", where)
+    _known(target, ("gm1_us", "k"), f"{where} [target]")
     gm1 = _positive(target, "gm1_us", f"{where} [target]") * 1e-6
     check_ratio(target.get("k"), f"{where} [target]")
     k = _whole(target, "k", f"{where} [target]", 2)
 
     search = _table(data, "search", where)
+    _known(search, ("seed", "trials"), f"{where} [search]")
     seed = _whole(search, "seed", f"{where} [search]", 0)
     trials = _whole(search, "trials", f"{where} [search]", 1)
 
