@@ -11,7 +11,7 @@ TEMPS = "-40, 27 or 125"
 
 def _views(args):
     from . import views
-    for path in views.load_and_write(args.cell, args.designs, args.build):
+    for path in views.load_and_write(args.cell, args.designs, args.build, args.target):
         print(f"wrote {path}")
     return 0
 
@@ -73,12 +73,13 @@ def _core(args):
     core_params = params.load(path, cell=args.cell)
     params.check_ratio(core_params.k, f"{path}: [core]")
     model.prove()
-    wiring = targets.load(args.target or f"designs/{args.cell}.toml").wiring
+    target = targets.load(args.target or f"designs/{args.cell}.toml")
+    targets.check_record(core_params, path, target)
     grid = tables.load_grid(args.grid)
     found = predict.points(grid)
     chosen = predict.pick(found, args.corner, args.temp)
     return predict.Core(core_params, grid, args.tables, [found[number] for number in chosen],
-                        wiring=wiring, netlist=_netlist(args))
+                        wiring=target.wiring, netlist=_netlist(args))
 
 
 def _print_points(core, figures, names):
@@ -194,6 +195,7 @@ def _size(args):
                                  f"{search.failure(result, target)}")
     sized = params.CoreParams(best.params.cell, best.params.kit, best.params.k,
                               best.params.devices, {"rs": best.params.resistors["rs"]}, {})
+    sized = targets.stamp(sized, target)
     out = Path(args.out) / f"{args.cell}.sized.toml"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(params.dumps(sized, [
@@ -224,7 +226,9 @@ def _compensate(args):
     sized_path = Path(args.sized or f"designs/{args.cell}.sized.toml")
     sized = params.load(sized_path, compensated=False, cell=args.cell)
     params.check_ratio(sized.k, f"{sized_path}: [core]")
-    wiring = targets.load(args.target or f"designs/{args.cell}.toml").wiring
+    target = targets.load(args.target or f"designs/{args.cell}.toml")
+    targets.check_record(sized, sized_path, target)
+    wiring = target.wiring
     grid = tables.load_grid(args.grid)
     netlist = _netlist(args)
     model.prove()
@@ -290,6 +294,8 @@ def main(argv=None):
                        help="folder of the parameters and drawn schematics (default designs)")
     views.add_argument("--build", default="build",
                        help="folder that the views are written under (default build)")
+    views.add_argument("--target", help="target file that the parameters must have been sized "
+                                        "for (default designs/CELL.toml)")
     views.set_defaults(run=_views)
 
     tables = commands.add_parser("tables", help="build the device tables with ngspice")
@@ -298,7 +304,8 @@ def main(argv=None):
     tables.add_argument("--out", default="build/tables",
                         help="folder that the tables are written to (default build/tables)")
     tables.add_argument("--jobs", type=int, default=None,
-                        help="ngspice runs at once (default: the number of cores)")
+                        help="ngspice runs at once (default: the number of cores that this "
+                             "process may run on, so that a run under taskset keeps to its cores)")
     tables.set_defaults(run=_tables)
 
     lookup = commands.add_parser("lookup", help="values of a device table at one point")
@@ -329,7 +336,8 @@ def main(argv=None):
         command = commands.add_parser(name, help=about, epilog=epilog)
         command.add_argument("cell", help="cell to predict (cmbias)")
         command.add_argument("--params", help="parameter file (default designs/CELL.params.toml)")
-        command.add_argument("--target", help="target file whose wiring capacitance the loop "
+        command.add_argument("--target", help="target file that the parameters must have been "
+                                              "sized for, whose wiring capacitance the loop "
                                               "carries (default designs/CELL.toml)")
         command.add_argument("--netlist", help="netlist whose devices and nets the model solves "
                                               "(default netlist/CELL.spice)")
@@ -363,7 +371,8 @@ def main(argv=None):
     compensation = commands.add_parser("compensate", help="CC and RZ of the sized core")
     compensation.add_argument("cell", help="cell to compensate (cmbias)")
     compensation.add_argument("--sized", help="sized file (default designs/CELL.sized.toml)")
-    compensation.add_argument("--target", help="target file (default designs/CELL.toml)")
+    compensation.add_argument("--target", help="target file that the sized core must have been "
+                                               "sized for (default designs/CELL.toml)")
     compensation.add_argument("--netlist", help="netlist whose devices and nets the model "
                                                 "solves (default netlist/CELL.spice)")
     compensation.add_argument("--out", default="designs",

@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,7 +30,9 @@ COMPENSATION = {"resistor": ("rz",), "capacitor": ("cc",)}
 KEYS = {"device": ("model", "w", "l", "units"),
         "resistor": ("model", "w", "l", "segments"),
         "capacitor": ("model", "w", "l")}
-FILE_KEYS = {"cell", "kit", "core", *KEYS}
+RECORD_KEYS = ("gm1_us", "k", "digest")
+DIGEST = re.compile(r"[0-9a-f]{16}")
+FILE_KEYS = {"cell", "kit", "target", "core", *KEYS}
 
 
 class ParamError(ValueError):
@@ -77,6 +80,13 @@ class Mim:
 
 
 @dataclass(frozen=True)
+class Record:
+    gm1_us: float          # the target's gm1 at typical and 27 C
+    k: int
+    digest: str            # of the target file's values, from target.digest
+
+
+@dataclass(frozen=True)
 class CoreParams:
     cell: str
     kit: str
@@ -84,6 +94,7 @@ class CoreParams:
     devices: dict
     resistors: dict
     capacitors: dict
+    record: Record = None  # the target that `longem size` sized the core for
 
     @property
     def m3(self):
@@ -183,6 +194,30 @@ def check_ratio(k, where):
                          f"leaves the beta multiplier only its zero-current state")
 
 
+def read_record(data, path):
+    """The [target] table that `longem size` writes, refused when missing or garbled."""
+    table = data.get("target")
+    if table is None:
+        raise ParamError(f"{path}: [target] is missing, so the file was not written by "
+                         f"`longem size`")
+    where = f"{path}: [target]"
+    if not isinstance(table, dict):
+        raise ParamError(f"{where} must be a table")
+    unknown = sorted(set(table) - set(RECORD_KEYS))
+    if unknown:
+        raise ParamError(f"{where}: unknown key '{unknown[0]}' (have {', '.join(RECORD_KEYS)})")
+    gm1 = _number(table, "gm1_us", where)
+    if gm1 <= 0:
+        raise ParamError(f"{where}: 'gm1_us' must be positive, not {gm1!r}")
+    k = _count(table, "k", where)
+    if "digest" not in table:
+        raise ParamError(f"{where}: 'digest' is missing")
+    digest = table["digest"]
+    if not isinstance(digest, str) or not DIGEST.fullmatch(digest):
+        raise ParamError(f"{where}: 'digest' must be 16 lower-case hex digits, not {digest!r}")
+    return Record(gm1, k, digest)
+
+
 def read_toml(path, what):
     path = Path(path)
     if not path.is_file():
@@ -219,6 +254,7 @@ def load(path, compensated=True, cell=None):
     if unknown:
         raise ParamError(f"{path}: [core]: unknown key '{unknown[0]}'")
     k = _count(core, "k", f"{path}: [core]")
+    record = read_record(data, path)
 
     names = {"device": CORE_DEVICES, "resistor": CORE_RESISTORS, "capacitor": CORE_CAPACITORS}
     if not compensated:
@@ -248,6 +284,7 @@ def load(path, compensated=True, cell=None):
             devices=devices,
             resistors={name: resistor(data, name) for name in names["resistor"]},
             capacitors={name: capacitor(data, name) for name in names["capacitor"]},
+            record=record,
         )
     except ParamError as error:
         raise ParamError(f"{path}: {error}") from None
@@ -267,10 +304,17 @@ def section_lines(group, name, model, sizes, count):
             *(f"{key} = {number_text(value)}" for key, value in sizes), *count]
 
 
+def record_lines(record):
+    return ["", "[target]", f"gm1_us = {record.gm1_us!r}", f"k = {record.k}",
+            f'digest = "{record.digest}"']
+
+
 def dumps(core, header):
     """A parameter file of the core, with header as its first lines, the same bytes for the same core."""
+    if core.record is None:
+        raise ParamError("the core carries no record of its target")
     lines = [*(f"# {line}" for line in header), "", f'cell = "{core.cell}"', f'kit = "{core.kit}"',
-             "", "[core]", f"k = {core.k}"]
+             *record_lines(core.record), "", "[core]", f"k = {core.k}"]
     tables = ([("device", name, part, [f"units = {part.units}"])
                for name, part in core.devices.items()]
               + [("resistor", name, part, [f"segments = {part.segments}"])

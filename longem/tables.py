@@ -642,7 +642,7 @@ def flag_summary(kind, device, found):
 
 def build(grid_path, out, workers=None, echo=print):
     grid = load_grid(grid_path)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     models = {corner.name: kits.models_digest(grid.kit, corner) for corner in grid.corners}
     todo = []
     for job in jobs(grid):

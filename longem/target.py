@@ -1,8 +1,12 @@
+import dataclasses
+import hashlib
+import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from .params import KITS, LEAST_LENGTH, MOS_RULES, RES_WIDTHS, ParamError, check_ratio, read_toml
+from .params import Record
 
 GROUPS = {                 # unit grid of each device group, and its transistor model
     "pair": "nfet_01v8_lvt",
@@ -182,3 +186,40 @@ def load(path):
 
     return Target(str(path), cell, kit, gm1, k, seed, trials, choices, _rs(grid, where),
                   capacitance)
+
+
+# RECORD CARRIED BY THE DESIGN
+def digest(path):
+    """The first 16 hex digits of the sha256 of the target file's values.
+
+    The parsed file is hashed as JSON with sorted keys, so that an edited
+    comment or a moved line keeps the digest and any changed value does not.
+    """
+    data = read_toml(path, "target file")
+    canonical = json.dumps(data, sort_keys=True, separators=(",", ":"), default=str)
+    return hashlib.sha256(canonical.encode()).hexdigest()[:16]
+
+
+def record(target):
+    return Record(round(target.gm1 * 1e6, 9), target.k, digest(target.path))
+
+
+def stamp(core, target):
+    """The core with the record of the target that it was sized for."""
+    return dataclasses.replace(core, record=record(target))
+
+
+def check_record(core, source, target):
+    """Refuse a core from source whose recorded target is not the loaded target."""
+    held, wanted = core.record, record(target)
+    if held is None:
+        raise ParamError(f"{source}: [target] is missing, so the file was not written by "
+                         f"`longem size`")
+    again = f"so the core must be sized again with `longem size {core.cell}`"
+    if held.gm1_us != wanted.gm1_us or held.k != wanted.k:
+        raise ParamError(f"{source}: sized for gm1 = {held.gm1_us:.10g} uS and K = {held.k}, "
+                         f"but {target.path} asks for gm1 = {wanted.gm1_us:.10g} uS and "
+                         f"K = {wanted.k}, {again}")
+    if held.digest != wanted.digest:
+        raise ParamError(f"{source}: sized for the target of digest {held.digest}, but "
+                         f"{target.path} has digest {wanted.digest}, {again}")

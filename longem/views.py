@@ -3,6 +3,7 @@ from pathlib import Path
 
 from . import netlist as netlists
 from . import params as paramfile
+from . import target as targets
 from . import xschem
 from .cmbias import PORTS, check_sizes, size
 
@@ -87,9 +88,10 @@ def write(core, source, drawing, build):
     return sorted(files)
 
 
-def load_and_write(cell, designs="designs", build="build"):
+def load_and_write(cell, designs="designs", build="build", target=None):
     source = f"{designs}/{cell}.params.toml"
     core = paramfile.load(source, cell=cell)
+    targets.check_record(core, source, targets.load(target or f"designs/{cell}.toml"))
 
     drawing = f"{designs}/{cell}.sch"
     return write(core, source, drawing, build)

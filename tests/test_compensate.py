@@ -2,6 +2,7 @@ import re
 import shutil
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -179,6 +180,14 @@ def test_written_file_is_the_sized_one_compensated(written, sized):
     plain = params.load(sized, compensated=False)
     assert core.devices == plain.devices and core.resistors["rs"] == plain.resistors["rs"]
     assert core.resistors["rz"].w == 0.69 and core.capacitors["cc"].w == core.capacitors["cc"].l
+    assert core.record == plain.record and core.record is not None
+
+
+def test_committed_sized_file_compensates_to_the_committed_file(root):
+    committed = root / "designs/cmbias.params.toml"
+    core = params.load(committed)
+    found = SimpleNamespace(rz=core.resistors["rz"], cc=core.capacitors["cc"])
+    assert compensate.dumps(sized_text(root), found) == committed.read_text()
 
 
 def test_printed_figures(written):

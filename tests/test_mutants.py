@@ -15,6 +15,10 @@ MUTANTS = {
     "loop_grid": ("tests/test_predict.py::test_loop_grid_is_the_bench_grid", 1),
     "unity_crossing": ("tests/test_measure.py::test_margin_at_exactly_unity", 3),
     "swapped_device": ("tests/test_predict.py::test_loop_refuses_a_swapped_device", 2),
+    "compensation_blank_line": (
+        "tests/test_compensate.py::test_committed_sized_file_compensates_to_the_committed_file", 1),
+    "least_length": ("tests/test_search.py::test_grid_length_at_the_least_is_taken", 1),
+    "padded_seed": ("tests/test_predict.py::test_solutions_take_only_the_seeds_of_their_point", 2),
 }
 
 

@@ -1,5 +1,6 @@
 import re
 import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -129,6 +130,20 @@ def test_loop_refuses_a_swapped_device(typical, name):
         core.loop_network(reversed_point)
     with pytest.raises(predict.PredictError, match=f"{name} runs with drain and source swapped"):
         reversed_point.figures()
+
+
+# SEEDS OF THE CUT
+# A core whose every solve stays at its seed, so that each point has one solution
+# for each of its own seeds, and none from the padding of a shorter row.
+@pytest.mark.parametrize("order", [1, -1])
+def test_solutions_take_only_the_seeds_of_their_point(order):
+    rows = [[{"VBN": 0.5, "pg": 0.6}, {"VBN": 0.7, "pg": 0.3}],
+            [{"VBN": 0.55, "pg": 0.62}]][::order]
+    core = SimpleNamespace(points=["first", "second"], vdd=np.array([1.2, 1.2]),
+                           nodes=["VBN", "pg"], cut=lambda vdd=None: (rows, [[], []]),
+                           solve=lambda seed, vdd=None: (seed, None, np.ones(2, dtype=bool)))
+    found = predict.Core.solutions(core)
+    assert found == rows
 
 
 # INPUT PAIR IN TRIODE

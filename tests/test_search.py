@@ -109,6 +109,23 @@ def test_bad_target_is_refused_naming_the_key(root, tmp_path, edit, says):
     assert says in str(error.value)
 
 
+PAIR_LENGTHS = "l = [0.5, 0.75, 1.0, 1.5, 2.0]\nunits = [2, 4, 6]"
+
+
+def test_grid_length_at_the_least_is_taken(root, tmp_path):
+    text = (root / TARGET).read_text().replace(
+        PAIR_LENGTHS, "l = [0.35, 0.75, 1.0, 1.5, 2.0]\nunits = [2, 4, 6]", 1)
+    assert targets.load(write(tmp_path, text)).grid["pair"].l[0] == 0.35
+
+
+def test_grid_length_just_below_the_least_is_refused(root, tmp_path):
+    text = (root / TARGET).read_text().replace(
+        PAIR_LENGTHS, "l = [0.3499, 0.75, 1.0, 1.5, 2.0]\nunits = [2, 4, 6]", 1)
+    with pytest.raises(ParamError, match=re.escape(
+            "[grid.pair]: 'l' holds 0.3499, not a length of at least 0.35 um")):
+        targets.load(write(tmp_path, text))
+
+
 def test_garbled_target_is_refused(tmp_path):
     with pytest.raises(ParamError, match="not readable as TOML"):
         targets.load(write(tmp_path, "[target\ngm1_us = = 1\n"))
@@ -194,6 +211,7 @@ def test_target_just_inside_the_supply_bound_is_sized(root, tmp_path):
     assert result.returncode == 0, result.stderr
     sized = params.load(tmp_path / "out/cmbias.sized.toml", compensated=False)
     assert sized.resistors["rs"].l == pytest.approx(8.65)
+    assert sized.record == params.Record(138.0, 4, targets.digest(tmp_path / "cmbias.toml"))
 
 
 def test_target_just_past_the_supply_bound_is_refused(root, tmp_path):
@@ -203,6 +221,16 @@ def test_target_just_past_the_supply_bound_is_refused(root, tmp_path):
     assert re.search(r"misses supply = 45\.\d+ uA, wanted at most 45 uA", result.stderr), \
         result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_failed_sizing_writes_nothing_into_the_folder(root, tmp_path):
+    text = target_text(root, gm1=139.5, trials=2, shortest=8.5, longest=8.8)
+    out = tmp_path / "out"
+    out.mkdir()
+    result = size(root, write(tmp_path, text), out)
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "no trial meets every constraint" in result.stderr
+    assert list(out.iterdir()) == []
 
 
 def test_two_runs_with_the_same_seed_write_the_same_bytes(root, tmp_path):

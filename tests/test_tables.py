@@ -330,6 +330,35 @@ def test_build_and_skip(root, tmp_path, in_root):
     assert rerun == ["nfet_01v8_lvt fast -40 C", "res_xhigh_po slow 125 C"]
 
 
+# WORKERS
+@pytest.mark.parametrize("given, cores, workers", [
+    (None, {0, 4, 7}, 3),
+    (None, {5}, 1),
+    (2, {0, 4, 7}, 2),
+])
+def test_workers_follow_the_cores_given(monkeypatch, tmp_path, given, cores, workers):
+    started = []
+
+    class Pool:
+        def __init__(self, max_workers):
+            started.append(max_workers)
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exception):
+            return False
+
+    monkeypatch.setattr(tables.os, "sched_getaffinity", lambda pid: cores)
+    monkeypatch.setattr(tables.os, "cpu_count", lambda: 64)
+    monkeypatch.setattr(tables, "jobs", lambda grid: [])
+    monkeypatch.setattr(tables, "ProcessPoolExecutor", Pool)
+    lines = []
+    tables.build(ROOT / GRID, tmp_path, given, echo=lines.append)
+    assert started == [workers]
+    assert lines == [f"tables: 0 tables, 0 current, 0 to run on {workers} workers"]
+
+
 def test_flags_summarised(tmp_path, in_root):
     out = tmp_path / "tables"
     grid = f"{CASES}/tables_short_pfet/tables.toml"

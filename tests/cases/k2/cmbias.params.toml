@@ -4,6 +4,11 @@
 cell = "cmbias"
 kit = "sky130A"
 
+[target]
+gm1_us = 131.1
+k = 2
+digest = "584f38427662caa0"
+
 [core]
 k = 2                 # PMOS ratio, M3 units over M4 units
 

@@ -24,13 +24,15 @@ The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK un
 | Device tables | `longem tables` | `designs/tables.toml`, the corners of `signoff/cmbias.limits.toml` | `build/tables/` |
 | Sizing | `longem size cmbias` | `designs/cmbias.toml`, `netlist/cmbias.spice`, `build/tables/` | `designs/cmbias.sized.toml` |
 | Compensation | `longem compensate cmbias` | the sized file, `designs/cmbias.toml`, `netlist/cmbias.spice`, `build/tables/` | `designs/cmbias.params.toml` |
-| Views | `longem views cmbias` (xschem netlists the sized schematic) | `designs/cmbias.params.toml`, `designs/cmbias.sch` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl`, `build/benches/cmbias/params.spice` |
+| Views | `longem views cmbias` (xschem netlists the sized schematic) | `designs/cmbias.params.toml`, `designs/cmbias.sch`, `designs/cmbias.toml` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl`, `build/benches/cmbias/params.spice` |
 | Predictions | `longem predict cmbias`, `longem startup cmbias` | `designs/cmbias.params.toml`, `netlist/cmbias.spice`, the wiring of `designs/cmbias.toml`, `build/tables/`, `signoff/cmbias.limits.toml` | the predicted figures, marked where they miss the specification, and start-up margins at each corner and temperature, on standard output |
 | Layout | `make layout` (Magic runs `layout/cmbias.tcl`) | `build/layout/cmbias.params.tcl` | `build/gds/cmbias.gds` |
 | Testbenches | `make benches` (xschem netlists `benches/cmbias/*.sch`) | `build/xschem/cmbias.sym` | `build/benches/cmbias/*.spice` |
 | Sign-off | `signoff run signoff/cmbias.toml` | all of the above | `build/signoff/cmbias/` |
 
-The committed parameters in `designs/` are the design database, and the views and the layout read only them. `make size` sizes and compensates the core in place, for a designer who changed the target, the grid or the tool, and the new files are then committed. `make` and CI write fresh copies under `build/designs/`, and sign-off fails when they differ from the committed ones. `make layout` runs neither the tables nor the search.
+The committed parameters in `designs/` are the design database, and the views and the layout take their sizes only from them. `make size` sizes and compensates the core in place, for a designer who changed the target, the grid or the tool, and the new files are then committed. `make` and CI write fresh copies under `build/designs/`, and sign-off fails when they differ from the committed ones. `make layout` runs neither the tables nor the search.
+
+`longem size` writes the target it sized for into a `[target]` table of the sized file, and `longem compensate` carries that table into the parameters. The table holds the target's `gm1_us` and `k` and a `digest`, the first 16 hex digits of the sha256 of the target file's parsed values, so an edited comment keeps the digest and any changed value does not. `compensate`, `views`, `predict` and `startup` compare the table with the target file in use (`--target`, default `designs/cmbias.toml`). They exit with 2 and name both figures, or both digests, when the two differ, and they refuse a file without the table as one that `longem size` did not write. A changed target must therefore be sized again before the views follow it, and a failed `size` writes nothing. The parameter files of the test cases carry the table too, and `tests/cases/write_records.py` writes it again after a change of the target.
 
 `longem size cmbias` is a TPE search of optuna with the target's seed and trial count, on one thread. Each trial draws the sizes of every device from the target's unit grid (M1 and M2 share one size and an even count) and the length of RS, solves the core from the tables at the fifteen corner and temperature points, compensates it as `longem compensate` does, and checks its constraints: gm1 within 2% of the target at typical and 27 C, IOUT of at least 1 uA at slow and -40 C and a supply of at most 45 uA at fast and 125 C, both also with the kit's resistor temperature coefficients applied, an OTA tail VDS of at least 0.12 V at slow and -40 C, the start-up margins at the slow and fast corners, a phase margin of at least 50° at every point with the target's wiring capacitances, and a power-up into the intended state at every point. The objective is the gm1 error plus the gm1·RS spread less one. The power-up path is followed only for a trial that meets every other constraint and betters the best trial so far. When no trial meets every constraint, the command exits with 2 and names the constraints that the best trial missed, with their figures.
 

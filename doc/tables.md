@@ -103,7 +103,7 @@ gm/ID was within 0.08% on the present axis and 0.71% on the 40 mV one. Note that
 
 ## Build time
 
-A full build is 60 ngspice runs: 30 transistor runs of about 8 s each and 30 passive runs of about half a second or less. Runs that are complete and match the grid, every kit model file that the deck reads, the ngspice version and the table format are kept, so a second `longem tables` runs nothing.
+A full build is 60 ngspice runs: 30 transistor runs of about 8 s each and 30 passive runs of about half a second or less. Runs that are complete and match the grid, every kit model file that the deck reads, the ngspice version and the table format are kept, so a second `longem tables` runs nothing. Without `--jobs` it starts one worker for each core that the process may run on, so a build started under `taskset` keeps to the cores it was given.
 
 Each table file also records, inside the archive, the device, corner and temperature it was built for and the digest of its grid, as its `.json` file does. The lookup refuses a file whose record does not match its name, such as a table copied over another, and `longem tables` builds it again. Tables of format 3 carry no such record, so all of them are built once more.
 
