@@ -185,12 +185,18 @@ proc resistor {model w l} {
     return $record
 }
 
-proc capacitor {model w l} {
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nx 1 ny 1]
+# Several units are drawn as one column, whose top plates and bottom-plate
+# contacts the generator joins in metal4. Only the lowest unit is measured,
+# because it is placed where a single capacitor goes and the others stack north.
+proc capacitor {model w l units} {
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nx 1 ny $units \
+        tconnect 1 bconnect 1]
     load $name
+    set column [extent $name mimcap]
+    set lowest [list -1000 -1000 1000 [expr {[lindex $column 1] + $l + 0.5}]]
     return [dict create name $name outline [outline $name] \
-        mim [extent $name mimcap] plate [extent $name metal3] \
-        top [extent $name mimcc]]
+        mim [extent $name mimcap $lowest] plate [extent $name metal3 $lowest] \
+        top [extent $name mimcc $lowest]]
 }
 
 proc put_cell {record x y} {
@@ -512,7 +518,8 @@ set rz [dict get $params rz]
 set cc [dict get $params cc]
 set rs_cell [resistor [dict get $rs model] [dict get $rs w] [dict get $rs l]]
 set rz_cell [resistor [dict get $rz model] [dict get $rz w] [dict get $rz l]]
-set cc_cell [capacitor [dict get $cc model] [dict get $cc w] [dict get $cc l]]
+set cc_cell [capacitor [dict get $cc model] [dict get $cc w] [dict get $cc l] \
+    [dict get $cc units]]
 
 # The top cell is new, so it has no file to read and load would say so
 load $top -silent
@@ -588,12 +595,13 @@ set group_width [expr {($rs_count + 1) * $rs_pitch + $group_gap + ($rz_count + 1
 set res_ring_width [expr {$group_width + 2 * $edge}]
 set res_ring_height [expr {2 * $res_half + 2 * $edge}]
 
-# The capacitor is centred over the resistor ring. Exits to the spines turn
-# up to metal4 in a column just west of its bottom plate.
+# The capacitor's lowest unit is centred over the resistor ring. Exits to the
+# spines turn up to metal4 in a column just west of its bottom plate.
 set exit_x [expr {$stack_x1 + $block_gap}]
 set plate_x0 [expr {$exit_x + 2.0}]
 set cap_x [expr {$plate_x0 - [lindex $plate 0]}]
 set cap_y [expr {max($mim_height, $res_ring_height) / 2.0 + 4.0}]
+set cell_y [expr {$cap_y - ([lindex $mim 1] + [lindex $mim 3]) / 2.0}]
 set ring_x0 [expr {$cap_x + ([lindex $mim 0] + [lindex $mim 2]) / 2.0 - $res_ring_width / 2.0}]
 set ring_x0 [expr {max($ring_x0, $plate_x0 + 0.5)}]
 set ring_y0 [expr {$cap_y - $res_ring_height / 2.0}]
@@ -646,7 +654,7 @@ foreach exit [lsort -real -index 2 $exits] {
     }
 }
 
-put_cell $cc_cell $cap_x $cap_y
+put_cell $cc_cell $cap_x $cell_y
 
 # Ring to VSS and top plate to pg, both on metal4 near the middle of the ring.
 set middle [expr {($ring_y0 + $ring_y1) / 2.0}]
@@ -663,8 +671,8 @@ dict set m4_lines VSS [list $middle $exit_x]
 set pg_y [expr {$middle + 2 * $level_pitch}]
 lassign $top_plate top_x0 top_y0 top_x1 top_y1
 set pg_x [expr {$cap_x + min($top_x0 + 1.0, ($top_x0 + $top_x1) / 2.0)}]
-if {$pg_y > $cap_y + $top_y1 - $track_width} {
-    vwire metal4 $pg_x [expr {$cap_y + ($top_y0 + $top_y1) / 2.0}] \
+if {$pg_y > $cell_y + $top_y1 - $track_width} {
+    vwire metal4 $pg_x [expr {$cell_y + ($top_y0 + $top_y1) / 2.0}] \
         [expr {$pg_y + $track_width / 2.0}] $track_width
 }
 add_landing pg $pg_y

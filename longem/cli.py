@@ -255,8 +255,9 @@ def _compensate(args):
     print(f"rz_needed = {found.rz_needed / 1e3:.4g} kohm ({compensate.RZ_FACTOR:g} x "
           f"{found.rz_needed / compensate.RZ_FACTOR / 1e3:.4g} kohm at "
           f"{found.rz_bound_point.describe()})")
-    print(f"cc = {cc.w:g} x {cc.l:g} um, {found.cc_farad.min() * 1e12:.4g} to "
-          f"{found.cc_farad.max() * 1e12:.4g} pF")
+    units = "unit" if cc.units == 1 else "units"
+    print(f"cc = {cc.units} {units} of {cc.w:g} x {cc.l:g} um, {found.cc_farad.min() * 1e12:.4g} "
+          f"to {found.cc_farad.max() * 1e12:.4g} pF")
     print(f"cc_needed = {found.cc_needed * 1e12:.4g} pF ({compensate.CC_FACTOR:g} x "
           f"{found.cc_needed / compensate.CC_FACTOR * 1e12:.4g} pF at "
           f"{found.cc_bound_point.describe()}, {compensate.TARGET_MARGIN:g} deg)")

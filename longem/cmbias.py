@@ -56,7 +56,7 @@ def sizes(core):
                                 chain=True)
         elif key in core.capacitors:
             cap = core.capacitors[key]
-            found[name] = Array(name, 1, (), cap.subckt,
+            found[name] = Array(name, cap.units, (), cap.subckt,
                                 (("w", size(cap.w)), ("l", size(cap.l))))
         elif key not in COMPENSATION_KEYS:
             raise ParamError(f"the parameters do not size {name} ({key})")

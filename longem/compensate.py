@@ -22,6 +22,7 @@ SEGMENT_LONGEST = 10.0    # um
 SEGMENT_STEP = 0.05       # um
 CC_MODEL = "cap_mim_m3_1"
 SIDE_STEP = 0.5           # um
+MOST_UNITS = 4            # the layout stacks the units in one column
 
 
 class CompensationError(ParamError):
@@ -138,28 +139,32 @@ def draw_rz(needed, resistor_tables):
 
 
 def pick_side(needed, capacitances):
-    """The least side whose capacitance is at least needed.
+    """The least (units, side) whose capacitance is at least needed.
 
-    capacitances maps each side (um) to the capacitance of that square at every
-    point (F), and the least of them is compared.
+    capacitances maps each count of equal square units and their side (um) to
+    the capacitance of them all in parallel at every point (F), and the least of
+    them is compared. Fewer units come first, so one unit is kept while it is enough.
     """
-    for side in sorted(capacitances):
-        capacitance = float(np.min(capacitances[side]))
+    for drawing in sorted(capacitances):
+        capacitance = float(np.min(capacitances[drawing]))
         fits = capacitance >= needed
         if fits:
-            return side
-    largest = max(capacitances)
+            return drawing
+    units, side = max(capacitances)
     raise CompensationError(
         f"CC must be at least {needed * 1e12:.4g} pF ({CC_FACTOR:g} times the loop's bound "
-        f"at {TARGET_MARGIN:g} deg), above the largest {CC_MODEL} of {largest:g} x {largest:g} um "
-        f"({float(np.min(capacitances[largest])) * 1e12:.4g} pF)")
+        f"at {TARGET_MARGIN:g} deg), above {units} units of the largest {CC_MODEL} of "
+        f"{side:g} x {side:g} um ({float(np.min(capacitances[units, side])) * 1e12:.4g} pF)")
 
 
 def draw_cc(needed, capacitor_tables):
-    capacitances = {side: np.array([table.capacitance(side, side) for table in capacitor_tables])
-                    for side in mim_sides()}
-    side = pick_side(needed, capacitances)
-    return Mim(CC_MODEL, side, side), capacitances[side]
+    """CC as the fewest equal square units that reach needed, each of the least side."""
+    single = {side: np.array([table.capacitance(side, side) for table in capacitor_tables])
+              for side in mim_sides()}
+    capacitances = {(units, side): units * capacitance
+                    for units in range(1, MOST_UNITS + 1) for side, capacitance in single.items()}
+    units, side = pick_side(needed, capacitances)
+    return Mim(CC_MODEL, side, side, units), capacitances[units, side]
 
 
 # COMPENSATION
@@ -211,5 +216,6 @@ def dumps(sized_text, compensation):
         HEADER, body, "", "# COMPENSATION",
         *params.section_lines("resistor", "rz", rz.model, (("w", rz.w), ("l", rz.l)),
                               [f"segments = {rz.segments}"])[1:],
-        *params.section_lines("capacitor", "cc", cc.model, (("w", cc.w), ("l", cc.l)), []),
+        *params.section_lines("capacitor", "cc", cc.model, (("w", cc.w), ("l", cc.l)),
+                              [f"units = {cc.units}"]),
         ""])

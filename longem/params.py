@@ -29,7 +29,7 @@ CORE_CAPACITORS = ("cc",)
 COMPENSATION = {"resistor": ("rz",), "capacitor": ("cc",)}
 KEYS = {"device": ("model", "w", "l", "units"),
         "resistor": ("model", "w", "l", "segments"),
-        "capacitor": ("model", "w", "l")}
+        "capacitor": ("model", "w", "l", "units")}
 RECORD_KEYS = ("gm1_us", "k", "digest")
 DIGEST = re.compile(r"[0-9a-f]{16}")
 FILE_KEYS = {"cell", "kit", "target", "core", *KEYS}
@@ -73,6 +73,7 @@ class Mim:
     model: str
     w: float
     l: float
+    units: int
 
     @property
     def subckt(self):
@@ -176,7 +177,7 @@ def capacitor(data, name):
             raise ParamError(f"{where}: {key} = {value} um is outside the kit's "
                              f"{rule['min']} to {rule['max']} um")
         sides[key] = value
-    return Mim(model, sides["w"], sides["l"])
+    return Mim(model, sides["w"], sides["l"], _count(table, "units", where))
 
 
 def check_pair(devices):
@@ -319,7 +320,8 @@ def dumps(core, header):
                for name, part in core.devices.items()]
               + [("resistor", name, part, [f"segments = {part.segments}"])
                  for name, part in core.resistors.items()]
-              + [("capacitor", name, part, []) for name, part in core.capacitors.items()])
+              + [("capacitor", name, part, [f"units = {part.units}"])
+                 for name, part in core.capacitors.items()])
     for group, name, part, count in tables:
         if name in GROUPS:
             lines += ["", f"# {GROUPS[name]}"]

@@ -217,8 +217,9 @@ class Core:
                 self.passives.append(Passive(array.name, array.nodes[0], array.nodes[1],
                                              self._chain(array, tables_dir)))
             else:
-                self.passives.append(Passive(array.name, *array.nodes, self._capacitance(
-                    array.model, *_size(array), tables_dir), True))
+                capacitance = self._capacitance(array.model, *_size(array), tables_dir)
+                self.passives.append(Passive(array.name, *array.nodes,
+                                             array.units * capacitance, True))
         for net in self.wiring:
             if net not in {node for array in self.arrays for node in array.nodes}:
                 raise PredictError(f"wiring capacitance on {net}, which the core does not have")

@@ -49,7 +49,8 @@ def layout_params(core, source):
              ("segments", res.segments)]))
     for name, cap in sorted(core.capacitors.items()):
         lines.append(f"dict set params {name} " + _tcl_dict(
-            [("model", cap.model), ("w", size(cap.w)), ("l", size(cap.l))]))
+            [("model", cap.model), ("w", size(cap.w)), ("l", size(cap.l)),
+             ("units", cap.units)]))
     return "\n".join(lines) + "\n"
 
 
@@ -69,7 +70,9 @@ def bench_params(core, source):
                      f"{name}_l={size(res.l)}")
         counts.append(f"{name}_units")
     for name, cap in sorted(core.capacitors.items()):
-        lines.append(f".param {name}_w={size(cap.w)} {name}_l={size(cap.l)}")
+        lines.append(f".param {name}_units={cap.units} {name}_w={size(cap.w)} "
+                     f"{name}_l={size(cap.l)}")
+        counts.append(f"{name}_units")
 
     # The control language sees no .param, so the unit counts are handed on as vectors.
     lines += [f".csparam {count}={{{count}}}" for count in counts]

@@ -40,36 +40,83 @@ def run(longem, sized, out, *more):
 
 # THE ONE COMPARISON
 def test_capacitance_at_the_bound_is_taken():
-    assert compensate.pick_side(1.0e-12, {10.0: np.array([1.0e-12, 1.2e-12])}) == 10.0
+    assert compensate.pick_side(1.0e-12, {(1, 10.0): np.array([1.0e-12, 1.2e-12])}) == (1, 10.0)
 
 
 def test_capacitance_a_hair_below_is_refused():
     with pytest.raises(CompensationError, match="at least 1 pF"):
-        compensate.pick_side(1.0e-12 * (1 + 1e-9), {10.0: np.array([1.0e-12, 1.2e-12])})
+        compensate.pick_side(1.0e-12 * (1 + 1e-9), {(1, 10.0): np.array([1.0e-12, 1.2e-12])})
 
 
 def test_least_side_that_meets_the_bound():
-    capacitances = {12.0: np.array([1.1e-12]), 10.0: np.array([1.0e-12 * (1 - 1e-9)]),
-                    11.0: np.array([1.0e-12])}
-    assert compensate.pick_side(1.0e-12, capacitances) == 11.0
+    capacitances = {(1, 12.0): np.array([1.1e-12]), (1, 10.0): np.array([1.0e-12 * (1 - 1e-9)]),
+                    (1, 11.0): np.array([1.0e-12])}
+    assert compensate.pick_side(1.0e-12, capacitances) == (1, 11.0)
 
 
 def test_least_capacitance_over_the_points_is_compared():
     # 1.2 pF at one point does not carry a side that has 0.9 pF at another
-    capacitances = {10.0: np.array([1.2e-12, 0.9e-12]), 12.0: np.array([1.3e-12, 1.0e-12])}
-    assert compensate.pick_side(1.0e-12, capacitances) == 12.0
+    capacitances = {(1, 10.0): np.array([1.2e-12, 0.9e-12]),
+                    (1, 12.0): np.array([1.3e-12, 1.0e-12])}
+    assert compensate.pick_side(1.0e-12, capacitances) == (1, 12.0)
 
 
-def test_bound_above_the_largest_mim_is_refused(root):
-    grid = tables.load_grid(root / "designs/tables.toml")
-    opened = [tables.open_table(grid, root / TABLES, "cap_mim_m3_1", "tt", 27)]
-    with pytest.raises(CompensationError, match=r"at least 5 pF .* 30 x 30 um \(1\.8\d* pF\)"):
-        compensate.draw_cc(5e-12, opened)
+@pytest.mark.parametrize("order", [1, -1])
+def test_fewer_units_before_a_smaller_side_either_order(order):
+    drawings = [((2, 10.0), np.array([1.1e-12])), ((1, 20.0), np.array([1.0e-12]))][::order]
+    assert compensate.pick_side(1.0e-12, dict(drawings)) == (1, 20.0)
 
 
 def test_mim_sides():
     sides = compensate.mim_sides()
     assert sides[0] == 2.0 and sides[-1] == 30.0 and len(sides) == 57
+
+
+# UNITS IN PARALLEL
+@pytest.fixture(scope="module")
+def typical_mim(request):
+    root = request.config.rootpath
+    grid = tables.load_grid(root / "designs/tables.toml")
+    return [tables.open_table(grid, root / TABLES, "cap_mim_m3_1", "tt", 27)]
+
+
+def test_one_unit_while_the_largest_is_enough(typical_mim):
+    largest = typical_mim[0].capacitance(30.0, 30.0)
+    cc, farad = compensate.draw_cc(largest, typical_mim)
+    assert (cc.units, cc.w, cc.l) == (1, 30.0, 30.0)
+    assert farad[0] == largest
+
+
+def test_two_units_just_past_the_largest(typical_mim):
+    largest = typical_mim[0].capacitance(30.0, 30.0)
+    cc, farad = compensate.draw_cc(largest * (1 + 1e-6), typical_mim)
+    assert (cc.units, cc.w, cc.l) == (2, 21.5, 21.5)
+    assert cc.w / compensate.SIDE_STEP == round(cc.w / compensate.SIDE_STEP)
+    assert 2 * typical_mim[0].capacitance(21.0, 21.0) < largest
+    assert farad[0] == 2 * typical_mim[0].capacitance(21.5, 21.5)
+
+    # By hand from the kit's typical terms, 2.00 fF/um2 and 0.19 fF/um on a side
+    # 0.025 um short: 2 x (21.475^2 x 2.00 + 4 x 21.475 x 0.19) fF = 1877.3 fF.
+    assert farad[0] == pytest.approx(1877.3e-15, rel=0.005)
+
+
+def test_most_units_at_the_bound_are_taken(typical_mim):
+    most = compensate.MOST_UNITS * typical_mim[0].capacitance(30.0, 30.0)
+    cc, _ = compensate.draw_cc(most, typical_mim)
+    assert (cc.units, cc.w) == (compensate.MOST_UNITS, 30.0)
+
+
+def test_bound_above_the_most_units_is_refused(typical_mim):
+    most = compensate.MOST_UNITS * typical_mim[0].capacitance(30.0, 30.0)
+    with pytest.raises(CompensationError,
+                       match=rf"above {compensate.MOST_UNITS} units of the largest "
+                             r"cap_mim_m3_1 of 30 x 30 um \(7\.27\d* pF\)"):
+        compensate.draw_cc(most * (1 + 1e-6), typical_mim)
+
+
+def test_bound_that_is_not_a_number_draws_nothing(typical_mim):
+    with pytest.raises(CompensationError, match="at least nan pF"):
+        compensate.draw_cc(float("nan"), typical_mim)
 
 
 # LARGEST OVER THE POINTS
@@ -181,6 +228,7 @@ def test_written_file_is_the_sized_one_compensated(written, sized):
     assert core.devices == plain.devices and core.resistors["rs"] == plain.resistors["rs"]
     assert core.resistors["rz"].w == 0.69 and core.capacitors["cc"].w == core.capacitors["cc"].l
     assert core.record == plain.record and core.record is not None
+    assert re.search(r"^\[capacitor\.cc\]\n(?:.*\n)*units = 1$", text, re.M)
 
 
 def test_committed_sized_file_compensates_to_the_committed_file(root):
@@ -195,6 +243,7 @@ def test_printed_figures(written):
     for name in ("rz", "rz_needed", "cc", "cc_needed", "pm_least"):
         assert re.search(rf"^{name} = ", result.stdout, re.M), name
     assert len(re.findall(r"^# \S+ -?\d+ C: rz_bound = .* pm = ", result.stdout, re.M)) == 15
+    assert re.search(r"^cc = 1 unit of \d+(\.5)? x \d+(\.5)? um, ", result.stdout, re.M)
 
 
 # FAULT
@@ -208,3 +257,24 @@ def test_fault_patch_swaps_the_one_comparison(root, tmp_path):
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", root / PATCH], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_fault_patch_picks_the_least_mim(root, tmp_path, typical_mim):
+    shutil.copytree(root / "longem", tmp_path / "longem")
+    result = subprocess.run(["patch", "-p1", "-i", root / PATCH], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    needed = 2 * typical_mim[0].capacitance(30.0, 30.0)
+    # The patched copy goes first on the path, ahead of the working directory.
+    script = (f"import sys; sys.path.insert(0, {str(tmp_path)!r}); import longem; "
+              f"from longem import compensate, tables; "
+              f"table = tables.open_table(tables.load_grid('designs/tables.toml'), "
+              f"'{TABLES}', 'cap_mim_m3_1', 'tt', 27); "
+              f"cc, _ = compensate.draw_cc({needed!r}, [table]); "
+              f"print(longem.__file__); print(cc.units, cc.w, cc.l)")
+    result = subprocess.run([sys.executable, "-c", script], cwd=root, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
+    where, drawn = result.stdout.splitlines()
+    assert where == str(tmp_path / "longem" / "__init__.py")
+    assert drawn.split() == ["1", "2.0", "2.0"]

@@ -1,3 +1,6 @@
+import dataclasses
+import re
+
 import pytest
 
 from longem import cmbias, netlist, params
@@ -71,3 +74,18 @@ def test_sizes_that_differ_from_the_parameters_are_refused(root):
     with pytest.raises(ParamError, match=r"cells.spice: MA5 is 1 x nfet_01v8_lvt w=0.42 l=3, "
                                          r"but the parameters give 1 x nfet_01v8_lvt w=0.42 l=4"):
         cmbias.check_sizes(found, params.load(root / "designs/cmbias.params.toml"))
+
+
+@pytest.mark.parametrize("drawn, given", [(1, 2), (2, 1)])
+def test_cc_count_that_differs_from_the_parameters_is_refused(root, drawn, given):
+    text = (root / "netlist" / "cmbias.spice").read_text()
+    single = re.search(r"^XCC\[0\] (.*)$", text, re.M)
+    units = "\n".join(f"XCC[{index}] {single.group(1)}" for index in range(drawn))
+    found = netlist.read(text.replace(single.group(0), units), "cells.spice", CELL, cmbias.PORTS)
+    core = params.load(root / "designs/cmbias.params.toml")
+    cc = dataclasses.replace(core.capacitors["cc"], units=given)
+    core = dataclasses.replace(core, capacitors={"cc": cc})
+    with pytest.raises(ParamError, match=rf"cells.spice: CC is {drawn} x cap_mim_m3_1 w=12 l=12, "
+                                         rf"but the parameters give {given} x cap_mim_m3_1 "
+                                         rf"w=12 l=12"):
+        cmbias.check_sizes(found, core)

@@ -146,6 +146,21 @@ def test_solutions_take_only_the_seeds_of_their_point(order):
     assert found == rows
 
 
+# CC UNITS
+def test_cc_units_add_up_in_the_model(root):
+    design = "tests/cases/cc_units2/cmbias.params.toml"
+    core_params = params.load(root / design)
+    grid = tables.load_grid(root / "designs/tables.toml")
+    found = predict.points(grid)
+    chosen = [found[number] for number in predict.pick(found, "tt", 27)]
+    drawn = views.netlist(core_params, design, root / "designs/cmbias.sch")
+    core = predict.Core(core_params, grid, root / TABLES, chosen,
+                        netlist=netlist.read(drawn, design, "cmbias", cmbias.PORTS))
+    unit = tables.open_table(grid, root / TABLES, "cap_mim_m3_1", "tt", 27).capacitance(12, 12)
+    value = next(passive.value for passive in core.passives if passive.name == "CC")
+    assert value[0] == pytest.approx(2 * unit, rel=1e-12)
+
+
 # INPUT PAIR IN TRIODE
 # With K = 8 at the slow corner and -40 C the OTA input pair runs below 40 mV of VDS.
 @pytest.fixture(scope="module")

@@ -1,4 +1,5 @@
 import re
+import shutil
 
 import pytest
 
@@ -67,6 +68,27 @@ def test_smallest_nfet_width(longem, tmp_path):
 
     schematic = (build / "xschem" / "cmbias.sch").read_text()
     assert len(re.findall(r"\{name=M1\[3:0\] W=0\.42 L=1 ", schematic)) == 1
+
+
+def test_cc_units_as_an_array(root, longem, tmp_path):
+    designs = tmp_path / "designs"
+    designs.mkdir()
+    shutil.copy(root / CASES / "cc_units2" / "cmbias.params.toml", designs)
+    shutil.copy(root / "designs" / "cmbias.sch", designs)
+    build = tmp_path / "build"
+    result = longem("views", "cmbias", "--designs", designs, "--build", build)
+    assert result.returncode == 0, result.stderr
+
+    netlist = (build / "netlist" / "cmbias.spice").read_text().splitlines()
+    assert [line for line in netlist if line.startswith("XCC")] == [
+        "XCC[1] pg cz sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1",
+        "XCC[0] pg cz sky130_fd_pr__cap_mim_m3_1 W=12 L=12 m=1"]
+    schematic = (build / "xschem" / "cmbias.sch").read_text()
+    assert len(re.findall(r"\{name=CC\[1:0\] W=12 L=12 ", schematic)) == 1
+    layout = (build / "layout" / "cmbias.params.tcl").read_text().splitlines()
+    assert "dict set params cc {model cap_mim_m3_1 w 12 l 12 units 2}" in layout
+    bench = (build / "benches" / "cmbias" / "params.spice").read_text().splitlines()
+    assert ".param cc_units=2 cc_w=12 cc_l=12" in bench
 
 
 def test_no_multiplier_on_instances(longem, tmp_path):

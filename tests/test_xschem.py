@@ -237,6 +237,16 @@ def test_unit_count_moves_only_the_range(recount, tmp_path):
     assert new - old == Counter(added) and not old - new, f"added {dict(new - old)}"
 
 
+def test_cc_unit_count_moves_only_the_range(recount, tmp_path):
+    before, after = recount(("capacitor.cc", "units", 2))
+    _assert_changes(before, after, [("{name=CC[0:0] ", "{name=CC[1:0] ")])
+
+    old = Counter(_devices(before, tmp_path / "before"))
+    new = Counter(_devices(after, tmp_path / "after"))
+    added = {("sky130_fd_pr__cap_mim_m3_1", ("pg", "cz"), 12.0, 12.0): 1}
+    assert new - old == Counter(added) and not old - new, f"added {dict(new - old)}"
+
+
 def test_segment_count_moves_the_range_and_end_labels(recount, tmp_path):
     before, after = recount(("resistor.rz", "segments", 5))
     _assert_changes(before, after, [

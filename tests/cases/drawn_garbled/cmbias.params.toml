@@ -92,3 +92,4 @@ segments = 7
 model = "cap_mim_m3_1"
 w = 30.0
 l = 30.0
+units = 1

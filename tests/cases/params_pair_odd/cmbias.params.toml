@@ -96,3 +96,4 @@ segments = 7
 model = "cap_mim_m3_1"
 w = 12.0
 l = 12.0
+units = 1
