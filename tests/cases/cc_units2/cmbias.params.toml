@@ -3,6 +3,11 @@
 cell = "cmbias"
 kit = "sky130A"
 
+[target]
+gm1_us = 131.1
+k = 4
+digest = "431cb501523b2d84"
+
 [core]
 k = 4
 
