@@ -181,7 +181,8 @@ def _size(args):
                   file=sys.stderr)
 
     def progress(done, count, feasible, best):
-        print(f"# {done} of {count} trials, {feasible} feasible, best objective {best:.4g}",
+        best = f"{best:.4g}" if feasible else "none yet"
+        print(f"# {done} of {count} trials, {feasible} feasible, best objective {best}",
               file=sys.stderr)
 
     count = args.trials or target.trials

@@ -22,7 +22,7 @@ CONSTRAINTS = ("operating_point", "compensation", "gm1", "iout", "supply", "tail
                "pm")
 POWERUP_CANDIDATES = 5       # feasible trials whose power-up path is followed, best first
 PROGRESS_STEPS = 10          # progress lines over a search
-RS_TOLERANCE = 0.25          # of the RS step, for the root finder
+RS_TOLERANCE = 0.01          # of the RS step, for the root finder
 COARSE_STEPS = 10            # RS steps between the lengths of the first solve
 START_SCALE = 0.1            # V, of a start-up margin when shortfalls are compared
 UNITS = {"gm1": "uS", "iout": "uA", "supply": "uA", "tail_vds": "V", "startup_on": "V", "startup_off": "V",
@@ -280,12 +280,15 @@ class Evaluator:
         except Unsolved as error:
             return _unsolved(trial, str(error))
         if not bracketed:
+            # RS sits at the nearer end, which may still be within the tolerance
             gm1 = trial.reach[1] if self.target.gm1 > trial.reach[1] else trial.reach[0]
             trial.gm1 = gm1
             trial.gm1_error = abs(gm1 / self.target.gm1 - 1.0)
-            trial.missed["gm1"] = {"value": gm1 * 1e6, "limit": self.target.gm1 * 1e6,
-                                   "least": None, "relative": trial.gm1_error - GM1_TOLERANCE}
-            return trial
+            if trial.gm1_error > GM1_TOLERANCE:
+                trial.missed["gm1"] = {"value": gm1 * 1e6, "limit": self.target.gm1 * 1e6,
+                                       "least": None,
+                                       "relative": trial.gm1_error - GM1_TOLERANCE}
+                return trial
 
         try:
             plain, heated = self.cores(trial.params)

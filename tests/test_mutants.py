@@ -19,6 +19,11 @@ MUTANTS = {
         "tests/test_compensate.py::test_committed_sized_file_compensates_to_the_committed_file", 1),
     "least_length": ("tests/test_search.py::test_grid_length_at_the_least_is_taken", 1),
     "padded_seed": ("tests/test_predict.py::test_solutions_take_only_the_seeds_of_their_point", 2),
+    "objective_offset": (
+        "tests/test_search.py::test_objective_is_the_gm1_error_plus_the_spread_less_one", 1),
+    "rs_first_crossing": ("tests/test_search.py::test_crossing_at_the_longest_rs_is_taken", 2),
+    "unsolved_ranked": (
+        "tests/test_search.py::test_solved_trial_beats_an_unsolved_one_either_order", 2),
 }
 
 

@@ -132,6 +132,32 @@ def test_loop_refuses_a_swapped_device(typical, name):
         reversed_point.figures()
 
 
+# ONE POINT AT SEVERAL RESISTANCES
+def test_repeated_point_solves_each_resistance_as_its_own_core(root):
+    from longem import search
+    grid = tables.load_grid(root / "designs/tables.toml")
+    found = predict.points(grid)
+    chosen = [found[number] for number in predict.pick(found, "tt", 27)]
+    core_params = params.load(root / "designs/cmbias.params.toml")
+    lengths = [7.5, 11.0]
+    table = tables.open_table(grid, root / TABLES, "res_xhigh_po", "tt", 27)
+    rs = core_params.resistors["rs"]
+    both = predict.Core(core_params, grid, root / TABLES, chosen * 2, netlist=committed(root))
+    both.set_resistance("RS", [rs.segments * table.resistance(rs.w, length)
+                               for length in lengths])
+    _, states, converged = both.solve(both.seed())
+    assert converged.all()
+    for number, length in enumerate(lengths):
+        alone = predict.Core(search.with_rs(core_params, length), grid, root / TABLES, chosen,
+                             netlist=committed(root))
+        _, single, _ = alone.solve(alone.seed())
+        assert states["M1"]["gm"][number] == pytest.approx(single["M1"]["gm"][0], rel=1e-9)
+    # the shorter RS carries more current, so a swap of the rows shows
+    assert states["M1"]["gm"][0] > 1.2 * states["M1"]["gm"][1]
+    with pytest.raises(predict.PredictError, match="2 values of RS wanted"):
+        both.set_resistance("RS", [1e5])
+
+
 # SEEDS OF THE CUT
 # A core whose every solve stays at its seed, so that each point has one solution
 # for each of its own seeds, and none from the padding of a shorter row.
@@ -315,7 +341,11 @@ def test_committed_core_has_no_misses(longem, root):
     ("rs_double", ["iout (iout_ua) at slow -40 C", "pm (pm_deg) at fast 125 C"]),
 ])
 def test_variant_misses(longem, root, case, named):
-    result = longem("predict", "cmbias", "--params", f"tests/cases/{case}/cmbias.params.toml")
+    # a case with a target file of its own was sized for that target
+    own = root / f"tests/cases/{case}/cmbias.toml"
+    target = ["--target", own] if own.is_file() else []
+    result = longem("predict", "cmbias", "--params", f"tests/cases/{case}/cmbias.params.toml",
+                    *target)
     assert result.returncode == 1, result.stderr
     last = result.stdout.splitlines()[-1]
     found = misses_from_rows(root, result.stdout)

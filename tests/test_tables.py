@@ -649,3 +649,35 @@ def test_refused(built, longem, arguments, message):
     assert result.returncode != 0
     assert result.stderr.startswith("longem: "), result.stderr
     assert message in result.stderr, result.stderr
+
+
+# FIT OF A STACK
+def test_tensor_spline_is_the_fit_of_each_axis(rng=np.random.default_rng(7)):
+    from scipy.interpolate import make_interp_spline
+    axes = [np.array([0.0, 0.1, 0.3, 0.6, 1.0]), np.array([0.0, 0.5, 1.0, 1.5]),
+            np.array([-1.0, 0.0, 0.5, 2.0, 3.0, 4.0])]
+    values = rng.normal(size=(5, 4, 6, 2))
+    coefficients = values
+    for number, axis in enumerate(axes):
+        spline = make_interp_spline(axis, np.moveaxis(coefficients, number, 0), k=3)
+        coefficients = np.moveaxis(spline.c, 0, number)
+    found = tables.tensor_spline(axes, values)
+    assert np.allclose(found.c, coefficients, rtol=1e-12, atol=1e-12)
+    # the fit passes through the values at the grid's points
+    assert found((0.3, 1.0, 0.5))[1] == pytest.approx(values[2, 2, 2, 1], abs=1e-12)
+
+
+def test_repeated_stack_reads_each_row_in_its_table(built, root):
+    fast = tables.open_table(built, root / TABLES, "nfet_01v8_lvt", "fast", 27, 1.0)
+    slow = tables.open_table(built, root / TABLES, "nfet_01v8_lvt", "slow", 27, 1.0)
+    stack = tables.MosStack([fast, slow], 1.0)
+    vgs, vds, vsb = np.array([[0.5], [0.5]]), np.array([[0.4], [0.4]]), np.array([[0.0], [0.0]])
+    plain = stack.evaluate(vgs, vds, vsb)
+    for rows in ([1, 0, 1], [0, 0]):
+        shape = (len(rows), 1)
+        found = stack.repeated(rows).evaluate(np.full(shape, 0.5), np.full(shape, 0.4),
+                                              np.zeros(shape))
+        for number, row in enumerate(rows):
+            assert found["id_per_w"][number, 0] == plain["id_per_w"][row, 0]
+    # the fast table carries more current than the slow one, so a swap shows
+    assert plain["id_per_w"][0, 0] > 1.2 * plain["id_per_w"][1, 0]
