@@ -385,8 +385,11 @@ class Core:
                 return f"{device.name}: {error}"
         return None
 
-    def operating_point(self):
-        voltages, states, converged = self.solve(self.seed())
+    def operating_point(self, seed=None):
+        """The solution from the square-law seed, with the nodes that seed gives taken from it."""
+        start = self.seed()
+        start.update({node: seed[node] for node in self.nodes if node in (seed or {})})
+        voltages, states, converged = self.solve(start)
         if not converged.all():
             worst = int(np.argmin(converged))
             raise PredictError(f"the operating point did not converge in {ITERATIONS} Newton "

@@ -24,6 +24,8 @@ POWERUP_CANDIDATES = 5       # feasible trials whose power-up path is followed, 
 PROGRESS_STEPS = 10          # progress lines over a search
 RS_TOLERANCE = 0.01          # of the RS step, for the root finder
 COARSE_STEPS = 10            # RS steps between the lengths of the first solve
+OFF_TARGET_VIOLATION = 100.0  # above the sum of the other shortfalls of a trial at the target
+UNSOLVED_VIOLATION = 1e9
 START_SCALE = 0.1            # V, of a start-up margin when shortfalls are compared
 UNITS = {"gm1": "uS", "iout": "uA", "supply": "uA", "tail_vds": "V", "startup_on": "V", "startup_off": "V",
          "pm": "deg", "powerup": "points"}
@@ -293,7 +295,9 @@ class Evaluator:
         try:
             plain, heated = self.cores(trial.params)
             op = plain.operating_point()
-            heated_op = heated.operating_point()
+            # RS's temperature coefficient moves the solution a little, and RZ
+            # and CC carry no current, so both solves start from the plain one
+            heated_op = heated.operating_point(op.voltages)
             margins = predict.startup(plain, op)
         except (ParamError, tables.TableError) as error:
             return _unsolved(trial, str(error))
@@ -303,7 +307,7 @@ class Evaluator:
             compensated = predict.Core(trial.params, self.grid, self.tables_dir,
                                        wiring=self.target.wiring, stacks=self.stacks,
                                        netlist=self.netlist)
-            figures = compensated.operating_point().figures()
+            figures = compensated.operating_point(op.voltages).figures()
         except compensate.CompensationError as error:
             trial.missed["compensation"] = {"value": math.nan, "limit": math.nan,
                                             "least": True, "relative": math.inf,
@@ -455,10 +459,20 @@ def search(target, grid, tables_dir, trials=None, report=None, progress=None, *,
 
 
 def _violation(trial, name):
+    """The constraint's value for TPE, in the order of better().
+
+    TPE ranks trials that miss by the sum of these values, so a trial off the
+    gm1 target is put behind every trial at it, and an unsolved one behind
+    both. Without the offset the trials whose current the start-up helper
+    holds, off the target by 0.1 to 0.4 of it, ranked ahead of trials at the
+    target, and TPE kept drawing them.
+    """
     if name not in trial.missed:
         return 0.0
     relative = trial.missed[name]["relative"]
-    return float(relative) if math.isfinite(relative) else 1e9
+    if not math.isfinite(relative):
+        return UNSOLVED_VIOLATION
+    return float(relative) + (OFF_TARGET_VIOLATION if name == "gm1" else 0.0)
 
 
 # MESSAGES

@@ -22,7 +22,7 @@ The machine must provide Python 3.11, ngspice, Magic, xschem, the sky130A PDK un
 | Step | Command | Reads | Writes |
 |---|---|---|---|
 | Device tables | `longem tables` | `designs/tables.toml`, the corners of `signoff/cmbias.limits.toml` | `build/tables/` |
-| Sizing | `longem size cmbias` | `designs/cmbias.toml`, `netlist/cmbias.spice`, `build/tables/` | `designs/cmbias.sized.toml` |
+| Sizing | `longem size cmbias` (`make size` in place, `make designs` into `build/designs/`) | `designs/cmbias.toml`, `netlist/cmbias.spice`, `build/tables/` | `designs/cmbias.sized.toml` |
 | Compensation | `longem compensate cmbias` | the sized file, `designs/cmbias.toml`, `netlist/cmbias.spice`, `build/tables/` | `designs/cmbias.params.toml` |
 | Views | `longem views cmbias` (xschem netlists the sized schematic) | `designs/cmbias.params.toml`, `designs/cmbias.sch`, `designs/cmbias.toml` | `build/netlist/`, `build/xschem/`, `build/layout/cmbias.params.tcl`, `build/benches/cmbias/params.spice` |
 | Predictions | `longem predict cmbias`, `longem startup cmbias` | `designs/cmbias.params.toml`, `netlist/cmbias.spice`, the wiring of `designs/cmbias.toml`, `build/tables/`, `signoff/cmbias.limits.toml` | the predicted figures, marked where they miss the specification, and start-up margins at each corner and temperature, on standard output |
@@ -34,7 +34,21 @@ The committed parameters in `designs/` are the design database, and the views an
 
 `longem size` writes the target it sized for into a `[target]` table of the sized file, and `longem compensate` carries that table into the parameters. The table holds the target's `gm1_us` and `k` and a `digest`, the first 16 hex digits of the sha256 of the target file's parsed values, so an edited comment keeps the digest and any changed value does not. `compensate`, `views`, `predict` and `startup` compare the table with the target file in use (`--target`, default `designs/cmbias.toml`). They exit with 2 and name both figures, or both digests, when the two differ, and they refuse a file without the table as one that `longem size` did not write. A changed target must therefore be sized again before the views follow it, and a failed `size` writes nothing. The parameter files of the test cases carry the table too, and `tests/cases/write_records.py` writes it again after a change of the target.
 
-`longem size cmbias` is a TPE search of optuna with the target's seed and trial count, on one thread. Each trial draws the sizes of every device from the target's unit grid (M1 and M2 share one size and an even count) and the length of RS, solves the core from the tables at the fifteen corner and temperature points, compensates it as `longem compensate` does, and checks its constraints: gm1 within 2% of the target at typical and 27 C, IOUT of at least 1 uA at slow and -40 C and a supply of at most 45 uA at fast and 125 C, both also with the kit's resistor temperature coefficients applied, an OTA tail VDS of at least 0.12 V at slow and -40 C, the start-up margins at the slow and fast corners, a phase margin of at least 50° at every point with the target's wiring capacitances, and a power-up into the intended state at every point. The objective is the gm1 error plus the gm1·RS spread less one. The power-up path is followed only for a trial that meets every other constraint and betters the best trial so far. When no trial meets every constraint, the command exits with 2 and names the constraints that the best trial missed, with their figures.
+`longem size cmbias` is a TPE search of optuna with the target's seed and trial count, on one thread. Each trial draws the sizes of every device from the target's unit grid (M1 and M2 share one size and an even count), and RS's length is then solved rather than drawn. gm1 falls as RS grows, so one solve over a ladder of lengths 0.5 um apart finds where gm1 at typical and 27 C crosses the target, `brentq` of scipy solves within that interval, and the root is put on the grid's nearest 0.05 um step. Where gm1 crosses the target more than once, the crossing at the longest RS is taken. Where the grid's RS range holds no crossing, the trial records the gm1 that it reaches at both ends and keeps the nearer end, which still counts as at the target when it is within 2%. The core is then solved from the tables at the fifteen corner and temperature points, compensated as `longem compensate` does, and checked against its constraints: gm1 within 2% of the target at typical and 27 C, IOUT of at least 1 uA at slow and -40 C and a supply of at most 45 uA at fast and 125 C, both also with the kit's resistor temperature coefficients applied, an OTA tail VDS of at least 0.12 V at slow and -40 C, the start-up margins at the slow and fast corners, a phase margin of at least 50° at every point with the target's wiring capacitances, and a power-up into the intended state at every point. The objective is the gm1 error plus the gm1·RS spread less one. A trial without an operating point never ranks ahead of a solved one, nor a trial off the gm1 target ahead of one at it, both in the command's own ranking and in the constraint values that TPE is given. After the search the power-up path is followed on the feasible trials in the order of their objective, until one reaches the intended state at every point or five have not. One progress line for each tenth of the trials goes to standard error, with the trials done, the feasible ones so far and the best objective, and at the end `size` prints the chosen sizes and the gm1 reached against the target in uS.
+
+Before the search, `size` refuses, with the key or the range named, an unknown key anywhere in the target file, a `--trials` below 1, and a gm1 target outside the band that the grid's RS can reach at the target's K. That band runs from half the square law's gm1·RS over the longest RS to K·ln K, the weak-inversion limit, over the shortest. When no trial meets every constraint, the command exits with 2, writes nothing, and says in this order how many trials reached the gm1 target, the range of gm1 that the solved trials reached at typical and 27 C, and the constraints that the best trial at the target missed, with their figures.
+
+## A new target
+
+`longem` is `.venv/bin/longem`, or plain `longem` after `. .venv/bin/activate`. To size the core for another gm1 or K:
+
+1. Edit `[target]` in `designs/cmbias.toml`: `gm1_us` at typical and 27 C, and `k`.
+2. `make size` sizes and compensates the core in place, into `designs/cmbias.sized.toml` and `designs/cmbias.params.toml`. It exits with 2 and changes nothing when no trial meets every constraint.
+3. `make views` writes the views of the new parameters under `build/`.
+4. Copy the generated files that the `[[rebuilt]]` rows of `signoff/cmbias.toml` compare with their committed copies: `build/netlist/cmbias.spice` to `netlist/`, and `build/xschem/cmbias.sch` and `build/xschem/cmbias.sym` to `xschem/`.
+5. `make` builds everything again from the committed files and runs sign-off.
+
+Until step 2 has run, `compensate`, `views`, `predict` and `startup` refuse the old design, as it was sized for another target, so `make views`, `make` and CI fail too.
 
 The topology of the core is drawn once in `designs/cmbias.sch`, a hand-written xschem file, and nothing else describes it. `longem views` fills in the sizes from the parameters and turns each unit count into an instance array (`M1[3:0]`), and xschem netlists the sized schematic into `build/netlist/cmbias.spice`, an array as separate devices. The model that `size`, `compensate`, `predict` and `startup` solve takes its devices and their nets from the committed netlist (`--netlist` names another) and their sizes from the parameters, so a label moved in the drawing moves the prediction and LVS along with it. Testbenches are xschem schematics that place the `cmbias` symbol, with their ngspice control script in a code block, and `make benches` fails when a netlisted bench has no `.control` block. The `xschemrc` at the repository root adds `build/xschem` to the kit's search path, so xschem started from the root opens the benches as `make` netlists them.
 
