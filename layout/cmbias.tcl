@@ -11,7 +11,7 @@ set device_gap 0.6
 set ring_width 0.6
 set ring_clear 0.7
 set well_margin 0.4
-set spine_width 0.4
+set spine_width 0.5   ;# a via2's metal3 pad, so two pads close on a spine leave no notch
 set spine_pitch 0.8
 set block_gap 1.6
 set res_gap 0.6
@@ -647,6 +647,15 @@ foreach exit [lsort -real -index 2 $exits] {
         # The bottom plate is metal3, so a strap from the via runs east onto it.
         hwire metal3 $level $exit_x [expr {$plate_x0 + 1.0}] $track_width
         vwire metal3 [expr {$plate_x0 + 0.7}] $level $cap_y 0.6
+        # Metal3 that does not touch the capacitor must keep 1.34 um from it
+        # (capm.11), so a strap that runs closer below it is widened up to its
+        # edge, clear of the exit column's pads.
+        set capm_y0 [expr {$cell_y + [lindex $mim 1]}]
+        set run_top [expr {$level + $track_width / 2.0}]
+        if {$run_top < $capm_y0 && $capm_y0 - $run_top < 1.34} {
+            rect metal3 [expr {$exit_x + 0.55}] [expr {$level - $track_width / 2.0}] \
+                [expr {$plate_x0 + 1.0}] [expr {$capm_y0 + 0.05}]
+        }
     } else {
         via3 $exit_x $level
         add_landing $net $level

@@ -7,7 +7,7 @@ kit = "sky130A"
 [target]
 gm1_us = 131.1
 k = 2
-digest = "584f38427662caa0"
+digest = "d0ab96a4acb4ce61"
 
 [core]
 k = 2                 # PMOS ratio, M3 units over M4 units

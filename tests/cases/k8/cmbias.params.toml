@@ -7,7 +7,7 @@ kit = "sky130A"
 [target]
 gm1_us = 131.1
 k = 8
-digest = "16da7327b390a3da"
+digest = "bd7845ce3deb46f7"
 
 [core]
 k = 8                 # PMOS ratio, M3 units over M4 units

@@ -6,7 +6,7 @@ kit = "sky130A"
 [target]
 gm1_us = 131.1
 k = 4
-digest = "431cb501523b2d84"
+digest = "6e30ec4f4a6b602d"
 
 [core]
 k = 4

@@ -10,7 +10,7 @@ k = 2                 # PMOS ratio, M3 units over M4 units
 
 [search]
 seed = 1
-trials = 150
+trials = 120
 
 # UNIT GRID
 # The search picks each device's width, length and unit count from these lists,

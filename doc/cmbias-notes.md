@@ -46,9 +46,9 @@ The netlist that LVS reads, `netlist/cmbias.spice`, is xschem's netlist of the s
 
 ## Sizing
 
-The target file gives gm1 at typical and 27 C (131.1 uS, the hand core's predicted figure), K = 4, the search's seed (1) and trial count (300), the unit grid of each device, and the wiring capacitance of `pg`, `d2` and `da` (37.1, 35.4 and 18.8 fF). The wiring is the sum of the extracted capacitors on each net of the hand core, read from `signoff extract signoff/cmbias.toml cmbias` at commit d2abe77, less the 79.1 fF from `pg` to `cz` that lies across CC and scales with it. The extraction of the sized core gives 30.8, 24.6 and 14.9 fF, so the committed figures, which the search and the compensation read, are the larger ones.
+The target file gives gm1 at typical and 27 C (131.1 uS, the hand core's predicted figure), K = 4, the search's seed (1) and trial count (120), the unit grid of each device, and the wiring capacitance of `pg`, `d2` and `da` (37.1, 35.4 and 18.8 fF). The wiring is the sum of the extracted capacitors on each net of the hand core, read from `signoff extract signoff/cmbias.toml cmbias` at commit d2abe77, less the 79.1 fF from `pg` to `cz` that lies across CC and scales with it. The extraction of an earlier sized core gave 30.8, 24.6 and 14.9 fF, so the committed figures, which the search and the compensation read, are the larger ones.
 
-Each trial of the search draws a width, a length and a unit count for every device group from the grid, and a length of RS from 3 to 20 um in steps of 0.05 um. M1 and M2 share one size and an even count, so the pair can be placed in common centroid, and M3 is K units of M4. The trial is solved from the tables at the fifteen points, compensated as the section "Compensation" describes, and solved again with its RZ and CC. It meets its constraints when
+Each trial of the search draws a width, a length and a unit count for every device group from the grid. M1 and M2 share one size and an even count, so the pair can be placed in common centroid, and M3 is K units of M4. RS's length is then solved, not drawn. gm1 falls as RS grows at fixed device sizes, so one batched solve at typical and 27 C over a ladder of lengths 0.5 um apart, from 3 to 20 um, finds the interval in which gm1 crosses the target, and `brentq` of scipy solves within it to a hundredth of the 0.05 um step, each solve seeded from the ladder. The root is put on the nearest step. Where gm1 crosses the target more than once, the crossing at the longest RS, where the current is least, is taken. Where the range holds no crossing, the trial records the gm1 of both ends and keeps the nearer end, which counts as at the target when it lies within 2%. Such a trial is often one whose start-up helper never lets go: its gm1 stops falling as RS grows and stays well above the target. The trial is then solved from the tables at the fifteen points, compensated as the section "Compensation" describes, and solved again with its RZ and CC. It meets its constraints when
 
 - gm1 at typical and 27 C is within 2% of the target,
 - IOUT is at least 1 uA at slow and -40 C, and the supply at most 45 uA at fast and 125 C, both as ngspice simulates the resistors and with the kit's temperature coefficients applied (section "Resistor temperature coefficient"),
@@ -57,9 +57,9 @@ Each trial of the search draws a width, a length and a unit count for every devi
 - the phase margin of the full small-signal model, with the wiring capacitance, is at least 50° at every point,
 - and the supply sweep from 0 V reaches the intended operating point at every point.
 
-The objective is the gm1 error plus the gm1·RS spread (largest over least, less one). The power-up path costs as much as about sixty evaluations, so it is followed only for a trial that meets every other constraint and has a lower objective than the best trial so far, because no other trial can become the pick. TPE therefore learns the power-up outcome only from the trials on which the path ran.
+The objective is the gm1 error plus the gm1·RS spread (largest over least, less one). A trial without an operating point never ranks ahead of a solved one, and a trial off the gm1 target never ahead of one at it, and then the smaller sum of the shortfalls, each as a share of its limit, wins. TPE is given the same order in its constraint values: it ranks the trials that miss by the sum of those values, so a trial off the target carries 100 on top of its shortfall. Without that offset, seed 1 on the committed target found no feasible trial in 300, because the trials held by their start-up helper, off the target by 0.1 to 0.4 of it, ranked ahead of every trial at the target that missed by more, and TPE drew 162 of them. With it the same seed found 140 feasible trials in 300 (`longem size cmbias --verbose` with 300 trials at commit 7db35f3, without the offset and with it added). The power-up path costs as much as about sixty evaluations, so it is followed after the search, on the feasible trials in the order of their objective, until one reaches the intended state at every point or five have not.
 
-`make designs` at commit 0a23fab ran 300 trials in 141 s of CPU, and one trial (284) met every constraint, with a gm1 error of 1.25% and a predicted spread of 1.068. The power-up path ran once. Of the first 150 trials of an earlier run, two met every other constraint and the path was lost on both at low VDD, where the branch of the near-zero state ends in a fold. The path now jumps such a fold when the cut at that supply finds exactly one operating point (cmbias predictions note, "Power-up path"), and `tests/cases/powerup_fold` holds one of those two sizings.
+`make size` at this commit ran 120 trials, of which 46 met every constraint but the power-up. The best, trial 73, powered up as intended at every point on the first path followed, with gm1 of 130.88 uS (0.17% below the target) and a predicted spread of 1.015, against 1.068 for the core of the previous search. It has M1 and M2 of six 2/1 um units, PMOS units of 2/4 um, an OTA pair of four 4/0.75 um units with two 2/2 um loads and a 0.42/1 um tail, a helper of 1/0.5, 0.42/6 and 1/1 um, and RS of 10.1 um, and `longem compensate` gave RZ of seventeen 9.65 um segments and CC of one 20.5 x 20.5 um unit. The search's pick does not move with the trial count as long as trial 73 is within it, because TPE draws each trial from the trials before it only.
 
 The predicted figures below are those of `longem predict cmbias` and, for the phase margin, of `longem compensate cmbias` (with the wiring), at commit 0a23fab. The simulated ones are from `signoff run signoff/cmbias.toml` at the same commit, on the extracted netlist.
 
@@ -210,7 +210,7 @@ The hand core put RZ (seven 10 um segments) in series with CC (30 x 30 um), and 
 | Cg | cgg of M3, M4 and MOUT, cdd of MA2, MA4 and MS3, and the wiring of `pg` |
 | Cd | cdd of M4 and M2, cgg of MA1, and the wiring of `d2` |
 
-RZ must be at least 3.6 times the largest 1/gme over the points. It is drawn in res_xhigh_po segments of 0.69 um width, as few as reach that value at 10 um, each then shortened on a 0.05 um grid while the least resistance over the points still reaches it. CC must be at least twice the largest bound of the regulated loop for 60° of margin, taken at each point with the drawn RZ. It is a square cap_mim_m3_1, the least side on a 0.5 um grid from 2 to 30 um whose least capacitance over the points meets that value, and the step refuses a core that needs more than 30 x 30 um. One comparison in `pick_side` applies the bound, and the compensation fault swaps it. The step then solves the compensated core with the full small-signal model and the wiring, and prints the margin at every point.
+RZ must be at least 3.6 times the largest 1/gme over the points. It is drawn in res_xhigh_po segments of 0.69 um width, as few as reach that value at 10 um, each then shortened on a 0.05 um grid while the least resistance over the points still reaches it. CC must be at least twice the largest bound of the regulated loop for 60° of margin, taken at each point with the drawn RZ. It is drawn as the fewest equal square cap_mim_m3_1 units in parallel, at most four, each of the least side on a 0.5 um grid from 2 to 30 um for which the units' least capacitance over the points meets that value. One unit is kept while one is enough, and the step refuses a core that needs more than four units of 30 x 30 um (7.27 pF at typical and 27 C). `longem views` writes the units as an instance array, `CC[N-1:0]`, and the layout stacks them in one column. One comparison in `pick_side` applies the bound, and the compensation fault swaps it. The step then solves the compensated core with the full small-signal model and the wiring, and prints the margin at every point.
 
 The factors were set on the hand core's devices, with the step uncommitted on top of commit 58aab68. The bound reads the loop as two poles on `pg` and `d2` only, and the full model asks for more. With CC at the bound the full model gave 36.3° least margin, and at twice the bound 64.4°. The full model is also sensitive to RZ. Above about 3.9 times 1/gme the zero keeps the loop gain above unity up to the poles near 10 MHz, and below about 3.3 the margin falls again. With CC at twice the bound:
 
@@ -220,7 +220,7 @@ The factors were set on the hand core's devices, with the step uncommitted on to
 
 This window was found on one core only. The search keeps its own 50° constraint on the full model's margin, so a sizing for which the rule lands outside the window is rejected there.
 
-On the sized core the step gives RZ of seven 9 um segments (168.7 to 228.5 kohm, for 3.6 times 46.87 kohm at slow and 125 C) and CC of 12 x 12 um (0.259 to 0.334 pF, for twice 0.128 pF at fs and -40 C). The predicted least margin is 59.1° at fast and 125 C, and the extracted netlist gives 61.4° there (section "Sizing").
+On the core of the previous search the step gave RZ of seven 9 um segments and CC of 12 x 12 um, with a predicted least margin of 59.1° at fast and 125 C and 61.4° on the extracted netlist at commit 0a23fab. On the committed core it gives RZ of seventeen 9.65 um segments (439.4 to 595.0 kohm, for 3.6 times 122.1 kohm at slow and 125 C) and one CC unit of 20.5 x 20.5 um (0.752 to 0.960 pF, for twice 0.370 pF at fast and 125 C), and a predicted least margin of 91.4° at fast and 125 C (`make size` at this commit). Its M4 is 4 um long against 2 um before, so gme is lower and RZ longer.
 
 On the extracted netlist, IOUT settled to 1% of its final value within 3.3 us of the ramp's end after ramps of 1 us, 100 us and 1 ms. The longest settling was 3.28 us, after the 1 us ramp at slow and -40 C. The points were typical at 27 C, slow at -40 C, fast at 125 C, sf at -40 C, fs at 125 C, fast at -40 C and slow at 125 C, with gear integration and a largest step of tramp/500, but no less than 10 ns. A second simulation with trapezoidal integration gave the same figures.
 
