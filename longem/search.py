@@ -486,8 +486,14 @@ def failure(result, target):
     reached = [value for each in solved if each.reach for value in each.reach]
     if reached:
         parts.append(f"the solved trials reached {min(reached) * 1e6:.4g} to "
-                     f"{max(reached) * 1e6:.4g} uS there, with RS from {target.rs.shortest:g} "
-                     f"to {target.rs.longest:g} um")
+                     f"{max(reached) * 1e6:.4g} uS there between them, with RS from "
+                     f"{target.rs.shortest:g} to {target.rs.longest:g} um")
+        if not at_target:
+            nearest = min((each for each in solved if each.reach),
+                          key=lambda each: (each.gm1_error, each.number))
+            parts.append(f"the nearest, trial {nearest.number}, reached "
+                         f"{nearest.gm1 * 1e6:.4g} uS with RS of "
+                         f"{nearest.params.resistors['rs'].l:g} um")
     else:
         first = result.trials[0] if result.trials else None
         reason = first.missed["operating_point"]["reason"] if first else "no trials were run"

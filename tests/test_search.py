@@ -338,8 +338,8 @@ def test_target_just_past_the_supply_bound_is_refused(root, tmp_path):
     result = size(root, write(tmp_path, text), tmp_path / "out")
     assert result.returncode == 2
     assert re.search(r"2 of 2 trials reached gm1 = 136\.5 uS within 2% at typical and 27 C; "
-                     r"the solved trials reached 133\.8 to 137\.9 uS there, with RS from 8\.5 "
-                     r"to 8\.8 um; the best trial at the target, trial 0, misses "
+                     r"the solved trials reached 133\.8 to 137\.9 uS there between them, with RS "
+                     r"from 8\.5 to 8\.8 um; the best trial at the target, trial 0, misses "
                      r"supply = 45\.36 uA, wanted at most 45 uA", result.stderr), result.stderr
     assert not (tmp_path / "out").exists()
 
@@ -347,7 +347,9 @@ def test_target_just_past_the_supply_bound_is_refused(root, tmp_path):
 @pytest.mark.parametrize("gm1, says", [
     (140.7, r"misses supply = 46\.\d+ uA"),   # 137.9 uS at 8.5 um is within 2%
     (140.8, r"no trial of 2 reached gm1 = 140\.8 uS within 2% at typical and 27 C; "
-            r"the solved trials reached 133\.8 to 137\.9 uS there"),
+            r"the solved trials reached 133\.8 to 137\.9 uS there between them, with RS "
+            r"from 8\.5 to 8\.8 um; the nearest, trial 0, reached 137\.9 uS with RS of "
+            r"8\.5 um$"),
 ])
 def test_target_just_past_the_shortest_rs(root, tmp_path, gm1, says):
     text = target_text(root, gm1=gm1, trials=2, shortest=8.5, longest=8.8)

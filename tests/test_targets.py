@@ -22,9 +22,9 @@ SIZED = {
 # trial reaches, with the reason. At K = 2 the square law's gm1*RS is 1.17, so
 # RS of 3 um (9.46 kohm) gives about 124 uS at most in strong inversion; at
 # K = 8 it is 10.3, so RS of 20 um (63.1 kohm) gives at least about 164 uS.
-UNREACHED = {
-    "k2": "gm1 = 131.1 uS at K = 2 needs RS shorter than the grid's 3 um",
-    "k8": "gm1 = 131.1 uS at K = 8 needs RS longer than the grid's 20 um",
+UNREACHED = {   # the end of RS's range that the nearest trial stops at
+    "k2": 3,    # gm1 = 131.1 uS at K = 2 needs RS shorter than the grid's 3 um
+    "k8": 20,   # and at K = 8 longer than its 20 um
 }
 TOLERANCE = 0.02
 
@@ -101,6 +101,7 @@ def test_unreached_target_names_the_range_and_writes_nothing(sized, name):
     out, target, result = sized[name]
     assert result.returncode == 2, result.stdout
     assert re.search(r"no trial of 20 reached gm1 = 131\.1 uS within 2% at typical and 27 C; "
-                     r"the solved trials reached [\d.]+ to [\d.]+ uS there, with RS from 3 to "
-                     r"20 um$", result.stderr.strip()), result.stderr[-2000:]
+                     r"the solved trials reached [\d.]+ to [\d.]+ uS there between them, with "
+                     r"RS from 3 to 20 um; the nearest, trial \d+, reached [\d.]+ uS with RS "
+                     rf"of {UNREACHED[name]} um$", result.stderr.strip()), result.stderr[-2000:]
     assert not out.exists()

@@ -74,7 +74,9 @@ Over the fifteen points the predicted margin lies 1.1 to 3.1° below the extract
 
 ### Search time
 
-We timed `longem size cmbias --out DIR` with farm-bench as a whole process on one pinned core, three runs after a warm-up, at commit 3ad68c6, while CI and other jobs ran on other cores. The median was 128.4 s of wall time and 128.3 s of CPU (121.4 to 140.1 s), with a peak of 2.08 GB. Reading the tables and fitting the stacked splines of the 42 transistor sizes of the grid take about 25 s of that, once per run, and the proofs about 2 s. The architecture asks for about a minute, and the search takes two, because a trial that meets every constraint first came at trial 284.
+The architecture asks for a sizing of about a minute, and issue 22 for at most 60 s of CPU on one core. We timed `.venv/bin/longem size cmbias --out DIR` as a whole process on one pinned core, three runs after a warm-up, at commit COMMIT_FB, while sign-off and sizing runs of the other cases ran on other cores. The median was 49.0 s of CPU (48.9 to 50.6 s) and 50.2 s of wall time, with a peak of 2.10 GB. Reading the tables and fitting the stacked splines of the 42 transistor sizes take about 8 s of that, the power-up path of the pick about 7 s, and the imports and the proofs about 5 s, so the 120 trials take about 0.25 s each. That fixes the trial count at 120: a count of 150 took 58.6 s of user time in a run beside four others, too near the budget.
+
+The time per trial grows with the share of trials at the gm1 target, which are compensated and solved three times, while a trial off the target costs one batched solve of the RS ladder. The other targets of `tests/cases/` took 54 to 73 s of CPU for 150 trials each, in runs beside one another.
 
 ### The hand core
 
