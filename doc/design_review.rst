@@ -72,7 +72,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-15. The compensation fault reruns a search of 5 to 25 minutes.
      - Medium
      - Numeric functions built once, fifteen points solved at once, the fault rerunning only compensation.
-     - ``longem.model`` builds its numeric functions once a process with ``sympy.lambdify``, and ``longem predict cmbias`` solves the fifteen points in one batched Newton solve. One evaluation takes about 0.1 s of CPU ("cmbias predictions", section "Evaluation time"). ``longem compensate`` is its own step after the search, and the ``compensation_sign`` fault builds with ``longem compensate cmbias`` and ``make layout`` only. The search of 120 trials, with RS solved in each, takes about 49 s of CPU on one core ("cmbias design notes", section "Search time").
+     - ``longem.model`` builds its numeric functions once a process with ``sympy.lambdify``, and ``longem predict cmbias`` solves the fifteen points in one batched Newton solve. One evaluation takes about 0.1 s of CPU ("cmbias predictions", section "Evaluation time"). ``longem compensate`` is its own step after the search, and the ``compensation_sign`` fault builds with ``longem compensate cmbias`` and ``make layout`` only. The search of 120 trials, with RS solved in each, takes about 47 s of CPU on one core ("cmbias design notes", section "Search time").
    * - R2-1. The loop bench breaks the loop only at the PMOS gates, so the compensation capacitor from ``pg`` to the M2 drain closes positive feedback around the OTA, and a phase margin above 45° is printed for a loop that oscillates. A lag past 180° loses its sign, and a loop with no crossing prints 180.
      - High
      - The case held for the first compensation of the architecture. With an ideal 1 pF from ``pg`` to the M2 drain and no resistor, the core did not settle after a 1 us ramp at typical (IOUT swinging between 0.79 and 10.7 uA with a period of 0.96 us). Tian's method, with the break in series with the OTA output, gave a loop-gain phase of -258.5° to -265.5° at the unity crossing at typical, slow and fast. We put RZ (seven res_xhigh_po segments of 0.69 x 10 um) in series with a 30 x 30 um MIM capacitor, which keeps the path through the capacitor inverting up to the crossing. The same probe then gave 65.8° to 97.4° of margin on the extracted netlist over the 15 corner and temperature points, and IOUT settled within 3.3 us of the end of ramps of 1 us to 1 ms. The ``loop`` bench follows the rules that this case sets: the probe goes in series with the OTA output, the phase is unwrapped from DC and the margin is signed, and a run whose loop gain never reaches unity prints no margin, so that the row fails.

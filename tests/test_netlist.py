@@ -69,10 +69,10 @@ def test_reader_groups_units_and_chains(root):
 
 def test_sizes_that_differ_from_the_parameters_are_refused(root):
     text = (root / "netlist" / "cmbias.spice").read_text().replace(
-        "sky130_fd_pr__nfet_01v8_lvt L=4 W=0.42", "sky130_fd_pr__nfet_01v8_lvt L=3 W=0.42")
+        "sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42", "sky130_fd_pr__nfet_01v8_lvt L=3 W=0.42")
     found = netlist.read(text, "cells.spice", CELL, cmbias.PORTS)
     with pytest.raises(ParamError, match=r"cells.spice: MA5 is 1 x nfet_01v8_lvt w=0.42 l=3, "
-                                         r"but the parameters give 1 x nfet_01v8_lvt w=0.42 l=4"):
+                                         r"but the parameters give 1 x nfet_01v8_lvt w=0.42 l=1"):
         cmbias.check_sizes(found, params.load(root / "designs/cmbias.params.toml"))
 
 
@@ -85,7 +85,8 @@ def test_cc_count_that_differs_from_the_parameters_is_refused(root, drawn, given
     core = params.load(root / "designs/cmbias.params.toml")
     cc = dataclasses.replace(core.capacitors["cc"], units=given)
     core = dataclasses.replace(core, capacitors={"cc": cc})
-    with pytest.raises(ParamError, match=rf"cells.spice: CC is {drawn} x cap_mim_m3_1 w=12 l=12, "
+    side = f"w={cc.w:g} l={cc.l:g}"
+    with pytest.raises(ParamError, match=rf"cells.spice: CC is {drawn} x cap_mim_m3_1 {side}, "
                                          rf"but the parameters give {given} x cap_mim_m3_1 "
-                                         rf"w=12 l=12"):
+                                         rf"{side}"):
         cmbias.check_sizes(found, core)

@@ -91,7 +91,7 @@ def write(tmp_path, text, name="cmbias.toml"):
 def test_committed_target(root):
     found = targets.load(root / TARGET)
     assert found.gm1 == pytest.approx(131.1e-6)
-    assert found.k == 4 and found.trials == 300
+    assert found.k == 4 and found.trials == 120
     assert found.wiring == pytest.approx({"pg": 37.1e-15, "d2": 35.4e-15, "da": 18.8e-15})
     assert all(units % 2 == 0 for units in found.grid["pair"].units)
 

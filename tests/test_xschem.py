@@ -8,6 +8,10 @@ from pathlib import Path
 
 import pytest
 
+from longem import params
+
+from conftest import ROOT
+
 MULTIPLIERS = ("m", "mult", "mf", "nf")
 
 # The kit symbols write these on every transistor. They are ignored only while
@@ -243,16 +247,21 @@ def test_cc_unit_count_moves_only_the_range(recount, tmp_path):
 
     old = Counter(_devices(before, tmp_path / "before"))
     new = Counter(_devices(after, tmp_path / "after"))
-    added = {("sky130_fd_pr__cap_mim_m3_1", ("pg", "cz"), 12.0, 12.0): 1}
+    cc = params.load(ROOT / "designs/cmbias.params.toml").capacitors["cc"]
+    added = {("sky130_fd_pr__cap_mim_m3_1", ("pg", "cz"), cc.w, cc.l): 1}
     assert new - old == Counter(added) and not old - new, f"added {dict(new - old)}"
 
 
 def test_segment_count_moves_the_range_and_end_labels(recount, tmp_path):
     before, after = recount(("resistor.rz", "segments", 5))
+    # the committed RZ has more than five segments, whose inner nets drop out
+    count = params.load(ROOT / "designs/cmbias.params.toml").resistors["rz"].segments
+    assert count > 5
+    dropped = ",".join(f"rz_{number}" for number in range(count - 1, 3, -1))
     _assert_changes(before, after, [
-        ("{name=RZ[6:0] ", "{name=RZ[4:0] "),
-        ("{name=RZ_M lab=rz_6,rz_5,rz_4,", "{name=RZ_M lab=rz_4,"),
-        ("{name=RZ_P lab=d2,rz_6,rz_5,rz_4,", "{name=RZ_P lab=d2,rz_4,"),
+        (f"{{name=RZ[{count - 1}:0] ", "{name=RZ[4:0] "),
+        (f"{{name=RZ_M lab={dropped},", "{name=RZ_M lab=rz_4,"),
+        (f"{{name=RZ_P lab=d2,{dropped},", "{name=RZ_P lab=d2,rz_4,"),
     ])
 
     nets = ["cz", "rz_1", "rz_2", "rz_3", "rz_4", "d2"]

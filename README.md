@@ -36,7 +36,7 @@ The committed parameters in `designs/` are the design database, and the views an
 
 `longem size cmbias` is a TPE search of optuna with the target's seed and trial count, on one thread. Each trial draws the sizes of every device from the target's unit grid (M1 and M2 share one size and an even count), and RS's length is then solved rather than drawn. gm1 falls as RS grows, so one solve over a ladder of lengths 0.5 um apart finds where gm1 at typical and 27 C crosses the target, `brentq` of scipy solves within that interval, and the root is put on the grid's nearest 0.05 um step. Where gm1 crosses the target more than once, the crossing at the longest RS is taken. Where the grid's RS range holds no crossing, the trial records the gm1 that it reaches at both ends and keeps the nearer end, which still counts as at the target when it is within 2%. The core is then solved from the tables at the fifteen corner and temperature points, compensated as `longem compensate` does, and checked against its constraints: gm1 within 2% of the target at typical and 27 C, IOUT of at least 1 uA at slow and -40 C and a supply of at most 45 uA at fast and 125 C, both also with the kit's resistor temperature coefficients applied, an OTA tail VDS of at least 0.12 V at slow and -40 C, the start-up margins at the slow and fast corners, a phase margin of at least 50° at every point with the target's wiring capacitances, and a power-up into the intended state at every point. The objective is the gm1 error plus the gm1·RS spread less one. A trial without an operating point never ranks ahead of a solved one, nor a trial off the gm1 target ahead of one at it, both in the command's own ranking and in the constraint values that TPE is given. After the search the power-up path is followed on the feasible trials in the order of their objective, until one reaches the intended state at every point or five have not. One progress line for each tenth of the trials goes to standard error, with the trials done, the feasible ones so far and the best objective, and at the end `size` prints the chosen sizes and the gm1 reached against the target in uS.
 
-Before the search, `size` refuses, with the key or the range named, an unknown key anywhere in the target file, a `--trials` below 1, and a gm1 target outside the band that the grid's RS can reach at the target's K. That band runs from half the square law's gm1·RS over the longest RS to K·ln K, the weak-inversion limit, over the shortest. When no trial meets every constraint, the command exits with 2, writes nothing, and says in this order how many trials reached the gm1 target, the range of gm1 that the solved trials reached at typical and 27 C, and the constraints that the best trial at the target missed, with their figures.
+Before the search, `size` refuses, with the key or the range named, an unknown key anywhere in the target file, a `--trials` below 1, and a gm1 target outside the band that the grid's RS can reach at the target's K. That band runs from half the square law's gm1·RS over the longest RS to K·ln K, the weak-inversion limit, over the shortest. When no trial meets every constraint, the command exits with 2, writes nothing, and says in this order how many trials reached the gm1 target, the range of gm1 that the solved trials reached between them at typical and 27 C, and then either the constraints that the best trial at the target missed, with their figures, or, when no trial reached it, the gm1 and RS of the trial that came nearest.
 
 ## A new target
 

@@ -74,9 +74,34 @@ Over the fifteen points the predicted margin lies 1.1 to 3.1° below the extract
 
 ### Search time
 
-The architecture asks for a sizing of about a minute, and issue 22 for at most 60 s of CPU on one core. We timed `.venv/bin/longem size cmbias --out DIR` as a whole process on one pinned core, three runs after a warm-up, at commit COMMIT_FB, while sign-off and sizing runs of the other cases ran on other cores. The median was 49.0 s of CPU (48.9 to 50.6 s) and 50.2 s of wall time, with a peak of 2.10 GB. Reading the tables and fitting the stacked splines of the 42 transistor sizes take about 8 s of that, the power-up path of the pick about 7 s, and the imports and the proofs about 5 s, so the 120 trials take about 0.25 s each. That fixes the trial count at 120: a count of 150 took 58.6 s of user time in a run beside four others, too near the budget.
+The architecture asks for a sizing of about a minute, and the issue that solved RS for at most 60 s of CPU on one core. We timed `.venv/bin/longem size cmbias --out DIR` as a whole process on one pinned core, three runs after a warm-up, at commit 5b10283, while `make test` ran on other cores. The median was 46.7 s of CPU (46.3 to 50.8 s) and 46.7 s of wall time, with a peak of 2.09 GB. In a profile of an 80-trial run under cProfile, reading the tables and fitting the stacked splines of the 42 transistor sizes took about 8 s, and the power-up path of the pick about 11 s, which is about 7 s without the profiler. With the imports and the proofs at about 5 s, so the 120 trials take about 0.22 s each. That fixes the trial count at 120: a count of 150 took 58.6 s of user time in a run beside four others, too near the budget.
 
 The time per trial grows with the share of trials at the gm1 target, which are compensated and solved three times, while a trial off the target costs one batched solve of the RS ladder. The other targets of `tests/cases/` took 54 to 73 s of CPU for 150 trials each, in runs beside one another.
+
+### Other targets
+
+`tests/test_targets.py` sizes six targets, each the committed one with another gm1 and K, from the target files of `tests/cases/`. The figures below are from `longem size cmbias --target tests/cases/NAME/cmbias.toml`, `longem compensate` and `longem predict` of each, run by hand at commit 665a7dc with the target's 120 trials (the test runs the two that do not size with 20). All four that size meet gm1 within 2%, predict no miss of the specification at any of the fifteen points, and power up into the intended state at every point.
+
+| Case | Target | Feasible trials | Pick | gm1 reached | Spread | RZ | CC | Least predicted margin |
+|---|---|---|---|---|---|---|---|---|
+| `target_100us` | 100 uS, K = 4 | 33 | 23 | 99.85 uS | 1.080 | 10 x 9.4 um | 20.5 x 20.5 um | 59.6° (fast, 125 C) |
+| `target_160us` | 160 uS, K = 4 | 56 | 113 | 159.97 uS | 1.012 | 9 x 9.75 um | 9.5 x 9.5 um | 61.7° (fast, -40 C) |
+| `target_70us_k2` | 70 uS, K = 2 | 31 | 107 | 69.79 uS | 1.005 | 13 x 9.35 um | 16.5 x 16.5 um | 56.7° (fast, 27 C) |
+| `target_300us_k8` | 300 uS, K = 8 | 35 | 116 | 300.01 uS | 1.020 | 9 x 9.9 um | 13.5 x 13.5 um | 71.8° (fast, 125 C) |
+
+K = 2 and K = 8 both size on the committed grid, at 70 and 300 uS. At the committed 131.1 uS neither does, and `size` exits with 2 and names the range. At K = 2 the square law's gm1·RS is 1.17, so RS of 3 um, the grid's shortest at 9.46 kohm, gives about 124 uS at most in strong inversion. The nearest trial of the 120, trial 108, reached 135.2 uS with RS at its longest, 20 um, because its start-up helper holds its current. At K = 8 gm1·RS is 10.3, and the least gm1 of any trial was 164.9 uS, with RS at 20 um. Neither figure changed with the CC bound: no target here needed more than one MIM unit, and the two-unit drawing was laid out from the parameters of `tests/cases/cc_units2` (section "Layout").
+
+The 100 uS core was laid out and signed off in a scratch copy of commit 665a7dc whose `designs/cmbias.toml` was the target of `tests/cases/target_100us`, after `make size`, `make views` and the copy of the `[[rebuilt]]` files. `signoff run signoff/cmbias.toml` ended in SIGNOFF OPEN with drc, lvs, pex, lock and rebuilt passed and every failed item on its pending row, as on the committed core. Its worst figures on the extracted netlist were IOUT of 1.232 uA at slow and -40 C, a supply of 17.53 uA at fast and 125 C, a settling of 2.05 us, a margin of 53.9° at fast and 125 C, and over mismatch 1.360 uA, 12.54 uA, 0.68 us and 61.5°. The prediction rows gave ratios of 0.999 to 1.002 for IOUT and gm1, and the margin lay 5.6 to 5.7° below the predicted one. Its cell is 73.55 x 57.63 um, 4238.7 um².
+
+`python benches/cmbias/wiring.py build/extracted/cmbias.spice`, on the netlist of `signoff extract signoff/cmbias.toml cmbias`, sums the extracted capacitance on each net of the target's wiring, less the capacitors from `pg` to `cz`, and predicts the margin with both wirings. Its sums were compared with a hand count on `tests/cases/wiring/extracted.spice`, and its margin with the target's wiring with that of `longem predict`.
+
+| Core | pg | d2 | da | Least margin, target's wiring | Least margin, extracted wiring | Extracted, loop bench |
+|---|---|---|---|---|---|---|
+| Target's wiring | 37.1 fF | 35.4 fF | 18.8 fF | | | |
+| 100 uS core | 46.7 fF | 42.5 fF | 32.6 fF | 59.6° | 56.9° | 53.9° |
+| Committed core | 50.1 fF | 44.1 fF | 31.2 fF | 91.4° | 88.1° | 85.0° |
+
+Both layouts carry more wiring than the target gives, most of it on `da` (1.7 times), and the predicted margin falls by 2.7° and 3.3° when the extracted wiring is used. The rest of the gap to the loop bench, about 3°, is the loop model's. The target's wiring was read off the hand core, whose passive block was smaller; it is not raised here, because the search and every case would move with it.
 
 ### The hand core
 
@@ -104,24 +129,29 @@ The start-up inverter holds `su` below 6 mV in the running core at every corner 
 - the OTA pair, tail and start-up NMOS, the pair interleaved with a dummy at each end, in a p+ ring on VSS;
 - the PMOS mirror (M3 units split on both sides of M4 and MOUT, with end dummies) and the OTA loads and MS2, in an n-well with an n+ ring on VDD.
 
-RS (one segment) and RZ (seven segments joined in metal1) lie side by side in a fourth p+ ring, with a dummy segment at each end of each group, and the MIM capacitor stands over them. Each net runs in a metal2 track beside its row to a metal3 spine west of the blocks, and the ports VDD, VSS, IOUT and VBN are labelled on metal3 at the foot of their spines. The metal4 line from the `pg` spine ends on the capacitor's top contact, and where a small capacitor's contact lies below the line, the line turns down onto it. The sized core's cell is 53.98 x 53.63 um, for which sign-off reports 2901.7 um², and the hand core's was 71.95 x 55.63 um.
+RS (one segment) and RZ (its segments joined in metal1) lie side by side in a fourth p+ ring, with a dummy segment at each end of each group, and the MIM capacitor stands over them, its units stacked in one column when CC has more than one. Each net runs in a metal2 track beside its row to a metal3 spine west of the blocks, and the ports VDD, VSS, IOUT and VBN are labelled on metal3 at the foot of their spines. The metal4 line from the `pg` spine ends on the capacitor's top contact, and where a small capacitor's contact lies below the line, the line turns down onto it. The committed core's cell is 86.88 x 55.63 um, for which sign-off reports 4840.1 um² (`signoff run signoff/cmbias.toml` at commit 665a7dc), against 53.98 x 53.63 um and 2901.7 um² for the core of the previous search and 71.95 x 55.63 um for the hand core. Its RZ of seventeen segments makes the passive block the widest.
+
+Two sizings of this issue broke DRC where the earlier ones had passed, and the script was changed for both. A spine was 0.4 um wide and a via2's metal3 pad 0.5 um, so two tracks of one net less than 0.8 um apart left a notch of 0.24 um between their pads (met3.2 on the committed core); spines are now 0.5 um wide. The metal3 strap from RZ's `cz` exit to CC's bottom plate ran 1.0 um below the capacitor on the 100 uS core, inside capm.11's 1.34 um from metal3 that does not touch the capacitor; such a strap is now widened up to the capacitor's edge, clear of the exit column's pads. With both changes `signoff run signoff/cmbias.toml --only drc,lvs` passed at commit 665a7dc on three sizings: the committed core, the 100 uS core of the section "Other targets", and the parameters of `tests/cases/cc_units2`, whose CC is two 12 x 12 um units. The layouts of the 160 uS, 70 uS and 300 uS cores were not drawn.
 
 The kit's generators draw their contacts wrongly while Magic's units are microns. The metal1 and mcon of a device shrink to one grid step, and every source and drain is left open. The script reads sizes in microns and returns to the default units after each reading.
 
 ## Sign-off on the extracted netlist
 
-`signoff run signoff/cmbias.toml` at commit 0a23fab with the layout change of the section "Layout" ended in SIGNOFF OPEN: drc, lvs, pex, lock and rebuilt passed, the sized and compensated parameters equal the ones that `make designs` wrote, and every open item stands on its own row of `signoff/pending`. Every row that the hand core met is still met.
+`signoff run signoff/cmbias.toml` at commit 665a7dc ended in SIGNOFF OPEN: drc, lvs, pex, lock and rebuilt passed, the sized and compensated parameters equal the ones that `make designs` wrote, and every item that failed stands on its own row of `signoff/pending` (the `line`, `line_mc` and `restart` benches, the gm1·RS goal, and the faults `startup_shrunk`, `guard_ring` and `ring_strap`). Every row that the core of the previous search met is still met. The second column is that core's run at commit 0a23fab, and the third the hand core's at commit 9a73657.
 
-| Row | Sized core, extracted | Hand core, extracted (commit 9a73657) |
-|---|---|---|
-| iout | 1.919 uA least (slow, -40 C), 4.269 uA most | 1.900 uA least, 4.364 uA most |
-| supply | 26.46 uA most (fast, 125 C), 11.72 uA least | 28.81 uA most, 12.51 uA least |
-| pm | 61.4° least (fast, 125 C), 83.5° most | 65.8° least, 97.3° most |
-| iout_mc | 1.886 to 4.602 uA over 30 samples | 2.140 to 3.209 uA |
-| supply_mc | 11.99 to 26.18 uA over 30 samples | 14.48 to 21.04 uA |
-| pm_mc | 57.6° to 87.9° over 30 samples | 55.5° to 90.6° |
+| Row | Committed core, extracted | Previous search's core | Hand core |
+|---|---|---|---|
+| iout | 1.247 uA least (slow, -40 C), 2.573 uA most | 1.919 uA least, 4.269 uA most | 1.900 uA least, 4.364 uA most |
+| supply | 16.54 uA most (fast, 125 C), 7.63 uA least | 26.46 uA most, 11.72 uA least | 28.81 uA most, 12.51 uA least |
+| startup | 4.87 us longest (slow, -40 C, 1 us ramp) | 3.28 us longest | not run |
+| pm | 85.0° least (fast, 125 C), 112.9° most | 61.4° least, 83.5° most | 65.8° least, 97.3° most |
+| iout_mc | 1.581 to 1.932 uA over 30 samples | 1.886 to 4.602 uA | 2.140 to 3.209 uA |
+| supply_mc | 9.82 to 11.86 uA over 30 samples | 11.99 to 26.18 uA | 14.48 to 21.04 uA |
+| startup_mc | 2.16 us longest over 60 runs | not recorded here | not run |
+| pm_mc | 87.0° to 101.7° over 30 samples | 57.6° to 87.9° | 55.5° to 90.6° |
+| pred_pm | −6.4° to −2.1° (simulated less predicted) | +1.7° to +2.3° | not run |
 
-The mismatch spread of IOUT is wider than the hand core's, because the sized pair has two units of 1/0.5 um a side against four of 1/1 um, a quarter of the gate area. The search has no constraint on mismatch, and the rows hold with room.
+The committed core runs at about 0.6 of the previous core's current for the same gm1: its pair is six 2/1 um units a side, against two of 1/0.5 um, so M1 sits deeper in weak inversion, and RS is 10.1 um against 9.05 um. That leaves IOUT at slow and -40 C 0.25 uA above its row, against 0.92 uA before, and halves the mismatch spread of IOUT, as the pair's gate area is twelve times larger. The predicted margin now lies 2 to 6° above the simulated one, where it lay 1 to 3° below it; the issue on the loop model's charge matrix and the resistors' substrate capacitance takes that up.
 
 ## Predictions on the extracted netlist
 
