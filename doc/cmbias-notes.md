@@ -74,7 +74,7 @@ Over the fifteen points the predicted margin lies 1.1 to 3.1° below the extract
 
 ### Search time
 
-The architecture asks for a sizing of about a minute, and the issue that solved RS for at most 60 s of CPU on one core. We timed `.venv/bin/longem size cmbias --out DIR` as a whole process on one pinned core, three runs after a warm-up, at commit 5b10283, while `make test` ran on other cores. The median was 46.7 s of CPU (46.3 to 50.8 s) and 46.7 s of wall time, with a peak of 2.09 GB. In a profile of an 80-trial run under cProfile, reading the tables and fitting the stacked splines of the 42 transistor sizes took about 8 s, and the power-up path of the pick about 11 s, which is about 7 s without the profiler. With the imports and the proofs at about 5 s, so the 120 trials take about 0.22 s each. That fixes the trial count at 120: a count of 150 took 58.6 s of user time in a run beside four others, too near the budget.
+The architecture asks for a sizing of about a minute, and the issue that solved RS for at most 60 s of CPU on one core. We timed `.venv/bin/longem size cmbias --out DIR` as a whole process on one pinned core, three runs after a warm-up, at commit 5b10283, while `make test` ran on other cores. The median was 46.7 s of CPU (46.3 to 50.8 s) and 46.7 s of wall time, with a peak of 2.09 GB. In a profile of an 80-trial run under cProfile, reading the tables and fitting the stacked splines of the 42 transistor sizes took about 8 s, and the power-up path of the pick about 11 s; the profiler slowed that run by about 1.4 times (56 s against 40 s of CPU without it). With the imports and the proofs at about 5 s, the 120 trials take about 0.2 s each. That fixes the trial count at 120: a count of 150 took 58.6 s of user time in a run beside four others, too near the budget.
 
 The time per trial grows with the share of trials at the gm1 target, which are compensated and solved three times, while a trial off the target costs one batched solve of the RS ladder. The other targets of `tests/cases/` took 54 to 73 s of CPU for 150 trials each, in runs beside one another.
 
