@@ -284,12 +284,7 @@ class Evaluator:
         if not bracketed:
             # RS sits at the nearer end, which may still be within the tolerance
             gm1 = trial.reach[1] if self.target.gm1 > trial.reach[1] else trial.reach[0]
-            trial.gm1 = gm1
-            trial.gm1_error = abs(gm1 / self.target.gm1 - 1.0)
-            if trial.gm1_error > GM1_TOLERANCE:
-                trial.missed["gm1"] = {"value": gm1 * 1e6, "limit": self.target.gm1 * 1e6,
-                                       "least": None,
-                                       "relative": trial.gm1_error - GM1_TOLERANCE}
+            if not self._gm1(trial, gm1):
                 return trial
 
         try:
@@ -335,17 +330,21 @@ class Evaluator:
 
         typical = _at(plain, "tt", 27.0)[0]
         gm1rs = figures["gm1rs"]
-        gm1 = figures["gm1_us"][typical] * 1e-6
-        trial.gm1 = gm1
-        trial.gm1_error = abs(gm1 / self.target.gm1 - 1.0)
-        if trial.gm1_error > GM1_TOLERANCE:
-            trial.missed["gm1"] = {"value": gm1 * 1e6, "limit": self.target.gm1 * 1e6,
-                                   "least": None,
-                                   "relative": trial.gm1_error - GM1_TOLERANCE}
+        self._gm1(trial, figures["gm1_us"][typical] * 1e-6)
         trial.spread = float(np.max(gm1rs) / np.min(gm1rs))
         trial.objective = objective(trial.gm1_error, trial.spread)
         trial.figures = figures
         return trial
+
+    def _gm1(self, trial, gm1):
+        """Record the trial's gm1 (S) at typical and 27 C, and whether it is at the target."""
+        trial.gm1 = float(gm1)
+        trial.gm1_error = abs(trial.gm1 / self.target.gm1 - 1.0)
+        if trial.gm1_error <= GM1_TOLERANCE:
+            return True
+        trial.missed["gm1"] = {"value": trial.gm1 * 1e6, "limit": self.target.gm1 * 1e6,
+                               "least": None, "relative": trial.gm1_error - GM1_TOLERANCE}
+        return False
 
     def powerup(self, trial):
         """Follow the supply up from 0 V and count the points that do not reach the intended state."""
