@@ -80,7 +80,7 @@ The time per trial grows with the share of trials at the gm1 target, which are c
 
 ### Other targets
 
-`tests/test_targets.py` sizes six targets, each the committed one with another gm1 and K, from the target files of `tests/cases/`. The figures below are from `longem size cmbias --target tests/cases/NAME/cmbias.toml`, `longem compensate` and `longem predict` of each, run by hand at commit 665a7dc with the target's 120 trials (the test runs the two that do not size with 20). All four that size meet gm1 within 2%, predict no miss of the specification at any of the fifteen points, and power up into the intended state at every point.
+`tests/test_targets.py` sizes six targets, each the committed one with another gm1 and K, from the target files of `tests/cases/`. The figures below are from `longem size cmbias --target tests/cases/NAME/cmbias.toml`, `longem compensate` and `longem predict` of each, run one at a time outside the tests at commit 665a7dc with the target's 120 trials (the test runs the two that do not size with 20). All four that size meet gm1 within 2%, predict no miss of the specification at any of the fifteen points, and power up into the intended state at every point.
 
 | Case | Target | Feasible trials | Pick | gm1 reached | Spread | RZ | CC | Least predicted margin |
 |---|---|---|---|---|---|---|---|---|
