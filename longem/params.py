@@ -195,6 +195,13 @@ def check_ratio(k, where):
                          f"leaves the beta multiplier only its zero-current state")
 
 
+def check_keys(table, keys, where):
+    """Refuse a table with a key outside keys, naming it and the keys it may have."""
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise ParamError(f"{where}: unknown key '{unknown[0]}' (have {', '.join(keys)})")
+
+
 def read_record(data, path):
     """The [target] table that `longem size` writes, refused when missing or garbled."""
     table = data.get("target")
@@ -204,9 +211,7 @@ def read_record(data, path):
     where = f"{path}: [target]"
     if not isinstance(table, dict):
         raise ParamError(f"{where} must be a table")
-    unknown = sorted(set(table) - set(RECORD_KEYS))
-    if unknown:
-        raise ParamError(f"{where}: unknown key '{unknown[0]}' (have {', '.join(RECORD_KEYS)})")
+    check_keys(table, RECORD_KEYS, where)
     gm1 = _number(table, "gm1_us", where)
     if gm1 <= 0:
         raise ParamError(f"{where}: 'gm1_us' must be positive, not {gm1!r}")

@@ -243,7 +243,7 @@ class Core:
         resistor = self.params.resistors[array.name.lower()]
         values = []
         for point in self.points:
-            table = self._table(tables_dir, resistor.model, point)
+            table = self.table(tables_dir, resistor.model, point)
             value = array.units * table.resistance(resistor.w, resistor.l)
             if self.tempco:
                 body, head = kits.resistor_factors(self.params.kit, resistor.model,
@@ -254,10 +254,10 @@ class Core:
         return np.array(values)
 
     def _capacitance(self, device, w, l, tables_dir):
-        return np.array([self._table(tables_dir, device, point).capacitance(w, l)
+        return np.array([self.table(tables_dir, device, point).capacitance(w, l)
                          for point in self.points])
 
-    def _table(self, tables_dir, device, point):
+    def table(self, tables_dir, device, point):
         """A passive's table at one point, read once for every core that shares the stacks."""
         key = ("passive", str(tables_dir), device, point.corner.name, point.temp)
         if key not in self.opened:

@@ -1,6 +1,7 @@
 """The sizing search of the cmbias core: optuna's TPE over the unit grid, each trial solved from the tables."""
 
 import dataclasses
+import functools
 import math
 from dataclasses import dataclass, field
 
@@ -85,6 +86,11 @@ def better(first, second):
     if first.meets:
         return second if second.objective < first.objective else first
     return second if _shortfall(second) < _shortfall(first) else first
+
+
+def best_of(trials):
+    """The best of trials by better(), the earliest on a tie, or None when there are none."""
+    return functools.reduce(better, trials, None)
 
 
 def _shortfall(trial):
@@ -205,7 +211,7 @@ class Evaluator:
         try:
             core = predict.Core(params, self.grid, self.tables_dir, self.typical * count,
                                 stacks=self.stacks, netlist=self.netlist)
-            table = core._table(self.tables_dir, self.target.rs.model, self.typical[0])
+            table = core.table(self.tables_dir, self.target.rs.model, self.typical[0])
             core.set_resistance("RS", [table.resistance(self.target.rs.w, length)
                                        for length in lengths])
             voltages, states, converged = core.solve(core.seed())
@@ -451,10 +457,7 @@ def search(target, grid, tables_dir, trials=None, report=None, progress=None, *,
                 "value": math.nan, "limit": 0.0, "least": False, "relative": math.inf,
                 "reason": f"not followed, as the power-up of the best {POWERUP_CANDIDATES} "
                           f"feasible trials was"}
-    best = None
-    for each in done:
-        best = better(best, each)
-    return Result(best, done, followed)
+    return Result(best_of(done), done, followed)
 
 
 def _violation(trial, name):
@@ -498,9 +501,7 @@ def failure(result, target):
         reason = first.missed["operating_point"]["reason"] if first else "no trials were run"
         parts.append(f"no trial was solved (trial 0: {reason})")
     if at_target:
-        best = None
-        for each in at_target:
-            best = better(best, each)
+        best = best_of(at_target)
         parts.append(f"the best trial at the target, trial {best.number}, misses "
                      f"{describe_miss(best)}")
     return "; ".join(parts)

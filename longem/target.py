@@ -5,8 +5,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .params import KITS, LEAST_LENGTH, MOS_RULES, RES_WIDTHS, ParamError, check_ratio, read_toml
-from .params import Record
+from .params import KITS, LEAST_LENGTH, MOS_RULES, RES_WIDTHS, ParamError, check_keys, check_ratio
+from .params import Record, read_toml
 
 GROUPS = {                 # unit grid of each device group, and its transistor model
     "pair": "nfet_01v8_lvt",
@@ -114,23 +114,15 @@ def _choices(grid, group, model, where):
             raise ParamError(f"{key} holds {value}, but the pair's common centroid needs an "
                              f"even count")
 
-    unknown = set(table) - {"w", "l", "units"}
-    if unknown:
-        raise ParamError(f"{where}: unknown key '{sorted(unknown)[0]}'")
+    check_keys(table, ("w", "l", "units"), where)
     return Choices(model, _list(table, "w", where, width), _list(table, "l", where, length),
                    _list(table, "units", where, count))
-
-
-def _known(table, keys, where):
-    unknown = sorted(set(table) - set(keys))
-    if unknown:
-        raise ParamError(f"{where}: unknown key '{unknown[0]}' (have {', '.join(keys)})")
 
 
 def _rs(grid, where):
     table = _table(grid, "rs", where)
     where = f"{where} [grid.rs]"
-    _known(table, ("w", "l", "step"), where)
+    check_keys(table, ("w", "l", "step"), where)
     model = "res_xhigh_po"
     w = _positive(table, "w", where)
     if not any(abs(w - allowed) < 1e-9 for allowed in RES_WIDTHS[model]):
@@ -150,7 +142,7 @@ def load(path):
     data = read_toml(path, "target file")
     where = str(path)
 
-    _known(data, FILE_KEYS, where)
+    check_keys(data, FILE_KEYS, where)
     kit = data.get("kit")
     if kit not in KITS:
         raise ParamError(f"{where}: 'kit' = {kit!r} is not on this machine "
@@ -160,13 +152,13 @@ def load(path):
         raise ParamError(f"{where}: 'cell' = {cell!r}, and only cmbias has a search")
 
     target = _table(data, "target", where)
-    _known(target, ("gm1_us", "k"), f"{where} [target]")
+    check_keys(target, ("gm1_us", "k"), f"{where} [target]")
     gm1 = _positive(target, "gm1_us", f"{where} [target]") * 1e-6
     check_ratio(target.get("k"), f"{where} [target]")
     k = _whole(target, "k", f"{where} [target]", 2)
 
     search = _table(data, "search", where)
-    _known(search, ("seed", "trials"), f"{where} [search]")
+    check_keys(search, ("seed", "trials"), f"{where} [search]")
     seed = _whole(search, "seed", f"{where} [search]", 0)
     trials = _whole(search, "trials", f"{where} [search]", 1)
 

@@ -11,30 +11,21 @@ without a capacitor, or a core that cannot be solved.
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from longem.measure import MeasureError, si_number  # noqa: E402
 from longem.params import ParamError  # noqa: E402
+from longem.probe import ProbeError, read_statements  # noqa: E402
 
 ACROSS_CC = {"pg", "cz"}
-CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
-VALUE = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([fpnu]?)$", re.IGNORECASE)
 
 
 class WiringError(ParamError):
     pass
-
-
-def _farad(text, line):
-    found = VALUE.fullmatch(text)
-    if not found:
-        raise WiringError(f"line {line}: capacitance {text!r} is not a number")
-    return float(found.group(1)) * UNITS[found.group(2).lower()]
 
 
 def sums(path, nets):
@@ -42,19 +33,27 @@ def sums(path, nets):
     path = Path(path)
     if not path.is_file():
         raise WiringError(f"{path} does not exist")
+    try:
+        statements = read_statements(path.read_text().splitlines())
+    except ProbeError as error:
+        raise WiringError(f"{path}: {error}") from None
     found = {net: 0.0 for net in nets}
     counted = {net: 0 for net in nets}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line[:1].upper() == "C":
+    for statement in statements:
+        words, number = statement.tokens, statement.first + 1
+        if words[0][0].upper() != "C":
             continue
-        parts = CAPACITOR.fullmatch(line)
-        if not parts:
+        if len(words) != 4:
             raise WiringError(f"{path} line {number}: not a capacitor of two nodes and a value: "
-                              f"{line!r}")
-        first, second, value = parts.groups()
+                              f"{' '.join(words)!r}")
+        _, first, second, value = words
         if {first, second} == ACROSS_CC:
             continue
-        farad = _farad(value, number)
+        try:
+            farad = si_number(value.lower())
+        except MeasureError as error:
+            raise WiringError(f"line {number}: capacitance {value!r} is not a number "
+                              f"({error})") from None
         for net in {first, second} & set(nets):
             found[net] += farad
             counted[net] += 1
