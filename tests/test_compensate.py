@@ -95,7 +95,7 @@ def test_two_units_just_past_the_largest(typical_mim):
     assert 2 * typical_mim[0].capacitance(21.0, 21.0) < largest
     assert farad[0] == 2 * typical_mim[0].capacitance(21.5, 21.5)
 
-    # By hand from the kit's typical terms, 2.00 fF/um2 and 0.19 fF/um on a side
+    # A hand calculation from the kit's typical terms, 2.00 fF/um2 and 0.19 fF/um on a side
     # 0.025 um short: 2 x (21.475^2 x 2.00 + 4 x 21.475 x 0.19) fF = 1877.3 fF.
     assert farad[0] == pytest.approx(1877.3e-15, rel=0.005)
 
