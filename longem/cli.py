@@ -168,7 +168,7 @@ def _size(args):
         raise ParamError(f"--trials must be at least 1, not {args.trials}")
     target = targets.load(args.target)
     grid = tables.load_grid(args.grid)
-    search.check_grid(target, grid)
+    # search.search checks the grid against the tables first, as it starts
     search.check_reach(target, grid, args.tables)
     netlist = _netlist(args)
     model.prove()
