@@ -424,3 +424,19 @@ def test_target_just_inside_the_reach_is_searched(root, tmp_path):
     result = size(root, write(tmp_path, text), tmp_path / "out")
     assert result.returncode == 2
     assert "no trial of 1 reached gm1 = 31.8 uS" in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("w = [1.0, 2.0, 4.0]", "w = [1.0, 3.0, 4.0]",
+     "[grid.pair]: width 3 um is not in the tables' 0.42, 1, 2, 4 um"),
+    ("l = [0.5, 0.75, 1.0, 1.5, 2.0]\nunits = [2, 4, 6]",
+     "l = [0.5, 0.75, 1.0, 1.5, 10.05]\nunits = [2, 4, 6]",
+     "[grid.pair]: length 10.05 um is outside the tables' 0.35 to 10 um"),
+])
+def test_grid_outside_the_tables_is_refused_before_the_search(root, tmp_path, old, new, says):
+    text = (root / TARGET).read_text()
+    assert old in text
+    result = size(root, write(tmp_path, text.replace(old, new, 1)), tmp_path / "out")
+    assert result.returncode == 2
+    assert says in result.stderr, result.stderr
+    assert "trials" not in result.stderr and not (tmp_path / "out").exists()
