@@ -17,12 +17,17 @@ from . import kit as kits
 from . import spice
 from .params import PREFIX, ParamError, read_toml, resistor_cell
 
-FORMAT = 4
+FORMAT = 5
 Q_OVER_K = 11604.518  # K/V
 KELVIN = 273.15
-MOS_FIELDS = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd",
-              "cgso", "cgdo", "cgbo", "capbd")
-MOS_QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd")
+MOS_FIELDS = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd", "cdg", "cds",
+              "csg", "csd", "css", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+MOS_QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd", "cdg", "cds",
+                  "csg", "csd", "css", "cjd", "cjs")
+JUNCTION_ARRAYS = ("junction_area", "junction_perimeter")
+# Drain area (um2) and perimeter past the gate edge (um) of the two junction instances.
+# The second is mostly perimeter, so the solve for the two coefficients is well conditioned.
+JUNCTION_GEOMETRIES = ((4.0, 4.0), (0.5, 40.0))
 POLARITY = {"nfet": 1.0, "pfet": -1.0}
 IDENTITY = "identity"                  # array of a table file that names its content
 IDENTITY_KEYS = ("device", "corner", "temp", "grid")
@@ -169,6 +174,9 @@ def load_grid(path):
         # The lookup leaves the first VDS column out of its spline, as ID vanishes there.
         if mos["vds"][0] != 0:
             raise ParamError(f"{where}: 'vds' must start at 0")
+        # The junction coefficients are read at VSB = 0, so |VDS| is their reverse bias.
+        if mos["vsb"][0] != 0:
+            raise ParamError(f"{where}: 'vsb' must start at 0")
 
         resistor = data.get("resistor", {})
         where = "[resistor]"
@@ -218,6 +226,11 @@ def _terminal(node, values, sign):
     return [f"v{node}x {node}x 0 0", f"b{node} {node} 0 v = pwl(v({node}x), {table})"]
 
 
+def _junction_size(mos):
+    """Width and length (um) of the instances that give the junction coefficients."""
+    return mos["w"][0], mos["l"][0]
+
+
 def _mos_deck(grid, device, corner, temp):
     sign = _sign(device)
     mos = grid.mos
@@ -227,11 +240,20 @@ def _mos_deck(grid, device, corner, temp):
     sizes = [(width, length) for width in mos["w"] for length in mos["l"]]
     for index, (width, length) in enumerate(sizes):
         lines.append(f"X{index} d g 0 b {PREFIX}{device} w={width} l={length}")
+
+    # junction instances
+    width, length = _junction_size(mos)
+    for number, (area, perimeter) in enumerate(JUNCTION_GEOMETRIES):
+        lines.append(f"X{len(sizes) + number} d g 0 b {PREFIX}{device} w={width} l={length} "
+                     f"ad={area:g} pd={width + perimeter:g}")
+
     lines += [*_terminal("g", vgs, sign), *_terminal("d", vds, sign), "vb b 0 0", ".control",
               "set num_threads=1", "set filetype=binary"]
     vectors = ["v(g)", "v(d)", "v(b)"] + [f"{_instance(device, index)}[{field}]"
                                          for index in range(len(sizes))
                                          for field in MOS_FIELDS]
+    vectors += [f"{_instance(device, len(sizes) + number)}[capbd]"
+                for number in range(len(JUNCTION_GEOMETRIES))]
     lines.append("save " + " ".join(vectors))
     sweep = f"dc vgx 0 {len(vgs) - 1} 1 vdx 0 {len(vds) - 1} 1"
     for index, value in enumerate(vsb):
@@ -498,6 +520,12 @@ def _run_mos(grid, job, folder):
                 values = data[f"{_instance(job.device, index)}[{field}]"]
                 raw[field][row, column, :, :, k] = values.reshape(
                     len(mos["vds"]), len(mos["vgs"])).T
+        if k == 0:
+            first = len(mos["w"]) * len(mos["l"])
+            drains = [data[f"{_instance(job.device, first + number)}[capbd]"]
+                      .reshape(len(mos["vds"]), len(mos["vgs"]))[:, 0]
+                      for number in range(len(JUNCTION_GEOMETRIES))]
+
     # ngspice gives id and vth of a pfet with the signs of an nfet, so the
     # table holds magnitudes for both without a sign change.
     width = np.asarray(mos["w"])[:, None, None, None, None] * 1e-6
@@ -511,7 +539,23 @@ def _run_mos(grid, job, folder):
         "cgs": (-raw["cgs"] + raw["cgso"]) / width,
         "cgd": (-raw["cgd"] + raw["cgdo"]) / width,
         "cdd": (raw["cdd"] + raw["cgdo"] + raw["capbd"]) / width,
+        "cdg": (-raw["cdg"] + raw["cgdo"]) / width,
+        "cds": -raw["cds"] / width,
+        "csg": (-raw["csg"] + raw["cgso"]) / width,
+        "csd": -raw["csd"] / width,
+        "css": (raw["css"] + raw["cgso"] + raw["capbs"]) / width,
+        "cjd": raw["capbd"] / width,
+        "cjs": raw["capbs"] / width,
     }
+
+    # JUNCTION COEFFICIENTS
+    # Drain junction at VGS = 0 and VSB = 0, over |VDS|, less that of the plain instance
+    # of the same size, which holds only the gate edge.
+    plain = raw["capbd"][0, 0, 0, :, 0]
+    basis = np.array(JUNCTION_GEOMETRIES) * [1e-12, 1e-6]
+    excess = np.stack([drain - plain for drain in drains])
+    area, perimeter = np.linalg.solve(basis, excess)
+    junctions = {"junction_area": area, "junction_perimeter": perimeter}
     axes = {name: np.asarray(mos[name], dtype=float)
             for name in ("w", "l", "vgs", "vds", "vsb")}
     summary = []
@@ -520,7 +564,7 @@ def _run_mos(grid, job, folder):
                           job.temp, grid.sanity)
         summary += [{**flag, "first": {"w": float(width), **flag["first"]}}
                     for flag in flags.summary]
-    return {**axes, **values}, {"flags": summary}
+    return {**axes, **values, **junctions}, {"flags": summary}
 
 
 def _run_resistor(grid, job, folder):
@@ -718,10 +762,19 @@ def load_arrays(path, meta, expected):
         if not np.all(np.isfinite(values)):
             raise TableError(f"{path}: {name} holds values that are not finite")
     if meta["kind"] == "mos":
-        shape = tuple(len(arrays[axis]) for axis in ("w", "l", "vgs", "vds", "vsb"))
+        axes = ("w", "l", "vgs", "vds", "vsb")
+        missing = [name for name in (*axes, *MOS_QUANTITIES, *JUNCTION_ARRAYS)
+                   if name not in arrays]
+        if missing:
+            raise TableError(f"{path}: lacks {', '.join(missing)}; run longem tables")
+        shape = tuple(len(arrays[axis]) for axis in axes)
         for name in MOS_QUANTITIES:
             if arrays[name].shape != shape:
                 raise TableError(f"{path}: {name} has shape {arrays[name].shape}, not {shape}")
+        for name in JUNCTION_ARRAYS:
+            if arrays[name].shape != shape[3:4]:
+                raise TableError(f"{path}: {name} has shape {arrays[name].shape}, "
+                                 f"not {shape[3:4]}")
     return arrays
 
 
@@ -827,11 +880,15 @@ def _fill(field, flagged):
     return field
 
 
-def _named(value, current):
-    """Interpolated quantities under the names that a lookup returns."""
+def _named_dc(value, current):
+    """DC quantities under the names that a lookup returns."""
     return {"id_per_w": current,
-            **{name: value[name] for name in ("gm_id", "gds_id", "gmb_id", "vth")},
-            **{f"{name}_per_w": value[name] for name in MosTable.CAPACITANCES}}
+            **{name: value[name] for name in ("gm_id", "gds_id", "gmb_id", "vth")}}
+
+
+def _named_charges(value):
+    """Capacitances under the names that a lookup returns."""
+    return {f"{name}_per_w": value[name] for name in MosTable.CAPACITANCES}
 
 
 _SOLVERS = {}
@@ -879,11 +936,14 @@ class MosTable:
 
     Within a length the table is a cubic spline in |VGS|, |VDS| and |VSB| of
     log ID and of the ratios to ID. Between lengths, capacitances are linear in
-    L and every other quantity is linear in log L.
+    L and every other quantity is linear in log L. The DC quantities and the
+    capacitances have a spline each, so a solver that needs only the first
+    does not pay for the second.
     """
 
-    INTERPOLATED = ("log_id", "gm_id", "gds_id", "gmb_id", "vth", "cgg", "cgs", "cgd", "cdd")
-    CAPACITANCES = ("cgg", "cgs", "cgd", "cdd")
+    DC = ("log_id", "gm_id", "gds_id", "gmb_id", "vth")
+    CAPACITANCES = ("cgg", "cgs", "cgd", "cdd", "cdg", "cds", "csg", "csd", "css", "cjd", "cjs")
+    GROUPS = {False: DC, True: CAPACITANCES}    # by linear in L
 
     def __init__(self, device, arrays, temp, sanity, name="table"):
         self.device = device
@@ -892,16 +952,18 @@ class MosTable:
                      for axis in ("l", "vgs", "vds", "vsb")}
         self.values = {quantity: np.asarray(arrays[quantity], dtype=float)
                        for quantity in MOS_QUANTITIES}
+        self.junctions = {name: np.asarray(arrays[name], dtype=float)
+                          for name in JUNCTION_ARRAYS}
         self.flags = mos_flags(self.axes, self.values, temp, sanity)
         self._splines = {}
 
-    def fields(self, index):
+    def fields(self, index, quantities):
         """The fitted fields at one length, over (VGS, VDS > 0, VSB, quantity), and their scales."""
         values = {name: self.values[name][index, :, 1:, :] for name in MOS_QUANTITIES}
         current = np.where(values["id"] > 0, values["id"], np.nan)
         flagged = self.flags.points[index, :, 1:, :]
         fields, scales = [], []
-        for quantity in self.INTERPOLATED:
+        for quantity in quantities:
             field = {
                 "log_id": np.log(current),
                 "gm_id": values["gm"] / current,
@@ -916,11 +978,11 @@ class MosTable:
             scales.append(scale)
         return np.stack(fields, axis=-1), np.array(scales)
 
-    def _spline(self, index):
-        if index not in self._splines:
-            field, scales = self.fields(index)
-            self._splines[index] = (tensor_spline(self.spline_axes(), field), scales)
-        return self._splines[index]
+    def _spline(self, index, linear):
+        if (index, linear) not in self._splines:
+            field, scales = self.fields(index, self.GROUPS[linear])
+            self._splines[index, linear] = (tensor_spline(self.spline_axes(), field), scales)
+        return self._splines[index, linear]
 
     def spline_axes(self):
         return (self.axes["vgs"], self.axes["vds"][1:], self.axes["vsb"])
@@ -966,22 +1028,23 @@ class MosTable:
                 self._refuse(f"a step of VTH between L = {self.axes['l'][lengths[0]]:g} "
                              f"and {self.axes['l'][lengths[1]]:g} um", l, vgs, vds, vsb)
 
-    def _values(self, l, vgs, vds, vsb):
-        """Every interpolated quantity at one point, by name."""
-        total = dict.fromkeys(self.INTERPOLATED, 0.0)
-        for linear in (False, True):
+    def _values(self, l, vgs, vds, vsb, groups=(False, True)):
+        """The interpolated quantities of the given groups at one point, by name."""
+        total = {}
+        for linear in groups:
+            quantities = self.GROUPS[linear]
+            total.update(dict.fromkeys(quantities, 0.0))
             for index, weight in self._lengths(l, linear):
-                spline, scales = self._spline(index)
+                spline, scales = self._spline(index, linear)
                 row = spline([[vgs, vds, vsb]])[0] * scales
-                for number, quantity in enumerate(self.INTERPOLATED):
-                    if (quantity in self.CAPACITANCES) == linear:
-                        total[quantity] += weight * float(row[number])
+                for number, quantity in enumerate(quantities):
+                    total[quantity] += weight * float(row[number])
         return total
 
     def _value(self, quantity, l, vgs, vds, vsb, check=True):
         if check:
             self._check(l, vgs, vds, vsb)
-        return self._values(l, vgs, vds, vsb)[quantity]
+        return self._values(l, vgs, vds, vsb, (quantity in self.CAPACITANCES,))[quantity]
 
     def _bounds(self, vgs, vds, vsb):
         axes = self.axes
@@ -993,7 +1056,7 @@ class MosTable:
         self._bounds(vgs, vds, vsb)
         self._check(l, vgs, vds, vsb)
         value = self._values(l, vgs, vds, vsb)
-        return _named(value, math.exp(value["log_id"]))
+        return {**_named_dc(value, math.exp(value["log_id"])), **_named_charges(value)}
 
     def vgs_for_id(self, id_per_w, l, vds, vsb):
         """|VGS| that carries id_per_w (A/m) at the given |VDS| and |VSB|."""
@@ -1051,18 +1114,15 @@ class MosStack:
             if any(not np.array_equal(a, b) for a, b in zip(table.spline_axes(), self.axes)) \
                     or not np.array_equal(table.axes["l"], first.axes["l"]):
                 raise TableError(f"{table.name} has another grid than {first.name}")
-        self.parts = {}
-        for linear in (False, True):
-            for index, weight in length_weights(first.axes["l"], l, linear):
-                if index not in self.parts:
-                    stacked = [table.fields(index) for table in self.tables]
-                    field = np.stack([field for field, _ in stacked], axis=-2)
-                    scales = np.stack([scales for _, scales in stacked])
-                    self.parts[index] = (tensor_spline(self.axes, field), scales)
         self.weights = {linear: length_weights(first.axes["l"], l, linear)
                         for linear in (False, True)}
-        self.capacitance = np.array([quantity in MosTable.CAPACITANCES
-                                     for quantity in MosTable.INTERPOLATED])
+        self.parts = {}
+        for linear, quantities in MosTable.GROUPS.items():
+            for index, _ in self.weights[linear]:
+                stacked = [table.fields(index, quantities) for table in self.tables]
+                field = np.stack([field for field, _ in stacked], axis=-2)
+                scales = np.stack([scales for _, scales in stacked])
+                self.parts[index, linear] = (tensor_spline(self.axes, field), scales)
         self.rows = None
 
     def repeated(self, rows):
@@ -1081,24 +1141,51 @@ class MosStack:
         return tuple(np.clip(value, axis[0], axis[-1])
                      for value, axis in zip((vgs, vds, vsb), self.axes))
 
-    def evaluate(self, vgs, vds, vsb):
-        """Quantities per metre of width, each of the queries' shape, by the names of point()."""
+    def _interpolate(self, linear, vgs, vds, vsb):
         vgs, vds, vsb = np.broadcast_arrays(*self.clip(vgs, vds, vsb))
         count, per_table = vgs.shape
         queries = np.stack([vgs.ravel(), vds.ravel(), vsb.ravel()], axis=-1)
         rows = np.repeat(np.arange(count) if self.rows is None else self.rows, per_table)
-        total = np.zeros((count * per_table, len(MosTable.INTERPOLATED)))
-        found = {}
-        for linear in (False, True):
-            for index, weight in self.weights[linear]:
-                if index not in found:
-                    spline, scales = self.parts[index]
-                    # Each query is evaluated in every table and its own one kept.
-                    found[index] = spline(queries)[np.arange(len(rows)), rows] * scales[rows]
-                total += weight * np.where(self.capacitance == linear, found[index], 0.0)
-        value = {quantity: total[:, number].reshape(count, per_table)
-                 for number, quantity in enumerate(MosTable.INTERPOLATED)}
-        return _named(value, np.exp(value["log_id"]))
+        quantities = MosTable.GROUPS[linear]
+        total = np.zeros((count * per_table, len(quantities)))
+        for index, weight in self.weights[linear]:
+            spline, scales = self.parts[index, linear]
+            # Each query is evaluated in every table and its own one kept.
+            total += weight * spline(queries)[np.arange(len(rows)), rows] * scales[rows]
+        return {quantity: total[:, number].reshape(count, per_table)
+                for number, quantity in enumerate(quantities)}
+
+    def evaluate(self, vgs, vds, vsb):
+        """DC quantities, each of the queries' shape, by the names of point()."""
+        value = self._interpolate(False, vgs, vds, vsb)
+        return _named_dc(value, np.exp(value["log_id"]))
+
+    def charges(self, vgs, vds, vsb):
+        """Capacitances per metre of width (F/m), each of the queries' shape, by the names of point()."""
+        return _named_charges(self._interpolate(True, vgs, vds, vsb))
+
+    def junction(self, reverse_bias, area, perimeter, width):
+        """Junction capacitance (F) of a drawn drain or source beyond that of the tables.
+
+        reverse_bias (V) holds one value for each row of the stack, area is in m2
+        and perimeter and width in m. The perimeter is the drawn one (pd or ps) and
+        includes the gate edge, which the tables already hold, so only the part
+        beyond the width adds sidewall.
+        """
+        reverse_bias, area, perimeter, width = np.broadcast_arrays(
+            np.asarray(reverse_bias, dtype=float), area, perimeter, width)
+        if reverse_bias.shape != (len(self.tables),):
+            raise TableError(f"junction: reverse bias of shape {reverse_bias.shape} for "
+                             f"{len(self.tables)} rows")
+        found = np.zeros(reverse_bias.shape)
+        for number, table in enumerate(self.tables):
+            axis = table.axes["vds"]
+            bias = np.clip(reverse_bias[number], axis[0], axis[-1])
+            per_area = np.interp(bias, axis, table.junctions["junction_area"])
+            per_perimeter = np.interp(bias, axis, table.junctions["junction_perimeter"])
+            found[number] = (per_area * area[number]
+                             + per_perimeter * max(perimeter[number] - width[number], 0.0))
+        return found
 
     def gaps(self, vgs, vds, vsb):
         """For each table, True where its query's cell, widened by one, touches a flagged point.
