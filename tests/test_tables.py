@@ -99,6 +99,98 @@ def lookup_matches(built, root, tmp_path, where, current, ratios, vth):
     assert point["cdd_per_w"] == pytest.approx(direct["self"] / width, rel=0.02)
 
 
+TERMINALS = ("g", "d", "s")
+
+
+def charge_matrix(folder, grid, device, corner, temp, w, l, vgs, vds, vsb):
+    """dQx/dVy (F) of one transistor by x and y, from the imaginary terminal currents of an AC run."""
+    sign = 1 if device.startswith("nfet") else -1
+    lines = [
+        "* one transistor, each terminal driven in turn",
+        kit.header(grid.kit, grid.corner(corner), temp),
+        f"XQ d g s b sky130_fd_pr__{device} w={w} l={l}",
+        f"vg g 0 {sign * vgs} ac 0", f"vd d 0 {sign * vds} ac 0", "vs s 0 0 ac 0",
+        f"vb b 0 {-sign * vsb}", ".control", "set num_threads=1"]
+    for driven in TERMINALS:
+        lines += [f"alter v{terminal} acmag = {int(terminal == driven)}" for terminal in TERMINALS]
+        lines.append("ac lin 1 1e3 1e3")
+        for terminal in TERMINALS:
+            lines += [f"let c{terminal}{driven} = -imag(i(v{terminal}))/(2*pi*1e3)",
+                      f"print c{terminal}{driven}"]
+    lines += [".endc", ".end", ""]
+    (folder / "ac.sp").write_text("\n".join(lines))
+    output = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True,
+                            text=True).stdout
+    found = {match[1]: float(match[2]) for match in re.finditer(r"^c([gds]{2}) = (\S+)$",
+                                                                 output, re.M)}
+    assert len(found) == 9, output
+    return found
+
+
+# Each table quantity with the sign that gives dQx/dVy, by xy.
+CHARGE_MATRIX = {
+    "gg": ("cgg", 1), "gd": ("cgd", -1), "gs": ("cgs", -1),
+    "dg": ("cdg", -1), "dd": ("cdd", 1), "ds": ("cds", -1),
+    "sg": ("csg", -1), "sd": ("csd", -1), "ss": ("css", 1),
+}
+
+
+# In triode the kit's drain and source resistance (rsh times nrd) shifts the terminal
+# currents of the drain and source rows by up to 4%, so both points are in saturation.
+@pytest.mark.parametrize("device, corner, temp, w, l, vgs, vds, vsb", [
+    ("nfet_01v8_lvt", "tt", 27, 1.0, 1.0, 0.61, 0.53, 0.05),
+    ("pfet_01v8_lvt", "tt", 27, 4.0, 2.0, 0.63, 0.47, 0.17),
+])
+def test_charges_against_ac(built, root, tmp_path, device, corner, temp, w, l, vgs, vds, vsb):
+    table = tables.open_table(built, root / TABLES, device, corner, temp, w)
+    point = table.point(l, vgs, vds, vsb)
+    direct = charge_matrix(tmp_path, built, device, corner, temp, w, l, vgs, vds, vsb)
+    width = w * 1e-6
+    # Csd is near 0 in saturation, so it is held within 0.1% of Cgg instead.
+    near_zero = 0.001 * point["cgg_per_w"]
+    for pair, (name, sign) in CHARGE_MATRIX.items():
+        assert sign * point[f"{name}_per_w"] == pytest.approx(
+            direct[pair] / width, rel=0.02, abs=near_zero), pair
+
+
+def junction_capacitances(folder, grid, device, w, l, drawn, vds, vsb):
+    """capbd and capbs (F) of one transistor at tt and 27 C with drawn ad, pd, as and ps."""
+    sign = 1 if device.startswith("nfet") else -1
+    name = f"@m.xq.msky130_fd_pr__{device}"
+    deck = "\n".join([
+        "* one transistor with drawn diffusion",
+        kit.header(grid.kit, grid.corner("tt"), 27),
+        f"XQ d g s b sky130_fd_pr__{device} w={w} l={l} {drawn}",
+        f"vg g 0 {sign * 0.6}", f"vd d 0 {sign * vds}", "vs s 0 0", f"vb b 0 {-sign * vsb}",
+        ".control", "set num_threads=1", "op", f"print {name}[capbd] {name}[capbs]",
+        ".endc", ".end", ""])
+    (folder / "junction.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "junction.sp"], cwd=folder, capture_output=True,
+                            text=True).stdout
+    values = {match[1]: float(match[2]) for match in re.finditer(r"\[(\w+)\] = (\S+)", output)}
+    assert set(values) == {"capbd", "capbs"}, output
+    return values["capbd"], values["capbs"]
+
+
+# Drain and source drawn as an extraction gives them, 0.29 um beyond the gate.
+@pytest.mark.parametrize("device, w, l, area, perimeter, vds, vsb", [
+    ("nfet_01v8_lvt", 2.0, 1.0, 0.58, 4.58, 0.5, 0.2),
+    ("pfet_01v8_lvt", 4.0, 2.0, 1.16, 8.58, 0.9, 0.1),
+])
+def test_junction_against_operating_point(built, root, tmp_path, device, w, l, area, perimeter,
+                                          vds, vsb):
+    drawn = f"ad={area} pd={perimeter} as={area} ps={perimeter}"
+    drain, source = junction_capacitances(tmp_path, built, device, w, l, drawn, vds, vsb)
+    table = tables.open_table(built, root / TABLES, device, "tt", 27, w)
+    stack = tables.MosStack([table], l)
+    charges = stack.charges(np.array([[0.6]]), np.array([[vds]]), np.array([[vsb]]))
+    width = w * 1e-6
+    for found, edge, bias in ((drain, "cjd_per_w", vds + vsb), (source, "cjs_per_w", vsb)):
+        extra = stack.junction(np.array([bias]), area * 1e-12, perimeter * 1e-6, width)[0]
+        assert extra > 0.5 * found
+        assert charges[edge][0, 0] * width + extra == pytest.approx(found, rel=0.02)
+
+
 # Below 40 mV the VDS axis steps geometrically from 2.5 mV. Against a 0.25 mV sweep
 # its spline was within 0.2% in ID and 0.7% in gds/ID there, so these bounds are
 # tighter than those above, except for the capacitances.
@@ -233,8 +325,14 @@ def synthetic(gm_id=None, vth=(0.45, 0.45, 0.45)):
               "gmb": 0.2 * current, "vth": np.broadcast_to(
                   np.array(vth)[:, None, None, None], shape).copy(),
               "cgg": np.full(shape, 5e-9), "cgs": np.full(shape, 3e-9),
-              "cgd": np.full(shape, 1e-9), "cdd": np.full(shape, 1e-9)}
-    return {**axes, **values}
+              "cgd": np.full(shape, 1e-9), "cdd": np.full(shape, 1e-9),
+              "cdg": np.full(shape, 2e-9), "cds": np.full(shape, -2e-9),
+              "csg": np.full(shape, 3e-9), "csd": np.full(shape, 0.1e-9),
+              "css": np.full(shape, 4e-9), "cjd": np.full(shape, 0.1e-9),
+              "cjs": np.full(shape, 0.2e-9)}
+    junctions = {"junction_area": np.linspace(1.2e-3, 0.8e-3, 5),
+                 "junction_perimeter": np.full(5, 3e-11)}
+    return {**axes, **values, **junctions}
 
 
 @pytest.mark.parametrize("factor, refused", [(1.001, True), (0.999, False)])
@@ -292,6 +390,40 @@ def test_bad_point_kept_out_of_the_spline():
     assert far["id_per_w"] == pytest.approx(clean.point(1.0, 1.1, 0.6, 0.1)["id_per_w"],
                                             rel=1e-3)
     assert damaged.vgs_for_id(far["id_per_w"], 1.0, 0.6, 0.1) == pytest.approx(1.1, abs=1e-6)
+
+
+def test_junction_sidewall_starts_at_the_width():
+    table = tables.MosTable("nfet_01v8_lvt", synthetic(), TEMP, SANITY)
+    stack = tables.MosStack([table], 1.0)
+    width, area = 2e-6, 0.5e-12
+    per_area = 1.0e-3      # at 0.6 V, the middle of the synthetic axis
+    below = stack.junction(np.array([0.6]), area, width - 1e-9, width)
+    at = stack.junction(np.array([0.6]), area, width, width)
+    above = stack.junction(np.array([0.6]), area, width + 1e-9, width)
+    assert below[0] == at[0] == pytest.approx(per_area * area, rel=1e-12)
+    assert above[0] > at[0]
+    assert above[0] == pytest.approx(per_area * area + 3e-11 * 1e-9, rel=1e-12)
+
+    # linear between axis points, held at the axis ends
+    assert stack.junction(np.array([0.45]), area, width, width)[0] == pytest.approx(
+        1.05e-3 * area, rel=1e-12)
+    assert stack.junction(np.array([2.0]), area, width, width)[0] == pytest.approx(
+        0.8e-3 * area, rel=1e-12)
+    assert stack.junction(np.array([-0.1]), area, width, width)[0] == pytest.approx(
+        1.2e-3 * area, rel=1e-12)
+
+
+def test_junction_of_repeated_rows():
+    arrays = synthetic()
+    arrays["junction_area"] = 2 * arrays["junction_area"]
+    stack = tables.MosStack([tables.MosTable("nfet_01v8_lvt", synthetic(), TEMP, SANITY),
+                             tables.MosTable("nfet_01v8_lvt", arrays, TEMP, SANITY)], 1.0)
+    plain = stack.junction(np.array([0.6, 0.6]), 1e-12, 0.0, 1e-6)
+    assert plain[1] == pytest.approx(2 * plain[0], rel=1e-12)
+    found = stack.repeated([1, 0, 1]).junction(np.full(3, 0.6), 1e-12, 0.0, 1e-6)
+    assert found.tolist() == [plain[1], plain[0], plain[1]]
+    with pytest.raises(tables.TableError, match=r"reverse bias of shape \(2,\) for 3 rows"):
+        stack.repeated([1, 0, 1]).junction(np.full(2, 0.6), 1e-12, 0.0, 1e-6)
 
 
 def test_outside_the_grid_refused():
@@ -457,6 +589,36 @@ def test_renamed_table_rebuilt(small_copy, in_root):
     assert np.array_equal(table.values["id"], current[0])
 
 
+@pytest.mark.parametrize("name, garble, message", [
+    ("junction_area", None, "lacks junction_area; run longem tables"),
+    ("cds", None, "lacks cds; run longem tables"),
+    ("junction_perimeter", lambda values: values[:-1],
+     "junction_perimeter has shape (4,), not (5,)"),
+])
+def test_table_lacking_a_quantity_refused(small_copy, in_root, name, garble, message):
+    path = small_copy / "nfet_01v8_lvt/tt_27C.npz"
+    with np.load(path) as data:
+        arrays = {key: np.array(data[key]) for key in data.files}
+    if garble:
+        arrays[name] = garble(arrays[name])
+    else:
+        del arrays[name]
+    with open(path, "wb") as handle:
+        np.savez(handle, **arrays)
+    meta_path = path.with_suffix(".json")
+    meta = json.loads(meta_path.read_text())
+    meta["arrays"] = sorted(key for key in arrays if key != tables.IDENTITY)
+    meta_path.write_text(json.dumps(meta))
+
+    grid = tables.load_grid(SMALL)
+    with pytest.raises(tables.TableError, match=re.escape(f"{path}: {message}")):
+        tables.open_table(grid, small_copy, "nfet_01v8_lvt", "tt", 27)
+    result = build_small(SMALL, small_copy)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert rerun(result) == ["nfet_01v8_lvt tt 27 C"]
+    tables.open_table(grid, small_copy, "nfet_01v8_lvt", "tt", 27)
+
+
 def test_table_of_another_grid_refused(small_copy, root, tmp_path, in_root):
     changed = tmp_path / "tables.toml"
     text = (root / SMALL).read_text()
@@ -600,6 +762,16 @@ def test_vds_axis_refused(root, tmp_path, in_root, vds, message):
         tables.load_grid(path)
 
 
+def test_vsb_from_above_0_refused(root, tmp_path, in_root):
+    text = (root / GRID).read_text()
+    line = "vsb = {start = 0.0, stop = 0.6, steps = 6}"
+    assert line in text
+    path = tmp_path / "tables.toml"
+    path.write_text(text.replace(line, "vsb = {start = 0.1, stop = 0.6, steps = 5}"))
+    with pytest.raises(ParamError, match=re.escape(f"{path}: [mos]: 'vsb' must start at 0")):
+        tables.load_grid(path)
+
+
 @pytest.fixture(scope="session")
 def raw_file(tmp_path_factory):
     folder = tmp_path_factory.mktemp("raw")
@@ -681,3 +853,18 @@ def test_repeated_stack_reads_each_row_in_its_table(built, root):
             assert found["id_per_w"][number, 0] == plain["id_per_w"][row, 0]
     # the fast table carries more current than the slow one, so a swap shows
     assert plain["id_per_w"][0, 0] > 1.2 * plain["id_per_w"][1, 0]
+
+
+def test_stack_splits_dc_from_charges(built, root):
+    table = tables.open_table(built, root / TABLES, "nfet_01v8_lvt", "tt", 27, 1.0)
+    point = table.point(1.25, 0.61, 0.53, 0.05)
+    stack = tables.MosStack([table], 1.25)
+    query = [np.array([[value]]) for value in (0.61, 0.53, 0.05)]
+    dc = stack.evaluate(*query)
+    charges = stack.charges(*query)
+    assert list(dc) == ["id_per_w", "gm_id", "gds_id", "gmb_id", "vth"]
+    assert list(charges) == [f"{name}_per_w" for name in (
+        "cgg", "cgs", "cgd", "cdd", "cdg", "cds", "csg", "csd", "css", "cjd", "cjs")]
+    assert sorted(point) == sorted([*dc, *charges])
+    for name, value in {**dc, **charges}.items():
+        assert value[0, 0] == pytest.approx(point[name], rel=1e-9), name
