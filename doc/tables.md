@@ -2,7 +2,7 @@
 
 The sizing works from tables that `longem tables` builds with ngspice from the kit's own models. Each table covers one device at one corner and one temperature. The corners and temperatures are those of the cmbias specification, read from its limits file, so there are fifteen tables of each device: the five process corners tt, slow, fast, sf and fs, each paired with the resistor and capacitor corner that the specification gives it, at -40, 27 and 125 C. The deck of each run includes the kit's parameter and model files for that pairing, in the order of the kit's own library sections.
 
-The grid is fixed in `designs/tables.toml`. The tables are written to `build/tables/` and are not committed, because they take about 1.7 GB and rebuild in a few minutes on two cores.
+The grid is fixed in `designs/tables.toml`. The tables are written to `build/tables/` and are not committed, because they take about 2.9 GB and rebuild in a few minutes.
 
 ## Transistors
 
@@ -31,13 +31,54 @@ Every quantity is stored per metre of width, with pfet voltages and currents as 
 | ID | A/m | `id` |
 | gm, gds, gmb | S/m | `gm`, `gds`, `gmbs` |
 | VTH | V | `vth` |
-| Cgg | F/m | `cgg` plus the three gate overlaps |
-| Cgs, Cgd | F/m | the intrinsic transcapacitance with its sign turned, plus the overlap on that side |
-| Cdd | F/m | `cdd` plus the gate-drain overlap and the drain junction (`capbd`) |
+| Cgg | F/m | `cgg` plus the three gate overlaps (`cgso`, `cgdo`, `cgbo`) |
+| Cgs, Cgd | F/m | `-cgs + cgso`, `-cgd + cgdo` |
+| Cdg, Csg | F/m | `-cdg + cgdo`, `-csg + cgso` |
+| Cds, Csd | F/m | `-cds`, `-csd` |
+| Cdd | F/m | `cdd + cgdo + capbd` |
+| Css | F/m | `css + cgso + capbs` |
+| Cjd, Cjs | F/m | `capbd`, `capbs` |
 
-ngspice reports `id` and `vth` of a pfet with the signs of an nfet, so both devices are stored without a sign change. BSIM4's `cgg` leaves out the overlap capacitances, which is why they are added. With them, Cgg, Cgs and Cgd agree with the gate current of a small-signal run within 0.3%, and Cdd with the drain current within 0.1%. The decks give no drain area or perimeter, as our netlists give none, so the junction in Cdd is the small one that the kit's subcircuit computes without them. An extracted netlist carries the drawn diffusion, and its drain capacitance is larger.
+ngspice reports `id` and `vth` of a pfet with the signs of an nfet, so both devices are stored without a sign change. BSIM4's intrinsic capacitances `cXY` are dQx/dVy and leave out the overlaps and the junctions, which is why these are added. BSIM4 gives the off-diagonal entries negative in most bias, so the table stores them with the sign turned. With the bulk as reference, the small-signal charge matrix of a transistor is then:
 
-The lookup fits a not-a-knot cubic spline, at each length, over |VGS|, |VDS| and |VSB|, of log ID and of gm/ID, gds/ID, gmb/ID, VTH and the capacitances. It is fitted one axis at a time, with an exact banded solve along each, for all quantities at once. Between two lengths, capacitances are interpolated linearly in L and the other quantities linearly in log L. The VDS = 0 column is kept in the table but left out of the spline, because ID vanishes there, so a query needs |VDS| of at least 2.5 mV, the first point above 0. The lookup also solves for |VGS| at a given ID/W, and for ID/W at a given gm/ID on the falling side of gm/ID.
+| | d/dVG | d/dVD | d/dVS |
+|---|---|---|---|
+| dQg | Cgg | -Cgd | -Cgs |
+| dQd | -Cdg | Cdd | -Cds |
+| dQs | -Csg | -Csd | Css |
+
+The matrix is not reciprocal. For the 1/1 um nfet at tt, 27 C, VGS = 0.61 V and VDS = 0.53 V, Cgd is 0.26 fF/um and Cdg is 1.82 fF/um. Note that Cds is negative in saturation, because Qd follows VG - VS there, so dQd/dVS is positive (1.89 fF/um at the same point). Csd is close to 0 in saturation.
+
+The decks give no drain or source area or perimeter, so Cjd and Cjs are only the gate-edge sidewall that the kit's subcircuit computes without them. They are already inside Cdd and Css and are stored apart so that a drawn junction can be added on top of them (below).
+
+The lookup fits a not-a-knot cubic spline, at each length, over |VGS|, |VDS| and |VSB|, of log ID and of gm/ID, gds/ID, gmb/ID, VTH and the capacitances. It is fitted one axis at a time, with an exact banded solve along each, for all quantities of a spline at once. Between two lengths, capacitances are interpolated linearly in L and the other quantities linearly in log L. The VDS = 0 column is kept in the table but left out of the spline, because ID vanishes there, so a query needs |VDS| of at least 2.5 mV, the first point above 0. The lookup also solves for |VGS| at a given ID/W, and for ID/W at a given gm/ID on the falling side of gm/ID.
+
+The DC quantities and the capacitances have a spline each, because the loop model evaluates the transistors inside Newton solves that need no capacitance. `MosTable.point` returns both. `MosStack` evaluates one size over several tables, with queries of shape (tables, n):
+
+| Method | Returns |
+|---|---|
+| `evaluate(vgs, vds, vsb)` | `id_per_w` (A/m), `gm_id`, `gds_id`, `gmb_id` (1/V) and `vth` (V), each of the queries' shape |
+| `charges(vgs, vds, vsb)` | `cgg_per_w`, `cgs_per_w`, `cgd_per_w`, `cdd_per_w`, `cdg_per_w`, `cds_per_w`, `csg_per_w`, `csd_per_w`, `css_per_w`, `cjd_per_w` and `cjs_per_w` (F/m), each of the queries' shape |
+| `junction(reverse_bias, area, perimeter, width)` | the junction capacitance (F) of a drawn drain or source beyond Cjd W, shape (tables,) |
+
+`junction` takes one reverse bias (V) for each row of the stack, the area in m² and the perimeter (pd or ps) and width in m, and follows the rows of `repeated`. The bias is held to the VDS axis and the coefficients are interpolated linearly along it. For 15 tables at a length between two tabulated ones, `evaluate` took 250 us against 340 us with the single spline, and `charges` 325 us (synthetic tables on the present grid, one core, median of five runs of 2000 calls).
+
+### Drawn diffusion
+
+An extracted netlist carries the drawn diffusion, for example `ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=1` (um² and um). The kit's BSIM4 counts the gate edge inside the perimeter and takes it off again, so for PD > W the drain junction is
+
+capbd(AD, PD) = capbd(0, 0) + a AD + p (PD - W)
+
+and a perimeter up to W adds no sidewall. We checked this form with ngspice on the 2/1 um nfet and pfet at tt, 27 C and VD = 0.5 V, with eight drain geometries from AD = 0 to 3 um² and PD = 0 to 10 um. The pfet follows it within 0.01%. The nfet junction's own width is about 0.05 um below W, so its sidewall starts just below PD = W and the form is 0.0017 fF low at PD = W, which is 0.05% of a 3 um² drain.
+
+Each transistor deck holds two more instances at the first tabulated size (0.42/0.35 um), on the same nodes and in the same sweep. The first has AD = 4 um² and PD = W + 4 um, and the second, which is mostly perimeter, has AD = 0.5 um² and PD = W + 40 um. At VGS = 0 and VSB = 0, their `capbd` less that of the plain instance of the same size is solved, at every |VDS|, for the two coefficients of the table:
+
+| Array | Unit | Over | nfet, tt, 27 C, 0 / 0.5 V | pfet, tt, 27 C, 0 / 0.5 V |
+|---|---|---|---|---|
+| `junction_area` | F/m² | \|VDS\| | 1.21 / 0.974 fF/um² | 0.777 / 0.636 fF/um² |
+| `junction_perimeter` | F/m | \|VDS\| | 0.0326 / 0.0323 fF/um | 0.0927 / 0.0801 fF/um |
+
+The VSB axis of the grid must start at 0, so |VDS| is the reverse bias of the drain junction there. The source junction is read with the same coefficients, which `test_junction_against_operating_point` holds against `capbs` (see Accuracy). The junction of a drawn drain is then Cjd W plus `MosStack.junction` at its reverse bias VDB, and that of a drawn source is Cjs W plus `MosStack.junction` at VSB.
 
 ## Passives
 
@@ -101,11 +142,23 @@ The bounds of ID and of the ratios are tighter than those above, because the spl
 
 gm/ID was within 0.08% on the present axis and 0.71% on the 40 mV one. Note that the finer steps below 120 mV also cut the error of gds/ID above 120 mV. Cdd of the nfet in strong inversion reads 1.2% above the small-signal drain current at a tabulated point too, so that difference lies in what Cdd is made of and not in the spline. It falls to 0.7% at 120 mV and to 0.1% at 0.6 V. These figures were read at commit bd6ef16 with the uncommitted changes that brought in the present VDS axis.
 
+The charge matrix is compared with an AC run at 1 kHz that drives the gate, the drain and the source in turn, and reads the imaginary current of every terminal over omega. Note that the kit's subcircuit puts a drain and source resistance (rsh times nrd, about 34 ohm at W = 2 um) in series with the device, which the AC run sees and the operating-point capacitances do not. In triode, where gds is large, this shifts the drain and source rows of the AC run. At the tabulated point VGS = 0.92 V, VDS = 0.24 V, VSB = 0.1 V of the 2/1 um nfet, Cds differs by 1.8%, and at VDS = 70 mV by up to 4.5%. With nrd = nrs = 0 on the instance, the AC run and `cds` agree within 0.01%, so this is not an error of the table. `test_charges_against_ac` therefore takes its points in saturation. The drawn junctions are compared with `capbd` and `capbs` of one instance with `ad`, `pd`, `as` and `ps` as an extraction gives them (0.29 um of diffusion beyond the gate), with the gate at 0.6 V.
+
+| Check | Largest difference | Test bound |
+|---|---|---|
+| Charge matrix, nfet 1/1 um (VGS 0.61 V, VDS 0.53 V, VSB 0.05 V) and pfet 4/2 um (0.63, 0.47, 0.17 V), tt, 27 C | 0.46% (Csg and Css of the nfet) | 2% |
+| Csd at the same points, near 0 | 0.002% of Cgg | 0.1% of Cgg |
+| Charge matrix, nfet 4/1 um (0.43, 0.33, 0 V) and pfet 4/2 um (0.63, 0.47, 0 V), slow, -40 C, Csd aside | 0.03% | not tested |
+| Drain and source junction, nfet 2/1 um (VDS 0.5 V, VSB 0.2 V) and pfet 4/2 um (0.9, 0.1 V), tt, 27 C | 0.16% | 2% |
+| Drain and source junction, nfet 1/0.5 um, AD = AS = 3 um², PD = PS = 9 um, VDS 1.1 V | 0.26% | not tested |
+
+These figures were read at commit aa1a195 with the uncommitted changes that brought in the charge matrix.
+
 ## Build time
 
 A full build is 60 ngspice runs: 30 transistor runs of about 8 s each and 30 passive runs of about half a second or less. Runs that are complete and match the grid, every kit model file that the deck reads, the ngspice version and the table format are kept, so a second `longem tables` runs nothing. Without `--jobs` it starts one worker for each core that the process may run on, so a build started under `taskset` keeps to the cores it was given.
 
-Each table file also records, inside the archive, the device, corner and temperature it was built for and the digest of its grid, as its `.json` file does. The lookup refuses a file whose record does not match its name, such as a table copied over another, and `longem tables` builds it again. Tables of format 3 carry no such record, so all of them are built once more.
+Each table file also records, inside the archive, the device, corner and temperature it was built for and the digest of its grid, as its `.json` file does. The lookup refuses a file whose record does not match its name, such as a table copied over another, and `longem tables` builds it again. Tables of format 3 carry no such record, so all of them are built once more. Format 5 added the charge matrix and the junction arrays, and the lookup refuses a transistor table that lacks any of them or whose junction arrays do not match the VDS axis.
 
 The build is timed with `longem tables --out DIR --jobs 2`, pinned to cores 0 and 1, where DIR is a new empty folder outside the repository for every run. It is timed as a whole process over three runs after a warm-up, and the median is quoted.
 
@@ -119,6 +172,8 @@ The build is timed with `longem tables --out DIR --jobs 2`, pinned to cores 0 an
 
 The third and fourth rows were timed run by run in alternation, on a machine that other jobs shared, and the small-VDS axis took 1.32 times the wall time and the CPU of the 40 mV axis (median of the three pairs). An earlier call of the same kind gave 122.9 s against 108.2 s, a ratio of 1.15, so the machine's load moved the absolute times by up to 20% between calls. The VDS axis has 43 points where the old one had 34, so the tables are 1.26 times as large. The last row was timed on its own, three runs after a warm-up, while sizing runs and an extraction ran on other cores of the eight. Its VSB axis has seven points where the row above had five, so the tables are 1.4 times as large and took 1.33 times the CPU. A build of the present grid on all eight cores, with nothing else running, took 43 s of wall time and 291 s of CPU, timed once with `time`.
 
-CI builds the tables on two cores, so it spends about two and a half minutes on them. One `longem lookup` of a transistor took 0.77 s of CPU at commit b3c64a8 (median of five runs, one core pinned), most of it reading the table and fitting the spline of one length. With the present grid it took 1.02 and 1.16 times the CPU of the 40 mV axis in two calls of five alternate runs each (medians of 0.80 and 1.02 s).
+The charge matrix of format 5 saves 19 operating-point vectors of each instance where format 4 saved 13. On all eight cores, one build of each format, run one after the other into new folders at commit aa1a195 with the uncommitted changes that brought in the charge matrix, took 129.5 s of wall time and 848 s of CPU for format 5 against 102.7 s and 666 s for format 4, so 1.26 and 1.27 times as much. The tables take 2962 MB against 1667 MB. One nfet run pinned to one core took 19.8 s against 13.3 s. Format 4 took 102.7 s here against the 43 s quoted above for a build with nothing else running, so only the ratios carry over.
+
+CI builds the tables on two cores, so it spends about three minutes on them. One `longem lookup` of a transistor took 0.77 s of CPU at commit b3c64a8 (median of five runs, one core pinned), most of it reading the table and fitting the spline of one length. With the present grid it took 1.02 and 1.16 times the CPU of the 40 mV axis in two calls of five alternate runs each (medians of 0.80 and 1.02 s).
 
 The narrow width and the lengths of 6 and 10 um were added for the start-up inverter, whose load MS2 is drawn at 0.42/10 um, so that the model reads every device of the core at a tabulated size.
