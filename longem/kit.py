@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .params import KITS, PREFIX, ParamError, read_toml
+from .probe import ProbeError, read_statements
 
 # The kit's resistor and capacitor corners have two spellings, one for the
 # continuous parameter files and one for the legacy rescap files.
@@ -206,6 +207,156 @@ def resistor_factors(kit, model, res, temp):
         rise = temp - tnom
         factors.append(1.0 + tc1 * rise + tc2 * rise**2)
     return tuple(factors)
+
+
+# RESISTOR END CAPACITANCES
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}=]+)")
+
+
+class _Scope:
+    """Parameters of a subcircuit over those of its parent, each evaluated when first read."""
+
+    def __init__(self, texts, outer, where, values=()):
+        self.texts = texts
+        self.outer = outer
+        self.where = where
+        self.values = dict(values)
+        self.open = set()
+
+    def __contains__(self, name):
+        return name in self.values or name in self.texts or name in self.outer
+
+    def __getitem__(self, name):
+        if name in self.values:
+            return self.values[name]
+        if name not in self.texts:
+            return self.outer[name]
+        if name in self.open:
+            raise ParamError(f"{self.where}: {name} is defined through itself")
+        self.open.add(name)
+        try:
+            value = _evaluate(self.texts[name], self, self.where)
+        finally:
+            self.open.discard(name)
+        self.values[name] = value
+        return value
+
+
+def _statement(text, where):
+    """Positional words and the name = value pairs that follow them, names in lower case."""
+    first = re.search(r"\w+\s*=", text)
+    head, tail = (text[:first.start()], text[first.start():]) if first else (text, "")
+    if ASSIGNMENT.sub("", tail).strip():
+        raise ParamError(f"{where}: cannot read {text!r}")
+    return head.split(), {name.lower(): value for name, value in ASSIGNMENT.findall(tail)}
+
+
+def _subckt(path, name):
+    """Ports, parameter defaults, .param texts and other statements of a subcircuit."""
+    text = path.read_text(errors="replace").lower()
+    found = re.search(rf"^\.subckt\s+{re.escape(name.lower())}\s.*?^\.ends", text,
+                      re.MULTILINE | re.DOTALL)
+    if not found:
+        raise ParamError(f"{path}: no subcircuit {name}")
+
+    where = f"{path}: {name}"
+    # ngspice ends a line at a semicolon, and the kit puts notes there
+    lines = [line.split(";")[0] for line in found[0].splitlines()[:-1]]
+    try:
+        statements = [" ".join(statement.tokens) for statement in read_statements(lines)]
+    except ProbeError as error:
+        raise ParamError(f"{where}: {error}") from None
+    words, defaults = _statement(statements[0], where)
+    texts, body = {}, []
+    for statement in statements[1:]:
+        if statement.startswith(".param"):
+            texts.update(_statement(statement, where)[1])
+        else:
+            body.append(statement)
+    return words[2:], defaults, texts, body
+
+
+def _corner_scope(kit, corner):
+    """The deck's parameters at a corner, from the header's switches and the kit's files."""
+    base = root(kit) / "continuous"
+    if corner.process not in PROCESSES or corner.cap not in PARAMETER_CORNERS:
+        raise ParamError(f"corner {corner.name} has process {corner.process!r} and "
+                         f"cap {corner.cap!r}")
+    texts = {}
+    for path in (base / f"parameters_fet_{corner.process}.spice",
+                 base / f"parameters_cap_{PARAMETER_CORNERS[corner.cap]}.spice"):
+        if not path.is_file():
+            raise ParamError(f"kit {kit!r} lacks {path}")
+        # A parameter's Monte Carlo term follows its braces, and MC_PR_SWITCH is 0.
+        texts.update((name.lower(), value)
+                     for name, value in PARAMETER.findall(path.read_text(errors="replace")))
+    switches = {name.lower(): value for name, value in HEADER_PARAMETERS.items()}
+    return _Scope(texts, switches, f"kit {kit!r} at {corner.describe()}")
+
+
+@functools.cache
+def resistor_end_capacitance(kit, model, corner, w, l):
+    """Capacitance (F) to the substrate at the r0 and r1 ends of one segment, w x l um.
+
+    The kit places a poly-to-substrate capacitor at each end of its resistor
+    subcircuit. Each is read from its instance line, the resistor's .param
+    block, the capacitor's own subcircuit and the corner's parameter files.
+    """
+    base = root(kit) / "continuous"
+    models = base / "models_resistors.spice"
+    capacitors = base / "models_capacitors.spice"
+    for path in (models, capacitors):
+        if not path.is_file():
+            raise ParamError(f"kit {kit!r} lacks {path}")
+    ports, defaults, texts, body = _subckt(models, PREFIX + model)
+    where = f"{models}: {PREFIX}{model}"
+    if len(ports) < 3 or not {"w", "l"} <= defaults.keys():
+        raise ParamError(f"{where} has no ends and substrate, or takes no w and l")
+    for name in ("w", "l"):
+        defaults.pop(name)
+    deck = _corner_scope(kit, corner)
+    resistor = _Scope({**defaults, **texts}, deck, where, {"w": float(w), "l": float(l)})
+    cells = {name.lower() for name in SUBCKT.findall(capacitors.read_text(errors="replace"))}
+
+    ends = dict.fromkeys(ports[:2], 0.0)
+    for statement in body:
+        if not statement.startswith("x"):
+            continue
+        words, given = _statement(statement, where)
+        nodes, cell = words[1:-1], words[-1]
+        if cell not in cells or len(nodes) != 2 or nodes[0] not in ends or nodes[1] != ports[2]:
+            continue
+        if not {"w", "l", "m"} <= given.keys():
+            raise ParamError(f"{where}: {words[0]} gives no w, l or m")
+
+        # Instance values are evaluated in the resistor, and m scales the cell.
+        multiplier = _evaluate(given.pop("m"), resistor, where)
+        inner_ports, inner_defaults, inner_texts, inner_body = _subckt(capacitors, cell)
+        cap_where = f"{capacitors}: {cell}"
+        values = {name: _evaluate(value, resistor, where) for name, value in given.items()}
+        scope = _Scope({**inner_defaults, **inner_texts}, deck, cap_where, values)
+        total = 0.0
+        for element in inner_body:
+            if not element.startswith("c"):
+                continue
+            words, given = _statement(element, cap_where)
+            if len(words) == 4 and not given:
+                value = words[3]
+            elif len(words) == 3 and given.keys() == {"c"}:
+                value = given["c"]
+            else:
+                raise ParamError(f"{cap_where}: cannot read {element!r}")
+            if set(words[1:3]) == set(inner_ports[:2]):
+                total += _evaluate(value, scope, cap_where)
+        if not total > 0:
+            raise ParamError(f"{cap_where} holds no capacitor between its ports")
+        ends[nodes[0]] += multiplier * total
+
+    missing = [end for end, value in ends.items() if not value > 0]
+    if missing:
+        raise ParamError(f"{where} places no capacitance from {' or '.join(missing)} "
+                         f"to {ports[2]}")
+    return tuple(ends.values())
 
 
 # CORNERS OF THE SPECIFICATION
