@@ -29,6 +29,7 @@ class Array:
     subckt: str
     values: tuple      # (key, value) pairs of the sizes, w before l
     chain: bool = False
+    geometry: tuple = ()   # (key, value) pairs of a transistor's ad, as, pd and ps, where given
 
     @property
     def model(self):
@@ -86,7 +87,8 @@ def sized(netlist, core):
     missing = [name for name in wanted if name not in by_name]
     if missing:
         raise ParamError(f"{source}: has no {', '.join(missing)}")
-    return [replace(wanted[name], nodes=by_name[name].nodes) for name in wanted]
+    return [replace(wanted[name], nodes=by_name[name].nodes, geometry=by_name[name].geometry)
+            for name in wanted]
 
 
 def check_sizes(netlist, core):

@@ -9,6 +9,7 @@ from .probe import KIT_CLASSES, ProbeError, read_statements
 INSTANCE = re.compile(r"X([A-Za-z]\w*?)(?:\[(\d+)\])?")
 SINGLE = ("nf", "m", "mult", "mf")     # xschem writes each as 1 on a single device
 SIZES = ("w", "l")
+GEOMETRY = ("ad", "as", "pd", "ps")    # um² and um of a transistor's diffusions
 TERMINALS = {"mos": 4, "resistor": 3, "capacitor": 2}
 NEEDED = {"mos": ("w", "l"), "resistor": ("l",), "capacitor": ("w", "l")}  # resistor w: its cell
 
@@ -62,7 +63,7 @@ def _member(number, words, path):
             if value != "1":
                 raise ParamError(f"{where}: {words[0]} has {word}, but a unit count must be "
                                  "an instance array")
-        elif key in SIZES:
+        elif key in SIZES or (kind == "mos" and key in GEOMETRY):
             try:
                 float(value)
             except ValueError:
@@ -75,7 +76,8 @@ def _member(number, words, path):
     if missing:
         raise ParamError(f"{where}: {words[0]} gives no {' or '.join(missing)}")
     sizes = tuple((key, values[key]) for key in SIZES if key in values)
-    return name, index, nets, subckt, kind, sizes
+    geometry = tuple((key, values[key]) for key in GEOMETRY if key in values)
+    return name, index, nets, subckt, kind, sizes, geometry
 
 
 def _chain(name, members, used, path):
@@ -115,8 +117,8 @@ def read(text, path, cell, ports):
     groups = {}
     used = {}
     for number, words in statements[1:-1]:
-        name, index, nets, subckt, kind, sizes = _member(number, words, path)
-        groups.setdefault(name, []).append((number, index, nets, subckt, kind, sizes))
+        name, index, nets, subckt, kind, sizes, geometry = _member(number, words, path)
+        groups.setdefault(name, []).append((number, index, nets, subckt, kind, sizes, geometry))
         for net in set(nets[:2] if kind == "resistor" else nets):
             used[net] = used.get(net, 0) + 1
 
@@ -127,17 +129,18 @@ def read(text, path, cell, ports):
             raise ParamError(f"{path}: {name} has units {indices}, not 0 to {len(members) - 1}")
         members.sort(key=lambda member: member[1])
         first = members[0]
-        for number, index, nets, subckt, kind, sizes in members[1:]:
-            if subckt != first[3] or sizes != first[5]:
-                raise ParamError(f"{path}: line {number}: {name}[{index}] differs in model "
-                                 f"or size from {name}[0]")
+        for number, index, nets, subckt, kind, sizes, geometry in members[1:]:
+            if subckt != first[3] or sizes != first[5] or geometry != first[6]:
+                raise ParamError(f"{path}: line {number}: {name}[{index}] differs in model, "
+                                 f"size or diffusion from {name}[0]")
             if kind != "resistor" and nets != first[2]:
                 raise ParamError(f"{path}: line {number}: {name}[{index}] is wired to "
                                  f"{' '.join(nets)}, but {name}[0] to {' '.join(first[2])}")
         chain = first[4] == "resistor"
         nodes = _chain(name, [(member[1], member[2]) for member in members], used, path) \
             if chain else first[2]
-        found.append(Array(name, len(members), tuple(nodes), first[3], first[5], chain))
+        found.append(Array(name, len(members), tuple(nodes), first[3], first[5], chain,
+                           first[6]))
     return Netlist(str(path), tuple(found))
 
 

@@ -24,6 +24,7 @@ class Network:
         self.conductances = []       # (a, b, value)
         self.capacitances = []       # (a, b, value)
         self.transconductances = []  # (out_from, out_to, control_plus, control_minus, value)
+        self.transcapacitances = []  # the same, with a current s times value times the control
         self.voltage_sources = []    # (name, plus, minus, value)
         self.current_sources = []    # (name, from, to, value)
 
@@ -51,14 +52,28 @@ class Network:
         self._nodes(out_from, out_to, control_plus, control_minus)
         self.transconductances.append((out_from, out_to, control_plus, control_minus, value))
 
-    def mos(self, drain, gate, source, bulk, gm, gds, gmb=0, cgs=0, cgd=0, cgb=0, cdb=0):
-        """One transistor, its drain current flowing from drain to source."""
+    def transcapacitance(self, out_from, out_to, control_plus, control_minus, value):
+        """A current s*value*(v(control_plus) - v(control_minus)) from out_from through the element to out_to."""
+        self._nodes(out_from, out_to, control_plus, control_minus)
+        self.transcapacitances.append((out_from, out_to, control_plus, control_minus, value))
+
+    def mos(self, drain, gate, source, bulk, gm, gds, gmb=0, charge=None):
+        """One transistor, its drain current flowing from drain to source.
+
+        charge maps a pair of terminals, each "d", "g" or "s", to the derivative
+        of the first one's charge by the second one's voltage (F), with the bulk
+        as reference. The matrix need not be symmetric. The bulk carries what
+        the other three terminals draw, as the charges sum to zero.
+        """
         self.vccs(drain, source, gate, source, gm)
         self.vccs(drain, source, bulk, source, gmb)
         self.conductance(drain, source, gds)
-        for a, b, value in ((gate, source, cgs), (gate, drain, cgd), (gate, bulk, cgb),
-                            (drain, bulk, cdb)):
-            self.capacitor(a, b, value)
+        terminals = {"d": drain, "g": gate, "s": source}
+        for pair, value in (charge or {}).items():
+            if len(pair) != 2 or not set(pair) <= set(terminals):
+                raise NetworkError(f"no terminal pair {''.join(pair)} of a transistor")
+            row, column = pair
+            self.transcapacitance(terminals[row], bulk, terminals[column], bulk, value)
 
     def voltage_source(self, name, plus, minus, value):
         """v(plus) - v(minus) = value; its current leaves plus through the source to minus."""
@@ -93,11 +108,12 @@ class Network:
                 put(b, b, value, with_s)
                 put(a, b, -value, with_s)
                 put(b, a, -value, with_s)
-        for out_from, out_to, plus, minus, value in self.transconductances:
-            put(out_from, plus, value, False)
-            put(out_from, minus, -value, False)
-            put(out_to, plus, -value, False)
-            put(out_to, minus, value, False)
+        for elements, with_s in ((self.transconductances, False), (self.transcapacitances, True)):
+            for out_from, out_to, plus, minus, value in elements:
+                put(out_from, plus, value, with_s)
+                put(out_from, minus, -value, with_s)
+                put(out_to, plus, -value, with_s)
+                put(out_to, minus, value, with_s)
         for number, (name, plus, minus, value) in enumerate(self.voltage_sources):
             value = sources.get(name, value)
             branch = len(self.nodes) + number

@@ -23,6 +23,14 @@ LOOP_FREQUENCIES = np.logspace(0, 9, 181)
 FIGURES = ("iout_ua", "gm1_us", "gm1rs", "tail_vds_v", "isupply_ua", "pm_deg")
 POWERUP_FIGURES = ("iout_powerup_ua", "isupply_powerup_ua")
 
+# CHARGE MATRIX
+# Each terminal pair of Network.mos, as the sense and name of a tables' capacitance
+CHARGE_MATRIX = {
+    ("g", "g"): (1.0, "cgg"), ("g", "d"): (-1.0, "cgd"), ("g", "s"): (-1.0, "cgs"),
+    ("d", "g"): (-1.0, "cdg"), ("d", "d"): (1.0, "cdd"), ("d", "s"): (-1.0, "cds"),
+    ("s", "g"): (-1.0, "csg"), ("s", "d"): (-1.0, "csd"), ("s", "s"): (1.0, "css"),
+}
+
 # MARKS OF THE SPECIFICATION
 # Predicted figure and the figure of the rows that mark it. The dc rows read IOUT
 # and the supply after VDD is swept up from 0 V, which the power-up figures model.
@@ -78,7 +86,10 @@ class Mos:
         self.drain, self.gate, self.source, self.bulk = array.nodes
         self.stack = stack
         self.sign = sign
-        self.width = array.units * _size(array)[0] * 1e-6   # m, all units
+        self.units = array.units
+        self.unit_width = _size(array)[0] * 1e-6             # m
+        self.width = array.units * self.unit_width          # m, all units
+        self.geometry = {key: float(value) for key, value in array.geometry}   # um², um
 
     def evaluate(self, voltages):
         """Drain current (drain to source, A) and its conductances at the node voltages.
@@ -119,11 +130,29 @@ class Mos:
             "current": np.where(swapped, -1.0, 1.0) * sign * current,
             "swapped": swapped, "vgs": vgs, "vds": vds, "vsb": vsb,
             "gm": gm, "gds": gds, "gmb": gmb, "vth": found["vth"],
-            "cgs": found["cgs_per_w"] * self.width,
-            "cgd": found["cgd_per_w"] * self.width,
-            "cgg": found["cgg_per_w"] * self.width,
-            "cdd": found["cdd_per_w"] * self.width,
         }
+
+    def charges(self, state):
+        """Capacitances (F) of all units at a solved state, under the tables' names.
+
+        The off-diagonal ones carry their sign turned, as the tables hold them.
+        A drain or source for which the netlist gives its area and perimeter
+        gets the junction of that geometry, and otherwise the tables' own.
+        """
+        vds = np.maximum(state["vds"], self.stack.least_vds)
+        found = self.stack.charges(state["vgs"][:, None], vds[:, None], state["vsb"][:, None])
+        values = {name.removesuffix("_per_w"): value[:, 0] * self.width
+                  for name, value in found.items()}
+        values["cdd"] = values["cdd"] + self._junction("ad", "pd", state["vds"] + state["vsb"])
+        values["css"] = values["css"] + self._junction("as", "ps", state["vsb"])
+        return values
+
+    def _junction(self, area, perimeter, reverse):
+        """What a drawn diffusion adds to the tables' junction (F), or 0 where none is given."""
+        if area not in self.geometry or perimeter not in self.geometry:
+            return 0.0
+        return self.units * self.stack.junction(reverse, self.geometry[area] * 1e-12,
+                                                self.geometry[perimeter] * 1e-6, self.unit_width)
 
     def check(self, state):
         """Refuse a solution that the tables do not cover."""
@@ -139,6 +168,9 @@ class Passive:
     b: str
     value: np.ndarray          # ohm, or F for a capacitor
     capacitor: bool = False
+    segments: int = 1
+    bulk: str = None
+    ends: np.ndarray = None    # F, from the first and the second end of a segment to the bulk
 
 
 def stack_points(found):
@@ -215,7 +247,8 @@ class Core:
                 self.mos.append(Mos(array, stack, tables._sign(array.model)))
             elif array.chain:
                 self.passives.append(Passive(array.name, array.nodes[0], array.nodes[1],
-                                             self._chain(array, tables_dir)))
+                                             self._chain(array, tables_dir), False,
+                                             array.units, array.nodes[2], self._ends(array)))
             else:
                 capacitance = self._capacitance(array.model, *_size(array), tables_dir)
                 self.passives.append(Passive(array.name, *array.nodes,
@@ -252,6 +285,12 @@ class Core:
                 value = value * body + array.units * end * (head - body)
             values.append(value)
         return np.array(values)
+
+    def _ends(self, array):
+        resistor = self.params.resistors[array.name.lower()]
+        return np.array([kits.resistor_end_capacitance(self.params.kit, resistor.model,
+                                                       point.corner, resistor.w, resistor.l)
+                         for point in self.points]).T
 
     def _capacitance(self, device, w, l, tables_dir):
         return np.array([self.table(tables_dir, device, point).capacitance(w, l)
@@ -611,16 +650,22 @@ class Core:
                 source = "pg_driver" if source == "pg" else source
             if np.any(state["swapped"]):
                 raise PredictError(f"{device.name} runs with drain and source swapped")
-            cgb = np.maximum(state["cgg"] - state["cgs"] - state["cgd"], 0.0)
-            cdb = np.maximum(state["cdd"] - state["cgd"], 0.0)
+            charge = {(row, column): sense * state[name] for (row, column), (sense, name) in
+                      CHARGE_MATRIX.items()}
             network.mos(node(drain), node(device.gate), node(source), node(device.bulk),
-                        state["gm"], state["gds"], state["gmb"],
-                        state["cgs"], state["cgd"], cgb, cdb)
+                        state["gm"], state["gds"], state["gmb"], charge)
         for passive in self.passives:
             if passive.capacitor:
                 network.capacitor(node(passive.a), node(passive.b), passive.value)
-            else:
-                network.resistor(node(passive.a), node(passive.b), passive.value)
+                continue
+
+            # each segment with the kit's capacitance to the bulk at both its ends
+            ends = [passive.a] + [f"{passive.name}.{number}"
+                                  for number in range(1, passive.segments)] + [passive.b]
+            for start, end in zip(ends, ends[1:]):
+                network.resistor(node(start), node(end), passive.value / passive.segments)
+                for net, capacitance in zip((start, end), passive.ends):
+                    network.capacitor(node(net), node(passive.bulk), capacitance)
         for net, capacitance in self.wiring.items():
             network.capacitor(node(net), GROUND, np.full(len(self.points), capacitance))
         network.voltage_source("probe_v", "pg", "pg_driver", 0.0)
@@ -637,6 +682,8 @@ class OperatingPoint:
         self.core = core
         self.voltages = voltages
         self.states = states
+        for device in core.mos:
+            states[device.name].update(device.charges(states[device.name]))
 
     def current(self, name):
         return self.states[name]["current"]

@@ -24,6 +24,9 @@ MUTANTS = {
     "rs_first_crossing": ("tests/test_search.py::test_crossing_at_the_longest_rs_is_taken", 2),
     "unsolved_ranked": (
         "tests/test_search.py::test_solved_trial_beats_an_unsolved_one_either_order", 2),
+    "charge_reciprocal": ("tests/test_predict.py::test_short_mirror_loop_against_ngspice_tian", 1),
+    "resistor_ends": ("tests/test_predict.py::test_short_mirror_loop_against_ngspice_tian", 1),
+    "drawn_junction": ("tests/test_predict.py::test_drawn_diffusions_against_ngspice_tian", 1),
 }
 
 

@@ -19,8 +19,13 @@ def devices(path):
 @pytest.mark.parametrize("body, message", [
     ("XM1[0] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 nf=1 m=2\n",
      "a unit count must be an instance array"),
-    ("XM1[0] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29\n",
+    ("XRS[0] s2 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=9 ad=0.29\n",
      "ad=0.29, which the tool does not read"),
+    ("XM1[0] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=wide\n",
+     "ad=wide, which is not a number"),
+    ("XM1[0] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29 pd=2.58\n"
+     "XM1[1] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 ad=0.29 pd=2.6\n",
+     "M1[1] differs in model, size or diffusion from M1[0]"),
     ("XM1[0] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1\n"
      "XM1[2] VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1\n",
      "M1 has units [0, 2], not 0 to 1"),
@@ -65,6 +70,21 @@ def test_reader_groups_units_and_chains(root):
     assert found["RZ"].nodes == ("cz", "d2", "VSS")
     assert found["RS"].nodes == ("s2", "VSS", "VSS")
     assert found["CC"].nodes == ("pg", "cz") and not found["CC"].chain
+
+
+def test_reader_keeps_the_diffusions_given(root):
+    text = (root / "netlist" / "cmbias.spice").read_text().replace(
+        "sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42", "sky130_fd_pr__nfet_01v8_lvt L=1 W=0.42 "
+        "AD=0.1218 PD=1.42 AS=0.1218 PS=1.42")
+    found = {array.name: array for array in netlist.read(text, "cells.spice", CELL,
+                                                         cmbias.PORTS).devices}
+    assert found["MA5"].geometry == (("ad", "0.1218"), ("as", "0.1218"), ("pd", "1.42"),
+                                     ("ps", "1.42"))
+    assert found["M1"].geometry == ()
+    core = params.load(root / "designs/cmbias.params.toml")
+    sized = {array.name: array for array in cmbias.sized(
+        netlist.read(text, "cells.spice", CELL, cmbias.PORTS), core)}
+    assert sized["MA5"].geometry == found["MA5"].geometry
 
 
 def test_sizes_that_differ_from_the_parameters_are_refused(root):

@@ -29,8 +29,11 @@ def committed(root):
 
 
 # SECOND SIMULATION
-def cmbias_deck(netlist, grid, control, probe=False, corner="tt", temp=27):
-    """A deck of a cmbias netlist at one corner, IOUT into the dc bench's 0.6 V sink."""
+def cmbias_deck(netlist, grid, control, probe=False, corner="tt", temp=27, nodeset=None):
+    """A deck of a cmbias netlist at one corner, IOUT into the dc bench's 0.6 V sink.
+
+    nodeset maps the cell's inner nets to the voltages that start the operating point.
+    """
     # ngspice cannot address a device whose name holds brackets, so XM1[0] becomes XM1_0.
     netlist = re.sub(r"^(X\w+)\[(\d+)\] ", r"\1_\2 ", netlist, flags=re.M)
     top = "XDUT vdd 0 iout vbn cmbias"
@@ -46,6 +49,9 @@ def cmbias_deck(netlist, grid, control, probe=False, corner="tt", temp=27):
     return "\n".join([f"* cmbias at {corner.name} and {temp} C",
                       kit.header(grid.kit, corner, temp), netlist, top,
                       f"vdd vdd 0 {corner.vdd}", "vsink iout 0 0.6",
+                      *([".nodeset " + " ".join(
+                          f"v({'vbn' if net == 'VBN' else 'xdut.' + net})={value:.6f}"
+                          for net, value in nodeset.items())] if nodeset else []),
                       ".control", "set num_threads=1", *control, ".endc", ".end", ""])
 
 
@@ -101,9 +107,62 @@ def test_loop_against_ngspice_tian(root, tmp_path, typical):
     ngspice(tmp_path, cmbias_deck(netlist, core.grid, TIAN, probe=True))
     simulated = loop_margins(*tian_gain(tmp_path))
     predicted = loop_margins(predict.LOOP_FREQUENCIES, core.loop_gain(op)[0])
-    assert predicted.pm_deg == pytest.approx(simulated.pm_deg, abs=5)
-    assert predicted.ugf_hz == pytest.approx(simulated.ugf_hz, rel=0.2)
+    assert predicted.pm_deg == pytest.approx(simulated.pm_deg, abs=3)
+    assert predicted.ugf_hz == pytest.approx(simulated.ugf_hz, rel=0.05)
+    assert predicted.gain_margin_db == pytest.approx(simulated.gain_margin_db, abs=1)
     assert figures["pm_deg"][0] == predicted.pm_deg
+
+
+# At its intended point the short-mirror case stays within 1 dB of unity gain from
+# 3 to 23 MHz, so small errors in the capacitances move its crossing far. With one
+# reciprocal Cgd and without RZ's capacitance to the substrate the model gave
+# 124.8 deg at 11.0 MHz against 66.7 deg at 23.2 MHz.
+def test_short_mirror_loop_against_ngspice_tian(root, tmp_path):
+    design = "tests/cases/powerup_short_mirror/cmbias.params.toml"
+    grid = tables.load_grid(root / "designs/tables.toml")
+    found = predict.points(grid)
+    chosen = [found[number] for number in predict.pick(found, "tt", 27)]
+    core = predict.Core(params.load(root / design), grid, root / TABLES, chosen,
+                        netlist=committed(root))
+    op = core.operating_point()
+    assert -op.current("MOUT")[0] == pytest.approx(2.82e-6, rel=0.01)
+    netlist = views.netlist(params.load(root / design), design, root / "designs/cmbias.sch")
+    start = {net: float(op.voltages[net][0]) for net in core.nodes}
+    start["pgd"] = start["pg"]
+    output = ngspice(tmp_path, cmbias_deck(netlist, grid, ["op", "print i(vsink)", *TIAN],
+                                           probe=True, nodeset=start))
+    held = re.search(r"^i\(vsink\) = (\S+)", output, re.M)
+    assert held, output
+    assert float(held[1]) == pytest.approx(-op.current("MOUT")[0], rel=0.002)
+    simulated = loop_margins(*tian_gain(tmp_path))
+    predicted = loop_margins(predict.LOOP_FREQUENCIES, core.loop_gain(op)[0])
+    assert predicted.pm_deg == pytest.approx(simulated.pm_deg, abs=3)
+    assert predicted.ugf_hz == pytest.approx(simulated.ugf_hz, rel=0.05)
+    assert predicted.gain_margin_db == pytest.approx(simulated.gain_margin_db, abs=1)
+
+
+# The drawn junctions cost the committed core about 1.5 deg at typical, and the
+# model tracks ngspice within 0.15 deg at every point without them, so a model
+# that left them out would miss this bound.
+def test_drawn_diffusions_against_ngspice_tian(root, tmp_path):
+    design = "designs/cmbias.params.toml"
+    text = views.netlist(params.load(root / design), design, root / "designs/cmbias.sch")
+    drawn = re.sub(r"^(X\S+ .*sky130_fd_pr__[np]fet_\S+ .*\bW=(\S+).*)$",
+                   lambda match: match[1] + " AD={0:g} AS={0:g} PD={1:g} PS={1:g}".format(
+                       0.29 * float(match[2]), 2 * (float(match[2]) + 0.29)), text, flags=re.M)
+    assert drawn.count("AD=") == text.count("fet_01v8_lvt ")
+    grid = tables.load_grid(root / "designs/tables.toml")
+    found = predict.points(grid)
+    chosen = [found[number] for number in predict.pick(found, "tt", 27)]
+    core = predict.Core(params.load(root / design), grid, root / TABLES, chosen,
+                        netlist=netlist.read(drawn, "drawn.spice", "cmbias", cmbias.PORTS))
+    op = core.operating_point()
+    ngspice(tmp_path, cmbias_deck(drawn, grid, TIAN, probe=True))
+    simulated = loop_margins(*tian_gain(tmp_path))
+    predicted = loop_margins(predict.LOOP_FREQUENCIES, core.loop_gain(op)[0])
+    assert predicted.pm_deg == pytest.approx(simulated.pm_deg, abs=0.5)
+    assert predicted.ugf_hz == pytest.approx(simulated.ugf_hz, rel=0.01)
+    assert predicted.gain_margin_db == pytest.approx(simulated.gain_margin_db, abs=0.2)
 
 
 # LOOP GRID
@@ -233,6 +292,7 @@ def test_triode_loop_against_ngspice_tian(tmp_path, triode):
     margins = loop_margins(predict.LOOP_FREQUENCIES, predicted)
     assert margins.pm_deg == pytest.approx(simulated.pm_deg, abs=2)
     assert margins.ugf_hz == pytest.approx(simulated.ugf_hz, rel=0.05)
+    assert margins.gain_margin_db == pytest.approx(simulated.gain_margin_db, abs=1)
 
 
 # FIGURES
