@@ -153,26 +153,37 @@ class Network:
         name to a value that replaces its own, so that one network serves
         several excitations.
         """
-        sources = sources or {}
+        return self.solve_runs(frequencies, [sources])[0]
+
+    def solve_runs(self, frequencies, runs):
+        """solve_numeric for each source map of runs, from one factorisation of Y(s)."""
         known = {name for name, *_ in self.voltage_sources} | {name for name, *_ in self.current_sources}
-        unknown = set(sources) - known
+        unknown = set().union(*(set(sources or {}) for sources in runs)) - known
         if unknown:
             raise NetworkError(f"no source named {', '.join(sorted(unknown))}")
-        stamps, excitations = self._stamps(sources)
+        stamps, _ = self._stamps()
         values = [np.asarray(value, dtype=float) for *_, value, _ in stamps]
-        batch = np.broadcast_shapes(*(value.shape for value in values)) if values else ()
+        excitations = [self._stamps(sources)[1] for sources in runs]
+        sizes = [np.asarray(value, dtype=float).shape for rhs in excitations for _, value in rhs]
+        batch = np.broadcast_shapes(*(value.shape for value in values), *sizes)
         omega = 2j * np.pi * np.asarray(frequencies, dtype=float)
         size = len(self.unknowns())
-        matrix = np.zeros(batch + omega.shape + (size, size), dtype=complex)
-        for (row, column, _, with_s), value in zip(stamps, values):
-            value = np.broadcast_to(value, batch)[..., None]
-            matrix[..., row, column] += value * omega if with_s else value
 
-        rhs = np.zeros(batch + omega.shape + (size,), dtype=complex)
-        for row, value in excitations:
-            rhs[..., row] += np.broadcast_to(np.asarray(value, dtype=float), batch)[..., None]
-        solution = np.linalg.solve(matrix, rhs[..., None])[..., 0]
-        return {name: solution[..., number] for number, name in enumerate(self.unknowns())}
+        # conductance and capacitance parts apart, so each element is stamped once
+        parts = {False: np.zeros(batch + (size, size)), True: np.zeros(batch + (size, size))}
+        for (row, column, _, with_s), value in zip(stamps, values):
+            parts[with_s][..., row, column] += np.broadcast_to(value, batch)
+        matrix = (parts[False][..., None, :, :]
+                  + omega[:, None, None] * parts[True][..., None, :, :])
+
+        rhs = np.zeros(batch + omega.shape + (size, len(runs)), dtype=complex)
+        for run, found in enumerate(excitations):
+            for row, value in found:
+                rhs[..., row, run] += np.broadcast_to(np.asarray(value, dtype=float),
+                                                      batch)[..., None]
+        solution = np.linalg.solve(matrix, rhs)
+        return [{name: solution[..., number, run] for number, name in enumerate(self.unknowns())}
+                for run in range(len(runs))]
 
 
 def tian_loop_gain(network, frequencies, plus, minus, probe_voltage, probe_current):
@@ -183,7 +194,8 @@ def tian_loop_gain(network, frequencies, plus, minus, probe_voltage, probe_curre
     probe_current from ground into plus. The result is the return ratio, which
     is positive at DC for negative feedback.
     """
-    voltage_run = network.solve_numeric(frequencies, {probe_voltage: 1.0, probe_current: 0.0})
-    current_run = network.solve_numeric(frequencies, {probe_voltage: 0.0, probe_current: 1.0})
+    voltage_run, current_run = network.solve_runs(
+        frequencies, [{probe_voltage: 1.0, probe_current: 0.0},
+                      {probe_voltage: 0.0, probe_current: 1.0}])
     return measure.tian_loop_gain(voltage_run[plus], voltage_run[minus],
                                   -current_run[f"i({probe_voltage})"])
