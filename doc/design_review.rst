@@ -1,7 +1,7 @@
 Design review
 =============
 
-The Longem architecture was reviewed before design work by readers who had no part in it. The first review sent fifteen findings, DR-1 to DR-15. A second review sent the cases R2-1 and R2-2, which its author found by reading the architecture and the specification, and for each we ran prototype simulations outside the repository on the ``cmbias`` netlists. A later round read the new parts of the architecture (the loop probe, the compensation step, the search, the predictions, the drawn schematic and the testbenches) and sent DR-16 to DR-20. A third round tried the tool as a new user would, found a third operating point of a legal sizing, and read the plans for the power-up path, the one source of topology, the layout check and the start-up and line benches. It sent DR-21 to DR-25 and the power-up finding.
+The Longem architecture was reviewed before design work by readers who had no part in it. The first review sent fifteen findings, DR-1 to DR-15. A second review sent the cases R2-1 and R2-2, which its author found by reading the architecture and the specification, and for each we ran prototype simulations outside the repository on the ``cmbias`` netlists. A later round read the new parts of the architecture (the loop probe, the compensation step, the search, the predictions, the drawn schematic and the testbenches) and sent DR-16 to DR-20. A third round tried the tool as a new user would, found a third operating point of a legal sizing, and read the plans for the power-up path, the one source of topology, the layout check and the start-up and line benches. It sent DR-21 to DR-25 and the power-up finding. An ngspice study of the loop model at commit 6d034d5 found the case of the reciprocal capacitances.
 
 Each row names the test or run that covers the fix, and only what exists in the repository now. Where the part is not built yet, the row says so and names what will build it. The figures cited are in "cmbias design notes".
 
@@ -125,3 +125,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
      - High
      - The prediction follows VDD up from 0 V in the ``dc`` bench's steps, counts the operating points, marks a point that powers up elsewhere and exits non-zero.
      - ``tests/test_powerup.py`` runs the short-mirror case (``tests/cases/powerup_short_mirror``) and the committed core against an ngspice sweep of VDD from 0 V and holds the three operating points of the case to ngspice operating points seeded at each. ``test_committed_core_is_intended_everywhere`` and ``test_case_is_refused_with_its_powerup_point`` run the command, and ``test_path_through_a_gap_fails`` plants a table without current in a band of VGS. The figures at tt, slow and fast are in "cmbias predictions", section "Power-up against the dc bench". ``longem size`` rejects a trial whose path does not reach the intended point at every point, and the path crosses a fold of the near-zero branch where the cut finds one state beyond (``tests/cases/powerup_fold``, held to an ngspice sweep in ``test_path_jumps_a_fold_to_the_one_state_beyond``).
+   * - Reciprocal capacitances. At the short-mirror case's intended point (tt, 27 C, no wiring), the loop model gave 124.8° at 11.0 MHz and Tian's probe in ngspice 66.7° at 23.2 MHz, because the model stamped one gate-drain capacitance in both directions and left out the substrate capacitance at the ends of every resistor segment.
+     - High
+     - The tables hold BSIM4's full charge matrix and the junction coefficients of a drawn diffusion, and the loop stamps the non-reciprocal drain and source rows, the junctions of the geometry that the netlist gives, and the kit's end capacitances of every RS and RZ segment.
+     - ``test_short_mirror_loop_against_ngspice_tian``, ``test_loop_against_ngspice_tian``, ``test_triode_loop_against_ngspice_tian`` and ``test_drawn_diffusions_against_ngspice_tian`` in ``tests/test_predict.py`` hold the margin within 3° (0.5° with drawn diffusions) and the gain margin within 1 dB of ngspice. ``tests/test_loopmodel.py`` runs the K = 8 case at slow and -40 C with the target's wiring through ``benches/cmbias/loopmodel.py``. ``test_charges_against_ac`` in ``tests/test_tables.py`` holds the charge matrix to an AC run, ``tests/test_rescap.py`` the end capacitances to ngspice, and ``tests/test_network.py`` the non-reciprocal stamps to a hand calculation. The mutants ``charge_reciprocal``, ``resistor_ends`` and ``drawn_junction`` are killed by these tests. The table of model against ngspice is in "cmbias predictions", section "Loop gain".

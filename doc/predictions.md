@@ -50,9 +50,47 @@ These device figures come from ngspice operating points of the schematic at typi
 
 ## Loop gain
 
-Every transistor of the netlist enters the node equations with its gm, gds, gmb and capacitances from its table, at its operating point. Cgs and Cgd are the table's, Cgb is Cgg less both, and Cdb is Cdd less Cgd. RS, RZ (as one resistor of all its segments) and CC come from the passive tables. The loop is broken as the `loop` bench breaks it, by Tian's probe in series with the OTA output. Every transistor with a diffusion on `pg` and its gate elsewhere (MA2, MA4 and MS3) has that terminal moved to the probe's driver side, and CC stays on `pg`. The two probe runs are solved with numpy at 20 points a decade from 1 Hz to 1 GHz, and the phase margin is taken as the specification defines `pm_deg`.
+Every transistor of the netlist enters the node equations with its gm, gds and gmb and its charge matrix from the tables, at its operating point. The matrix is BSIM4's own, with the bulk as reference, so the drain and source rows are not the transposes of the gate row ("Device tables", section "Transistors"). In saturation the gate hardly sees the drain (Cgd is the overlap alone) while the drain follows the gate, and a model that stamps one Cgd both ways misses that. Each row is stamped as a capacitive current from its terminal to the bulk, controlled by the other terminals' voltages to the bulk, and the bulk carries what the other three draw.
 
-The prediction leaves out the wiring capacitance of the layout, so it is the margin of the schematic. The sizing step will add the wiring capacitances of `pg`, `d2` and `da` from an extraction of the core. It also leaves out the source junctions, which the tables do not hold, and the resistors' capacitance to the substrate (the kit gives about 0.1 fF/um² of poly to substrate).
+The junctions come from the geometry that the netlist gives. The schematic netlist that `longem predict`, `longem compensate` and the search read gives no drain or source area, so their junctions are the tables' own, which is only the gate-edge part. A netlist that gives `AD`, `AS`, `PD` and `PS` on a transistor gets the junctions of that geometry, from the tables' coefficients of area and perimeter at the junction's reverse bias. The extracted netlist carries the drawn diffusion, 0.29 um past the gate on both sides of every unit.
+
+RS and RZ are drawn segment by segment. Each segment is its share of the resistor's table resistance, with the kit's capacitance to the substrate at both of its ends (0.41 fF for a 0.69 x 10.1 um segment at nominal capacitance), read from the kit's model text ("Device tables", section "Passives"). The 34 ends of RZ's 17 segments of 9.65 um put about 13 fF along the zero resistor. CC comes from the MIM table. The wiring of the target is a capacitance to VSS on `pg`, `d2` and `da`.
+
+The loop is broken as the `loop` bench breaks it, by Tian's probe in series with the OTA output. Every transistor with a diffusion on `pg` and its gate elsewhere (MA2, MA4 and MS3) has that terminal moved to the probe's driver side, and CC stays on `pg`. The two probe runs are solved with numpy at 20 points a decade from 1 Hz to 1 GHz, and the phase margin is taken as the specification defines `pm_deg`.
+
+### Against Tian's probe
+
+`benches/cmbias/loopmodel.py` solves a design with the model and runs Tian's probe in ngspice on the same schematic netlist with the same wiring, each point started by `.nodeset` at the model's solution so that both sides measure the same operating point. `--diffusions` gives every transistor its drawn junctions on both sides. The table holds the committed core with the target's wiring (`python benches/cmbias/loopmodel.py`, run at commit 7f5e0b1). The old model's column is the model of commit aa1a195, which stamped one reciprocal Cgd, took Cgb and Cdb as differences and left the resistors' substrate capacitance out, run with the same script in a checkout of that commit.
+
+| Point | Tian's probe | Gain margin | Model | Error | Gain margin error | Old model error | Old gain margin error |
+|---|---|---|---|---|---|---|---|
+| tt, -40 C | 104.12° at 0.828 MHz | 13.49 dB | 104.19° at 0.831 MHz | +0.07° | -0.01 dB | +2.03° | +3.89 dB |
+| tt, 27 C | 101.26° at 0.829 MHz | 13.57 dB | 101.33° at 0.832 MHz | +0.07° | -0.01 dB | +2.05° | +3.67 dB |
+| tt, 125 C | 99.89° at 0.850 MHz | 13.39 dB | 99.97° at 0.852 MHz | +0.08° | -0.01 dB | +2.10° | +3.58 dB |
+| slow, -40 C | 114.07° at 0.426 MHz | 18.26 dB | 114.18° at 0.427 MHz | +0.11° | +0.01 dB | +0.95° | +9.34 dB |
+| slow, 27 C | 110.13° at 0.469 MHz | 16.02 dB | 110.28° at 0.473 MHz | +0.15° | -0.04 dB | +1.12° | +4.83 dB |
+| slow, 125 C | 108.39° at 0.502 MHz | 15.21 dB | 108.54° at 0.508 MHz | +0.15° | -0.05 dB | +1.25° | +4.16 dB |
+| fast, -40 C | 91.78° at 1.334 MHz | 12.80 dB | 91.84° at 1.338 MHz | +0.06° | -0.01 dB | +3.15° | +3.53 dB |
+| fast, 27 C | 89.56° at 1.272 MHz | 12.87 dB | 89.66° at 1.272 MHz | +0.10° | 0.00 dB | +2.95° | +3.43 dB |
+| fast, 125 C | 88.48° at 1.265 MHz | 12.66 dB | 88.61° at 1.263 MHz | +0.13° | +0.01 dB | +2.94° | +3.39 dB |
+| sf, -40 C | 99.24° at 1.434 MHz | 11.94 dB | 99.11° at 1.442 MHz | -0.13° | -0.02 dB | +4.38° | +3.54 dB |
+| sf, 27 C | 99.02° at 1.250 MHz | 12.32 dB | 98.99° at 1.257 MHz | -0.03° | -0.02 dB | +3.51° | +3.41 dB |
+| sf, 125 C | 98.65° at 1.169 MHz | 12.47 dB | 98.65° at 1.174 MHz | 0.00° | -0.01 dB | +3.30° | +3.40 dB |
+| fs, -40 C | 99.57° at 0.539 MHz | 15.79 dB | 99.66° at 0.540 MHz | +0.09° | -0.01 dB | +1.31° | +4.37 dB |
+| fs, 27 C | 97.89° at 0.583 MHz | 15.32 dB | 97.99° at 0.584 MHz | +0.10° | -0.01 dB | +1.43° | +3.98 dB |
+| fs, 125 C | 96.79° at 0.606 MHz | 14.74 dB | 96.89° at 0.607 MHz | +0.10° | -0.01 dB | +1.52° | +3.77 dB |
+
+The model is now within 0.15° and 0.05 dB of the probe at all fifteen points, where the old one read 1 to 4.4° and 3.4 to 9.3 dB high. Without the wiring (`--wiring none`) the errors are -0.08 to +0.21° and -0.06 to +0.05 dB. With `--diffusions` they are -0.14 to +0.15° and -0.04 to +0.01 dB, and the drawn junctions take 0.96 to 1.62° off the margin, most at sf and fast, whose OTA is fastest. The three cases of the issue on the charge matrix:
+
+| Case | Tian's probe | Model | Error | Old model |
+|---|---|---|---|---|
+| Short mirror (`tests/cases/powerup_short_mirror`), tt, 27 C, no wiring | 66.67° at 23.16 MHz, 1.68 dB | 64.08° at 23.74 MHz, 1.71 dB | -2.59°, +0.02 dB | 124.84° at 10.99 MHz, 6.20 dB |
+| K = 8 (`tests/cases/k8`), slow, -40 C, no wiring | 122.85° at 0.304 MHz, 20.77 dB | 122.52° at 0.300 MHz, 20.46 dB | -0.33°, -0.31 dB | 122.66°, 22.89 dB |
+| K = 8, slow, -40 C, target's wiring | 121.74° at 0.302 MHz, 14.67 dB | 121.42° at 0.299 MHz, 14.48 dB | -0.33°, -0.19 dB | 121.55°, 15.27 dB |
+
+All three lie within 3° and 1 dB. The short mirror is the hard case. Its loop stays within about 1 dB of unity from 3 to 23 MHz, so a small error in the non-dominant poles moves the crossing far, and the 2.6° that is left is what such an error costs there. We have not traced it further. The kit's drain and source series resistance, which the tables' operating-point capacitances do not see, is one candidate ("Device tables", section "Accuracy").
+
+`test_short_mirror_loop_against_ngspice_tian`, `test_loop_against_ngspice_tian` and `test_triode_loop_against_ngspice_tian` in `tests/test_predict.py` hold the three schematic cases within 3° and 1 dB, and `test_drawn_diffusions_against_ngspice_tian` the committed core with drawn diffusions at typical within 0.5° and 0.2 dB. `tests/test_loopmodel.py` runs the K = 8 case with the target's wiring through the script.
 
 ## Marks against the specification
 
@@ -99,7 +137,7 @@ We compared the prediction with `signoff sim signoff/cmbias.toml dc --schematic`
 
 Every ratio lies between 0.999 and 1.0011, far inside 0.8 to 1.25. The schematic and the tables use the same kit models. At the three corners of nominal resistance (tt, sf and fs) the `op` bench and the prediction give the same RS voltage to the printed digit at every temperature, and the residue of up to 0.11% comes only at the slow and fast corners, whose resistor and capacitor corners are high and low. We have not traced it. VBN differs by at most 1.2 mV (slow, -40 C). The extracted netlist adds wiring and junction capacitance, which moves no DC figure, so the `pred_iout` and `pred_gm1` rows should see similar ratios once the `predict` bench exists.
 
-The `loop` bench now measures the margin on the extracted netlist ("cmbias design notes", section "Loop gain"), but the `predict` bench that holds the prediction against it is not built yet, so the `pred_pm` row stands on the pending list. One comparison exists. `test_loop_against_ngspice_tian` in `tests/test_predict.py` runs Tian's probe in ngspice on the committed netlist at typical and 27 C, with MA2, MA4 and MS3 moved to the driver side as above, and holds the prediction to it within 5° and 20%. Its deck, run once outside the test at commit dabb8f9 to print the figures, gave 102.6° at 1.91 MHz and a gain margin of 11.7 dB. The prediction is 104.9° at 1.89 MHz and 15.6 dB. The phase margin and the crossing agree within 2.3° and 1.2%, and the gain margin does not. We have not found the cause of the 3.9 dB. The gain margin is not a figure of the prediction, but the missing capacitances named above are where we will look first.
+The `loop` bench now measures the margin on the extracted netlist ("cmbias design notes", section "Loop gain"), but the `predict` bench that holds the prediction against it is not built yet, so the `pred_pm` row stands on the pending list. One comparison exists. `test_loop_against_ngspice_tian` in `tests/test_predict.py` runs Tian's probe in ngspice on the committed netlist at typical and 27 C, with MA2, MA4 and MS3 moved to the driver side as above, and holds the prediction to it within 5° and 20%. Its deck, run once outside the test at commit dabb8f9 to print the figures, gave 102.6° at 1.91 MHz and a gain margin of 11.7 dB. The prediction is 104.9° at 1.89 MHz and 15.6 dB. The phase margin and the crossing agree within 2.3° and 1.2%, and the gain margin does not. The gain margin is not a figure of the prediction. Its 3.9 dB came from the reciprocal Cgd and the missing substrate capacitance of the resistors, which the model now carries (section "Loop gain").
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -140,7 +178,7 @@ We held `iout_powerup_ua` and `isupply_powerup_ua` to the `dc` bench on the sche
 
 Every power-up figure lies within 1.4% of the bench, inside the 2% that the path must meet. The committed core powers up into the point of the comparison above, to the same digits. The case's high-current point is predicted up to 1.4% high, most at the slow corner. We have not traced that residue. `test_case_powers_up_as_the_dc_sweep` and `test_committed_core_powers_up_as_the_dc_sweep` in `tests/test_powerup.py` repeat the comparison at typical and 27 C against an ngspice sweep of VDD from 0 V in the same steps, within 2%.
 
-The case's intended point also shows a limit of the loop prediction. At typical and 27 C the model gives 124.8° at 11.0 MHz with a gain margin of 6.2 dB, while Tian's probe in ngspice on the schematic, run outside the repository at commit bd6ef16, gave 66.8° at 23.1 MHz. The loop gain at 1 Hz agrees (264 against 261), so the difference lies above the crossing, where the short PMOS push it towards the non-dominant poles. We have not traced it. The committed core agrees within 2.3° (section "Comparison with ngspice"), and the `pred_pm` row will hold the prediction against the extracted netlist once the `predict` bench exists.
+The case's intended point also showed a limit of the loop prediction. At typical and 27 C the model gave 124.8° at 11.0 MHz, while Tian's probe gave 66.7° at 23.2 MHz. The model now gives 64.1° at 23.7 MHz (section "Loop gain").
 
 ## Start-up
 

@@ -92,7 +92,7 @@ res_xhigh_po is tabulated at each of the kit's five widths (0.35, 0.69, 1.41, 2.
 
 In ngspice 45 the body does not change with temperature and only the heads do, so a 9 um segment moves by about 0.1% between -40 and 125 C. The kit's body model carries a temperature coefficient (tc1), which has no effect in these runs, while that of the heads has. The tables hold what ngspice simulates, which is also what sign-off simulates.
 
-The tables and the loop model leave out the capacitance of a resistor to the substrate. The kit places a poly-to-substrate capacitor (`sky130_fd_pr__model__parasitic__cap_p2ps`) at each end of every res_xhigh_po segment, from r0 and from r1 to sub. Each is half of the area of the effective width by the drawn length plus 2.08 um, at 0.106 fF/um² times the corner's `sw_fox_poly_cap`. `kit.resistor_end_capacitance` reads these from the kit's model text: the two instance lines, the resistor's `.param` block, the capacitor's subcircuit and its `.param`, and the corner's FET and capacitor parameter files. A kit in which any of them is missing or cannot be evaluated is refused.
+The resistor tables hold the resistance alone. The kit places a poly-to-substrate capacitor (`sky130_fd_pr__model__parasitic__cap_p2ps`) at each end of every res_xhigh_po segment, from r0 and from r1 to sub. Each is half of the area of the effective width by the drawn length plus 2.08 um, at 0.106 fF/um² times the corner's `sw_fox_poly_cap`. `kit.resistor_end_capacitance` reads these from the kit's model text: the two instance lines, the resistor's `.param` block, the capacitor's subcircuit and its `.param`, and the corner's FET and capacitor parameter files. A kit in which any of them is missing or cannot be evaluated is refused.
 
 | Capacitor corner | `sw_fox_poly_cap` | Each end of a 0.69 x 10.1 um segment |
 |---|---|---|
