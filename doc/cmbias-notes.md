@@ -99,9 +99,9 @@ The 100 uS core was laid out and signed off in a scratch copy of commit 665a7dc 
 |---|---|---|---|---|---|---|
 | Target's wiring | 37.1 fF | 35.4 fF | 18.8 fF | | | |
 | 100 uS core | 46.7 fF | 42.5 fF | 32.6 fF | 59.6° | 56.9° | 53.9° |
-| Committed core | 50.1 fF | 44.1 fF | 31.2 fF | 91.4° | 88.1° | 85.0° |
+| Committed core | 50.1 fF | 44.1 fF | 31.2 fF | 91.4° (88.6°) | 88.1° (85.3°) | 85.0° |
 
-Both layouts carry more wiring than the target gives, most of it on `da` (1.7 times), and the predicted margin falls by 2.7° and 3.3° when the extracted wiring is used. The rest of the gap to the loop bench, about 3°, is the loop model's. The target's wiring was read off the hand core, whose passive block was smaller; it is not raised here, because the search and every case would move with it.
+Both layouts carry more wiring than the target gives, most of it on `da` (1.7 times), and the predicted margin falls by 2.7° and 3.3° when the extracted wiring is used. The rest of the gap to the loop bench, about 3°, was the loop model's, which stamped one reciprocal Cgd and left out the resistors' capacitance to the substrate. The figures in parentheses are the present model's, from the same script at commit 7f5e0b1 on the extracted netlist of the CI run at that commit, and with the extracted wiring the committed core now lies 0.3° from the loop bench. The 100 uS core was not run again. The target's wiring was read off the hand core, whose passive block was smaller; it is not raised here, because the search and every case would move with it.
 
 ### The hand core
 
@@ -151,7 +151,17 @@ The kit's generators draw their contacts wrongly while Magic's units are microns
 | pm_mc | 87.0° to 101.7° over 30 samples | 57.6° to 87.9° | 55.5° to 90.6° |
 | pred_pm | −6.4° to −2.1° (simulated less predicted) | +1.7° to +2.3° | not run |
 
-The committed core runs at about 0.6 of the previous core's current for the same gm1: its pair is six 2/1 um units a side, against two of 1/0.5 um, so M1 sits deeper in weak inversion, and RS is 10.1 um against 9.05 um. That leaves IOUT at slow and -40 C 0.25 uA above its row, against 0.92 uA before, and halves the mismatch spread of IOUT, as the pair's gate area is twelve times larger. The predicted margin now lies 2 to 6° above the simulated one, where it lay 1 to 3° below it; the issue on the loop model's charge matrix and the resistors' substrate capacitance takes that up.
+The committed core runs at about 0.6 of the previous core's current for the same gm1: its pair is six 2/1 um units a side, against two of 1/0.5 um, so M1 sits deeper in weak inversion, and RS is 10.1 um against 9.05 um. That leaves IOUT at slow and -40 C 0.25 uA above its row, against 0.92 uA before, and halves the mismatch spread of IOUT, as the pair's gate area is twelve times larger. The predicted margin then lay 2 to 6° above the simulated one, where it had lain 1 to 3° below it.
+
+The loop model now carries BSIM4's charge matrix, the drawn junctions where a netlist gives them, and the kit's substrate capacitance at both ends of every resistor segment ("cmbias predictions", section "Loop gain"). On the schematic with the target's wiring it lies within 0.15° and 0.05 dB of Tian's probe at all fifteen points. `make designs` at commit 7f5e0b1 picked trial 73 again and compensated it to the same RZ and CC, so the committed parameters did not change (38 of the 120 trials met every constraint but the power-up, against 46 with the old model). `signoff run signoff/cmbias.toml` in `.ci/run` at that commit ended in SIGNOFF OPEN on the same pending rows as before, with `pred_pm` (simulated less predicted) as follows.
+
+| Point | Predicted | Extracted, loop bench | `pred_pm` | `pred_pm`, model of commit aa1a195 |
+|---|---|---|---|---|
+| tt, 27 C | 101.33° | 98.00° | -3.34° | -5.3° |
+| slow, -40 C | 114.18° | 112.90° | -1.28° | -2.1° |
+| fast, 125 C | 88.61° | 85.02° | -3.58° | -6.4° |
+
+The row holds with room inside its 15°, but the prediction does not yet track the layout within 3° at typical and at fast. The cause is the target's wiring, which lies below the committed layout's on every net (37.1, 35.4 and 18.8 fF on `pg`, `d2` and `da` against 50.1, 44.1 and 31.2 fF). With the extracted sums the model gives 85.28° at fast and 125 C, 0.26° from the loop bench (section "Other targets"). The drawn junctions, which the schematic netlist does not give, take another 1.0 to 1.6° off the margin on the schematic ("cmbias predictions", section "Loop gain"). Raising the target's wiring would move the search and every case with it, so it is left for its own change.
 
 ## Predictions on the extracted netlist
 

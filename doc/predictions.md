@@ -217,3 +217,5 @@ With the finer VDS axis (bd6ef16 with its uncommitted changes) the whole command
 With the power-up path and the count of operating points (commit d2abe77 with the notes' uncommitted edits, tables of commit 494c7c3), the whole command took a median of 20.8 s of wall time and CPU over five runs on one pinned core, with a peak of 594 MB. `longem predict cmbias --repeat 5`, called three times on one pinned core, gave medians of 0.077, 0.080 and 0.081 s of CPU for one evaluation of the fifteen points without the path, and 5.03, 5.16 and 5.68 s with it, so the path costs about 65 times an evaluation. The path's solves take most of the difference, because every one of them evaluates every query in all fifteen tables of a stacked spline.
 
 At that cost the path cannot run on every trial of a search. `longem size` runs it only on a trial that meets every other constraint and would improve on the best trial found so far, since no other trial can become the search's pick (cmbias design notes, "Sizing"). The fold handling of the section "Power-up path" came later, and one path of the fold case took 12 to 16 s of CPU in single calls at commit 0a23fab's parent, against 4 to 5 s for the committed core.
+
+The resistor segments make the loop network larger, 25 nodes where it had 9 (RZ's 16 inner nodes), and each transistor now stamps nine transcapacitances where it stamped four capacitors. One factorisation of the network now serves both probe runs, and the conductances and capacitances are summed into two matrices before the frequencies are applied. We ran `longem predict cmbias --repeat 3` in alternation with the same command in a checkout of commit aa1a195, which has the old model and its format 4 tables, three counted runs of each after a warm-up on one pinned core, at commit 376882d. One evaluation of the fifteen points without the path took a median of 0.157 s of CPU against 0.108 s, and the pair-by-pair ratios were 1.12, 1.45 and 1.52. Before the single factorisation (commit 7f5e0b1) the same comparison gave 0.214 s against 0.134 s while CI ran on two other cores. The whole command took a median of 68.6 s of CPU for both, a ratio of 0.94, because the Newton solves of the power-up path now evaluate the DC splines alone, and it peaked at 933 MB against 580 MB with the larger tables. The absolute times are above those quoted earlier in this section (0.08 s for one evaluation), because other jobs shared the machine, so only the ratios carry over.
