@@ -53,3 +53,17 @@ def test_missing_design_fails_the_command(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 2
     assert "loopmodel:" in result.stderr
+
+
+def test_diffusions_as_extraction_draws_them():
+    text = ("XM2[0] d2 VBN s2 VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 m=1\n"
+            "XRS[0] s2 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=10.1 mult=1 m=1\n")
+    found = loopmodel.with_diffusions(text).splitlines()
+    # the extracted netlist gives ad=0.58 pd=4.58 for a 2 um unit
+    assert found[0].endswith("m=1 AD=0.58 AS=0.58 PD=4.58 PS=4.58")
+    assert found[1] == text.splitlines()[1]
+
+
+def test_diffusions_without_a_transistor_are_refused():
+    with pytest.raises(ParamError, match="no transistor"):
+        loopmodel.with_diffusions("XRS[0] s2 VSS VSS sky130_fd_pr__res_xhigh_po_0p69 L=10.1\n")

@@ -78,6 +78,8 @@ The architecture asks for a sizing of about a minute, and the issue that solved 
 
 The time per trial grows with the share of trials at the gm1 target, which are compensated and solved three times, while a trial off the target costs one batched solve of the RS ladder. The other targets of `tests/cases/` took 54 to 73 s of CPU for 150 trials each, in runs beside one another.
 
+With the charge matrix in the loop, at commit 376882d, `longem size cmbias --out DIR` ran in alternation with the same command in a checkout of commit aa1a195, three counted runs of each after a warm-up on one pinned core of an otherwise idle machine. The whole process took a median of 75.6 s of CPU against 80.2 s, a pair-by-pair ratio of 0.94 (0.92 to 1.11), and peaked at 3.65 GB against 2.09 GB, as the tables are larger. The loop's solve is a small part of a trial, and the Newton solves of the operating points, which now evaluate the DC splines alone, take most of it. Both runs are above the 60 s that the RS issue set and the 46.7 s quoted above. We did not trace that difference, which lies before this change, because commit aa1a195 shows it too.
+
 ### Other targets
 
 `tests/test_targets.py` sizes six targets, each the committed one with another gm1 and K, from the target files of `tests/cases/`. The figures below are from `longem size cmbias --target tests/cases/NAME/cmbias.toml`, `longem compensate` and `longem predict` of each, run one at a time outside the tests at commit 665a7dc with the target's 120 trials (the test runs the two that do not size with 20). All four that size meet gm1 within 2%, predict no miss of the specification at any of the fifteen points, and power up into the intended state at every point.
