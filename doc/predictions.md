@@ -50,7 +50,7 @@ These device figures come from ngspice operating points of the schematic at typi
 
 ## Loop gain
 
-Every transistor of the netlist enters the node equations with its gm, gds and gmb and its charge matrix from the tables, at its operating point. The matrix is BSIM4's own, with the bulk as reference, so the drain and source rows are not the transposes of the gate row ("Device tables", section "Transistors"). In saturation the gate hardly sees the drain (Cgd is the overlap alone) while the drain follows the gate, and a model that stamps one Cgd both ways misses that. Each row is stamped as a capacitive current from its terminal to the bulk, controlled by the other terminals' voltages to the bulk, and the bulk carries what the other three draw.
+Every transistor of the netlist enters the node equations with its gm, gds and gmb and its charge matrix from the tables, at its operating point. The matrix is BSIM4's own, with the bulk as reference, so the drain and source rows are not the transposes of the gate row ("Device tables", section "Transistors"). In saturation the gate hardly sees the drain (Cgd is little more than the overlap) while the drain follows the gate, and a model that stamps one Cgd both ways misses that. Each row is stamped as a capacitive current from its terminal to the bulk, controlled by the other terminals' voltages to the bulk, and the bulk carries what the other three draw.
 
 The junctions come from the geometry that the netlist gives. The schematic netlist that `longem predict`, `longem compensate` and the search read gives no drain or source area, so their junctions are the tables' own, which is only the gate-edge part. A netlist that gives `AD`, `AS`, `PD` and `PS` on a transistor gets the junctions of that geometry, from the tables' coefficients of area and perimeter at the junction's reverse bias. The extracted netlist carries the drawn diffusion, 0.29 um past the gate on both sides of every unit.
 
@@ -88,7 +88,7 @@ The model is now within 0.15° and 0.05 dB of the probe at all fifteen points, w
 | K = 8 (`tests/cases/k8`), slow, -40 C, no wiring | 122.85° at 0.304 MHz, 20.77 dB | 122.52° at 0.300 MHz, 20.46 dB | -0.33°, -0.31 dB | 122.66°, 22.89 dB |
 | K = 8, slow, -40 C, target's wiring | 121.74° at 0.302 MHz, 14.67 dB | 121.42° at 0.299 MHz, 14.48 dB | -0.33°, -0.19 dB | 121.55°, 15.27 dB |
 
-All three lie within 3° and 1 dB. The short mirror is the hard case. Its loop stays within about 1 dB of unity from 3 to 23 MHz, so a small error in the non-dominant poles moves the crossing far, and the 2.6° that is left is what such an error costs there. We have not traced it further. The kit's drain and source series resistance, which the tables' operating-point capacitances do not see, is one candidate ("Device tables", section "Accuracy").
+All three lie within 3° and 1 dB. The short mirror is the hard case. Its loop stays within about 1 dB of unity from 3 to 23 MHz (the ngspice study at commit 6d034d5 that found the case), so a small error in the non-dominant poles moves the crossing far, and the 2.6° that is left is what such an error costs there. We have not traced it further. The kit's drain and source series resistance, which the tables' operating-point capacitances do not see, is one candidate ("Device tables", section "Accuracy").
 
 `test_short_mirror_loop_against_ngspice_tian`, `test_loop_against_ngspice_tian` and `test_triode_loop_against_ngspice_tian` in `tests/test_predict.py` hold the three schematic cases within 3° and 1 dB, and `test_drawn_diffusions_against_ngspice_tian` the committed core with drawn diffusions at typical within 0.5° and 0.2 dB. `tests/test_loopmodel.py` runs the K = 8 case with the target's wiring through the script.
 
