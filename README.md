@@ -62,7 +62,7 @@ The `startup` bench, `benches/cmbias/startup.sch`, ramps VDD from 0 V in each of
 
 The `predict` bench, `benches/cmbias/predict.py`, is a command too. At each corner of the `pred_iout`, `pred_gm1` and `pred_pm` rows it runs `longem predict cmbias` for that corner, whose phase margin carries the wiring capacitance of `designs/cmbias.toml`, and measures the same figures on the extracted netlist: IOUT after the `dc` bench's sweep, gm1 from a replica of M1 outside the cell whose drain copies VBN, and the margin with the `loop` bench's probe. It prints `iout_ratio`, `gm1_ratio` and `pm_error_deg`, and it exits non-zero when a figure is missing on either side or when the replica moves VBN or IOUT by more than 0.1%.
 
-`benches/cmbias/loopmodel.py` is a study and not a bench. It solves a design with the model and runs Tian's probe in ngspice on the same schematic netlist and wiring, from the model's operating point, and prints both margins at each point ("cmbias predictions", section "Loop gain").
+`benches/cmbias/loopmodel.py` is a study and not a bench. It solves a design with the model and runs Tian's probe in ngspice on the same schematic netlist and wiring, from the model's operating point, and prints both margins at each point. Its figures are in "cmbias predictions".
 
 Each generator writes under `build/`. The committed copies in `netlist/` and `xschem/` name their generator in their first line, and sign-off fails when they differ from the fresh ones. After a change of the parameters, of the drawn schematic or of the tool, run `make views` and copy the new files over the committed ones.
 
