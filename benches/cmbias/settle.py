@@ -15,6 +15,21 @@ RAMP = "ramp.txt"   # time, i(vsink) after the ramp of length tramp from t = 0
 DC = "dc.txt"       # time, i(vsink) of the slow ramp, last row started
 
 
+def settled(folder, start, data):
+    """settle_us, iout_final_ua and iout_dc_ua of IOUT in data from start on, against dc.txt."""
+    time, iout = read_wrdata(folder / data)
+    _, started = read_wrdata(folder / DC)
+    dc = float(started[-1])
+    settle = settle_time(time, iout, start, WINDOW, dc)
+    final = float(np.interp(start + WINDOW, time, iout))
+    return {"settle_us": settle * 1e6, "iout_final_ua": final * 1e6, "iout_dc_ua": dc * 1e6}
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -32,18 +47,12 @@ def main():
         return 2
 
     try:
-        time, iout = read_wrdata(folder / RAMP)
-        _, started = read_wrdata(folder / DC)
-        dc = float(started[-1])
-        settle = settle_time(time, iout, ramp_end, WINDOW, dc)
+        figures = settled(folder, ramp_end, RAMP)
     except MeasureError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
 
-    final = float(np.interp(ramp_end + WINDOW, time, iout))
-    print(f"settle_us = {settle * 1e6:.6g}")
-    print(f"iout_final_ua = {final * 1e6:.6g}")
-    print(f"iout_dc_ua = {dc * 1e6:.6g}")
+    show(figures)
     return 0
 
 
