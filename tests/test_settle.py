@@ -7,6 +7,7 @@ import sys
 import numpy as np
 import pytest
 
+from conftest import run_bench, views
 from longem import spice
 from longem.measure import MeasureError, settle_time
 
@@ -168,13 +169,13 @@ def figures(output):
             re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
 
 
-def run_post(root, folder, tramp="1u"):
+def run_post(root, folder, tramp="1u", script="settle"):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt",
                        SIGNOFF_TEMP="27", SIGNOFF_VDD="1.2", SIGNOFF_SEED="1")
     environment.pop("SIGNOFF_TRAMP", None)
     if tramp is not None:
         environment["SIGNOFF_TRAMP"] = tramp
-    return subprocess.run([sys.executable, "benches/cmbias/settle.py"], cwd=root,
+    return subprocess.run([sys.executable, f"benches/cmbias/{script}.py"], cwd=root,
                           env=environment, capture_output=True, text=True)
 
 
@@ -271,6 +272,31 @@ def test_rc_low_pass_through_ngspice(root, tmp_path):
     found = figures(result.stdout)
     assert found["iout_dc_ua"] == pytest.approx(10, rel=1e-4)
     assert found["settle_us"] == pytest.approx(hand, rel=0.01)
+
+
+# INTEGRATION STEP
+# With the trapezoidal rule the startup bench printed 12.05 us at slow, -40 C and 1.2 V
+# after a 1 us ramp, IOUT ringing between two values from one 10 ns step to the next.
+# Both benches integrate with gear, and must give the figure of a 1 ns largest step.
+FINE_STEP = {
+    "startup": ("let largest = 10n", "let largest = 1n"),
+    "restart": ("tran 10n $&stop 0 10n", "tran 1n $&stop 0 1n"),
+}
+
+
+@pytest.mark.parametrize("bench", sorted(FINE_STEP))
+def test_bench_settles_as_with_a_fine_step(longem, root, tmp_path, bench):
+    build = views(longem, root, "designs/cmbias.params.toml", tmp_path)
+    folder = build / "benches" / "cmbias"
+    settled = {}
+    for step, edits in (("10 ns", ()), ("1 ns", [FINE_STEP[bench]])):
+        run_bench(root, bench, build, corner="slow", temp=-40, vdd=1.2, edits=edits)
+        result = run_post(root, folder, script="settle" if bench == "startup" else bench)
+        assert result.returncode == 0, result.stderr
+        settled[step] = figures(result.stdout)["settle_us"]
+    print(f"{bench}: settle_us {settled['10 ns']} at 10 ns, {settled['1 ns']} at 1 ns")
+    assert 0 < settled["1 ns"] < 10
+    assert settled["10 ns"] == pytest.approx(settled["1 ns"], abs=0.1)
 
 
 # PLOT

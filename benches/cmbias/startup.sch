@@ -33,6 +33,9 @@ C {code_shown.sym} 720 -140 0 0 {name=PARAMS only_toplevel=false value=".param v
 .param ramp = \{tramp\}"}
 C {code_shown.sym} 720 -40 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
+* Gear integration, because the trapezoidal rule rings from step to step at the
+* 10 ns largest step and can hold IOUT outside the 1% band to the end.
+option method=gear
 * The ramp's length is read from VRAMP, because a .param is not a vector here.
 op
 let length = v(ramp_length)
