@@ -236,6 +236,53 @@ def test_post_script_refuses_a_stalled_dc_run(root, run_folder):
     assert "below 1 uA" in result.stderr
 
 
+# RESTART POST SCRIPT
+# The hold control falls from 1 V to 0 over 1 ns from 3 us, so the switches open at
+# 3.0005 us. IOUT is the overshoot case above, delayed by 2 us.
+RELEASE = 3.0005e-6
+
+
+@pytest.fixture
+def restart_folder(tmp_path):
+    time = np.unique(np.concatenate((np.arange(0, 3401) * STEP, [3.0001e-6, 3.001e-6])))
+    hold = np.interp(time, [0, 3e-6, 3.001e-6, 1], [1, 1, 0, 0])
+    iout = np.interp(time - RELEASE + RAMP_END, TIME, triangles((2, 2, 1.03)))
+    wrdata(tmp_path / "hold.txt", time, hold)
+    wrdata(tmp_path / "restart.txt", time, np.where(time < RELEASE, 0.5e-9, iout))
+    wrdata(tmp_path / "dc.txt", [0, 1.5], [0, DC])
+    return tmp_path
+
+
+def test_restart_post_script_times_from_the_release(root, restart_folder):
+    result = run_post(root, restart_folder, tramp=None, script="restart")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["release_us"] == pytest.approx(3.0005)
+    assert found["iout_release_na"] == pytest.approx(0.5)
+    assert found["settle_us"] == pytest.approx(3 + 2 / 3, abs=1e-3)
+
+
+def test_restart_post_script_refuses_a_core_that_conducts_when_held(root, restart_folder):
+    path = restart_folder / "restart.txt"
+    path.write_text(path.read_text().replace("5.00000000e-10", "1.00000000e-09"))
+    result = run_post(root, restart_folder, tramp=None, script="restart")
+    assert result.returncode == 1
+    assert "iout_release_na = 1\n" in result.stdout
+    assert "not below 1 nA" in result.stderr
+
+
+@pytest.mark.parametrize("hold, message", [
+    ([0, 0], "starts at 0 V"),
+    ([1, 1], "never released"),
+])
+def test_restart_post_script_refuses_a_hold_without_a_release(root, restart_folder, hold,
+                                                              message):
+    wrdata(restart_folder / "hold.txt", [0, 40e-6], hold)
+    result = run_post(root, restart_folder, tramp=None, script="restart")
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
 # SECOND SIMULATION
 # A 1 V ramp of length T into R C with tau = 2 us, read by a 10 uA/V transconductor
 # into VSINK. At the end of the ramp the output lags by (tau/T)(1 - exp(-T/tau)) of

@@ -217,6 +217,43 @@ At slow and -40 C the second-worst figure is 2.60 us after a 10 us ramp, and eve
 
 The start-up fault shrinks the helper to the smallest sizes of the search grid, MS2 and MS3 of 0.42 x 10 um (`tests/faults/startup_shrunk.patch`). On a patched copy, `signoff sim signoff/cmbias.toml startup --schematic --corner tt,slow,fast --at tramp=1u` still gave 0.13 to 2.39 us, worst at slow and -40 C, so the row does not break and the fault stands on the pending list as a miss. With MS3 taken out of the netlist altogether, the same run stalled at 0.86 pA at slow and -40 C (30 us), and the other eight points started from the OTA alone within 18 us. The helper is therefore needed at the slow corner, but even an MS3 about 48 times weaker than the committed one (by W/L) does its work. The design was not weakened to catch the fault.
 
+### Restart
+
+The `restart` bench, `benches/cmbias/restart.sch`, checks that the core leaves the zero-current state on its own when it is forced there at full supply. VDD ramps from 0 V to the corner supply in 1 us. Two ngspice switches (`hold_switch`, 1 ohm on) hold VBN at VSS and `pg` at VDD from the start until 2 us after the end of the ramp. They are testbench elements in a code block, not part of the cell. `pg` lies inside the cell, so its switch names the flattened node `xdut.pg` on a top-level element line. ngspice 45 accepts this, and the same line works on the extracted netlist, where `pg` keeps its name. The hold control falls over 1 ns, so the switches open at 3.0005 us, and the run goes on to 34 us to cover the 30 us window. The started DC value comes from a second run with the switches open and a 0.3 s ramp, as in the `startup` bench.
+
+`benches/cmbias/restart.py` finds the release where the hold control falls through the switches' threshold and hands `restart.txt` to the settling code of `settle.py`, timed from the release. It prints `settle_us`, `iout_final_ua`, `iout_dc_ua`, `release_us` and `iout_release_na`, the IOUT at the last time point with the switches closed. It exits 1, so the run gives no figure, when that IOUT is 1 nA or more, because a core that still conducts when held was never in the zero-current state.
+
+`signoff sim signoff/cmbias.toml restart --corner tt,slow,fast,sf,fs --at temp=-40,27,125 --samples 0` on the extracted netlist of commit d3882fa gave the figures below. The row has no mismatch samples.
+
+| Corner | -40 C (us) | 27 C (us) | 125 C (us) |
+|---|---|---|---|
+| tt | 2.471 | 1.921 | 1.317 |
+| slow | 4.905 | 3.696 | 2.752 |
+| fast | 1.085 | 0.409 | (0.978) |
+| sf | 2.626 | 2.154 | 1.696 |
+| fs | 2.158 | 1.506 | (1.079) |
+
+| Corner | -40 C (nA) | 27 C (nA) | 125 C (nA) |
+|---|---|---|---|
+| tt | 0.0020 | 0.0049 | 0.509 |
+| slow | 0.0003 | 0.0027 | 0.098 |
+| fast | 0.0029 | 0.024 | 2.469 |
+| sf | 0.0003 | 0.0022 | 0.034 |
+| fs | 0.0033 | 0.103 | 6.798 |
+
+The first table gives `settle_us` and the second the held IOUT. Restart takes from 0.409 us (fast, 27 C) to 4.905 us (slow, -40 C), against the limit of 10 us. At fast and fs at 125 C the held IOUT is above 1 nA, so those two runs fail and the row stays on the pending list. The figures in parentheses are what their post scripts printed before failing. A lone MOUT (W/L 2/4) with its gate, source and bulk at VDD and its drain at 0.6 V draws 2.46 nA at fast and 6.78 nA at fs at 125 C in ngspice, the same current as the held core. The hold is therefore as deep as the off current of MOUT allows, and no switch can bring IOUT below 1 nA at those points.
+
+### Integration method
+
+Both settling benches integrate with gear (`option method=gear` in their control blocks). On an older core, the trapezoidal rule at a 10 ns largest step gave 12.05 us at slow, -40 C and 1.2 V after a 1 us ramp, with IOUT alternating between 1.890 and 1.939 uA from one step to the next, while gear gave 0.687 us and a 1 ns step 0.662 us. On the core of commit 6f8830c at the same point on the schematic netlist, we ran both benches with the trapezoidal rule as well:
+
+| Bench | Gear, 10 ns | Gear, 1 ns | Trapezoidal, 10 ns |
+|---|---|---|---|
+| startup | 3.097 us | 3.084 us | 3.093 us |
+| restart | 3.612 us | 3.560 us | 30 us |
+
+With the trapezoidal rule the restart bench ends its window at 1.298 uA against a DC value of 1.254 uA, outside the band. `test_bench_settles_as_with_a_fine_step` in `tests/test_settle.py` holds each bench at this point within 0.1 us of the same deck with a 1 ns largest step. It runs on the views of `designs/cmbias.params.toml` built into a temporary folder, whose netlist equals `netlist/cmbias.spice`. After the change to gear, `signoff sim signoff/cmbias.toml startup --samples 0` on the extracted netlist of commit 6f8830c met the `startup` row, with 60 values from 0 to 4.862 us, worst at slow and -40 C after a 1 us ramp.
+
 ## Testbenches
 
 The `dc` and `op` benches are xschem schematics in `benches/cmbias/`. Each places the `cmbias` symbol as XDUT with its sources and the 0.6 V sink, and carries its ngspice control script in a code block. `make benches` netlists them into `build/benches/cmbias/`, and sign-off reads those decks. `longem views` also writes `build/benches/cmbias/params.spice`, with the sizes and unit counts of every device group, which the benches include.
