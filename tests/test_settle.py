@@ -322,8 +322,8 @@ def test_rc_low_pass_through_ngspice(root, tmp_path):
 
 
 # INTEGRATION STEP
-# With the trapezoidal rule the startup bench printed 12.05 us at slow, -40 C and 1.2 V
-# after a 1 us ramp, IOUT ringing between two values from one 10 ns step to the next.
+# On an older core, the trapezoidal rule gave 12.05 us in the startup bench at slow,
+# -40 C and 1.2 V after a 1 us ramp, IOUT ringing from one 10 ns step to the next.
 # Both benches integrate with gear, and must give the figure of a 1 ns largest step.
 FINE_STEP = {
     "startup": ("let largest = 10n", "let largest = 1n"),

@@ -245,7 +245,7 @@ The first table gives `settle_us` and the second the held IOUT. Restart takes fr
 
 ### Integration method
 
-Both settling benches integrate with gear (`option method=gear` in their control blocks). On an older core, the trapezoidal rule at a 10 ns largest step gave 12.05 us at slow, -40 C and 1.2 V after a 1 us ramp, with IOUT alternating between 1.890 and 1.939 uA from one step to the next, while gear gave 0.687 us and a 1 ns step 0.662 us. On the core of commit 6f8830c at the same point on the schematic netlist, we ran both benches with the trapezoidal rule as well:
+Both settling benches integrate with gear (`option method=gear` in their control blocks). On an older core, the trapezoidal rule at a 10 ns largest step gave 12.05 us at slow, -40 C and 1.2 V after a 1 us ramp, with IOUT alternating between 1.890 and 1.939 uA from one step to the next, while gear gave 0.687 us and a 1 ns step 0.662 us. We ran both benches at the same point on the schematic netlist, with the benches of commit 6f8830c on the work tree just before it was committed, and with the trapezoidal rule as well:
 
 | Bench | Gear, 10 ns | Gear, 1 ns | Trapezoidal, 10 ns |
 |---|---|---|---|
