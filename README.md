@@ -60,6 +60,8 @@ The `loop` bench is a command, `benches/cmbias/loop.py`, because its deck depend
 
 The `startup` bench, `benches/cmbias/startup.sch`, ramps VDD from 0 V in each of the row's ramp lengths, and its post script `benches/cmbias/settle.py` prints `settle_us`, the time from the end of the ramp until IOUT last leaves the 1% band around the started DC value, within a 30 us window.
 
+The `restart` bench, `benches/cmbias/restart.sch`, holds VBN at VSS and `pg` at VDD through testbench switches for 2 us after the supply ramp and then releases them. Its post script `benches/cmbias/restart.py` prints the same figures timed from the release and `iout_release_na`, and it exits non-zero when IOUT is 1 nA or more while the core is held.
+
 The `predict` bench, `benches/cmbias/predict.py`, is a command too. At each corner of the `pred_iout`, `pred_gm1` and `pred_pm` rows it runs `longem predict cmbias` for that corner, whose phase margin carries the wiring capacitance of `designs/cmbias.toml`, and measures the same figures on the extracted netlist: IOUT after the `dc` bench's sweep, gm1 from a replica of M1 outside the cell whose drain copies VBN, and the margin with the `loop` bench's probe. It prints `iout_ratio`, `gm1_ratio` and `pm_error_deg`, and it exits non-zero when a figure is missing on either side or when the replica moves VBN or IOUT by more than 0.1%.
 
 `benches/cmbias/loopmodel.py` is a study and not a bench. It solves a design with the model and runs Tian's probe in ngspice on the same schematic netlist and wiring, from the model's operating point, and prints both margins at each point. Its figures are in "cmbias predictions".
