@@ -1,5 +1,7 @@
 """Tian's probe in series with the drivers of a net, and the loop gain it measures."""
 
+import math
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,6 +19,10 @@ POINTS_PER_DECADE = 20
 START = 1.0                        # Hz
 STOP = 1e9                         # Hz
 SPICE_INIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
+SWEEP_STEP = 0.01                  # V, the dc bench's step of VDD
+RAIL_MARGIN = 0.1                  # V, how far a node may lie outside 0 V to VDD
+IOUT_LEAST = 1e-6                  # A, least IOUT of a started core
+FIGURE = re.compile(r"^(\w+) = (\S+)", re.MULTILINE)
 
 # The kit's device cells by class. Only a MOS can drive the net, and the
 # order of its four terminals is the kit's: drain, gate, source, body.
@@ -182,6 +188,26 @@ def insert(text, cell, net="pg"):
                   tuple(statements[start].tokens[2:]))
 
 
+def nets(text, cell):
+    """The ports of .subckt cell in the order of its .subckt line, and its other nets."""
+    statements = read_statements(text.splitlines())
+    start = next((index for index, statement in enumerate(statements)
+                  if statement.tokens[0].lower() == ".subckt" and len(statement.tokens) > 1
+                  and statement.tokens[1].lower() == cell.lower()), None)
+    if start is None:
+        raise ProbeError(f"the netlist has no .subckt {cell}")
+    ports = tuple(port.lower() for port in statements[start].tokens[2:])
+    inner = {}
+    for statement in statements[start + 1:]:
+        if statement.tokens[0].lower().startswith(".ends"):
+            return ports, tuple(net for net in inner if net not in ports)
+        if statement.tokens[0].startswith("."):
+            continue
+        _, terminals = _class(statement, statement.first + 1)
+        inner.update((net.lower(), None) for net in terminals)
+    raise ProbeError(f".subckt {cell} has no .ends")
+
+
 # TIAN'S TWO RUNS
 @dataclass(frozen=True)
 class Loop:
@@ -193,20 +219,22 @@ class Loop:
         return loop_margins(self.frequencies, self.gain)
 
 
-def control(net="pg", driver="pg_driver", instance=None):
+def control(net="pg", driver="pg_driver", instance=None, watched=()):
     """Control lines of the DC check and of Tian's two AC runs.
 
     instance names the subcircuit that holds the probe (xdut), or None for a
-    probe at the top level.
+    probe at the top level. watched names the nodes whose voltages the
+    operating point writes to op.txt, with IOUT last.
     """
     scope = f"{instance}." if instance else ""
     source = f"v.{scope}{VOLTAGE}" if instance else VOLTAGE
     current = f"i.{scope}{CURRENT}" if instance else CURRENT
     nodes = f"v({scope}{net}) v({scope}{driver})"
     sweep = f"ac dec {POINTS_PER_DECADE} {START:g} {STOP:g}"
+    point = [f"wrdata op.txt {' '.join(f'v({node})' for node in watched)} i(vsink)"] if watched else []
     return [
         "set wr_singlescale", "set wr_vecnames",
-        "op", f"wrdata dc.txt i({source})",
+        "op", f"wrdata dc.txt i({source})", *point,
         f"alter @{source}[acmag] = 1", sweep, f"wrdata voltage.txt {nodes}",
         f"alter @{source}[acmag] = 0", f"alter @{current}[acmag] = 1", sweep,
         f"wrdata current.txt i({source}) {nodes}",
@@ -265,6 +293,7 @@ def read(folder):
 
 # TESTBENCH
 TOP_NETS = {"vdd": "vdd", "vss": "0", "iout": "iout", "vbn": "vbn"}
+GROUND = ("0", "gnd")               # ngspice's own names of the reference node
 
 
 def testbench(title, cell, header, netlist, ports, sink):
@@ -282,18 +311,124 @@ def testbench(title, cell, header, netlist, ports, sink):
     ])
 
 
-def measure(folder, circuit, net="pg", driver="pg_driver", instance=None):
+def measure(folder, circuit, net="pg", driver="pg_driver", instance=None, watched=(), vdd=None):
     """Run circuit, which holds the probe, in folder and return its loop.
 
     The run fails when the probe's 0 V source carries more than DC_LIMIT at DC,
-    which means that a driver of net was left on the load side.
+    which means that a driver of net was left on the load side. With watched
+    nodes it also fails when the operating point is not a powered-up one (see
+    check_powered).
     """
     deck = "\n".join([circuit.rstrip("\n"), ".control",
-                      *control(net, driver, instance), ".endc", ".end", ""])
+                      *control(net, driver, instance, watched), ".endc", ".end", ""])
     spice.run(folder, deck, SPICE_INIT)
+    if watched:
+        _, columns = _table(Path(folder) / "op.txt", len(watched) + 1, False)
+        if columns[0].size != 1:
+            raise MeasureError(f"{Path(folder) / 'op.txt'}: one operating point wanted")
+        check_powered(dict(zip(watched, (float(column[0]) for column in columns))),
+                      float(columns[-1][0]), vdd)
     loop = read(folder)
     if not abs(loop.probe_dc) <= DC_LIMIT:
         raise MeasureError(f"the probe carries {loop.probe_dc * 1e9:.3g} nA at DC, more than "
                            f"{DC_LIMIT * 1e9:g} nA either way, so a driver of {net} is left on "
                            f"its load side")
     return loop
+
+
+# POWERED-UP START
+def supply(header):
+    """VDD in volts, from SIGNOFF_VDD or else the last .param vdd of the header file."""
+    if "SIGNOFF_VDD" in os.environ:
+        text = os.environ["SIGNOFF_VDD"]
+    else:
+        try:
+            found = re.findall(r"^\s*\.param\s+vdd\s*=\s*(\S+)", Path(header).read_text(),
+                               re.IGNORECASE | re.MULTILINE)
+        except OSError as error:
+            raise ProbeError(f"{header}: {error.strerror}") from None
+        if not found:
+            raise ProbeError(f"SIGNOFF_VDD is not set and {header} has no .param vdd")
+        text = found[-1]
+    try:
+        return float(text)
+    except ValueError:
+        raise ProbeError(f"VDD {text!r} is not a number") from None
+
+
+def started(folder, circuit, vdd, net="pg"):
+    """The core after the dc bench's sweep of VDD up from 0 V: VBN, the voltage of net and IOUT."""
+    deck = "\n".join([
+        circuit, ".control", "set num_threads=1",
+        f"dc vdd 0 {vdd} {SWEEP_STEP}",
+        "let last = length(v(vdd)) - 1",
+        "let vbn_v = v(vbn)[last]", f"let pg_v = v(xdut.{net})[last]",
+        "let iout_ua = i(vsink)[last] * 1e6",
+        'echo "vbn_v = $&vbn_v"', 'echo "pg_v = $&pg_v"', 'echo "iout_ua = $&iout_ua"',
+        ".endc", ".end", ""])
+    found = dict(FIGURE.findall(spice.run(folder, deck)))
+    missing = [name for name in ("vbn_v", "pg_v", "iout_ua") if name not in found]
+    if missing:
+        raise MeasureError(f"the sweep of VDD gives no {', '.join(missing)}")
+    return found
+
+
+def nodeset(start, net="pg"):
+    """The .nodeset line that holds an operating point to the started core's VBN and net."""
+    return f".nodeset v(vbn)={float(start['vbn_v']):.6f} v(xdut.{net})={float(start['pg_v']):.6f}"
+
+
+def worst_node(voltages, vdd, margin=RAIL_MARGIN):
+    """The node furthest outside -margin to vdd + margin, or None when every node lies inside."""
+    worst, furthest = None, 0.0
+    for node, volts in voltages.items():
+        if math.isnan(volts):
+            return node
+        beyond = max(-margin - volts, volts - vdd - margin)
+        if beyond > furthest:
+            worst, furthest = node, beyond
+    return worst
+
+
+def check_powered(voltages, iout, vdd):
+    """Raise MeasureError unless every node lies near the rails and IOUT is at least IOUT_LEAST.
+
+    voltages maps node names to volts, and iout is in amperes.
+    """
+    if vdd is None:
+        raise MeasureError("no VDD to hold the nodes to")
+    node = worst_node(voltages, vdd)
+    if node is not None:
+        raise MeasureError(f"{node} is at {voltages[node]:.6g} V, outside -{RAIL_MARGIN:g} to "
+                           f"{vdd + RAIL_MARGIN:g} V, so the operating point is not the "
+                           f"powered-up one")
+    if not iout >= IOUT_LEAST:
+        raise MeasureError(f"IOUT is {iout * 1e6:.6g} uA, below {IOUT_LEAST * 1e6:g} uA, so the "
+                           f"core has not started")
+
+
+def watched_nodes(text, cell, instance="xdut"):
+    """The testbench's names of every net of cell in text, ports by their top-level nets."""
+    ports, inner = nets(text, cell)
+    found = [TOP_NETS.get(port) for port in ports]
+    found += [f"{instance}.{net}" for net in inner if net not in GROUND]
+    return tuple(name for name in found if name and name not in GROUND)
+
+
+def powered_loop(folder, title, cell, header, netlist, net, sink):
+    """Tian's loop of the cell in netlist, its operating point held to the powered-up core.
+
+    Returns the probed netlist and the loop.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    probed = insert(Path(netlist).read_text(), cell, net)
+    path = folder / "probed.spice"
+    path.write_text(probed.text)
+    vdd = supply(header)
+    circuit = testbench(title, cell, header, path, probed.ports, sink)
+    start = started(folder / "sweep", circuit, vdd, net)
+    watched = watched_nodes(probed.text, cell)
+    loop = measure(folder / "tian", "\n".join([circuit, nodeset(start, net)]), net,
+                   probed.driver, "xdut", watched, vdd)
+    return probed, loop

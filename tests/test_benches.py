@@ -7,8 +7,11 @@ import pytest
 
 from longem import kit, params, probe, spice, tables
 
+from conftest import planted
+
 SIX_UNITS = "tests/cases/bench_m1_six/cmbias.params.toml"
 SHORT_PMOS = "tests/cases/dc_pmos_l0p8/cmbias.params.toml"
+COMMITTED = "designs/cmbias.params.toml"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 OWN_SUBCKT = re.compile(r"^\.subckt cmbias .*?^\.ends\b.*?$", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
@@ -50,7 +53,7 @@ def netlist_bench(root, bench, build):
     return deck.read_text()
 
 
-def run_bench(root, bench, build, extra=(), corner="tt", temp=27):
+def run_bench(root, bench, build, extra=(), corner="tt", temp=27, vdd=None):
     """The netlisted bench as sign-off runs it on the schematic: the kit's models, the
     netlist of longem views in place of the deck's own cell, and the corner's supply last."""
     text = netlist_bench(root, bench, build)
@@ -64,7 +67,7 @@ def run_bench(root, bench, build, extra=(), corner="tt", temp=27):
     point = grid.corner(corner)
     deck = "\n".join([f"* {bench} bench at {corner} and {temp} C", kit.header(grid.kit, point, temp),
                       f".include {build / 'netlist' / 'cmbias.spice'}", body,
-                      f".param vdd={point.vdd}", ".end", ""])
+                      f".param vdd={vdd or point.vdd}", ".end", ""])
     output = spice.run(build / "benches" / "cmbias", deck, probe.SPICE_INIT)
     return {name: float(value) for name, value in FIGURE.findall(output)}
 
@@ -97,6 +100,46 @@ def test_op_bench_sums_every_m1_unit(longem, root, tmp_path):
     assert all(value > 0 for value in own)
     assert found["gm1_us"] == pytest.approx(sum(own), rel=1e-6)
     assert "gm1_unit_us" not in found
+
+
+# At 6d034d5 a bare op on the schematic converged at these two points to V(s2)
+# of 16.6 kV, d2 above VDD and IOUT of 2 nA.
+@pytest.mark.parametrize("corner, temp, vdd", [("slow", -40, 1.08), ("tt", -40, 1.32)])
+def test_op_bench_reads_the_powered_up_core(longem, root, tmp_path, corner, temp, vdd):
+    build = views(longem, root, COMMITTED, tmp_path)
+    found = run_bench(root, "op", build, corner=corner, temp=temp, vdd=vdd)
+    print(found)
+    assert found["iout_ua"] > 1
+    for name in ("tail_vds_v", "vbn_v", "d2_v", "pg_v", "su_v", "s2_v", "da_v"):
+        assert -0.1 <= found[name] <= vdd + 0.1
+
+
+def plant(build, **planting):
+    cell = build / "netlist" / "cmbias.spice"
+    cell.write_text(planted(cell.read_text(), **planting))
+
+
+@pytest.mark.parametrize("above, passes", [(0.09, True), (0.11, False)])
+def test_op_bench_node_above_the_rail(longem, root, tmp_path, above, passes):
+    build = views(longem, root, COMMITTED, tmp_path)
+    plant(build, cz=1.2 + above)
+    if passes:
+        assert run_bench(root, "op", build)["iout_ua"] > 1
+    else:
+        with pytest.raises(spice.SpiceError, match=r"xdut\.cz is at 1\.31 V, above VDD \+ 0\.1 V"):
+            run_bench(root, "op", build)
+
+
+@pytest.mark.parametrize("left, passes", [(1.01, True), (0.99, False)])
+def test_op_bench_iout_at_its_least(longem, root, tmp_path, left, passes):
+    build = views(longem, root, COMMITTED, tmp_path)
+    started = run_bench(root, "op", build)["iout_ua"]
+    plant(build, drawn=(started - left) * 1e-6)
+    if passes:
+        assert run_bench(root, "op", build)["iout_ua"] == pytest.approx(left, abs=1e-3)
+    else:
+        with pytest.raises(spice.SpiceError, match=r"IOUT is 0\.9[89]\d* uA, below 1 uA"):
+            run_bench(root, "op", build)
 
 
 # DC BENCH

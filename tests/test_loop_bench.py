@@ -8,23 +8,26 @@ import pytest
 
 from longem import kit, params, probe, spice, tables
 
+from conftest import planted
+
 NETLISTS = {
     "schematic": "netlist/cmbias.spice",
     "extracted": "build/extracted/cmbias.spice",    # make extract
 }
 
 
-def typical_header(root, folder):
+def typical_header(root, folder, corner="tt", temp=27, vdd=1.2):
     grid = tables.load_grid(root / "designs/tables.toml")
     path = folder / "header.spice"
-    path.write_text(kit.header(grid.kit, grid.corner("tt"), 27) + ".param vdd=1.2\n")
+    path.write_text(kit.header(grid.kit, grid.corner(corner), temp) + f".param vdd={vdd}\n")
     return path
 
 
-def run_bench(root, folder, netlist, **overrides):
+def run_bench(root, folder, netlist, corner="tt", temp=27, vdd=1.2, **overrides):
     folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_HEADER=str(typical_header(root, folder)),
+    environment = dict(os.environ, SIGNOFF_HEADER=str(typical_header(root, folder, corner, temp, vdd)),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_VDD", None)
     for name, value in overrides.items():
         if value is None:
             environment.pop(name, None)
@@ -138,3 +141,55 @@ def test_bench_needs_its_environment(root, tmp_path):
                        SIGNOFF_HEADER=None)
     assert result.returncode == 2
     assert "SIGNOFF_HEADER is not set" in result.stderr
+
+
+# POWERED-UP START
+# At 6d034d5 a bare op on the schematic converged at these two points to V(s2)
+# of 16.6 kV, d2 above VDD and IOUT of 2 nA, and the bench printed -156.5 and
+# -166.0 deg.
+@pytest.mark.parametrize("corner, temp, vdd", [("slow", -40, 1.08), ("tt", -40, 1.32)])
+def test_bench_starts_where_a_bare_op_did_not(root, tmp_path, corner, temp, vdd):
+    result = run_bench(root, tmp_path / "bench", root / NETLISTS["schematic"], corner, temp, vdd)
+    print(result.stdout, result.stderr)
+    if result.returncode:
+        assert result.returncode == 1
+        assert re.search(r"is at \S+ V, outside|IOUT is \S+ uA, below 1 uA", result.stderr)
+        assert "pm_deg" not in result.stdout
+    else:
+        assert 0 < figures(result.stdout)["pm_deg"] < 180
+        point = (tmp_path / "bench" / "tian" / "op.txt").read_text().split()
+        assert float(point[-1]) > 1e-6
+
+
+def run_planted(root, folder, passes, refusal, **planting):
+    netlist = folder / "cells.spice"
+    netlist.write_text(planted((root / NETLISTS["schematic"]).read_text(), **planting))
+    result = run_bench(root, folder / "bench", netlist)
+    if passes:
+        assert result.returncode == 0, result.stderr
+    else:
+        assert result.returncode == 1
+        assert re.search(refusal, result.stderr), result.stderr
+        assert "pm_deg" not in result.stdout
+
+
+@pytest.mark.parametrize("above, passes", [(0.09, True), (0.11, False)])
+def test_node_above_the_rail(root, tmp_path, above, passes):
+    run_planted(root, tmp_path, passes, r"xdut\.cz is at 1\.31 V, outside -0\.1 to 1\.3 V",
+                cz=1.2 + above)
+
+
+@pytest.fixture(scope="module")
+def started_iout(request, tmp_path_factory):
+    """IOUT of the started schematic core at typical and 27 C, in amperes."""
+    root = request.config.rootpath
+    folder = tmp_path_factory.mktemp("started")
+    circuit = probe.testbench("started core", "cmbias", typical_header(root, folder),
+                              root / NETLISTS["schematic"], ("VDD", "VSS", "IOUT", "VBN"), 0.6)
+    return float(probe.started(folder / "sweep", circuit, 1.2)["iout_ua"]) * 1e-6
+
+
+@pytest.mark.parametrize("left, passes", [(1.01e-6, True), (0.99e-6, False)])
+def test_iout_at_its_least(root, tmp_path, started_iout, left, passes):
+    run_planted(root, tmp_path, passes, r"IOUT is 0\.9[89]\d* uA, below 1 uA",
+                drawn=started_iout - left)

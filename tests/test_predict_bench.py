@@ -147,7 +147,7 @@ def test_replica_gm_against_m1_own_gm(root, tmp_path, monkeypatch, bench):
                               (root / "netlist/cmbias.spice").read_text(), flags=re.M))
     circuit = bench.probe.testbench("second check", "cmbias", header, netlist,
                                     ("VDD", "VSS", "IOUT", "VBN"), 0.6)
-    start = bench.started(tmp_path / "sweep", circuit, "1.2")
+    start = bench.probe.started(tmp_path / "sweep", circuit, "1.2")
     lines, gm = bench.replica(device)
     own = " + ".join(f"@m.xdut.xm1_{unit}.m{device.subckt}[gm]"
                      for unit in range(device.units))

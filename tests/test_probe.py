@@ -2,7 +2,8 @@ import re
 
 import pytest
 
-from longem import params
+from longem import params, probe
+from longem.measure import MeasureError
 from longem.probe import ProbeError, insert
 
 from conftest import ROOT
@@ -143,3 +144,74 @@ def test_refused(name, message):
     with pytest.raises(ProbeError) as error:
         insert(case(name), "cmbias")
     assert message in str(error.value)
+
+
+# POWERED-UP CHECK
+@pytest.mark.parametrize("voltages, worst", [
+    ({"xdut.d2": 1.5, "xdut.s2": 16600.0}, "xdut.s2"),
+    ({"xdut.s2": 16600.0, "xdut.d2": 1.5}, "xdut.s2"),
+    ({"vbn": -0.3, "xdut.pg": -0.2}, "vbn"),
+    ({"xdut.pg": -0.2, "vbn": -0.3}, "vbn"),
+    ({"xdut.da": 1.45, "xdut.tail": -0.3}, "xdut.tail"),
+    ({"xdut.tail": -0.3, "xdut.da": 1.45}, "xdut.tail"),
+    ({"xdut.cz": 1.3, "xdut.su": float("nan")}, "xdut.su"),
+])
+def test_worst_node_is_furthest_outside(voltages, worst):
+    assert probe.worst_node(voltages, 1.2) == worst
+
+
+@pytest.mark.parametrize("volts, inside", [
+    (1.29, True), (1.31, False), (-0.09, True), (-0.11, False), (0.0, True), (1.2, True),
+])
+def test_rail_margin(volts, inside):
+    found = probe.worst_node({"vdd": 1.2, "xdut.pg": volts}, 1.2)
+    assert (found is None) == inside
+
+
+def test_powered_point_passes():
+    probe.check_powered({"vdd": 1.2, "xdut.pg": 0.5, "xdut.d2": 0.55}, 2.1e-6, 1.2)
+
+
+@pytest.mark.parametrize("voltages, iout, message", [
+    ({"xdut.pg": 0.5, "xdut.s2": 16.6e3}, 2e-6, r"xdut\.s2 is at 16600 V, outside -0\.1 to 1\.3 V"),
+    ({"xdut.pg": 0.5}, 2e-9, r"IOUT is 0\.002 uA, below 1 uA"),
+    ({"xdut.pg": 0.5}, 0.99e-6, r"IOUT is 0\.99 uA"),
+    ({"xdut.pg": 0.5}, float("nan"), r"IOUT is nan uA"),
+])
+def test_unpowered_point_fails(voltages, iout, message):
+    with pytest.raises(MeasureError, match=message):
+        probe.check_powered(voltages, iout, 1.2)
+
+
+def test_check_without_supply_fails():
+    with pytest.raises(MeasureError, match="no VDD"):
+        probe.check_powered({"xdut.pg": 0.5}, 2e-6, None)
+
+
+def test_watched_nodes_are_the_netlist_nets():
+    text = "\n".join([".subckt cmbias VDD VSS IOUT VBN", "XM1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt",
+                      "XM3 VBN pg VDD VDD sky130_fd_pr__pfet_01v8_lvt", "r1 pg net_7_2 1k",
+                      "c1 net_7_2 0 1p", ".ends", "xother a b other"])
+    assert probe.watched_nodes(text, "cmbias") == ("vdd", "iout", "vbn", "xdut.pg", "xdut.net_7_2")
+
+
+@pytest.mark.parametrize("environment, header, vdd", [
+    ("1.08", ".param vdd=1.2\n", 1.08),
+    (None, ".param vdd=1.2\n.param vdd=1.32\n", 1.32),
+])
+def test_supply(tmp_path, monkeypatch, environment, header, vdd):
+    path = tmp_path / "header.spice"
+    path.write_text(header)
+    if environment is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", environment)
+    assert probe.supply(path) == vdd
+
+
+def test_supply_missing(tmp_path, monkeypatch):
+    path = tmp_path / "header.spice"
+    path.write_text(".param temp=27\n")
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(ProbeError, match="has no .param vdd"):
+        probe.supply(path)

@@ -27,21 +27,16 @@ def main():
         return 2
 
     try:
-        probed = probe.insert(netlist.read_text(), CELL, NET)
-        path = folder / "probed.spice"
-        path.write_text(probed.text)
-        for name, terminal in probed.moved:
-            print(f"# moved to {probed.driver}: {name} {terminal}")
-        print(f"moved_terminals = {len(probed.moved)}")
-
-        circuit = probe.testbench(f"{CELL} loop gain by Tian's probe on {NET}", CELL, header,
-                                  path, probed.ports, SINK)
-        loop = probe.measure(folder / "tian", circuit, NET, probed.driver, "xdut")
+        probed, loop = probe.powered_loop(folder, f"{CELL} loop gain by Tian's probe on {NET}",
+                                          CELL, header, netlist, NET, SINK)
         margins = loop.margins()
     except (OSError, ParamError, MeasureError, probe.ProbeError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
+    for name, terminal in probed.moved:
+        print(f"# moved to {probed.driver}: {name} {terminal}")
+    print(f"moved_terminals = {len(probed.moved)}")
     print(f"probe_dc_na = {loop.probe_dc * 1e9:.6g}")
     print(f"pm_deg = {margins.pm_deg:.6g}")
     print(f"ugf_mhz = {margins.ugf_hz * 1e-6:.6g}")

@@ -31,22 +31,46 @@ erep drep 0 vbn 0 1
 xrep drep vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=\{m1_w\} l=\{m1_l\}"}
 C {code_shown.sym} 560 -40 0 0 {name=CONTROL only_toplevel=false value=".control
 * m1_units comes from params.spice.
-op
-let tail_vds_v = v(xdut.tail)
-let vbn_v = v(vbn)
-let d2_v = v(xdut.d2)
-let pg_v = v(xdut.pg)
-let su_v = v(xdut.su)
+* Every figure is read at the end of a sweep of VDD up from 0 V, as in the dc
+* bench, because a bare op can converge to a point far outside the rails.
+let vdd_v = @vdd[dc]
+dc vdd 0 $&vdd_v 0.01
+let last = length(v(vdd)) - 1
+
+* POWERED-UP CHECK
+let high_v = vdd_v + 0.1
+foreach node vdd vbn iout xdut.pg xdut.d2 xdut.s2 xdut.da xdut.tail xdut.su xdut.cz
+  let node_v = v($node)[last]
+  if node_v > high_v
+    echo \\"Error: $node is at $&node_v V, above VDD + 0.1 V\\"
+    quit 1
+  end
+  if node_v < -0.1
+    echo \\"Error: $node is at $&node_v V, below -0.1 V\\"
+    quit 1
+  end
+end
+let iout_ua = i(vsink)[last] * 1e6
+if iout_ua < 1
+  echo \\"Error: IOUT is $&iout_ua uA, below 1 uA\\"
+  quit 1
+end
+
+* FIGURES
+let tail_vds_v = v(xdut.tail)[last]
+let vbn_v = v(vbn)[last]
+let d2_v = v(xdut.d2)[last]
+let pg_v = v(xdut.pg)[last]
+let su_v = v(xdut.su)[last]
+let s2_v = v(xdut.s2)[last]
+let da_v = v(xdut.da)[last]
+let isupply_ua = -i(vdd)[last] * 1e6
+let gm1_us = @m.xrep.msky130_fd_pr__nfet_01v8_lvt[gm] * m1_units * 1e6
 echo \\"tail_vds_v = $&tail_vds_v\\"
 echo \\"vbn_v = $&vbn_v\\"
 echo \\"d2_v = $&d2_v\\"
 echo \\"pg_v = $&pg_v\\"
 echo \\"su_v = $&su_v\\"
-let s2_v = v(xdut.s2)
-let da_v = v(xdut.da)
-let iout_ua = i(vsink) * 1e6
-let isupply_ua = -i(vdd) * 1e6
-let gm1_us = @m.xrep.msky130_fd_pr__nfet_01v8_lvt[gm] * m1_units * 1e6
 echo \\"s2_v = $&s2_v\\"
 echo \\"da_v = $&da_v\\"
 echo \\"iout_ua = $&iout_ua\\"

@@ -1,7 +1,6 @@
 """The cmbias core's IOUT, gm1 and phase margin from ngspice against the prediction of longem."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,8 +18,6 @@ from longem.params import ParamError  # noqa: E402
 CELL = "cmbias"
 NET = "pg"
 SINK = 0.6                  # V, IOUT held as in the dc bench
-SWEEP_STEP = 0.01           # V, the dc bench's step of VDD
-FIGURE = re.compile(r"^(\w+) = (\S+)", re.MULTILINE)
 
 
 # PREDICTION
@@ -32,7 +29,7 @@ def predicted(corner, temp):
     if result.returncode not in (0, 1):
         raise MeasureError(f"longem predict exited {result.returncode}: "
                            f"{result.stderr.strip() or 'no message'}")
-    return dict(FIGURE.findall(result.stdout))
+    return dict(probe.FIGURE.findall(result.stdout))
 
 
 # SIMULATION
@@ -45,40 +42,23 @@ def replica(device):
     return lines, gm
 
 
-def started(folder, circuit, vdd):
-    """The core after the dc bench's sweep of VDD up from 0 V: VBN, pg and IOUT."""
-    deck = "\n".join([
-        circuit, ".control", "set num_threads=1",
-        f"dc vdd 0 {vdd} {SWEEP_STEP}",
-        "let last = length(v(vdd)) - 1",
-        "let vbn_v = v(vbn)[last]", f"let pg_v = v(xdut.{NET})[last]",
-        "let iout_ua = i(vsink)[last] * 1e6",
-        'echo "vbn_v = $&vbn_v"', 'echo "pg_v = $&pg_v"', 'echo "iout_ua = $&iout_ua"',
-        ".endc", ".end", ""])
-    return dict(FIGURE.findall(spice.run(folder, deck)))
-
-
 def with_replica(folder, circuit, device, start):
     """The operating point with the gm1 replica, from the started core's VBN and pg."""
     lines, gm = replica(device)
     deck = "\n".join([
         circuit, *lines,
-        f".nodeset v(vbn)={float(start['vbn_v']):.6f} v(xdut.{NET})={float(start['pg_v']):.6f}",
+        probe.nodeset(start, NET),
         ".control", "set num_threads=1", "op",
         f"let gm1_us = ({gm}) * 1e6", "let vbn_v = v(vbn)", "let iout_ua = i(vsink) * 1e6",
         'echo "gm1_us = $&gm1_us"', 'echo "vbn_v = $&vbn_v"', 'echo "iout_ua = $&iout_ua"',
         ".endc", ".end", ""])
-    return dict(FIGURE.findall(spice.run(folder, deck)))
+    return dict(probe.FIGURE.findall(spice.run(folder, deck)))
 
 
 def margin(folder, header, netlist):
-    probed = probe.insert(netlist.read_text(), CELL, NET)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "probed.spice"
-    path.write_text(probed.text)
-    circuit = probe.testbench(f"{CELL} loop gain by Tian's probe on {NET}", CELL, header, path,
-                              probed.ports, SINK)
-    return probe.measure(folder / "tian", circuit, NET, probed.driver, "xdut").margins().pm_deg
+    _, loop = probe.powered_loop(folder, f"{CELL} loop gain by Tian's probe on {NET}", CELL,
+                                 header, netlist, NET, SINK)
+    return loop.margins().pm_deg
 
 
 def main():
@@ -99,7 +79,7 @@ def main():
         ports = probe.insert(netlist.read_text(), CELL, NET).ports
         circuit = probe.testbench(f"{CELL} at its started operating point", CELL, header,
                                   netlist, ports, SINK)
-        start = started(folder / "sweep", circuit, vdd)
+        start = probe.started(folder / "sweep", circuit, vdd, NET)
         found = with_replica(folder / "replica", circuit, m1, start)
         shift, moved = replica_shift(start, found)
         if shift > REPLICA_LIMIT:
