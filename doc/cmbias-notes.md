@@ -225,6 +225,8 @@ The `dc` bench ramps VDD from 0 V at 1 V/s in a transient, at most 10 mV a step,
 
 The `op` bench prints `gm1_us` from one unit of M1 placed outside the core, its gate on VBN and its drain on a voltage-controlled copy of VBN, times the unit count of `params.spice`. It reads no device of the core by name, because xschem names the units `XM1[0]` and up, which ngspice cannot address, and extraction renames them again. `test_op_bench_sums_every_m1_unit` holds it to the sum of the six units' own gm of a core with six M1 units. No row reads it.
 
+The `op` bench reads every figure at the last point of a dc sweep of VDD up from 0 V in 10 mV steps, and not from a bare `op`, which can converge to a point far outside the rails. Before it prints, its control script checks the ports and the labelled nodes (`pg`, `d2`, `s2`, `da`, `tail`, `su` and `cz`) against -0.1 V to VDD + 0.1 V and IOUT against 1 uA. A miss prints an `Error:` line naming the node and its voltage and quits with status 1, so sign-off voids the run and the row fails. On the extracted committed core at tt, slow and fast and at -40, 27 and 125 C, `signoff sim signoff/cmbias.toml op` printed the same figures at commit dba03b6 as at its parent.
+
 They replaced two hand-written decks. Before the hand decks were deleted, both kinds ran side by side from a temporary configuration outside the repository, with `signoff sim CONFIG BENCH --corner tt` on the extracted netlist and again with `--schematic`, on the work tree of this change (parent commit e93dd41). Every figure agreed to the printed digit.
 
 | Bench | Figure | Extracted, hand deck | Extracted, xschem deck | Schematic, hand deck | Schematic, xschem deck |
@@ -281,6 +283,17 @@ The 1 pF probe runs and the ramp runs of this section, and the DC runs of the se
 The `loop` bench, `benches/cmbias/loop.py`, is a command that sign-off runs once for each corner, temperature and mismatch sample, on the netlist that it hands the bench. It breaks the loop on `pg`, which every feedback path of the core crosses. Every MOS with a diffusion terminal on `pg` and its gate elsewhere has that terminal moved to a new net `pg_driver`, and Tian's probe (a 0 V source from `pg` to `pg_driver` and a current source into `pg`) joins the two. CC's top plate, the wiring capacitors and the gates of M3, M4 and MOUT stay on `pg`. On the extracted netlist the four terminals that move are the sources, as Magic names them, of the two MA2 units, of MA4 and of MS3, which is why the drivers are found by connection and not by drain position. The bench runs an operating point and two AC analyses from 1 Hz to 1 GHz at 20 points a decade, IOUT held at 0.6 V as in the `dc` bench, and forms the loop gain from the two runs.
 
 It prints `moved_terminals`, the probe's DC current `probe_dc_na`, `pm_deg`, `ugf_mhz` and `gain_margin_db`. The phase is unwrapped from 1 Hz, the margin is the least over every unity crossing and keeps its sign, and the crossing is interpolated between points in log f. The bench exits non-zero, so that the row fails, when the probe carries more than 1 nA at DC (a driver left on the load side), when the loop gain at 1 Hz is not in the negative-feedback sense, when it never crosses unity, or when ngspice reports an error or drops an element line.
+
+The operating point starts from the powered-up core. A dc sweep of VDD from 0 V in 10 mV steps, as in `predict.py`, gives VBN and `pg`, and the deck of the two AC runs holds them as a `.nodeset`. After its `op` the deck writes every net of the netlist it was handed (the ports and the cell's own nets, which differ between the schematic and the extracted netlist) and IOUT. The bench exits non-zero when a node lies outside -0.1 V to VDD + 0.1 V, naming the node furthest out and its voltage, or when IOUT is below 1 uA. VDD is taken from `SIGNOFF_VDD` or else from the header's `.param vdd`.
+
+We added this after a bare `op` on the schematic at commit 6d034d5 converged at slow, -40 C and 1.08 V, and at tt, -40 C and 1.32 V, to a point with `s2` at 16.6 kV, `d2` above VDD and IOUT at 2 nA, and the bench printed -156.5° and -166.0°. The committed core does not show that point. At commit dba03b6 `signoff sim signoff/cmbias.toml loop --schematic` gave these figures at the two points, and `tests/test_loop_bench.py` holds them to a physical point.
+
+| Point | Margin | Crossing | Gain margin |
+|---|---|---|---|
+| slow, -40 C, 1.08 V | 118.26° | 0.429 MHz | 25.1 dB |
+| tt, -40 C, 1.32 V | 112.11° | 0.850 MHz | 16.3 dB |
+
+On the extracted netlist at tt, slow and fast and at -40, 27 and 125 C (`--samples 0`) the figures are unchanged from the parent commit, except the crossing at slow and -40 C, which moved from 0.41695 to 0.41693 MHz. The margins run from 85.0° (fast, 125 C) to 112.9° (slow, -40 C). The sweep raised the wall time of those nine runs from 3.4 s to 14.5 s on three cores.
 
 `signoff run signoff/cmbias.toml` at commit 9a73657 met both rows on the extracted netlist. The least margin is 65.8° at fast and 125 C, where the loop crosses unity at 2.07 MHz with 7.3 dB of gain margin. The least gain margin over the corners is 5.4 dB, at slow and -40 C.
 
