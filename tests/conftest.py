@@ -88,3 +88,14 @@ def run_bench(root, bench, build, extra=(), corner="tt", temp=27, vdd=None, edit
                       f".param vdd={supply}", ".end", ""])
     output = spice.run(build / "benches" / "cmbias", deck, probe.SPICE_INIT)
     return {name: float(value) for name, value in FIGURE.findall(output)}
+
+
+def planted(text, cz=None, drawn=None):
+    """The cmbias netlist with cz held by a source and cut from RZ, or a current drawn from IOUT."""
+    lines = []
+    if cz is not None:
+        text = re.sub(r"^(XRZ\[0\]) cz ", r"\1 cz_free ", text, count=1, flags=re.M)
+        lines.append(f"vplant cz VSS {cz}")
+    if drawn is not None:
+        lines.append(f"iplant IOUT VSS dc {drawn:.6g}")
+    return re.sub(r"^\.ends\b", "\n".join(lines) + "\n.ends", text, count=1, flags=re.M)
