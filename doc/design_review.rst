@@ -1,7 +1,7 @@
 Design review
 =============
 
-The Longem architecture was reviewed before design work by readers who had no part in it. The first review sent fifteen findings, DR-1 to DR-15. A second review sent the cases R2-1 and R2-2, which its author found by reading the architecture and the specification, and for each we ran prototype simulations outside the repository on the ``cmbias`` netlists. A later round read the new parts of the architecture (the loop probe, the compensation step, the search, the predictions, the drawn schematic and the testbenches) and sent DR-16 to DR-20. A third round tried the tool as a new user would, found a third operating point of a legal sizing, and read the plans for the power-up path, the one source of topology, the layout check and the start-up and line benches. It sent DR-21 to DR-25 and the power-up finding. An ngspice study of the loop model at commit 6d034d5 found the case of the reciprocal capacitances.
+The Longem architecture was reviewed before design work by readers who had no part in it. The first review sent fifteen findings, DR-1 to DR-15. A second review sent the cases R2-1 and R2-2, which its author found by reading the architecture and the specification, and for each we ran prototype simulations outside the repository on the ``cmbias`` netlists. A later round read the new parts of the architecture (the loop probe, the compensation step, the search, the predictions, the drawn schematic and the testbenches) and sent DR-16 to DR-20. A third round tried the tool as a new user would, found a third operating point of a legal sizing, and read the plans for the power-up path, the one source of topology, the layout check and the start-up and line benches. It sent DR-21 to DR-25 and the power-up finding. An ngspice study of the loop model at commit 6d034d5 found the case of the reciprocal capacitances, and a review on main at the same commit sent the restart, non-physical operating point, ringing and crossings findings.
 
 Each row names the test or run that covers the fix, and only what exists in the repository now. Where the part is not built yet, the row says so and names what will build it. The figures cited are in "cmbias design notes".
 
@@ -129,3 +129,19 @@ Each row names the test or run that covers the fix, and only what exists in the 
      - High
      - The tables hold BSIM4's full charge matrix and the junction coefficients of a drawn diffusion, and the loop stamps the non-reciprocal drain and source rows, the junctions of the geometry that the netlist gives, and the kit's end capacitances of every RS and RZ segment.
      - ``test_short_mirror_loop_against_ngspice_tian``, ``test_loop_against_ngspice_tian``, ``test_triode_loop_against_ngspice_tian`` and ``test_drawn_diffusions_against_ngspice_tian`` in ``tests/test_predict.py`` hold the margin within 3° (0.5° with drawn diffusions) and the gain margin within 1 dB of ngspice. ``tests/test_loopmodel.py`` runs the K = 8 case at slow and -40 C with the target's wiring through ``benches/cmbias/loopmodel.py``. ``test_charges_against_ac`` in ``tests/test_tables.py`` holds the charge matrix to an AC run, ``tests/test_rescap.py`` the end capacitances to ngspice, and ``tests/test_network.py`` the non-reciprocal stamps to a hand calculation. The mutants ``charge_reciprocal``, ``resistor_ends`` and ``drawn_junction`` are killed by these tests. The table of model against ngspice is in "cmbias predictions", section "Loop gain".
+   * - Restart. On the extracted core even a helper of MS1 to MS3 deleted starts within 5.0 us, because the layout's capacitance from VBN and ``pg`` to VDD kicks the core out of the zero state during the ramp, so the start-up row cannot show a weak helper.
+     - High
+     - A ``restart`` row that holds the core in the zero-current state at full supply for 2 us and times IOUT from the release.
+     - ``benches/cmbias/restart.sch`` and its post script ``benches/cmbias/restart.py``, run by ``signoff run signoff/cmbias.toml`` at every corner and temperature. ``tests/test_settle.py`` holds the post script to a release, a core that conducts while held and a hold without a release. The row stands on the pending list, because the hold check of 1 nA fails at fast and fs at 125 C, where MOUT's own off current is 2.5 and 6.8 nA. The ``startup_shrunk`` fault now names the row and stands on the pending list as a miss ("cmbias design notes", section "Start-up").
+   * - Non-physical operating point. At slow, -40 C and 1.08 V and at tt, -40 C and 1.32 V the loop bench's plain ``op`` converged to a point with V(s2) of 16.6 kV and IOUT of 2 nA, and printed -156.5° and -166.0°.
+     - High
+     - The loop and op benches start from the core after the ``dc`` bench's sweep of VDD from 0 V, and fail when a node lies outside -0.1 V to VDD + 0.1 V or IOUT is below 1 uA.
+     - ``test_rail_margin``, ``test_powered_point_passes`` and ``test_unpowered_point_fails`` in ``tests/test_probe.py``, and in ``tests/test_loop_bench.py`` and ``tests/test_benches.py`` the two points of the finding on the schematic (``test_bench_starts_where_a_bare_op_did_not`` and ``test_op_bench_reads_the_powered_up_core``), a node planted at VDD + 0.09 and + 0.11 V and IOUT left at 1.01 and 0.99 uA. The committed core does not reach the non-physical point at either corner.
+   * - Ringing. The start-up bench's trapezoidal integration rang at its 10 ns largest step and printed 12.05 us at slow, -40 C and 1.2 V after a 1 us ramp, where gear gave 0.687 us.
+     - Medium
+     - The start-up and restart benches integrate with gear.
+     - ``test_bench_settles_as_with_a_fine_step`` in ``tests/test_settle.py`` holds both benches at that point within 0.1 us of a run at a 1 ns largest step. On the committed core the restart bench rings with the trapezoidal rule (30 us against 3.56 us) and the start-up bench no longer does ("cmbias design notes", section "Start-up").
+   * - Crossings. The least IOUT, the most supply and the OTA tail at the crossings that the ranges allow are worse than at the named corners.
+     - Medium
+     - A crossings study beside the benches and the search's bounds held at the crossings.
+     - Not built yet. The issue on the restart and the crossings will cover it.

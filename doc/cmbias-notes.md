@@ -217,6 +217,16 @@ At slow and -40 C the second-worst figure is 2.60 us after a 10 us ramp, and eve
 
 The start-up fault shrinks the helper to the smallest sizes of the search grid, MS2 and MS3 of 0.42 x 10 um (`tests/faults/startup_shrunk.patch`). On a patched copy, `signoff sim signoff/cmbias.toml startup --schematic --corner tt,slow,fast --at tramp=1u` still gave 0.13 to 2.39 us, worst at slow and -40 C, so the row does not break and the fault stands on the pending list as a miss. With MS3 taken out of the netlist altogether, the same run stalled at 0.86 pA at slow and -40 C (30 us), and the other eight points started from the OTA alone within 18 us. The helper is therefore needed at the slow corner, but even an MS3 about 48 times weaker than the committed one (by W/L) does its work. The design was not weakened to catch the fault.
 
+The `restart` row now stands for the helper, and the fault names it. We ran `signoff sim signoff/cmbias.toml restart --corner tt,slow,fast,sf,fs --at temp=-40,27,125 --samples 0` on patched copies of commit 54f38f1, each with its layout drawn and extracted again, in three attempts.
+
+| Attempt | Worst restart | Where |
+|---|---|---|
+| MS2 and MS3 of 0.42 x 10 um | 4.51 us | slow, -40 C |
+| MS2 and MS3 of 0.42 x 20 um, the longest bin of the kit's nfet models | 4.65 us | slow, -40 C |
+| MS3 deleted from the extracted netlist of the second attempt | stalls at 0.76 pA (30 us) | slow, -40 C |
+
+The committed helper restarts within 4.91 us there. A single unit at the longest bin is about 48 times weaker than the committed MS3 (1/1 um) by W/L and still restarts the core, while a core without MS3 stays at zero, so the row catches a missing helper but no legal shrink of one unit. A series stack of units would need a new topology in the schematic and the layout, and was not tried. The patch now draws the 20 um sizes, and the fault stays on the pending list as a miss.
+
 ### Restart
 
 The `restart` bench, `benches/cmbias/restart.sch`, checks that the core leaves the zero-current state on its own when it is forced there at full supply. VDD ramps from 0 V to the corner supply in 1 us. Two ngspice switches (`hold_switch`, 1 ohm on) hold VBN at VSS and `pg` at VDD from the start until 2 us after the end of the ramp. They are testbench elements in a code block, not part of the cell. `pg` lies inside the cell, so its switch names the flattened node `xdut.pg` on a top-level element line. ngspice 45 accepts this, and the same line works on the extracted netlist, where `pg` keeps its name. The hold control falls over 1 ns, so the switches open at 3.0005 us, and the run goes on to 34 us to cover the 30 us window. The started DC value comes from a second run with the switches open and a 0.3 s ramp, as in the `startup` bench.
