@@ -225,7 +225,7 @@ The `restart` row now stands for the helper, and the fault names it. We ran `sig
 | MS2 and MS3 of 0.42 x 20 um, the longest bin of the kit's nfet models | 4.65 us | slow, -40 C |
 | MS3 deleted from the extracted netlist of the second attempt | stalls at 0.76 pA (30 us) | slow, -40 C |
 
-The committed helper restarts within 4.91 us there. A single unit at the longest bin is about 48 times weaker than the committed MS3 (1/1 um) by W/L and still restarts the core, while a core without MS3 stays at zero, so the row catches a missing helper but no legal shrink of one unit. A series stack of units would need a new topology in the schematic and the layout, and was not tried. The patch now draws the 20 um sizes, and the fault stays on the pending list as a miss.
+The committed helper restarts within 4.91 us there. A single unit at the longest bin is about 48 times weaker than the committed MS3 (1/1 um) by W/L and still restarts the core, while a core without MS3 stays at zero, so the row catches a missing helper but no legal shrink of one unit. A series stack of units would need a new topology in the schematic and the layout, and was not tried. The patch now draws the 20 um sizes, and the fault stays on the pending list as a miss. While the `restart` row fails without the fault at fast and fs and 125 C (section "Restart"), sign-off also reports that the fault can catch nothing (`signoff run signoff/cmbias.toml` in `.ci/run` at commit 90b0e9d).
 
 ### Restart
 
