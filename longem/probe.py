@@ -101,15 +101,8 @@ def _class(statement, number):
     return kind, nets
 
 
-def insert(text, cell, net="pg"):
-    """The netlist with every driver of net moved to a new net and Tian's probe between the two.
-
-    A driver is a MOS with either diffusion terminal on net and its gate
-    elsewhere, whichever of the two the netlist calls the drain, because
-    extraction does not keep them apart. Capacitors and resistors stay on net.
-    """
-    lines = text.splitlines()
-    statements = read_statements(lines)
+def _cell(statements, cell):
+    """Indices of the .subckt statement of cell and of its .ends."""
     start = next((index for index, statement in enumerate(statements)
                   if statement.tokens[0].lower() == ".subckt" and len(statement.tokens) > 1
                   and statement.tokens[1].lower() == cell.lower()), None)
@@ -119,6 +112,19 @@ def insert(text, cell, net="pg"):
                 if statements[index].tokens[0].lower().startswith(".ends")), None)
     if end is None:
         raise ProbeError(f".subckt {cell} has no .ends")
+    return start, end
+
+
+def insert(text, cell, net="pg"):
+    """The netlist with every driver of net moved to a new net and Tian's probe between the two.
+
+    A driver is a MOS with either diffusion terminal on net and its gate
+    elsewhere, whichever of the two the netlist calls the drain, because
+    extraction does not keep them apart. Capacitors and resistors stay on net.
+    """
+    lines = text.splitlines()
+    statements = read_statements(lines)
+    start, end = _cell(statements, cell)
 
     key = net.lower()
     driver = f"{net}_driver"
@@ -191,21 +197,15 @@ def insert(text, cell, net="pg"):
 def nets(text, cell):
     """The ports of .subckt cell in the order of its .subckt line, and its other nets."""
     statements = read_statements(text.splitlines())
-    start = next((index for index, statement in enumerate(statements)
-                  if statement.tokens[0].lower() == ".subckt" and len(statement.tokens) > 1
-                  and statement.tokens[1].lower() == cell.lower()), None)
-    if start is None:
-        raise ProbeError(f"the netlist has no .subckt {cell}")
+    start, end = _cell(statements, cell)
     ports = tuple(port.lower() for port in statements[start].tokens[2:])
     inner = {}
-    for statement in statements[start + 1:]:
-        if statement.tokens[0].lower().startswith(".ends"):
-            return ports, tuple(net for net in inner if net not in ports)
+    for statement in statements[start + 1:end]:
         if statement.tokens[0].startswith("."):
             continue
         _, terminals = _class(statement, statement.first + 1)
         inner.update((net.lower(), None) for net in terminals)
-    raise ProbeError(f".subckt {cell} has no .ends")
+    return ports, tuple(net for net in inner if net not in ports)
 
 
 # TIAN'S TWO RUNS
