@@ -131,8 +131,8 @@ Each row names the test or run that covers the fix, and only what exists in the 
      - ``test_short_mirror_loop_against_ngspice_tian``, ``test_loop_against_ngspice_tian``, ``test_triode_loop_against_ngspice_tian`` and ``test_drawn_diffusions_against_ngspice_tian`` in ``tests/test_predict.py`` hold the margin within 3° (0.5° with drawn diffusions) and the gain margin within 1 dB of ngspice. ``tests/test_loopmodel.py`` runs the K = 8 case at slow and -40 C with the target's wiring through ``benches/cmbias/loopmodel.py``. ``test_charges_against_ac`` in ``tests/test_tables.py`` holds the charge matrix to an AC run, ``tests/test_rescap.py`` the end capacitances to ngspice, and ``tests/test_network.py`` the non-reciprocal stamps to a hand calculation. The mutants ``charge_reciprocal``, ``resistor_ends`` and ``drawn_junction`` are killed by these tests. The table of model against ngspice is in "cmbias predictions", section "Loop gain".
    * - Restart. On the extracted core even a helper of MS1 to MS3 deleted starts within 5.0 us, because the layout's capacitance from VBN and ``pg`` to VDD kicks the core out of the zero state during the ramp, so the start-up row cannot show a weak helper.
      - High
-     - A ``restart`` row that holds the core in the zero-current state at full supply for 2 us and times IOUT from the release.
-     - ``benches/cmbias/restart.sch`` and its post script ``benches/cmbias/restart.py``, run by ``signoff run signoff/cmbias.toml`` at every corner and temperature. ``tests/test_settle.py`` holds the post script to a release, a core that conducts while held and a hold without a release. The row stands on the pending list, because the hold check of 1 nA fails at fast and fs at 125 C, where MOUT's own off current is 2.5 and 6.8 nA. The ``startup_shrunk`` fault now names the row and stands on the pending list as a miss ("cmbias design notes", section "Start-up").
+     - A ``restart`` row that holds the core in the zero-current state from the supply ramp until 2 us after it, and times IOUT from the release.
+     - ``benches/cmbias/restart.sch`` and its post script ``benches/cmbias/restart.py``, run by ``signoff run signoff/cmbias.toml`` at every corner and temperature. ``tests/test_settle.py`` holds the post script to a release, a core that conducts while held and a hold without a release. The row stands on the pending list, because the hold check of 1 nA fails at fast and fs at 125 C, where MOUT's own off current is 2.5 and 6.8 nA. Released instead from the zero state settled at full supply, the core fails the row at slow -40 C, slow 27 C and sf -40 C, and no bench holds it so yet. The ``startup_shrunk`` fault now names the row and stands on the pending list as a miss ("cmbias design notes", section "Start-up").
    * - Non-physical operating point. At slow, -40 C and 1.08 V and at tt, -40 C and 1.32 V the loop bench's plain ``op`` converged to a point with V(s2) of 16.6 kV and IOUT of 2 nA, and printed -156.5° and -166.0°.
      - High
      - The loop and op benches start from the core after the ``dc`` bench's sweep of VDD from 0 V, and fail when a node lies outside -0.1 V to VDD + 0.1 V or IOUT is below 1 uA.

@@ -229,7 +229,7 @@ The committed helper restarts within 4.91 us there. A single unit at the longest
 
 ### Restart
 
-The `restart` bench, `benches/cmbias/restart.sch`, checks that the core leaves the zero-current state on its own when it is forced there at full supply. VDD ramps from 0 V to the corner supply in 1 us. Two ngspice switches (`hold_switch`, 1 ohm on) hold VBN at VSS and `pg` at VDD from the start until 2 us after the end of the ramp. They are testbench elements in a code block, not part of the cell. `pg` lies inside the cell, so its switch names the flattened node `xdut.pg` on a top-level element line. ngspice 45 accepts this, and the same line works on the extracted netlist, where `pg` keeps its name. The hold control falls over 1 ns, so the switches open at 3.0005 us, and the run goes on to 34 us to cover the 30 us window. The started DC value comes from a second run with the switches open and a 0.3 s ramp, as in the `startup` bench.
+The `restart` bench, `benches/cmbias/restart.sch`, checks that the core leaves the zero-current state when it is held there for 2 us right after the supply ramp, while `d2` and `cz` still carry charge from the ramp. Released from the zero state settled at full supply, the core fails the restart row at slow -40 C, slow 27 C and sf -40 C. VDD ramps from 0 V to the corner supply in 1 us. Two ngspice switches (`hold_switch`, 1 ohm on) hold VBN at VSS and `pg` at VDD from the start until 2 us after the end of the ramp. They are testbench elements in a code block, not part of the cell. `pg` lies inside the cell, so its switch names the flattened node `xdut.pg` on a top-level element line. ngspice 45 accepts this, and the same line works on the extracted netlist, where `pg` keeps its name. The hold control falls over 1 ns, so the switches open at 3.0005 us, and the run goes on to 34 us to cover the 30 us window. The started DC value comes from a second run with the switches open and a 0.3 s ramp, as in the `startup` bench.
 
 `benches/cmbias/restart.py` finds the release where the hold control falls through the switches' threshold and hands `restart.txt` to the settling code of `settle.py`, timed from the release. It prints `settle_us`, `iout_final_ua`, `iout_dc_ua`, `release_us` and `iout_release_na`, the IOUT at the last time point with the switches closed. It exits 1, so the run gives no figure, when that IOUT is 1 nA or more, because a core that still conducts when held was never in the zero-current state.
 
