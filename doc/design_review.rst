@@ -20,7 +20,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-2. A bent RS extracts 15 to 30% longer than drawn, and a straight replica in the ``gm`` bench never sees it.
      - Medium
      - RS as straight segments joined in metal, the same in the netlist and the bench replica.
-     - RS is one straight segment and RZ seven in ``designs/cmbias.params.toml`` and ``layout/cmbias.tcl``. LVS in ``signoff run signoff/cmbias.toml`` compares the drawn devices. The replica in the ``gm`` bench is not built yet.
+     - RS is one straight segment and RZ seventeen in ``designs/cmbias.params.toml`` and ``layout/cmbias.tcl``. LVS in ``signoff run signoff/cmbias.toml`` compares the drawn devices. The replica in the ``gm`` bench is not built yet.
    * - DR-3. Views written over the committed copies make CI compare a file with itself, so a changed model with stale parameters passes.
      - High
      - Generators write under ``build/``, and ``[[rebuilt]]`` pairs each committed copy with the fresh one.

@@ -17,26 +17,26 @@ The sizes below are written by `longem size cmbias` and `longem compensate cmbia
 
 | Device | Type | W/L (um) | Units | Nets (d g s) |
 |---|---|---|---|---|
-| M1 | nfet_01v8_lvt | 1/0.5 | 2 | VBN VBN VSS |
-| M2 | nfet_01v8_lvt | 1/0.5 | 2 | d2 VBN s2 |
-| M3 | pfet_01v8_lvt | 4/1.5 | 4 (K = 4) | VBN pg VDD |
-| M4 | pfet_01v8_lvt | 4/1.5 | 1 | d2 pg VDD |
-| MOUT | pfet_01v8_lvt | 4/1.5 | 1 | IOUT pg VDD |
-| MA1, MA2 | nfet_01v8_lvt | 1/1 | 1 each | da d2 tail, pg VBN tail |
-| MA3, MA4 | pfet_01v8_lvt | 2/1.5 | 1 each | da da VDD, pg da VDD |
-| MA5 | nfet_01v8_lvt | 0.42/4 | 1 | tail VBN VSS |
-| MS1 | nfet_01v8_lvt | 0.42/0.5 | 1 | su VBN VSS |
+| M1 | nfet_01v8_lvt | 2/1 | 6 | VBN VBN VSS |
+| M2 | nfet_01v8_lvt | 2/1 | 6 | d2 VBN s2 |
+| M3 | pfet_01v8_lvt | 2/4 | 4 (K = 4) | VBN pg VDD |
+| M4 | pfet_01v8_lvt | 2/4 | 1 | d2 pg VDD |
+| MOUT | pfet_01v8_lvt | 2/4 | 1 | IOUT pg VDD |
+| MA1, MA2 | nfet_01v8_lvt | 4/0.75 | 4 each | da d2 tail, pg VBN tail |
+| MA3, MA4 | pfet_01v8_lvt | 2/2 | 2 each | da da VDD, pg da VDD |
+| MA5 | nfet_01v8_lvt | 0.42/1 | 1 | tail VBN VSS |
+| MS1 | nfet_01v8_lvt | 1/0.5 | 1 | su VBN VSS |
 | MS2 | pfet_01v8_lvt | 0.42/6 | 1 | su VBN VDD |
-| MS3 | nfet_01v8_lvt | 2/1 | 1 | pg su VSS |
-| RS | res_xhigh_po | 0.69 x 9.05 | 1 segment | s2 to VSS |
-| RZ | res_xhigh_po | 0.69 x 9 | 7 segments | cz to d2 |
-| CC | cap_mim_m3_1 | 12 x 12 | 1 | pg (top plate) to cz |
+| MS3 | nfet_01v8_lvt | 1/1 | 1 | pg su VSS |
+| RS | res_xhigh_po | 0.69 x 10.1 | 1 segment | s2 to VSS |
+| RZ | res_xhigh_po | 0.69 x 9.65 | 17 segments | cz to d2 |
+| CC | cap_mim_m3_1 | 20.5 x 20.5 | 1 | pg (top plate) to cz |
 
 `d2` feeds the input device on the diode side of the OTA load, so it is the non-inverting input. A rise of `d2` raises `pg` and cuts the M4 current, which is the negative feedback that regulates the core.
 
 ## Schematic
 
-The topology is drawn once in `designs/cmbias.sch`, a hand-written xschem file, with the beta multiplier, the OTA, the start-up and the compensation each in its own labelled frame. `longem views cmbias` reads that drawing and writes the sized copy, `xschem/cmbias.sch`, in which every device takes its W and L from the parameters and its unit count as an instance array (`M1[3:0]`, `M4[0:0]`). xschem netlists an array as separate devices, so no instance carries m=.
+The topology is drawn once in `designs/cmbias.sch`, a hand-written xschem file, with the beta multiplier, the OTA, the start-up and the compensation each in its own labelled frame. `longem views cmbias` reads that drawing and writes the sized copy, `xschem/cmbias.sch`, in which every device takes its W and L from the parameters and its unit count as an instance array (`M1[5:0]`, `M4[0:0]`). xschem netlists an array as separate devices, so no instance carries m=.
 
 RS and RZ are arrays too. Their M and P pins carry comma-separated bus labels (on RZ, `rz_6,...,rz_1,cz` and `d2,rz_6,...,rz_1`), so that the segments run in series from `cz` to `d2`. The two labels are named `RZ_M` and `RZ_P` (`RS_M` and `RS_P` for RS), and `longem views` rewrites them for the segment count. No wire may touch those pins, because it would take the whole bus.
 
