@@ -104,7 +104,7 @@ Each row names the test or run that covers the fix, and only what exists in the 
    * - DR-21. A core that is still rising when a 1 us ramp ends, at 40% of its DC value, enters the 1% band 14 us later, and a figure defined by the last time IOUT leaves the band reads 0 us.
      - High
      - ``settle_us`` is the last instant in the window at which IOUT is outside the band, minus the end of the ramp, and 0 only when IOUT is inside from the end of the ramp on.
-     - ``longem.measure.settle_time`` computes it so, and ``benches/cmbias/settle.py`` prints it for the ``startup`` bench. ``tests/test_settle.py`` reads the 14 us case as 14 us, an overshoot at its last exit and a waveform that ends outside the band as the window length, and an RC low-pass run through ngspice settles within 1% of its value from the time constant. On the extracted netlist both rows are met, worst 3.29 us at slow, -40 C and a 1 us ramp ("cmbias design notes", section "Start-up").
+     - ``longem.measure.settle_time`` computes it so, and ``benches/cmbias/settle.py`` prints it for the ``startup`` bench. ``tests/test_settle.py`` reads the 14 us case as 14 us, an overshoot at its last exit and a waveform that ends outside the band as the window length, and an RC low-pass run through ngspice settles within 1% of its value from the time constant. On the extracted netlist both rows are met, worst 4.87 us at slow, -40 C and a 1 us ramp ("cmbias design notes", section "Sign-off on the extracted netlist").
    * - DR-22. A ``views`` that refuses K of 1 or writes nothing for a design that ``predict`` refuses cannot build the ``k_one`` fault.
      - Medium
      - ``views`` refuses only what it cannot build, and ``predict`` and ``size`` refuse K = 1.

@@ -61,17 +61,6 @@ The objective is the gm1 error plus the gm1·RS spread (largest over least, less
 
 `make size` at this commit ran 120 trials, of which 46 met every constraint but the power-up. The best, trial 73, powered up as intended at every point on the first path followed, with gm1 of 130.88 uS (0.17% below the target) and a predicted spread of 1.015, against 1.068 for the core of the previous search. It has M1 and M2 of six 2/1 um units, PMOS units of 2/4 um, an OTA pair of four 4/0.75 um units with two 2/2 um loads and a 0.42/1 um tail, a helper of 1/0.5, 0.42/6 and 1/1 um, and RS of 10.1 um, and `longem compensate` gave RZ of seventeen 9.65 um segments and CC of one 20.5 x 20.5 um unit. The search's pick does not move with the trial count as long as trial 73 is within it, because TPE draws each trial from the trials before it only.
 
-The predicted figures below are those of `longem predict cmbias` and, for the phase margin, of `longem compensate cmbias` (with the wiring), at commit 0a23fab. The simulated ones are from `signoff run signoff/cmbias.toml` at the same commit, on the extracted netlist.
-
-| Point | IOUT predicted (uA) | IOUT extracted (uA) | Supply predicted (uA) | Supply extracted (uA) | Margin predicted | Margin extracted |
-|---|---|---|---|---|---|---|
-| tt, 27 C | 2.731 | 2.731 | 16.77 | 16.77 | 69.7° | 71.7° |
-| slow, -40 C | 1.920 | 1.919 | 11.73 | 11.72 | 81.8° | 83.5° |
-| fast, 125 C | 4.274 | 4.269 | 26.49 | 26.46 | 59.1° | 61.4° |
-| fs, -40 C | 2.255 | 2.255 | 13.86 | 13.86 | 67.3° | 69.8° |
-
-Over the fifteen points the predicted margin lies 1.1 to 3.1° below the extracted one. The predicted gm1·RS runs from 3.66 (fast, 125 C) to 3.91 (slow, -40 C), a spread of 1.068, which no bench measures yet.
-
 ### Search time
 
 The architecture asks for a sizing of about a minute, and the issue that solved RS for at most 60 s of CPU on one core. We timed `.venv/bin/longem size cmbias --out DIR` as a whole process on one pinned core, three runs after a warm-up, at commit 5b10283, while `make test` ran on other cores. The median was 46.7 s of CPU (46.3 to 50.8 s) and 46.7 s of wall time, with a peak of 2.09 GB. In a profile of an 80-trial run under cProfile, reading the tables and fitting the stacked splines of the 42 transistor sizes took about 8 s, and the power-up path of the pick about 11 s; the profiler slowed that run by about 1.4 times (56 s against 40 s of CPU without it). With the imports and the proofs at about 5 s, the 120 trials take about 0.2 s each. That fixes the trial count at 120: a count of 150 took 58.6 s of user time in a run beside four others, too near the budget.
@@ -175,7 +164,7 @@ The `predict` bench, `benches/cmbias/predict.py`, holds the tool's prediction to
 
 The replica has M1's size and unit count and the kit's device. Its gate is on VBN and its drain on a voltage-controlled source that copies VBN, so the core feeds it no current (DR-18). The bench prints `iout_ratio` and `gm1_ratio` (simulated over predicted) and `pm_error_deg` (simulated less predicted). It exits non-zero when either side gives no figure or a garbled one, and when the replica moves VBN or IOUT by more than 0.1%.
 
-`signoff sim signoff/cmbias.toml predict --corner tt,slow,fast` on the extracted netlist of commit a1a2875, with the bench uncommitted, gave these figures. The replica moved neither VBN nor IOUT in the printed digits.
+The figures below are of the core of the previous search, from `signoff sim signoff/cmbias.toml predict --corner tt,slow,fast` on the extracted netlist of commit a1a2875, with the bench uncommitted. The replica moved neither VBN nor IOUT in the printed digits. The committed core's `pred_pm` figures are in the section "Sign-off on the extracted netlist".
 
 | Corner | IOUT predicted / simulated (uA) | `iout_ratio` | gm1 predicted / simulated (uS) | `gm1_ratio` | Margin predicted / simulated | `pm_error_deg` |
 |---|---|---|---|---|---|---|
@@ -183,7 +172,7 @@ The replica has M1's size and unit count and the kit's device. Its gate is on VB
 | slow, -40 C | 1.920 / 1.919 | 0.999 | 119.18 / 119.18 | 1.000 | 81.8° / 83.5° | +1.70 |
 | fast, 125 C | 4.274 / 4.269 | 0.999 | 151.12 / 151.32 | 1.001 | 59.1° / 61.4° | +2.33 |
 
-At typical and 27 C on the schematic, `test_replica_gm_against_m1_own_gm` reads M1's own gm as the sum of `@m.xdut.xm1_N...[gm]` over its units (ngspice cannot address a name with brackets, so the test renames `XM1[N]` to `XM1_N`) in the same operating point as the replica. Both gave 132.743 uS, and the prediction is 132.742 uS. `tests/test_predict_bench.py` also fails the bench with the replica of DR-18 (its drain on VBN), with a prediction that lacks a figure, and with a corner that `longem predict` does not know.
+At typical and 27 C on the schematic, `test_replica_gm_against_m1_own_gm` reads M1's own gm as the sum of `@m.xdut.xm1_N...[gm]` over its units (ngspice cannot address a name with brackets, so the test renames `XM1[N]` to `XM1_N`) in the same operating point as the replica. On the core of the previous search, at commit a798d27, both gave 132.743 uS and the prediction was 132.742 uS. `tests/test_predict_bench.py` also fails the bench with the replica of DR-18 (its drain on VBN), with a prediction that lacks a figure, and with a corner that `longem predict` does not know.
 
 ## A search without the start-up and loop constraints
 
@@ -206,16 +195,16 @@ The `startup` bench, `benches/cmbias/startup.sch`, ramps VDD from 0 V to the cor
 
 `settle_us` is the time from the end of the ramp to the last instant in the window at which IOUT lies outside the band of 1% around the DC value, with the crossing interpolated between samples. It is 0 only when IOUT is inside the band from the end of the ramp on, and it is the window length (30 us) when IOUT ends the window outside the band or below 1 uA. A core that is still rising at the end of the ramp therefore reads the time it takes to enter the band (DR-21). `tests/test_settle.py` holds the function to waveforms whose figures were worked out on paper, the DR-21 case of 14 us among them, and runs an RC low-pass through ngspice whose settling into 1% after a 1 us ramp (8.731 us) follows from its time constant.
 
-`signoff sim signoff/cmbias.toml startup` on the extracted netlist of commit 3a6c142, with the bench uncommitted, met both rows. The 120 runs took 25 s of wall time and 136 s of CPU on six cores.
+On the core of the previous search, `signoff sim signoff/cmbias.toml startup` on the extracted netlist of commit 3a6c142, with the bench uncommitted, met both rows with the figures below. The committed core's figures are in the section "Sign-off on the extracted netlist". The 120 runs took 25 s of wall time and 136 s of CPU on six cores.
 
 | Row | Worst | Where | Range |
 |---|---|---|---|
 | startup | 3.29 us | slow, -40 C, 1 us ramp | 0 to 3.29 us over 60 runs |
 | startup_mc | 0.28 us | typical, 1 us ramp, sample 9 | 0 to 0.28 us over 60 runs |
 
-At slow and -40 C the second-worst figure is 2.60 us after a 10 us ramp, and every other point settles within 1.1 us. `doc/plot_startup.py` drew the worst run (`doc/startup_slow_m40_1us.png`). While VDD is below the 0.6 V sink, MOUT conducts backwards into VDD, so IOUT starts negative. The core then sits near zero for about 2.5 us after the ramp, until the helper pulls `pg` down, overshoots to 2.7 uA and enters the band at 3.29 us.
+On that core the second-worst figure at slow and -40 C is 2.60 us after a 10 us ramp, and every other point settles within 1.1 us. `doc/plot_startup.py` drew its worst run (`doc/startup_slow_m40_1us.png`). While VDD is below the 0.6 V sink, MOUT conducts backwards into VDD, so IOUT starts negative. The core then sits near zero for about 2.5 us after the ramp, until the helper pulls `pg` down, overshoots to 2.7 uA and enters the band at 3.29 us.
 
-The start-up fault shrinks the helper to the smallest sizes of the search grid, MS2 and MS3 of 0.42 x 10 um (`tests/faults/startup_shrunk.patch`). On a patched copy, `signoff sim signoff/cmbias.toml startup --schematic --corner tt,slow,fast --at tramp=1u` still gave 0.13 to 2.39 us, worst at slow and -40 C, so the row does not break and the fault stands on the pending list as a miss. With MS3 taken out of the netlist altogether, the same run stalled at 0.86 pA at slow and -40 C (30 us), and the other eight points started from the OTA alone within 18 us. The helper is therefore needed at the slow corner, but even an MS3 about 48 times weaker than the committed one (by W/L) does its work. The design was not weakened to catch the fault.
+On the same core, the start-up fault (`tests/faults/startup_shrunk.patch`) first shrank the helper to the smallest sizes of the search grid, MS2 and MS3 of 0.42 x 10 um. On a patched copy, `signoff sim signoff/cmbias.toml startup --schematic --corner tt,slow,fast --at tramp=1u` still gave 0.13 to 2.39 us, worst at slow and -40 C, so the row does not break and the fault stands on the pending list as a miss. With MS3 taken out of the netlist altogether, the same run stalled at 0.86 pA at slow and -40 C (30 us), and the other eight points started from the OTA alone within 18 us. The helper is therefore needed at the slow corner, but even an MS3 about 48 times weaker than that core's 2/1 um (by W/L) does its work. The design was not weakened to catch the fault.
 
 The `restart` row now stands for the helper, and the fault names it. We ran `signoff sim signoff/cmbias.toml restart --corner tt,slow,fast,sf,fs --at temp=-40,27,125 --samples 0` on patched copies of commit 54f38f1, each with its layout drawn and extracted again, in three attempts.
 
@@ -274,7 +263,7 @@ The `op` bench prints `gm1_us` from one unit of M1 placed outside the core, its 
 
 The `op` bench reads every figure at the last point of a dc sweep of VDD up from 0 V in 10 mV steps, and not from a bare `op`, which can converge to a point far outside the rails. Before it prints, its control script checks the ports and the labelled nodes (`pg`, `d2`, `s2`, `da`, `tail`, `su` and `cz`) against -0.1 V to VDD + 0.1 V and IOUT against 1 uA. A miss prints an `Error:` line naming the node and its voltage and quits with status 1, so sign-off voids the run and the row fails. On the extracted committed core at tt, slow and fast and at -40, 27 and 125 C, `signoff sim signoff/cmbias.toml op` printed the same figures at commit dba03b6 as at its parent.
 
-They replaced two hand-written decks. Before the hand decks were deleted, both kinds ran side by side from a temporary configuration outside the repository, with `signoff sim CONFIG BENCH --corner tt` on the extracted netlist and again with `--schematic`, on the work tree of this change (parent commit e93dd41). Every figure agreed to the printed digit.
+They replaced two hand-written decks. Before the hand decks were deleted, both kinds ran side by side from a temporary configuration outside the repository, with `signoff sim CONFIG BENCH --corner tt` on the hand core's extracted netlist and again with `--schematic`, on the work tree of the change that replaced the decks (parent commit e93dd41). Every figure agreed to the printed digit.
 
 | Bench | Figure | Extracted, hand deck | Extracted, xschem deck | Schematic, hand deck | Schematic, xschem deck |
 |---|---|---|---|---|---|
@@ -342,7 +331,7 @@ We added this after a bare `op` on the schematic at commit 6d034d5 converged at 
 
 On the extracted netlist at tt, slow and fast and at -40, 27 and 125 C (`--samples 0`) the figures are unchanged from the parent commit, except the crossing at slow and -40 C, which moved from 0.41695 to 0.41693 MHz. The margins run from 85.0° (fast, 125 C) to 112.9° (slow, -40 C). The sweep raised the wall time of those nine runs from 3.4 s to 14.5 s on three cores.
 
-`signoff run signoff/cmbias.toml` at commit 9a73657 met both rows on the extracted netlist. The least margin is 65.8° at fast and 125 C, where the loop crosses unity at 2.07 MHz with 7.3 dB of gain margin. The least gain margin over the corners is 5.4 dB, at slow and -40 C.
+On the hand core, `signoff run signoff/cmbias.toml` at commit 9a73657 met both rows on the extracted netlist. Its least margin is 65.8° at fast and 125 C, where the loop crosses unity at 2.07 MHz with 7.3 dB of gain margin. The least gain margin over the corners is 5.4 dB, at slow and -40 C.
 
 | Corner | -40 C | 27 C | 125 C |
 |---|---|---|---|
@@ -358,7 +347,7 @@ Over the 30 mismatch samples at typical the margin runs from 55.5° to 90.6°, t
 
 ### Second simulation
 
-`test_bench_against_current_injection` in `tests/test_loop_bench.py` runs the bench at typical and 27 C on the schematic and on the layout extracted by `signoff extract`, and holds it within 5°, 20% and 2 dB of current injection alone. That second method uses its own deck, which drives only the probe's current source and reads how the injected current splits between the drivers and `pg`. It is close to the loop gain where the drivers' output impedance is far above that of `pg`, which holds near the crossing but not at DC. The test printed these figures at commit 4bd5ced.
+`test_bench_against_current_injection` in `tests/test_loop_bench.py` runs the bench at typical and 27 C on the schematic and on the layout extracted by `signoff extract`, and holds it within 5°, 20% and 2 dB of current injection alone. That second method uses its own deck, which drives only the probe's current source and reads how the injected current splits between the drivers and `pg`. It is close to the loop gain where the drivers' output impedance is far above that of `pg`, which holds near the crossing but not at DC. The test printed these figures on the hand core at commit 4bd5ced.
 
 | Netlist | Tian, loop bench | Current injection alone |
 |---|---|---|
@@ -389,6 +378,6 @@ A hand check brackets both. The core current scales as 1/RS in weak inversion an
 
 The first two rows are of the hand core. Their schematic runs used `signoff sim signoff/cmbias.toml dc --schematic` on a patched copy of commit 8cb8764 (the RS short then as a netlist edit), and the sign-off figures are from a run of commit d3e9199. On the sized core, the run of commit 0a23fab with the layout change caught both again, with IOUT of 0.0083 to 1.70 uA (13 of 15 points below 1 uA) for K = 1 and a supply of 83.7 to 317.9 uA for the short. `k_one.patch` now edits the generated parameter file.
 
-The compensation fault swaps the one comparison in `pick_side`, so the step takes the least MIM side, 2 x 2 um (7.5 to 11.2 fF), with RZ unchanged. Its entry builds with `longem compensate cmbias`, run from the copy's own source, and `make layout`. The predicted margins are from the patched step at commit 0a23fab's parent, and `signoff sim signoff/cmbias.toml loop --corner tt,slow,fast --at temp=-40,27,125 --samples 0` on a patched copy gave -16.6 to -3.5° on the extracted netlist, with the loop crossing unity at 7.5 to 12.7 MHz and gain margins of -1.3 to -8.1 dB. A 2 x 2 um capacitor first left the top plate unconnected, because the `pg` line missed its contact, so LVS failed and the loop bench found no `pg`. The layout now turns the line down onto a small contact (section "Layout"). The start-up and guard-ring faults have `[[fault]]` entries whose patch or check is not written yet, so they fail and stand on the pending list.
+The compensation fault swaps the one comparison in `pick_side`, so the step takes the least MIM side, 2 x 2 um (7.5 to 11.2 fF), with RZ unchanged. Its entry builds with `longem compensate cmbias`, run from the copy's own source, and `make layout`. The predicted margins are from the patched step at commit 0a23fab's parent, and `signoff sim signoff/cmbias.toml loop --corner tt,slow,fast --at temp=-40,27,125 --samples 0` on a patched copy gave -16.6 to -3.5° on the extracted netlist, with the loop crossing unity at 7.5 to 12.7 MHz and gain margins of -1.3 to -8.1 dB. A 2 x 2 um capacitor first left the top plate unconnected, because the `pg` line missed its contact, so LVS failed and the loop bench found no `pg`. The layout now turns the line down onto a small contact (section "Layout"). The guard-ring fault has a `[[fault]]` entry whose patch and check are not written yet, so it fails and stands on the pending list. The start-up fault stands there as a listed miss (section "Start-up").
 
-A seeded draw of single-line mutations of `layout/cmbias.tcl`, made when the first core was reviewed, dropped the via3 that joins the passive block's p+ ring to its VSS line on metal4, and no check failed. `tests/faults/ring_strap.patch` plants that mutation. On a patched copy of commit e93dd41, `signoff run signoff/cmbias.toml --only drc,lvs,pex,spec` passed DRC, LVS and extraction, and the four measured rows gave the clean core's figures (IOUT 1.900 uA least, supply 28.81 uA most, IOUT 2.140 to 3.209 uA and supply 14.48 to 21.04 uA over the 30 samples). The ring still reaches VSS through the substrate, which is why nothing fails. A throwaway KLayout script outside the repository joined the tap, contact and metal layers of both GDS files without the substrate. The three p+ rings formed one net in the clean layout, and the passive block's ring was a net of its own in the patched one. A designer would reject a guard ring that is not strapped in metal to its rail, so the `ring_strap` entry runs `longem layoutcheck cmbias` and expects it to name the unstrapped ring. The check is not written yet, so the entry fails and stands on the pending list.
+A seeded draw of single-line mutations of `layout/cmbias.tcl`, made when the first core was reviewed, dropped the via3 that joins the passive block's p+ ring to its VSS line on metal4, and no check failed. `tests/faults/ring_strap.patch` plants that mutation. On a patched copy of commit e93dd41, `signoff run signoff/cmbias.toml --only drc,lvs,pex,spec` passed DRC, LVS and extraction, and the four measured rows gave the clean hand core's figures (IOUT 1.900 uA least, supply 28.81 uA most, IOUT 2.140 to 3.209 uA and supply 14.48 to 21.04 uA over the 30 samples). The ring still reaches VSS through the substrate, which is why nothing fails. A throwaway KLayout script outside the repository joined the tap, contact and metal layers of both GDS files without the substrate. The three p+ rings formed one net in the clean layout, and the passive block's ring was a net of its own in the patched one. A designer would reject a guard ring that is not strapped in metal to its rail, so the `ring_strap` entry runs `longem layoutcheck cmbias` and expects it to name the unstrapped ring. The check is not written yet, so the entry fails and stands on the pending list.
