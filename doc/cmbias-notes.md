@@ -10,7 +10,7 @@ The sizes below are written by `longem size cmbias` and `longem compensate cmbia
 |---|---|
 | VDD | supply, 1.08 to 1.32 V |
 | VSS | ground and substrate |
-| IOUT | copy of the M2 branch current, sourced into the user's load |
+| IOUT | copy of the M2 branch current, sourced into the user's load. The specification's rows are measured into a 0.6 V sink. Other sink voltages are not characterised. |
 | VBN | gate of M1, for NMOS mirrors |
 
 ## Devices
